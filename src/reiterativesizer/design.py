@@ -1,0 +1,73 @@
+"""Design file reader"""
+import tomllib
+from pathlib import Path
+
+KIT = "sky130"
+FET_MODELS = {"nfet_01v8", "pfet_01v8"}
+RESISTOR_MODELS = {f"res_xhigh_po_{w}" for w in ("0p35", "0p69", "1p41", "2p85", "5p73")}
+CAPACITOR_MODELS = {"cap_mim_m3_1"}
+
+
+class DesignError(Exception):
+    pass
+
+
+def _positive(section, name, entry, key, kind=float):
+    if key not in entry:
+        raise DesignError(f"{section}.{name}: missing '{key}'")
+    value = entry[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DesignError(f"{section}.{name}.{key}: expected a number, got {value!r}")
+    if kind is int and value != int(value):
+        raise DesignError(f"{section}.{name}.{key}: expected a whole finger count, got {value!r}")
+    if value <= 0:
+        raise DesignError(f"{section}.{name}.{key}: must be positive, got {value!r}")
+    return kind(value)
+
+
+def _element(section, name, entry, models, keys):
+    if not isinstance(entry, dict):
+        raise DesignError(f"{section}.{name}: expected a table")
+    model = entry.get("model")
+    if model not in models:
+        raise DesignError(f"{section}.{name}: model {model!r} is not one of {sorted(models)}")
+    out = dict(entry)
+    for key, kind in keys:
+        out[key] = _positive(section, name, entry, key, kind)
+    return out
+
+
+def load(path):
+    """Read and check a design file, returning a dict of conditions and elements."""
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"design file not found: {path}")
+    try:
+        raw = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as err:
+        raise DesignError(f"design file {path} is not valid TOML: {err}") from err
+
+    kit = raw.get("kit")
+    if kit != KIT:
+        raise DesignError(f"design file {path}: kit {kit!r} is not supported, only {KIT!r}")
+
+    conditions = raw.get("conditions")
+    if not isinstance(conditions, dict):
+        raise DesignError(f"design file {path}: missing [conditions]")
+    for key in ("vicm", "vcm_ratio"):
+        _positive("conditions", "", conditions, key)
+
+    elements = {}
+    groups = (
+        ("device", FET_MODELS, (("w", float), ("l", float), ("nf", int))),
+        ("resistor", RESISTOR_MODELS, (("l", float),)),
+        ("capacitor", CAPACITOR_MODELS, (("w", float), ("l", float))),
+    )
+    for section, models, keys in groups:
+        for name, entry in raw.get(section, {}).items():
+            if name in elements:
+                raise DesignError(f"{section}.{name}: name used twice")
+            elements[name] = _element(section, name, entry, models, keys)
+            elements[name]["kind"] = section
+
+    return {"path": str(path), "kit": kit, "conditions": conditions, "elements": elements}

@@ -1,0 +1,295 @@
+"""Transistor, tap and via templates"""
+
+import numpy as np
+
+import laygo2.object.database
+import laygo2.object.physical
+import laygo2.object.template
+
+from reiterativesizer.tech import PITCHES, RULES, contact_row, snap
+
+IMPLANT = {"pfet": "psdm", "nfet": "nsdm", "ntap": "nsdm", "ptap": "psdm"}
+
+
+def rect(layer, x0, y0, x1, y1, purpose="drawing"):
+    return laygo2.object.physical.Rect(
+        xy=np.array([[min(x0, x1), min(y0, y1)], [max(x0, x1), max(y0, y1)]]), layer=[layer, purpose]
+    )
+
+
+def pin(layer, x0, y0, x1, y1, netname):
+    return laygo2.object.physical.Pin(
+        xy=np.array([[min(x0, x1), min(y0, y1)], [max(x0, x1), max(y0, y1)]]),
+        layer=[layer, "drawing"],
+        netname=netname,
+    )
+
+
+def virtual(name, cellname, elements, pins, transform, size):
+    native = {f"{cellname}_{index}": element for index, element in enumerate(elements)}
+    native.update(pins)
+    return laygo2.object.physical.VirtualInstance(
+        name=name,
+        xy=np.array([0, 0]),
+        libname="reiterativesizer",
+        cellname=cellname,
+        native_elements=native,
+        transform=transform,
+        unit_size=np.asarray(size),
+        pins=pins,
+    )
+
+
+def contact_column(x_center, y0, y1, size, space, margin):
+    """Square cuts in a column centered on x_center"""
+    return [(x_center - size // 2, bottom, x_center + size // 2, bottom + size) for bottom in contact_row(y0, y1, size, space, margin)]
+
+
+def contact_line(y_center, x0, x1, size, space, margin):
+    """Square cuts in a row centered on y_center"""
+    return [(left, y_center - size // 2, left + size, y_center + size // 2) for left in contact_row(x0, x1, size, space, margin)]
+
+
+class MosGeometry:
+    """Dimensions of a transistor row with vertical fingers and its gate bar on top
+
+    Stripe i (source or drain) is centered on x = i * pitch, so rows of
+    fingers abut by sharing their end stripes. The diffusion spans y = 0 to w.
+    """
+
+    def __init__(self, w, l, nf):
+        self.w = snap(w)
+        self.l = snap(l)
+        self.nf = nf
+        self.sd = PITCHES.sd_width
+        self.pitch = self.l + self.sd
+        half_wire = PITCHES.wire1 // 2
+
+        # source and drain contacts
+        self.sd_licon = contact_row(0, self.w, RULES.licon_size, RULES.licon_space, 100)
+        li_bottom = self.sd_licon[0] - RULES.li_enclose_licon_end
+        li_top = self.sd_licon[-1] + RULES.licon_size + RULES.li_enclose_licon_end
+        self.sd_li = (li_bottom, li_top)
+        self.sd_mcon = contact_row(li_bottom, li_top, RULES.mcon_size, RULES.mcon_space, 0)
+        self.sd_met1 = (
+            self.sd_mcon[0] - RULES.met1_enclose_mcon_end,
+            self.sd_mcon[-1] + RULES.mcon_size + RULES.met1_enclose_mcon_end,
+        )
+
+        # gate bar stack
+        bar_enclose = 100
+        licon_gap = max(RULES.poly_licon_space_pdiff, self.sd_met1[1] - self.w + RULES.met1_space + half_wire - RULES.licon_size // 2)
+        self.bar_licon = snap(self.w + licon_gap)
+        self.bar_poly = (self.bar_licon - bar_enclose, self.bar_licon + RULES.licon_size + bar_enclose)
+        center = self.bar_licon + RULES.licon_size // 2
+        self.bar_center = center
+        self.bar_li = (self.bar_licon - 20, self.bar_licon + RULES.licon_size + 20)
+        self.bar_met1 = (center - half_wire, center + half_wire)
+        self.top = max(self.bar_poly[1], self.bar_met1[1])
+        self.bottom = -RULES.poly_past_gate
+
+    def stripe_x(self, index):
+        return index * self.pitch
+
+    def gate_x(self, index):
+        left = index * self.pitch + self.sd // 2
+        return left, left + self.l
+
+
+def mos_elements(kind, w, l, nf, tie=None):
+    """Shapes and pins of a transistor row (tie = "left" or "right" shorts the gate to that end stripe)"""
+    geometry = MosGeometry(w, l, nf)
+    sd, pitch = geometry.sd, geometry.pitch
+    elements = []
+    pins = {}
+
+    # diffusion and implant
+    x_left, x_right = -sd // 2, nf * pitch + sd // 2
+    elements.append(rect("diff", x_left, 0, x_right, geometry.w))
+    grow = RULES.implant_enclose_diff
+    elements.append(rect(IMPLANT[kind], x_left - grow, -grow, x_right + grow, geometry.w + grow))
+
+    # source and drain stripes
+    half_wire = PITCHES.wire1 // 2
+    for index in range(nf + 1):
+        x = geometry.stripe_x(index)
+        for cut in contact_column(x, 0, geometry.w, RULES.licon_size, RULES.licon_space, 100):
+            elements.append(rect("licon", *cut))
+        elements.append(rect("li", x - RULES.li_width // 2, geometry.sd_li[0], x + RULES.li_width // 2, geometry.sd_li[1]))
+        for bottom in geometry.sd_mcon:
+            elements.append(rect("mcon", x - RULES.mcon_size // 2, bottom, x + RULES.mcon_size // 2, bottom + RULES.mcon_size))
+        elements.append(rect("met1", x - half_wire, geometry.sd_met1[0], x + half_wire, geometry.sd_met1[1]))
+        pins[f"sd{index}"] = pin("met1", x - half_wire, geometry.sd_met1[0], x + half_wire, geometry.sd_met1[1], f"sd{index}")
+
+    # gate fingers
+    for index in range(nf):
+        left, right = geometry.gate_x(index)
+        elements.append(rect("poly", left, geometry.bottom, right, geometry.bar_poly[1]))
+
+    # gate bar with its contacts
+    first_left, _ = geometry.gate_x(0)
+    _, last_right = geometry.gate_x(nf - 1)
+    licon_x = [sum(geometry.gate_x(index)) // 2 for index in range(nf)]
+    half_cut = RULES.licon_size // 2
+    overhang = max(0, RULES.poly_enclose_licon - (geometry.l - RULES.licon_size) // 2)
+    elements.append(rect("poly", first_left - overhang, geometry.bar_poly[0], last_right + overhang, geometry.bar_poly[1]))
+    for x in licon_x:
+        elements.append(rect("licon", x - half_cut, geometry.bar_licon, x + half_cut, geometry.bar_licon + RULES.licon_size))
+        elements.append(rect("mcon", x - half_cut, geometry.bar_licon, x + half_cut, geometry.bar_licon + RULES.mcon_size))
+    # Run the nitride cut from end stripe to end stripe so that abutted rows merge it.
+    npc = RULES.npc_enclose_licon
+    npc_left = min(geometry.stripe_x(0), licon_x[0] - half_cut - npc)
+    npc_right = max(geometry.stripe_x(nf), licon_x[-1] + half_cut + npc)
+    elements.append(rect("npc", npc_left, geometry.bar_licon - npc, npc_right, geometry.bar_licon + RULES.licon_size + npc))
+    li_end = RULES.li_enclose_licon_end
+    elements.append(rect("li", licon_x[0] - half_cut - li_end, geometry.bar_li[0], licon_x[-1] + half_cut + li_end, geometry.bar_li[1]))
+    met1_end = RULES.met1_enclose_mcon_end
+    bar_left = licon_x[0] - half_cut - met1_end
+    bar_right = licon_x[-1] + half_cut + met1_end
+
+    # dummy gate tie to an end stripe
+    if tie is not None:
+        x = geometry.stripe_x(0 if tie == "left" else nf)
+        bar_left, bar_right = min(bar_left, x - half_wire), max(bar_right, x + half_wire)
+        elements.append(rect("met1", x - half_wire, geometry.sd_met1[1] - half_wire, x + half_wire, geometry.bar_met1[1]))
+    elements.append(rect("met1", bar_left, geometry.bar_met1[0], bar_right, geometry.bar_met1[1]))
+    pins["gate"] = pin("met1", bar_left, geometry.bar_met1[0], bar_right, geometry.bar_met1[1], "gate")
+    return geometry, elements, pins
+
+
+def mos_template(kind):
+    """laygo2 template of a pfet or nfet row; params: w, l, nf (nm, nm, count), tie"""
+
+    def bbox(params):
+        geometry = MosGeometry(params["w"], params["l"], params["nf"])
+        return np.array([[0, geometry.bottom], [params["nf"] * geometry.pitch, geometry.top]])
+
+    def pins(params):
+        return mos_elements(kind, params["w"], params["l"], params["nf"], params.get("tie"))[2]
+
+    def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+        geometry, elements, mos_pins = mos_elements(kind, params["w"], params["l"], params["nf"], params.get("tie"))
+        size = [params["nf"] * geometry.pitch, geometry.top - geometry.bottom]
+        return virtual(name, kind, elements, mos_pins, transform, size)
+
+    return laygo2.object.template.UserDefinedTemplate(name=kind, bbox_func=bbox, pins_func=pins, generate_func=generate)
+
+
+def tap_strip(kind, x0, y0, x1, y1, metal=True, contacts=None):
+    """Shapes of one straight tap strip; contacts limits the span that gets cuts"""
+    elements = [rect("tap", x0, y0, x1, y1)]
+    grow = RULES.implant_enclose_diff
+    elements.append(rect(IMPLANT[kind], x0 - grow, y0 - grow, x1 + grow, y1 + grow))
+    horizontal = (x1 - x0) >= (y1 - y0)
+    start, stop = contacts if contacts is not None else ((x0, x1) if horizontal else (y0, y1))
+    center = (y0 + y1) // 2 if horizontal else (x0 + x1) // 2
+    half_width = ((y1 - y0) if horizontal else (x1 - x0)) // 2
+    place = contact_line if horizontal else contact_column
+    licons = place(center, start, stop, RULES.licon_size, RULES.licon_space, RULES.tap_enclose_licon)
+    elements += [rect("licon", *cut) for cut in licons]
+    li_side = half_width - 50
+    span = (x0, x1) if horizontal else (y0, y1)
+    if horizontal:
+        elements.append(rect("li", span[0], center - li_side, span[1], center + li_side))
+    else:
+        elements.append(rect("li", center - li_side, span[0], center + li_side, span[1]))
+    if not metal:
+        return elements
+    mcons = place(center, start, stop, RULES.mcon_size, RULES.mcon_space, RULES.tap_enclose_licon)
+    elements += [rect("mcon", *cut) for cut in mcons]
+    half_wire = PITCHES.wire2 // 2
+    if horizontal:
+        elements.append(rect("met1", span[0], center - half_wire, span[1], center + half_wire))
+    else:
+        elements.append(rect("met1", center - half_wire, span[0], center + half_wire, span[1]))
+    return elements
+
+
+def ring_elements(kind, width, height, bars=(), bar_metal=False):
+    """Shapes of a tap ring with outer size width x height and optional horizontal bars at the given centers"""
+    tap = PITCHES.tap_width
+    corner = tap + RULES.tap_enclose_licon
+    elements = []
+    elements += tap_strip(kind, 0, 0, width, tap)
+    elements += tap_strip(kind, 0, height - tap, width, height)
+    elements += tap_strip(kind, 0, 0, tap, height, contacts=(corner, height - corner))
+    elements += tap_strip(kind, width - tap, 0, width, height, contacts=(corner, height - corner))
+    for center in bars:
+        elements += tap_strip(kind, 0, center - tap // 2, width, center + tap // 2, metal=bar_metal, contacts=(corner, width - corner))
+    half = tap // 2
+    pins = {"ring": pin("met1", half - PITCHES.wire2 // 2, 0, half + PITCHES.wire2 // 2, height, "ring")}
+    return elements, pins
+
+
+def ring_template(kind):
+    """laygo2 template of a tap guard ring; params: width, height (outer tap edges, nm), bars, bar_metal"""
+
+    def bbox(params):
+        return np.array([[0, 0], [params["width"], params["height"]]])
+
+    def pins(params):
+        return ring_elements(kind, params["width"], params["height"], params.get("bars", ()), params.get("bar_metal", False))[1]
+
+    def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+        elements, ring_pins = ring_elements(kind, params["width"], params["height"], params.get("bars", ()), params.get("bar_metal", False))
+        return virtual(name, kind + "_ring", elements, ring_pins, transform, [params["width"], params["height"]])
+
+    return laygo2.object.template.UserDefinedTemplate(name=kind + "_ring", bbox_func=bbox, pins_func=pins, generate_func=generate)
+
+
+def via_elements(cut_layer, bottom, top, size, bottom_enclosure, top_enclosure):
+    """Via with the wider enclosure of the bottom metal along y and of the top metal along x"""
+    half = size // 2
+    bottom_x, bottom_y = bottom_enclosure
+    top_x, top_y = top_enclosure
+    return [
+        rect(cut_layer, -half, -half, half, half),
+        rect(bottom, -half - bottom_x, -half - bottom_y, half + bottom_x, half + bottom_y),
+        rect(top, -half - top_x, -half - top_y, half + top_x, half + top_y),
+    ]
+
+
+def via_template(name, elements):
+    def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+        return virtual(name, via_name, elements, {}, transform, [0, 0])
+
+    via_name = name
+    return laygo2.object.template.UserDefinedTemplate(
+        name=name, bbox_func=lambda params: np.array([[0, 0], [0, 0]]), pins_func=lambda params: {}, generate_func=generate
+    )
+
+
+def load_templates():
+    """Template library of the project's own SKY130 primitives"""
+    library = laygo2.object.database.TemplateLibrary(name="sky130_templates")
+    library.append(mos_template("pfet"))
+    library.append(mos_template("nfet"))
+    library.append(ring_template("ntap"))
+    library.append(ring_template("ptap"))
+    library.append(
+        via_template(
+            "via_m1_m2",
+            via_elements(
+                "via",
+                "met1",
+                "met2",
+                RULES.via_size,
+                (RULES.met1_enclose_via, RULES.met1_enclose_via_end),
+                (RULES.met2_enclose_via_end, RULES.met2_enclose_via),
+            ),
+        )
+    )
+    library.append(
+        via_template(
+            "via_m2_m3",
+            via_elements(
+                "via2",
+                "met2",
+                "met3",
+                RULES.via2_size,
+                (RULES.met2_enclose_via2, RULES.met2_enclose_via2_end),
+                (RULES.met3_enclose_via2 + 5, RULES.met3_enclose_via2 + 5),
+            ),
+        )
+    )
+    return library

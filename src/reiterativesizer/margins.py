@@ -1,0 +1,186 @@
+"""Operating-point margins of the stack devices"""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from . import corners
+from .design import load as load_design
+from .render import environment
+
+ROOT = Path(__file__).resolve().parents[2]
+MARGIN_MIN = 0.050
+TAIL_FRACTION_MIN = 0.95
+POINTS = (0.0, 0.8, -0.8)
+
+# Instance path inside the top cell, design role
+STACK = (
+    ("xmtp", "top"), ("xmtn", "top"),
+    ("xmpcp", "pcas"), ("xmpcn", "pcas"),
+    ("xmncp", "ncas"), ("xmncn", "ncas"),
+    ("xmfp", "fold"), ("xmfn", "fold"),
+    ("xmfcp", "foldc"), ("xmfcn", "foldc"),
+)
+TAIL = ("xin.xmt", "tail")
+REFERENCE = ("xbias.xmp", "pb_diode")
+QUANTITIES = ("vds", "vdsat", "id")
+LINE = re.compile(r"^@m\.xdut\.([\w.]+)\.msky130_fd_pr__\w+\[(\w+)\]\s*=\s*(\S+)\s*$")
+POINT = re.compile(r"^point\s+(\S+)\s*$")
+
+
+class MarginError(Exception):
+    pass
+
+
+def devices(design):
+    out = []
+    for path, role in (*STACK, TAIL, REFERENCE):
+        element = design["elements"].get(role)
+        if element is None:
+            raise MarginError(f"the design file has no device '{role}'")
+        out.append({"path": path, "role": role, "model": element["model"]})
+    return out
+
+
+def parse(text, expected):
+    """Operating-point values by point and device from an ngspice log."""
+    points, current = {}, None
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        found = POINT.match(line)
+        if found:
+            try:
+                current = float(found[1])
+            except ValueError:
+                raise MarginError(f"line {number}: unreadable point '{line}'") from None
+            points[current] = {}
+            continue
+        if not line.startswith("@m.xdut."):
+            continue
+        found = LINE.match(line)
+        if found is None or current is None:
+            raise MarginError(f"line {number}: cannot read '{line}'")
+        path, quantity, value = found.groups()
+        try:
+            points[current].setdefault(path, {})[quantity] = float(value)
+        except ValueError:
+            raise MarginError(f"line {number}: '{value}' is not a number") from None
+    if "end" not in [line.strip() for line in text.splitlines()]:
+        raise MarginError("the operating-point run did not finish")
+    if not points:
+        raise MarginError("the operating-point run printed no point")
+    for point, values in points.items():
+        for path in expected:
+            missing = [q for q in QUANTITIES if q not in values.get(path, {})]
+            if missing:
+                raise MarginError(f"point {point:g}: no {', '.join(missing)} for {path}")
+    return points
+
+
+def mirror_ratio(design):
+    """Tail current over the current of the pfet bias diode that it mirrors."""
+    tail, diode = design["elements"]["tail"], design["elements"][REFERENCE[1]]
+    if (tail["w"], tail["l"], tail["model"]) != (diode["w"], diode["l"], diode["model"]):
+        raise MarginError("the tail and the pfet bias diode are not drawn from the same unit device")
+    return tail["nf"] / diode["nf"]
+
+
+def evaluate(points, design):
+    """Rows of the margin report, and the list of flags."""
+    tail_design = design["elements"]["tail"].get("current_ua")
+    if not tail_design:
+        raise MarginError("the design file gives no current_ua for the tail")
+    ratio = mirror_ratio(design)
+    rows, flags = [], []
+    for point, values in points.items():
+        for path, role in STACK:
+            vds, vdsat = abs(values[path]["vds"]), abs(values[path]["vdsat"])
+            margin = vds - vdsat
+            flagged = margin < MARGIN_MIN
+            rows.append({"point": point, "device": path, "role": role, "vds": vds, "vdsat": vdsat,
+                         "margin": margin, "flag": flagged})
+            if flagged:
+                flags.append(f"{path} at vod={point:g}: VDS - VDSAT = {margin * 1e3:.1f} mV, under {MARGIN_MIN * 1e3:.0f} mV")
+        # The reference scales with the corner, so the tail is judged against its own mirror
+        tail = values[TAIL[0]]
+        vsd, current = abs(tail["vds"]), abs(tail["id"]) * 1e6
+        mirrored = abs(values[REFERENCE[0]]["id"]) * 1e6 * ratio
+        margin = vsd - abs(tail["vdsat"])
+        fraction = current / mirrored
+        flagged = fraction < TAIL_FRACTION_MIN or margin < MARGIN_MIN
+        rows.append({"point": point, "device": TAIL[0], "role": "tail", "vds": vsd, "vdsat": abs(tail["vdsat"]),
+                     "margin": margin, "current_ua": current, "mirrored_ua": mirrored, "fraction": fraction,
+                     "nominal": current / tail_design, "flag": flagged})
+        if fraction < TAIL_FRACTION_MIN:
+            flags.append(f"tail at vod={point:g}: {current:.1f} uA, {fraction * 100:.1f} % of the {mirrored:.1f} uA that its mirror sets")
+        if margin < MARGIN_MIN:
+            flags.append(f"tail at vod={point:g}: VSD - VSDAT = {margin * 1e3:.1f} mV, under {MARGIN_MIN * 1e3:.0f} mV")
+    return rows, flags
+
+
+def worst(rows):
+    """The stack or tail row with the least margin."""
+    if not rows:
+        raise MarginError("no rows to rank")
+    return min(rows, key=lambda row: row["margin"])
+
+
+def format_report(corner, rows, flags):
+    lines = [f"operating-point margins at {corner}", "",
+             f"{'vod':>6} {'device':<9} {'role':<6} {'VDS':>7} {'VDSAT':>7} {'margin':>8}  note"]
+    for row in rows:
+        note = "LOW" if row["flag"] else ""
+        if row["role"] == "tail":
+            note = (note + f" {row['current_ua']:.1f} uA, {row['fraction'] * 100:.1f} % of its mirror's"
+                    f" {row['mirrored_ua']:.1f} uA, {row['nominal'] * 100:.1f} % of the design value").strip()
+        lines.append(f"{row['point']:>6.2f} {row['device']:<9} {row['role']:<6} {row['vds']:7.3f} "
+                     f"{row['vdsat']:7.3f} {row['margin'] * 1e3:7.1f}m  {note}")
+    low = worst(rows)
+    lines += ["", f"least margin: {low['device']} at vod={low['point']:g}, {low['margin'] * 1e3:.1f} mV"]
+    lines += [f"FLAG {flag}" for flag in flags] or ["no device under its margin"]
+    return "\n".join(lines) + "\n"
+
+
+def run_report(corner_name, design_path, netlist, out_dir, limits=corners.LIMITS, temp=None, vdd=None, vicm=None):
+    corner = dict(corners.get(corner_name, limits))
+    design = load_design(design_path)
+    label = corner_name
+    if temp is not None:
+        corner["temp"] = temp
+        label += f" temp={temp:g}"
+    if vdd is not None:
+        corner["vdd"] = vdd
+        label += f" vdd={vdd:g}"
+    if vicm is not None:
+        label += f" vicm={vicm:g}"
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise MarginError("PDK_ROOT is not set")
+    netlist = Path(netlist).resolve()
+    if not netlist.is_file():
+        raise MarginError(f"netlist not found: {netlist}, run reiterativesizer render first")
+    folder = Path(out_dir) / label.replace(" ", "_").replace("=", "")
+    folder.mkdir(parents=True, exist_ok=True)
+    found = devices(design)
+    deck = environment().get_template("op.spice.j2").render(
+        corner=corner, header=corners.model_header(corner, pdk_root), netlist=netlist,
+        vicm=design["conditions"]["vicm"] if vicm is None else vicm, kcm=design["conditions"]["vcm_ratio"],
+        points=POINTS, devices=found)
+    (folder / "op.sp").write_text(deck)
+    print(f"running the operating point at {label} in {folder}", flush=True)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, env=env, capture_output=True, text=True, timeout=600)
+    except FileNotFoundError:
+        raise MarginError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise MarginError("ngspice did not finish within 600 s") from None
+    (folder / "op.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?m)^Error", done.stdout + done.stderr):
+        raise MarginError(f"ngspice failed, see {folder / 'op.log'}")
+    points = parse(done.stdout, [d["path"] for d in found])
+    rows, flags = evaluate(points, design)
+    report = format_report(label, rows, flags)
+    (folder / "margins.txt").write_text(report)
+    print(report, end="")
+    return 1 if flags else 0

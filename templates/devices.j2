@@ -1,0 +1,9 @@
+{%- macro fet(name, nets, dev) -%}
+{{ name }} {{ nets }} sky130_fd_pr__{{ dev.model }} w={{ dev.w | num }} l={{ dev.l | num }} m={{ dev.nf }}
+{%- endmacro -%}
+{%- macro res(name, nets, dev) -%}
+{{ name }} {{ nets }} sky130_fd_pr__{{ dev.model }} l={{ dev.l | num }} mult=1
+{%- endmacro -%}
+{%- macro cap(name, nets, dev) -%}
+{{ name }} {{ nets }} sky130_fd_pr__{{ dev.model }} w={{ dev.w | num }} l={{ dev.l | num }} m=1
+{%- endmacro -%}

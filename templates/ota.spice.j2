@@ -1,0 +1,112 @@
+{% import "devices.j2" as x -%}
+{% include "ota_input.spice.j2" %}
+
+.subckt ota_boostn sp sn op on ref vbp vbn vdd vss
+* pfet input pair
+{{ x.fet("XMT", "t vbp vdd vdd", d.bn_tail) }}
+{{ x.fet("XM1", "u1 sp t t", d.bn_in) }}
+{{ x.fet("XM2", "u2 sn t t", d.bn_in) }}
+* folding sources and cascodes
+{{ x.fet("XM5", "u1 vbn vss vss", d.bn_fold) }}
+{{ x.fet("XM6", "u2 vbn vss vss", d.bn_fold) }}
+{{ x.fet("XM7", "op ref u1 vss", d.bn_cas) }}
+{{ x.fet("XM8", "on ref u2 vss", d.bn_cas) }}
+{{ x.fet("XM9", "op cmb vdd vdd", d.bn_load) }}
+{{ x.fet("XM10", "on cmb vdd vdd", d.bn_load) }}
+* common-mode sense pairs
+{{ x.fet("XMA", "vdd op ta vss", d.bn_cm_in) }}
+{{ x.fet("XMB", "cmb ref ta vss", d.bn_cm_in) }}
+{{ x.fet("XMC", "vdd on tb vss", d.bn_cm_in) }}
+{{ x.fet("XMD", "cmb ref tb vss", d.bn_cm_in) }}
+{{ x.fet("XMTA", "ta vbn vss vss", d.bn_cm_tail) }}
+{{ x.fet("XMTB", "tb vbn vss vss", d.bn_cm_tail) }}
+{{ x.fet("XMX", "cmb cmb vdd vdd", d.bn_cm_diode) }}
+.ends ota_boostn
+
+.subckt ota_boostp sp sn op on ref vbp vbn vdd vss
+* nfet input pair
+{{ x.fet("XMT", "t vbn vss vss", d.bp_tail) }}
+{{ x.fet("XM1", "u1 sp t vss", d.bp_in) }}
+{{ x.fet("XM2", "u2 sn t vss", d.bp_in) }}
+* folding sources and cascodes
+{{ x.fet("XM5", "u1 vbp vdd vdd", d.bp_fold) }}
+{{ x.fet("XM6", "u2 vbp vdd vdd", d.bp_fold) }}
+{{ x.fet("XM7", "op ref u1 vdd", d.bp_cas) }}
+{{ x.fet("XM8", "on ref u2 vdd", d.bp_cas) }}
+{{ x.fet("XM9", "op cmb vss vss", d.bp_load) }}
+{{ x.fet("XM10", "on cmb vss vss", d.bp_load) }}
+* common-mode sense pairs
+{{ x.fet("XMA", "vss op ta ta", d.bp_cm_in) }}
+{{ x.fet("XMB", "cmb ref ta ta", d.bp_cm_in) }}
+{{ x.fet("XMC", "vss on tb tb", d.bp_cm_in) }}
+{{ x.fet("XMD", "cmb ref tb tb", d.bp_cm_in) }}
+{{ x.fet("XMTA", "ta vbp vdd vdd", d.bp_cm_tail) }}
+{{ x.fet("XMTB", "tb vbp vdd vdd", d.bp_cm_tail) }}
+{{ x.fet("XMX", "cmb cmb vss vss", d.bp_cm_diode) }}
+.ends ota_boostp
+
+.subckt ota_cmfb sp sn cmc vcm vbc phi1 phi2 vdd vss
+* clock complements
+{{ x.fet("XI1N", "p1b phi1 vss vss", d.inv_n) }}
+{{ x.fet("XI1P", "p1b phi1 vdd vdd", d.inv_p) }}
+{{ x.fet("XI2N", "p2b phi2 vss vss", d.inv_n) }}
+{{ x.fet("XI2P", "p2b phi2 vdd vdd", d.inv_p) }}
+* sense capacitors, top plate on cmc
+{{ x.cap("XCCP", "cmc sp", d.cc) }}
+{{ x.cap("XCCN", "cmc sn", d.cc) }}
+* switched capacitors
+{{ x.cap("XCSP", "bp ap", d.cs) }}
+{{ x.cap("XCSN", "bn an", d.cs) }}
+{%- for side in ["p", "n"] %}
+* phase 1 side {{ side }}, charge between vcm and vbc
+{{ x.fet("XS1N" ~ side, "a" ~ side ~ " phi1 vcm vss", d.sw_n) }}
+{{ x.fet("XS1P" ~ side, "a" ~ side ~ " p1b vcm vdd", d.sw_p) }}
+{{ x.fet("XS2N" ~ side, "b" ~ side ~ " phi1 vbc vss", d.sw_n) }}
+{{ x.fet("XS2P" ~ side, "b" ~ side ~ " p1b vbc vdd", d.sw_p) }}
+* phase 2 side {{ side }}, in parallel with the sense capacitor
+{{ x.fet("XS3N" ~ side, "a" ~ side ~ " phi2 s" ~ side ~ " vss", d.sw_n) }}
+{{ x.fet("XS3P" ~ side, "a" ~ side ~ " p2b s" ~ side ~ " vdd", d.sw_p) }}
+{{ x.fet("XS4N" ~ side, "b" ~ side ~ " phi2 cmc vss", d.sw_n) }}
+{{ x.fet("XS4P" ~ side, "b" ~ side ~ " p2b cmc vdd", d.sw_p) }}
+{%- endfor %}
+.ends ota_cmfb
+
+.subckt ota_bias vbp vbn vbc vbnc vbpc vdd vss
+* reference branch
+{{ x.res("XR", "vdd vbn vss", d.ref) }}
+{{ x.fet("XMR", "vbn vbn vss vss", d.ref_diode) }}
+* pfet bias
+{{ x.fet("XMS", "vbp vbn vss vss", d.pb_sink) }}
+{{ x.fet("XMP", "vbp vbp vdd vdd", d.pb_diode) }}
+* switched-capacitor CMFB bias
+{{ x.fet("XMCS", "vbc vbp vdd vdd", d.vbc_src) }}
+{{ x.fet("XMCD", "vbc vbc vss vss", d.vbc_diode) }}
+* booster references
+{{ x.fet("XMBS", "vbnc vbp vdd vdd", d.vbnc_src) }}
+{{ x.fet("XMBD", "vbnc vbnc vss vss", d.vbnc_diode) }}
+{{ x.fet("XMPS", "vbpc vbn vss vss", d.vbpc_sink) }}
+{{ x.fet("XMPD", "vbpc vbpc vdd vdd", d.vbpc_diode) }}
+.ends ota_bias
+
+.subckt ota vdd vss inp inn outp outn cmsp cmsn vcm phi1 phi2
+* input stage
+xin inp inn fp fn vbp vdd vss ota_input
+* top sources and pfet cascodes
+{{ x.fet("XMTP", "qp vbp vdd vdd", d.top) }}
+{{ x.fet("XMTN", "qn vbp vdd vdd", d.top) }}
+{{ x.fet("XMPCP", "outp bp_p qp vdd", d.pcas) }}
+{{ x.fet("XMPCN", "outn bp_n qn vdd", d.pcas) }}
+* nfet cascodes and folding sources
+{{ x.fet("XMNCP", "outp bn_p fp vss", d.ncas) }}
+{{ x.fet("XMNCN", "outn bn_n fn vss", d.ncas) }}
+{{ x.fet("XMFP", "fp vbn vss vss", d.fold) }}
+{{ x.fet("XMFN", "fn vbn vss vss", d.fold) }}
+{{ x.fet("XMFCP", "fp cmc vss vss", d.foldc) }}
+{{ x.fet("XMFCN", "fn cmc vss vss", d.foldc) }}
+* gain boosters
+xbn fp fn bn_p bn_n vbnc vbp vbn vdd vss ota_boostn
+xbp qp qn bp_p bp_n vbpc vbp vbn vdd vss ota_boostp
+* common-mode feedback and bias
+xcm cmsp cmsn cmc vcm vbc phi1 phi2 vdd vss ota_cmfb
+xbias vbp vbn vbc vbnc vbpc vdd vss ota_bias
+.ends ota

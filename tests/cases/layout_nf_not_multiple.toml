@@ -1,0 +1,14 @@
+# Input pair whose finger count cannot be split into four units
+kit = "sky130"
+
+[device.input]
+model = "pfet_01v8"
+w = 12.5
+l = 1.0
+nf = 6
+
+[device.tail]
+model = "pfet_01v8"
+w = 8.0
+l = 1.0
+nf = 16
