@@ -94,7 +94,8 @@ def evaluate(points, design):
     rows, flags = [], []
     for point, values in points.items():
         for path, role in STACK:
-            vds, vdsat = abs(values[path]["vds"]), abs(values[path]["vdsat"])
+            # ngspice reports both types with the sign of normal operation, so a reversed device goes negative
+            vds, vdsat = values[path]["vds"], abs(values[path]["vdsat"])
             margin = vds - vdsat
             flagged = margin < MARGIN_MIN
             rows.append({"point": point, "device": path, "role": role, "vds": vds, "vdsat": vdsat,
@@ -103,7 +104,7 @@ def evaluate(points, design):
                 flags.append(f"{path} at vod={point:g}: VDS - VDSAT = {margin * 1e3:.1f} mV, under {MARGIN_MIN * 1e3:.0f} mV")
         # The reference scales with the corner, so the tail is judged against its own mirror
         tail = values[TAIL[0]]
-        vsd, current = abs(tail["vds"]), abs(tail["id"]) * 1e6
+        vsd, current = tail["vds"], abs(tail["id"]) * 1e6
         mirrored = abs(values[REFERENCE[0]]["id"]) * 1e6 * ratio
         margin = vsd - abs(tail["vdsat"])
         fraction = current / mirrored

@@ -1,0 +1,167 @@
+Design review findings
+======================
+
+The plan of the integrator OTA was read for faults before any design work,
+and a second reading of the plan followed. This table keeps every finding
+with its failing case, the fix that the design carries, and the test or run
+that covers it. A run that belongs to a later build step names that step.
+Figures quoted here name the run that made them.
+
+Findings of the first reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 8 30 30 30
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 1
+     - Input common mode starved the tail
+     - high
+     - At 0.6 V input common mode the input device needs VSG = 1.06 V, so
+       the 100 uA tail keeps 0.14 V and delivers 58 uA to 75 uA.
+     - The input common mode was lowered, first to 0.3 V and then, after
+       case 1 of the second reading, to 0.15 V. The input pair's bodies are
+       tied to its common source, which removes the body effect from VSG.
+     - ``reiterativesizer op`` prints the tail's VSD and current at every
+       corner and flags a tail under 95 % of the current that its mirror
+       sets. Unit tests in ``tests/test_margins.py`` hold the flag at
+       94.9 % and 95.1 %.
+   * - 2
+     - Folding sources sat in triode
+     - high
+     - A folding source at gm/ID = 6.25 saturates near 0.40 V at 125 C,
+       but the folding net was held at 0.2 V, which costs about 20 dB.
+     - The folding net is set by booster N's reference ``vbnc`` to about
+       70 mV above the folding source's VDSAT at every locked corner, and
+       the top sources are held the same way through ``vbpc``.
+     - ``reiterativesizer op`` prints VDS minus VDSAT of every stack device
+       at the differential outputs 0 V, +0.8 V and -0.8 V and flags any
+       margin under 50 mV. The swing bench beside it comes with step 3.
+   * - 3
+     - Noise budget left out the current sources' flicker noise
+     - high
+     - The folding nfet of W = 7 um, L = 1 um at 80 uA shows 56 nV/rtHz at
+       its gate at 100 kHz, so the 12 nV/rtHz row was missed by 3.4 times.
+     - The hand-sized first cut draws the folding sources at W/L = 1 with
+       L = 8 um. It still misses the row (16.2 nV/rtHz at tt on the
+       schematic, ``signoff sim`` of the noise bench). The equation sizer of
+       step 4 sizes every current source by gate area from the tables.
+     - The noise bench at every corner now. The hand formula within 20 %
+       of the bench comes with step 4.
+   * - 4
+     - The count row needs about 95 dB across the swing
+     - high
+     - At 80 dB the integrator loses (C2/C1)·V/A per step, so the distance
+       from Eq. (2) is about 2.7 mV against a 0.78 mV limit.
+     - The boosters are folded cascodes of their own, which puts the centre
+       gain at 108.7 dB to 123.0 dB over the locked corners on the
+       schematic. The gain at the swing edges is measured by the swing
+       bench.
+     - The swing bench prints the gain at +0.8 V and -0.8 V (step 3). The
+       behavioural loop test at 80 dB comes with step 7 and the count bench
+       with step 6.
+   * - 5
+     - Offset and charge injection were multiplied by 32
+     - high
+     - 24 uV of systematic offset, or 1 fC of signal-dependent charge of
+       which 2.5 % reaches C2, fills the whole count limit.
+     - The count figure subtracts the zero-input distance, and the clocked
+       benches use advanced phases for bottom-plate sampling.
+     - The offset bench runs now, on the schematic with mismatch. The
+       extracted 10 uV check comes after the whole layout (step 8), the
+       ideal-amplifier count run with step 6.
+   * - 6
+     - Separate capacitor squares shifted the 2:1 ratio
+     - medium
+     - The MIM perimeter term shifts C1:C2 by 0.25 % to 0.4 %, which is
+       2 mV to 3 mV of V_count.
+     - C1 is drawn as two unit cells of C2 in every bench.
+     - The ideal-amplifier count run (step 6).
+   * - 7
+     - The cmloop probe could not break the CMFB loop
+     - high
+     - With the sense capacitors on the output nets inside the cell, a probe
+       at the output pins broke only the outer path.
+     - ``cmsp`` and ``cmsn`` are pins of their own. Every bench ties them to
+       the outputs, and the cmloop bench injects between them.
+     - cmloop at tt with Cc halved moves the crossover by about two times
+       (step 3).
+   * - 8
+     - Phase margin was measured only in the easier phase
+     - medium
+     - In the hold phase the feedback factor rises from 0.49 to 0.65 and
+       the crossover from 41 MHz to 65 MHz, so 60 degrees in the transfer
+       phase became 48 degrees.
+     - The loop and cmloop benches run both phases and report the lower
+       margin.
+     - The loop bench in both phases at tt and ff_cold (step 3).
+   * - 9
+     - The folding current was below the tail current
+     - medium
+     - A 0.5 V step steers the whole tail to one side, and a folding source
+       that sinks less cuts off its cascode and throws booster N out of
+       range.
+     - Each folding source carries 135 uA (100 uA from ``vbn`` and 35 uA
+       from ``cmc``) against the 120 uA tail, which is 12.5 % of margin
+       rather than 20 %, because the noise budget of the top sources limits
+       their current.
+     - The settle bench at ss_hot prints the folding nets and booster
+       outputs through the step (step 6).
+   * - 10
+     - The highest-current case was not a corner
+     - medium
+     - With res_xhigh_po at 0.68 of its typical value, a 1/R reference
+       takes a 305 uA design to 449 uA.
+     - The first cut keeps a supply-referenced reference, (VDD - VGS)/R, so
+       the supply current runs from 318 uA (ss_hot) to 559 uA (ff_cold) on
+       the schematic. A VGS/R reference was tried and dropped, because its
+       feedback device has no headroom under a pfet_01v8 diode at 1.62 V.
+     - The supply bench at ff, low R and C, 125 C and 1.98 V, in the
+       crossing study (step 10).
+   * - 11
+     - No planned fault entry caught the booster-tail patch
+     - high
+     - A booster tail at a tenth of its width leaves the centre gain above
+       80 dB and the settling inside its limit.
+     - The patch gets entries for dc_gain, swing and count_error, and every
+       net that a bench touches is labelled in the top cell.
+     - The fault entries come with step 5, each result measured and
+       written down.
+   * - 12
+     - The CI budget understated the tables
+     - low
+     - The device tables take about 8 minutes on 2 cores, not 2.
+     - The CI budget counts 8 minutes for them.
+     - ``.ci/run`` timed with the tables in place (step 2).
+
+Findings of the second reading
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 8 30 30 30
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 2.1
+     - The crossing study passes an amplifier starved at ss, -40 C and 1.62 V
+     - high
+     - At 0.3 V input common mode the tail keeps 0.146 V, 26 mV above its
+       VDSAT, and delivers 92.1 % of its mirror's current
+       (``reiterativesizer op --corner ss_hot --temp -40 --vdd 1.62 --vicm 0.3``).
+       The supply bench alone would pass it.
+     - The input common mode is 0.15 V. The same run then gives the tail
+       0.294 V, 174 mV above VDSAT, and 96.0 % of its mirror's current.
+     - The same operating-point run at that crossing. The crossing study
+       (step 10) runs openloop, swing and the clocked settle bench there,
+       with the output common mode checked.

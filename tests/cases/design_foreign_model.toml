@@ -1,0 +1,11 @@
+kit = "sky130"
+
+[conditions]
+vicm = 0.15
+vcm_ratio = 0.5
+
+[device.input]
+model = "pfet_g5v0d10v5"
+w = 12.5
+l = 1.0
+nf = 16

@@ -1,0 +1,3 @@
+kit = "sky130"
+[conditions
+vicm = 0.15

@@ -1,0 +1,122 @@
+"""Operating-point margin report"""
+import os
+import re
+from pathlib import Path
+
+import pytest
+
+from reiterativesizer import corners
+from reiterativesizer.design import load
+from reiterativesizer.margins import MARGIN_MIN, STACK, MarginError, evaluate, format_report, parse, worst
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+DESIGN = load(ROOT / "design" / "ota_hand.toml")
+EXPECTED = [path for path, _ in STACK] + ["xin.xmt", "xbias.xmp"]
+LOG = (CASES / "op_tt.log").read_text()
+
+
+def set_value(text, path, quantity, value, point="0.0"):
+    """Replace one printed value at one point of the captured log."""
+    head, _, rest = text.partition(f"point {point}\n")
+    block, marker, tail = rest.partition("\npoint ")
+    pattern = rf"(@m\.xdut\.{re.escape(path)}\.msky130_fd_pr__\w+\[{quantity}\] = )\S+"
+    block, count = re.subn(pattern, rf"\g<1>{value!r}", block)
+    assert count == 1
+    return head + f"point {point}\n" + block + marker + tail
+
+
+def vdsat_of(path, point=0.0):
+    return parse(LOG, EXPECTED)[point][path]["vdsat"]
+
+
+def flags_for(text):
+    return evaluate(parse(text, EXPECTED), DESIGN)[1]
+
+
+def test_the_captured_tt_point_has_no_flag():
+    rows, flags = evaluate(parse(LOG, EXPECTED), DESIGN)
+    print(format_report("tt", rows, flags))
+    assert len(rows) == 3 * (len(STACK) + 1)
+    assert flags == []
+
+
+def test_a_device_one_millivolt_past_its_margin_is_flagged():
+    vds = vdsat_of("xmfp") + MARGIN_MIN - 0.001
+    flags = flags_for(set_value(LOG, "xmfp", "vds", vds))
+    print(flags)
+    assert len(flags) == 1 and flags[0].startswith("xmfp at vod=0")
+
+
+def test_a_device_one_millivolt_inside_its_margin_is_not_flagged():
+    vds = vdsat_of("xmfp") + MARGIN_MIN + 0.001
+    assert flags_for(set_value(LOG, "xmfp", "vds", vds)) == []
+
+
+def test_a_reversed_device_is_flagged():
+    flags = flags_for(set_value(LOG, "xmncp", "vds", -0.2))
+    assert any(flag.startswith("xmncp") for flag in flags)
+
+
+@pytest.mark.parametrize("first, second", [("xmtp", "xmfn"), ("xmfn", "xmtp")])
+def test_the_worst_of_two_unequal_margins_is_reported_in_either_order(first, second):
+    text = set_value(LOG, first, "vds", vdsat_of(first) + 0.060)
+    text = set_value(text, second, "vds", vdsat_of(second) + 0.055)
+    rows, flags = evaluate(parse(text, EXPECTED), DESIGN)
+    low = worst(rows)
+    print(f"{first} at 60 mV, {second} at 55 mV: worst {low['device']}")
+    assert low["device"] == second and low["point"] == 0.0
+    assert abs(low["margin"] - 0.055) < 1e-9
+    assert flags == []
+
+
+def test_a_tail_under_95_percent_of_its_mirror_is_flagged_and_one_over_is_not():
+    values = parse(LOG, EXPECTED)[0.0]
+    mirrored = abs(values["xbias.xmp"]["id"]) * DESIGN["elements"]["tail"]["nf"] / DESIGN["elements"]["pb_diode"]["nf"]
+    low = flags_for(set_value(LOG, "xin.xmt", "id", 0.949 * mirrored))
+    high = flags_for(set_value(LOG, "xin.xmt", "id", 0.951 * mirrored))
+    print(low, high)
+    assert len(low) == 1 and low[0].startswith("tail at vod=0")
+    assert high == []
+
+
+@pytest.mark.parametrize("damage, words", [
+    (lambda text: text.replace("[vdsat] = 1.", "[vdsat] = x.", 1), "not a number"),
+    (lambda text: text.replace("@m.xdut.xmtp.msky130_fd_pr__pfet_01v8[vds] =", "@m.xdut.xmtp.msky130_fd_pr__pfet_01v8[vds] ~", 1), "cannot read"),
+    (lambda text: "\n".join(line for line in text.splitlines() if "xmfcn" not in line) + "\n", "xmfcn"),
+    (lambda text: text.replace("\nend", "\n"), "did not finish"),
+    (lambda text: "", "did not finish"),
+    (lambda text: "end\n", "no point"),
+])
+def test_a_garbled_or_cut_log_fails(damage, words):
+    with pytest.raises(MarginError) as err:
+        parse(damage(LOG), EXPECTED)
+    print(err.value)
+    assert words in str(err.value)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(MarginError):
+        worst([])
+
+
+def test_a_corner_outside_the_specification_is_refused():
+    with pytest.raises(corners.CornerError, match="not in the specification"):
+        corners.get("ss_cold")
+
+
+def test_a_specification_for_another_kit_is_refused():
+    with pytest.raises(corners.CornerError, match="nokit"):
+        corners.load(CASES / "limits_nokit.toml")
+
+
+def test_a_missing_specification_fails(tmp_path):
+    with pytest.raises(corners.CornerError, match="not found"):
+        corners.load(tmp_path / "absent.toml")
+
+
+def test_the_corner_header_names_the_corner_files():
+    header = corners.model_header(corners.get("ss_hot"), os.environ["PDK_ROOT"])
+    print(header)
+    assert "parameters_fet_ss.spice" in header and "res_high__cap_high.spice" in header
+    assert ".temp 125" in header and ".param vdd=1.62" in header

@@ -1,0 +1,80 @@
+# reiterativesizer
+
+reiterativesizer sizes, draws and proves the integrator amplifier of an extended-counting A/D converter on SKY130. The amplifier is a fully differential folded cascode with a pfet_01v8 input pair, two gain boosters and a switched-capacitor common-mode feedback loop, after the operational amplifier of Rombouts and Weyten ("A versatile Nyquist-rate A/D converter with 16–18 bit performance for sensor readout applications", Section 5). The tool renders its netlist from a design file, simulates it in ngspice, draws it with laygo2 and hands it to the sign-off command.
+
+## Getting started
+
+You need a machine with ngspice 45, Magic, Netgen, KLayout, Python 3.11 and the sky130A process kit under `$PDK_ROOT`. You also need `signoff`, the sign-off command that judges the project's layouts, netlists and benches. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`.
+
+Two commands do all the set-up and work:
+
+| command | what it does |
+|---|---|
+| `make` | creates `.venv` and installs the package, renders a fresh netlist into `build/netlist/`, draws `build/gds/ota_input.gds`, then runs `signoff run signoff/ota.toml` |
+| `make test` | creates `.venv` if needed and runs the unit tests with pytest |
+
+`make` prints the render and layout steps, then the sign-off report, one line per check group with its items, and ends with the verdict. The sign-off writes `build/signoff/ota/report.json` with every figure, the logs of each tool, and `spec/table.md` and `spec/values.csv` with the specification table.
+
+## The design file
+
+The hand-sized first cut lives in `design/ota_hand.toml`. Every device has a model, a finger width `w` and length `l` in micrometres and a finger count `nf`. The netlist and the layout both read their sizes from this file, so a change of size is made there and nowhere else. After a change, update the committed netlists:
+
+```
+make render
+```
+
+This writes `netlist/ota.spice` and `netlist/ota_input.spice`, whose first lines name their generator. The sign-off's rebuilt check fails when the committed netlists differ from a fresh render.
+
+The operating conditions of the first cut are:
+
+| quantity | value |
+|---|---|
+| input common mode | 0.15 V |
+| output common mode | 0.5·VDD (`vcm`) |
+| tail current | 120 µA |
+| folding source current | 135 µA per side, 35 µA of it from `cmc` |
+| top source current | 75 µA per side |
+
+The input common mode is 0.15 V rather than 0.3 V, because at ss, -40 °C and 1.62 V a 0.3 V input common mode leaves the tail only 0.146 V (see `doc/design_review.rst`).
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `reiterativesizer render [--design FILE] [--out DIR]` | renders the netlists from a design file |
+| `reiterativesizer op --corner NAME [--temp C] [--vdd V] [--vicm V]` | runs the operating point with the output held at 0 V, +0.8 V and -0.8 V differential, and prints VDS minus VDSAT of every stack device and the tail's VSD and current |
+
+The op command flags every stack device with less than 50 mV of margin and a tail that carries less than 95 % of the current that its mirror sets. It exits with 1 when it flags anything, and writes its deck, log and report to `build/op/CORNER/`. The corners are read from `signoff/ota.limits.toml`, and `--temp` and `--vdd` move one corner to a crossing, for example:
+
+```
+reiterativesizer op --corner ss_hot --temp -40 --vdd 1.62
+```
+
+## Benches
+
+The benches in `benches/` are plain ngspice decks that the sign-off runs at every corner. Each instantiates `ota` as `xdut` and prints its figures as `name = value`.
+
+| bench | figures |
+|---|---|
+| `openloop.sp` | `gain_db`, the differential gain at 1 Hz with a DC servo on the input |
+| `noise.sp` | `vn_100k_nv` and `vn_10_nv`, the input-referred density in nV/√Hz |
+| `supply.sp` | `idd_ua`, the quiescent current from `vdd` |
+| `offset.sp` | `vos_mv`, the input offset of one mismatch sample |
+
+The switched-capacitor CMFB has no DC path, so every bench holds `cmc` through a 1 GH inductor from a source at the loop's DC equilibrium, V(cmc) = V(ocm) - V(vcm) + V(vbc). You can run one bench while designing:
+
+```
+signoff sim signoff/ota.toml noise --schematic --corner ss_hot
+```
+
+## Layout
+
+`python -m reiterativesizer.layout design/ota_hand.toml build/gds` draws cell `ota_input`, the input pair as a common-centroid array inside an n-well guard ring, with its tail. The drawing uses laygo2 on the project's own SKY130 layers, rules and grids in `src/reiterativesizer/tech.py`. DRC, LVS and extraction are the sign-off's.
+
+## Packages
+
+The package needs numpy, scipy, pandas, jinja2, spicelib, laygo2 and matplotlib, and pytest for the tests. All are installed from PyPI into `.venv` by `make`.
+
+## Open items
+
+`signoff/pending` lists every specification row that is not met yet and every cell, bench and fault that is not built yet, each with its reason. CI prints it after the sign-off verdict.
