@@ -43,19 +43,19 @@ class Rules:
 
     nwell_width: int = 840  # nwell.1
     nwell_space: int = 1270  # nwell.2a
-    nwell_enclose_pdiff: int = 180  # difftap.8
-    nwell_enclose_ntap: int = 180  # difftap.10
-    ptap_space_nwell: int = 130  # difftap.11
-    diff_width: int = 150  # difftap.1
-    difftap_space: int = 270  # difftap.3
+    nwell_enclose_pdiff: int = 180  # diff/tap.8
+    nwell_enclose_ntap: int = 180  # diff/tap.10
+    ptap_space_nwell: int = 130  # diff/tap.11
+    diff_width: int = 150  # diff/tap.1
+    difftap_space: int = 270  # diff/tap.3
     tap_enclose_licon: int = 120  # licon.7
     poly_width: int = 150  # poly.1a
     poly_space: int = 210  # poly.2
     poly_space_diff: int = 75  # poly.4
     diff_past_gate: int = 250  # poly.7
     poly_past_gate: int = 130  # poly.8
-    implant_width: int = 380  # nsd.1, psd.1
-    implant_space: int = 380  # nsd.2, psd.2
+    implant_width: int = 380
+    implant_space: int = 380
     implant_enclose_diff: int = 125  # nsd.5a, psd.5a
     licon_size: int = 170  # licon.1
     licon_space: int = 170  # licon.2
@@ -65,7 +65,7 @@ class Rules:
     poly_enclose_licon_end: int = 80  # licon.8a
     licon_space_gate: int = 55  # licon.11
     poly_licon_space_pdiff: int = 235  # licon.9
-    npc_enclose_licon: int = 100  # licon.15
+    npc_enclose_licon: int = 100
     npc_width: int = 270  # npc.1
     npc_space: int = 270  # npc.2
     li_width: int = 170  # li.1

@@ -1,6 +1,10 @@
 # Input pair whose finger count cannot be split into four units
 kit = "sky130"
 
+[conditions]
+vicm = 0.15
+vcm_ratio = 0.5
+
 [device.input]
 model = "pfet_01v8"
 w = 12.5

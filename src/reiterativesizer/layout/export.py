@@ -51,6 +51,7 @@ def export(design, path, cellname):
     cell = library.new_cell(cellname)
     scale = DBU_UM
 
+    # Write pins as a pin shape with its label, then texts, then drawn shapes
     for _, obj in design.items():
         if isinstance(obj, physical.Pin):
             corners = np.sort(np.asarray(obj.xy), axis=0)
@@ -69,6 +70,7 @@ def export(design, path, cellname):
             layer, datatype = layer_pair([name, purpose])
             cell.add(gdstk.rectangle(tuple(corners[0] * scale), tuple(corners[1] * scale), layer=layer, datatype=datatype))
 
+    # Save the library
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(path))

@@ -6,7 +6,7 @@ import laygo2.object.database
 import laygo2.object.physical
 import laygo2.object.template
 
-from reiterativesizer.tech import PITCHES, RULES, contact_row, snap
+from reiterativesizer.tech import GRID, PITCHES, RULES, contact_row, snap
 
 IMPLANT = {"pfet": "psdm", "nfet": "nsdm", "ntap": "nsdm", "ptap": "psdm"}
 
@@ -65,8 +65,9 @@ class MosGeometry:
         self.pitch = self.l + self.sd
         half_wire = PITCHES.wire1 // 2
 
-        # source and drain contacts
-        self.sd_licon = contact_row(0, self.w, RULES.licon_size, RULES.licon_space, 100)
+        # Stack the source and drain contacts
+        self.inset = RULES.li_enclose_licon_end + 20
+        self.sd_licon = contact_row(0, self.w, RULES.licon_size, RULES.licon_space, self.inset)
         li_bottom = self.sd_licon[0] - RULES.li_enclose_licon_end
         li_top = self.sd_licon[-1] + RULES.licon_size + RULES.li_enclose_licon_end
         self.sd_li = (li_bottom, li_top)
@@ -76,8 +77,8 @@ class MosGeometry:
             self.sd_mcon[-1] + RULES.mcon_size + RULES.met1_enclose_mcon_end,
         )
 
-        # gate bar stack
-        bar_enclose = 100
+        # Stack the gate bar above the diffusion
+        bar_enclose = RULES.poly_enclose_licon_end + 20
         licon_gap = max(RULES.poly_licon_space_pdiff, self.sd_met1[1] - self.w + RULES.met1_space + half_wire - RULES.licon_size // 2)
         self.bar_licon = snap(self.w + licon_gap)
         self.bar_poly = (self.bar_licon - bar_enclose, self.bar_licon + RULES.licon_size + bar_enclose)
@@ -95,6 +96,10 @@ class MosGeometry:
         left = index * self.pitch + self.sd // 2
         return left, left + self.l
 
+    def gate_center(self, index):
+        left, _ = self.gate_x(index)
+        return left + self.l // 2 - (self.l // 2) % GRID
+
 
 def mos_elements(kind, w, l, nf, tie=None):
     """Shapes and pins of a transistor row (tie = "left" or "right" shorts the gate to that end stripe)"""
@@ -103,17 +108,17 @@ def mos_elements(kind, w, l, nf, tie=None):
     elements = []
     pins = {}
 
-    # diffusion and implant
+    # Draw the diffusion and implant
     x_left, x_right = -sd // 2, nf * pitch + sd // 2
     elements.append(rect("diff", x_left, 0, x_right, geometry.w))
     grow = RULES.implant_enclose_diff
     elements.append(rect(IMPLANT[kind], x_left - grow, -grow, x_right + grow, geometry.w + grow))
 
-    # source and drain stripes
+    # Draw the source and drain stripes
     half_wire = PITCHES.wire1 // 2
     for index in range(nf + 1):
         x = geometry.stripe_x(index)
-        for cut in contact_column(x, 0, geometry.w, RULES.licon_size, RULES.licon_space, 100):
+        for cut in contact_column(x, 0, geometry.w, RULES.licon_size, RULES.licon_space, geometry.inset):
             elements.append(rect("licon", *cut))
         elements.append(rect("li", x - RULES.li_width // 2, geometry.sd_li[0], x + RULES.li_width // 2, geometry.sd_li[1]))
         for bottom in geometry.sd_mcon:
@@ -121,21 +126,22 @@ def mos_elements(kind, w, l, nf, tie=None):
         elements.append(rect("met1", x - half_wire, geometry.sd_met1[0], x + half_wire, geometry.sd_met1[1]))
         pins[f"sd{index}"] = pin("met1", x - half_wire, geometry.sd_met1[0], x + half_wire, geometry.sd_met1[1], f"sd{index}")
 
-    # gate fingers
+    # Draw the gate fingers
     for index in range(nf):
         left, right = geometry.gate_x(index)
         elements.append(rect("poly", left, geometry.bottom, right, geometry.bar_poly[1]))
 
-    # gate bar with its contacts
+    # Draw the gate bar with its contacts
     first_left, _ = geometry.gate_x(0)
     _, last_right = geometry.gate_x(nf - 1)
-    licon_x = [sum(geometry.gate_x(index)) // 2 for index in range(nf)]
+    licon_x = [geometry.gate_center(index) for index in range(nf)]
     half_cut = RULES.licon_size // 2
     overhang = max(0, RULES.poly_enclose_licon - (geometry.l - RULES.licon_size) // 2)
     elements.append(rect("poly", first_left - overhang, geometry.bar_poly[0], last_right + overhang, geometry.bar_poly[1]))
     for x in licon_x:
         elements.append(rect("licon", x - half_cut, geometry.bar_licon, x + half_cut, geometry.bar_licon + RULES.licon_size))
         elements.append(rect("mcon", x - half_cut, geometry.bar_licon, x + half_cut, geometry.bar_licon + RULES.mcon_size))
+
     # Run the nitride cut from end stripe to end stripe so that abutted rows merge it.
     npc = RULES.npc_enclose_licon
     npc_left = min(geometry.stripe_x(0), licon_x[0] - half_cut - npc)
@@ -147,7 +153,7 @@ def mos_elements(kind, w, l, nf, tie=None):
     bar_left = licon_x[0] - half_cut - met1_end
     bar_right = licon_x[-1] + half_cut + met1_end
 
-    # dummy gate tie to an end stripe
+    # Tie a dummy gate to an end stripe
     if tie is not None:
         x = geometry.stripe_x(0 if tie == "left" else nf)
         bar_left, bar_right = min(bar_left, x - half_wire), max(bar_right, x + half_wire)
@@ -177,9 +183,12 @@ def mos_template(kind):
 
 def tap_strip(kind, x0, y0, x1, y1, metal=True, contacts=None):
     """Shapes of one straight tap strip; contacts limits the span that gets cuts"""
+    # Draw the tap and implant
     elements = [rect("tap", x0, y0, x1, y1)]
     grow = RULES.implant_enclose_diff
     elements.append(rect(IMPLANT[kind], x0 - grow, y0 - grow, x1 + grow, y1 + grow))
+
+    # Draw the contacts and li along the strip
     horizontal = (x1 - x0) >= (y1 - y0)
     start, stop = contacts if contacts is not None else ((x0, x1) if horizontal else (y0, y1))
     center = (y0 + y1) // 2 if horizontal else (x0 + x1) // 2
@@ -195,6 +204,8 @@ def tap_strip(kind, x0, y0, x1, y1, metal=True, contacts=None):
         elements.append(rect("li", center - li_side, span[0], center + li_side, span[1]))
     if not metal:
         return elements
+
+    # Draw the met1 strap
     mcons = place(center, start, stop, RULES.mcon_size, RULES.mcon_space, RULES.tap_enclose_licon)
     elements += [rect("mcon", *cut) for cut in mcons]
     half_wire = PITCHES.wire2 // 2
@@ -249,13 +260,14 @@ def via_elements(cut_layer, bottom, top, size, bottom_enclosure, top_enclosure):
     ]
 
 
-def via_template(name, elements):
-    def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
-        return virtual(name, via_name, elements, {}, transform, [0, 0])
+def via_template(cellname, elements):
+    """laygo2 template of a via centered on its origin"""
 
-    via_name = name
+    def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+        return virtual(name, cellname, elements, {}, transform, [0, 0])
+
     return laygo2.object.template.UserDefinedTemplate(
-        name=name, bbox_func=lambda params: np.array([[0, 0], [0, 0]]), pins_func=lambda params: {}, generate_func=generate
+        name=cellname, bbox_func=lambda params: np.array([[0, 0], [0, 0]]), pins_func=lambda params: {}, generate_func=generate
     )
 
 

@@ -69,11 +69,13 @@ signoff sim signoff/ota.toml noise --schematic --corner ss_hot
 
 ## Layout
 
-`python -m reiterativesizer.layout design/ota_hand.toml build/gds` draws cell `ota_input`, the input pair as a common-centroid array inside an n-well guard ring, with its tail. The drawing uses laygo2 on the project's own SKY130 layers, rules and grids in `src/reiterativesizer/tech.py`. DRC, LVS and extraction are the sign-off's.
+`python -m reiterativesizer.layout design/ota_hand.toml build/gds` draws cell `ota_input`, the input pair with its tail. The pair is a common-centroid array (ABBA over BAAB) of four-finger units that share their source diffusion, with a dummy finger at each row end, inside an n-tap guard ring on the common source. The tail sits in its own n-well on `vdd`, and a p-tap ring on `vss` surrounds both. Every port is labelled on metal.
+
+The templates, grids, placement, routing and vias are laygo2's, on the project's own SKY130 layers, rules and grids in `src/reiterativesizer/tech.py`. laygo2's GDS exporters need gdspy and drop text labels, so a small exporter in `src/reiterativesizer/layout/export.py` writes the GDS with gdstk instead. The generator refuses an input finger count that is not a multiple of 8 and an odd tail finger count. DRC, LVS and extraction are the sign-off's.
 
 ## Packages
 
-The package needs numpy, scipy, pandas, jinja2, spicelib, laygo2 and matplotlib, and pytest for the tests. All are installed from PyPI into `.venv` by `make`.
+The package needs numpy, scipy, pandas, jinja2, spicelib, laygo2, matplotlib and gdstk, and pytest for the tests. All are installed from PyPI into `.venv` by `make`. gdstk stands in for gdspy, which laygo2's own GDS writer would need.
 
 ## Open items
 
