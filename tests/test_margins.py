@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 DESIGN = load(ROOT / "design" / "ota_hand.toml")
 EXPECTED = [path for path, _ in STACK] + ["xin.xmt", "xbias.xmp"]
-LOG = (CASES / "op_tt.log").read_text()
+LOG = (CASES / "op_tt.txt").read_text()
 
 
 def set_value(text, path, quantity, value, point="0.0"):
