@@ -29,9 +29,11 @@ alterparam vod={{ vod }}
 reset
 op
 echo "point {{ vod }}"
-print v(outp) v(outn)
+print v(vdd) v(outp) v(outn) v(xdut.qp) v(xdut.qn) v(xdut.fp) v(xdut.fn) v(xdut.xin.cs)
 {%- for dev in devices %}
-print @m.xdut.{{ dev.path }}.msky130_fd_pr__{{ dev.model }}[vds] @m.xdut.{{ dev.path }}.msky130_fd_pr__{{ dev.model }}[vdsat] @m.xdut.{{ dev.path }}.msky130_fd_pr__{{ dev.model }}[id]
+{%- for quantity in quantities %}
+print @m.xdut.{{ dev.path }}.msky130_fd_pr__{{ dev.model }}[{{ quantity }}]
+{%- endfor %}
 {%- endfor %}
 {%- endfor %}
 echo "end"

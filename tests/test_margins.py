@@ -120,3 +120,47 @@ def test_the_corner_header_names_the_corner_files():
     print(header)
     assert "parameters_fet_ss.spice" in header and "res_high__cap_high.spice" in header
     assert ".temp 125" in header and ".param vdd=1.62" in header
+
+
+def node_voltages(text):
+    """Node voltages printed at each point of an op log"""
+    points, current = {}, None
+    for line in text.splitlines():
+        found = re.match(r"^point\s+(\S+)$", line.strip())
+        if found:
+            current = points.setdefault(float(found[1]), {})
+        found = re.match(r"^v\(([\w.]+)\)\s*=\s*(\S+)$", line.strip())
+        if found and current is not None:
+            current[found[1]] = float(found[2])
+    return points
+
+
+def test_margins_agree_with_node_voltages_and_a_hand_vdsat(tmp_path):
+    from reiterativesizer.margins import run_report
+    status = run_report("tt", ROOT / "design" / "ota_hand.toml", ROOT / "netlist" / "ota.spice", tmp_path)
+    text = (tmp_path / "tt" / "op.log").read_text()
+    values, nodes = parse(text, EXPECTED), node_voltages(text)
+    print(f"op at tt exited {status}")
+
+    # Terminal voltages of each device from the node voltages of the same run
+    for point, at in nodes.items():
+        supply, cs = at["vdd"], at["xdut.xin.cs"]
+        expected = {
+            "xmtp": supply - at["xdut.qp"], "xmtn": supply - at["xdut.qn"],
+            "xmpcp": at["xdut.qp"] - at["outp"], "xmpcn": at["xdut.qn"] - at["outn"],
+            "xmncp": at["outp"] - at["xdut.fp"], "xmncn": at["outn"] - at["xdut.fn"],
+            "xmfp": at["xdut.fp"], "xmfn": at["xdut.fn"], "xmfcp": at["xdut.fp"], "xmfcn": at["xdut.fn"],
+            "xin.xmt": supply - cs,
+        }
+        for path, vds in expected.items():
+            got = values[point][path]["vds"]
+            print(f"vod={point:g} {path}: report {got:.4f} V, nodes {vds:.4f} V")
+            assert abs(got - vds) < 1e-3
+
+    # VDSAT against the hand estimate 2 ID/gm, which a factor of 2 would leave
+    for path in EXPECTED:
+        device = values[0.0][path]
+        hand = 2 * abs(device["id"]) / abs(device["gm"])
+        ratio = abs(device["vdsat"]) / hand
+        print(f"{path}: VDSAT {abs(device['vdsat']) * 1e3:.0f} mV, 2 ID/gm {hand * 1e3:.0f} mV, ratio {ratio:.2f}")
+        assert 0.6 < ratio < 1.4

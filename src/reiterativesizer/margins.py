@@ -23,7 +23,7 @@ STACK = (
 )
 TAIL = ("xin.xmt", "tail")
 REFERENCE = ("xbias.xmp", "pb_diode")
-QUANTITIES = ("vds", "vdsat", "id")
+QUANTITIES = ("vds", "vdsat", "id", "gm")
 LINE = re.compile(r"^@m\.xdut\.([\w.]+)\.msky130_fd_pr__\w+\[(\w+)\]\s*=\s*(\S+)\s*$")
 POINT = re.compile(r"^point\s+(\S+)\s*$")
 
@@ -166,7 +166,7 @@ def run_report(corner_name, design_path, netlist, out_dir, limits=corners.LIMITS
     deck = environment().get_template("op.spice.j2").render(
         corner=corner, header=corners.model_header(corner, pdk_root), netlist=netlist,
         vicm=design["conditions"]["vicm"] if vicm is None else vicm, kcm=design["conditions"]["vcm_ratio"],
-        points=POINTS, devices=found)
+        points=POINTS, devices=found, quantities=QUANTITIES)
     (folder / "op.sp").write_text(deck)
     print(f"running the operating point at {label} in {folder}", flush=True)
     env = dict(os.environ, OMP_NUM_THREADS="1")
