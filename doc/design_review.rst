@@ -49,9 +49,11 @@ Findings of the first reading
      - The folding nfet of W = 7 um, L = 1 um at 80 uA shows 56 nV/rtHz at
        its gate at 100 kHz, so the 12 nV/rtHz row was missed by 3.4 times.
      - The hand-sized first cut draws the folding sources at W/L = 1 with
-       L = 8 um. It still misses the row (16.2 nV/rtHz at tt on the
-       schematic, ``signoff sim`` of the noise bench). The equation sizer of
-       step 4 sizes every current source by gate area from the tables.
+       L = 8 um and the top sources at L = 2 um. It still misses the row,
+       with 15.3 nV/rtHz at tt and 21.8 nV/rtHz at ss_hot on the schematic
+       (``signoff sim signoff/ota.toml noise --schematic``). The equation
+       sizer of step 4 sizes every current source by gate area from the
+       tables.
      - The noise bench at every corner now. The hand formula within 20 %
        of the bench comes with step 4.
    * - 4
@@ -60,8 +62,8 @@ Findings of the first reading
      - At 80 dB the integrator loses (C2/C1)·V/A per step, so the distance
        from Eq. (2) is about 2.7 mV against a 0.78 mV limit.
      - The boosters are folded cascodes of their own, which puts the centre
-       gain at 108.7 dB to 123.0 dB over the locked corners on the
-       schematic. The gain at the swing edges is measured by the swing
+       gain at 108.7 dB to 120.0 dB over the locked corners on the
+       schematic (``signoff sim signoff/ota.toml openloop --schematic``). The gain at the swing edges is measured by the swing
        bench.
      - The swing bench prints the gain at +0.8 V and -0.8 V (step 3). The
        behavioural loop test at 80 dB comes with step 7 and the count bench
@@ -119,8 +121,8 @@ Findings of the first reading
      - With res_xhigh_po at 0.68 of its typical value, a 1/R reference
        takes a 305 uA design to 449 uA.
      - The first cut keeps a supply-referenced reference, (VDD - VGS)/R, so
-       the supply current runs from 318 uA (ss_hot) to 559 uA (ff_cold) on
-       the schematic. A VGS/R reference was tried and dropped, because its
+       the supply current runs from 321 uA (ss_hot) to 565 uA (ff_cold) on
+       the schematic (``signoff sim signoff/ota.toml supply --schematic``). A VGS/R reference was tried and dropped, because its
        feedback device has no headroom under a pfet_01v8 diode at 1.62 V.
      - The supply bench at ff, low R and C, 125 C and 1.98 V, in the
        crossing study (step 10).
@@ -156,12 +158,19 @@ Findings of the second reading
    * - 2.1
      - The crossing study passes an amplifier starved at ss, -40 C and 1.62 V
      - high
-     - At 0.3 V input common mode the tail keeps 0.146 V, 26 mV above its
-       VDSAT, and delivers 92.1 % of its mirror's current
+     - At 0.3 V input common mode the tail keeps 0.145 V, 27 mV above its
+       VDSAT, and delivers 94.6 % of its mirror's current
        (``reiterativesizer op --corner ss_hot --temp -40 --vdd 1.62 --vicm 0.3``).
-       The supply bench alone would pass it.
-     - The input common mode is 0.15 V. The same run then gives the tail
-       0.294 V, 174 mV above VDSAT, and 96.0 % of its mirror's current.
-     - The same operating-point run at that crossing. The crossing study
-       (step 10) runs openloop, swing and the clocked settle bench there,
-       with the output common mode checked.
+       The drawn input stage alone gives 91.4 % of its 120 uA
+       (``signoff sim signoff/ota.toml tail --schematic --corner ss_hot --at
+       temp=-40 --at vdd=1.62 --at vicm=0.3``). The supply bench alone would
+       pass it.
+     - The input common mode is 0.15 V, and the pfet current sources are
+       drawn at L = 2 um, which halves their channel-length modulation. The
+       same operating-point run then gives the tail 0.293 V, 175 mV above
+       VDSAT, and 98.0 % of its mirror's current.
+     - The row ``tail_cold`` of ``signoff/ota.toml`` holds the extracted
+       input stage to 95 % of its 120 uA at ss, -40 C and 1.62 V, and read
+       97.8 % in `signoff run signoff/ota.toml`. The crossing study (step 10) runs openloop,
+       swing and the clocked settle bench there, with the output common
+       mode checked.
