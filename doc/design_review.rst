@@ -50,7 +50,7 @@ Findings of the first reading
        its gate at 100 kHz, so the 12 nV/rtHz row was missed by 3.4 times.
      - The hand-sized first cut draws the folding sources at W/L = 1 with
        L = 8 um and the top sources at L = 2 um. It still misses the row,
-       with 15.3 nV/rtHz at tt and 21.8 nV/rtHz at ss_hot on the schematic
+       with 15.8 nV/rtHz at tt and 22.3 nV/rtHz at ss_hot on the schematic
        (``signoff sim signoff/ota.toml noise --schematic``). The equation
        sizer of step 4 sizes every current source by gate area from the
        tables.
@@ -62,7 +62,7 @@ Findings of the first reading
      - At 80 dB the integrator loses (C2/C1)·V/A per step, so the distance
        from Eq. (2) is about 2.7 mV against a 0.78 mV limit.
      - The boosters are folded cascodes of their own, which puts the centre
-       gain at 108.7 dB to 120.0 dB over the locked corners on the
+       gain at 104.8 dB to 118.5 dB over the locked corners on the
        schematic (``signoff sim signoff/ota.toml openloop --schematic``). The gain at the swing edges is measured by the swing
        bench.
      - The swing bench prints the gain at +0.8 V and -0.8 V (step 3). The
@@ -109,7 +109,7 @@ Findings of the first reading
      - A 0.5 V step steers the whole tail to one side, and a folding source
        that sinks less cuts off its cascode and throws booster N out of
        range.
-     - Each folding source carries 135 uA (100 uA from ``vbn`` and 35 uA
+     - Each folding source carries 135 uA (120 uA from ``vbn`` and 15 uA
        from ``cmc``) against the 120 uA tail, which is 12.5 % of margin
        rather than 20 %, because the noise budget of the top sources limits
        their current.
@@ -121,11 +121,14 @@ Findings of the first reading
      - With res_xhigh_po at 0.68 of its typical value, a 1/R reference
        takes a 305 uA design to 449 uA.
      - The first cut keeps a supply-referenced reference, (VDD - VGS)/R, so
-       the supply current runs from 321 uA (ss_hot) to 565 uA (ff_cold) on
-       the schematic (``signoff sim signoff/ota.toml supply --schematic``). A VGS/R reference was tried and dropped, because its
-       feedback device has no headroom under a pfet_01v8 diode at 1.62 V.
-     - The supply bench at ff, low R and C, 125 C and 1.98 V, in the
-       crossing study (step 10).
+       the supply current runs from 325 uA (ss_hot) to 575 uA (ff_cold) on
+       the schematic (``signoff sim signoff/ota.toml supply --schematic``).
+       A VGS/R reference was tried and dropped, because its feedback device
+       has no headroom under a pfet_01v8 diode at 1.62 V.
+     - The supply bench at ff, low R and C, 125 C and 1.98 V reads 594 uA on
+       the schematic (``signoff sim signoff/ota.toml supply --schematic
+       --corner ff_cold --at temp=125 --at vdd=1.98``), 6 uA under the
+       limit. The crossing study (step 10) repeats it after extraction.
    * - 11
      - No planned fault entry caught the booster-tail patch
      - high

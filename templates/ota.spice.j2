@@ -11,8 +11,11 @@
 {{ x.fet("XM6", "u2 vbn vss vss", d.bn_fold) }}
 {{ x.fet("XM7", "op ref u1 vss", d.bn_cas) }}
 {{ x.fet("XM8", "on ref u2 vss", d.bn_cas) }}
-{{ x.fet("XM9", "op cmb vdd vdd", d.bn_load) }}
-{{ x.fet("XM10", "on cmb vdd vdd", d.bn_load) }}
+* fixed loads and the loads that the common-mode loop steers
+{{ x.fet("XM11", "op vbp vdd vdd", d.bn_load) }}
+{{ x.fet("XM12", "on vbp vdd vdd", d.bn_load) }}
+{{ x.fet("XM9", "op cmb vdd vdd", d.bn_cm_load) }}
+{{ x.fet("XM10", "on cmb vdd vdd", d.bn_cm_load) }}
 * common-mode sense pairs
 {{ x.fet("XMA", "vdd op ta vss", d.bn_cm_in) }}
 {{ x.fet("XMB", "cmb ref ta vss", d.bn_cm_in) }}
@@ -21,28 +24,37 @@
 {{ x.fet("XMTA", "ta vbn vss vss", d.bn_cm_tail) }}
 {{ x.fet("XMTB", "tb vbn vss vss", d.bn_cm_tail) }}
 {{ x.fet("XMX", "cmb cmb vdd vdd", d.bn_cm_diode) }}
+* output capacitors, which keep the common-mode loop's crossover below the pole at cmb
+{{ x.cap("XC1", "op vss", d.boost_comp) }}
+{{ x.cap("XC2", "on vss", d.boost_comp) }}
 .ends ota_boostn
 
-.subckt ota_boostp sp sn op on ref vbp vbn vdd vss
+.subckt ota_boostp sp sn op on ref qref vbp vbn vdd vss
 * nfet input pair
 {{ x.fet("XMT", "t vbn vss vss", d.bp_tail) }}
 {{ x.fet("XM1", "u1 sp t vss", d.bp_in) }}
 {{ x.fet("XM2", "u2 sn t vss", d.bp_in) }}
-* folding sources and cascodes
+* fixed folding sources and the sources that the common-mode loop steers
 {{ x.fet("XM5", "u1 vbp vdd vdd", d.bp_fold) }}
 {{ x.fet("XM6", "u2 vbp vdd vdd", d.bp_fold) }}
+{{ x.fet("XM9", "u1 cmb vdd vdd", d.bp_cm_load) }}
+{{ x.fet("XM10", "u2 cmb vdd vdd", d.bp_cm_load) }}
+* cascodes and loads
 {{ x.fet("XM7", "op ref u1 vdd", d.bp_cas) }}
 {{ x.fet("XM8", "on ref u2 vdd", d.bp_cas) }}
-{{ x.fet("XM9", "op cmb vss vss", d.bp_load) }}
-{{ x.fet("XM10", "on cmb vss vss", d.bp_load) }}
-* common-mode sense pairs
-{{ x.fet("XMA", "vss op ta ta", d.bp_cm_in) }}
-{{ x.fet("XMB", "cmb ref ta ta", d.bp_cm_in) }}
-{{ x.fet("XMC", "vss on tb tb", d.bp_cm_in) }}
-{{ x.fet("XMD", "cmb ref tb tb", d.bp_cm_in) }}
-{{ x.fet("XMTA", "ta vbp vdd vdd", d.bp_cm_tail) }}
-{{ x.fet("XMTB", "tb vbp vdd vdd", d.bp_cm_tail) }}
-{{ x.fet("XMX", "cmb cmb vss vss", d.bp_cm_diode) }}
+{{ x.fet("XM11", "op vbn vss vss", d.bp_load) }}
+{{ x.fet("XM12", "on vbn vss vss", d.bp_load) }}
+* common-mode sense pairs on the inputs, which holds the pfet cascode sources at qref
+{{ x.fet("XMA", "vdd sp ta vss", d.bp_cm_in) }}
+{{ x.fet("XMB", "cmb qref ta vss", d.bp_cm_in) }}
+{{ x.fet("XMC", "vdd sn tb vss", d.bp_cm_in) }}
+{{ x.fet("XMD", "cmb qref tb vss", d.bp_cm_in) }}
+{{ x.fet("XMTA", "ta vbn vss vss", d.bp_cm_tail) }}
+{{ x.fet("XMTB", "tb vbn vss vss", d.bp_cm_tail) }}
+{{ x.fet("XMX", "cmb cmb vdd vdd", d.bp_cm_diode) }}
+* output capacitors, which keep the common-mode loop's crossover below the pole at cmb
+{{ x.cap("XC1", "op vss", d.boost_comp) }}
+{{ x.cap("XC2", "on vss", d.boost_comp) }}
 .ends ota_boostp
 
 .subckt ota_cmfb sp sn cmc vcm vbc phi1 phi2 vdd vss
@@ -71,7 +83,7 @@
 {%- endfor %}
 .ends ota_cmfb
 
-.subckt ota_bias vbp vbn vbc vbnc vbpc vdd vss
+.subckt ota_bias vbp vbn vbc vbnc vbpc vqref vdd vss
 * reference branch
 {{ x.res("XR", "vdd vbn vss", d.ref) }}
 {{ x.fet("XMR", "vbn vbn vss vss", d.ref_diode) }}
@@ -86,6 +98,8 @@
 {{ x.fet("XMBD", "vbnc vbnc vss vss", d.vbnc_diode) }}
 {{ x.fet("XMPS", "vbpc vbn vss vss", d.vbpc_sink) }}
 {{ x.fet("XMPD", "vbpc vbpc vdd vdd", d.vbpc_diode) }}
+{{ x.res("XRQ", "vdd vqref vss", d.qref) }}
+{{ x.fet("XMQ", "vqref vbn vss vss", d.qref_sink) }}
 .ends ota_bias
 
 .subckt ota vdd vss inp inn outp outn cmsp cmsn vcm phi1 phi2
@@ -105,8 +119,8 @@ xin inp inn fp fn vbp vdd vss ota_input
 {{ x.fet("XMFCN", "fn cmc vss vss", d.foldc) }}
 * gain boosters
 xbn fp fn bn_p bn_n vbnc vbp vbn vdd vss ota_boostn
-xbp qp qn bp_p bp_n vbpc vbp vbn vdd vss ota_boostp
+xbp qp qn bp_p bp_n vbpc vqref vbp vbn vdd vss ota_boostp
 * common-mode feedback and bias
 xcm cmsp cmsn cmc vcm vbc phi1 phi2 vdd vss ota_cmfb
-xbias vbp vbn vbc vbnc vbpc vdd vss ota_bias
+xbias vbp vbn vbc vbnc vbpc vqref vdd vss ota_bias
 .ends ota

@@ -3,7 +3,7 @@ import tomllib
 from pathlib import Path
 
 KIT = "sky130"
-FET_MODELS = {"nfet_01v8", "pfet_01v8"}
+FET_MODELS = {"nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"}
 RESISTOR_MODELS = {f"res_xhigh_po_{w}" for w in ("0p35", "0p69", "1p41", "2p85", "5p73")}
 CAPACITOR_MODELS = {"cap_mim_m3_1"}
 

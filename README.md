@@ -32,7 +32,7 @@ The operating conditions of the first cut are:
 | input common mode | 0.15 V |
 | output common mode | 0.5·VDD (`vcm`) |
 | tail current | 120 µA |
-| folding source current | 135 µA per side, 35 µA of it from `cmc` |
+| folding source current | 135 µA per side, 15 µA of it from `cmc` |
 | top source current | 75 µA per side |
 
 The input common mode is 0.15 V rather than 0.3 V, because at ss, -40 °C and 1.62 V a 0.3 V input common mode leaves the tail only 0.146 V (see `doc/design_review.rst`).
