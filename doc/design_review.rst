@@ -174,6 +174,11 @@ Findings of the second reading
        VDSAT, and 98.0 % of its mirror's current.
      - The row ``tail_cold`` of ``signoff/ota.toml`` holds the extracted
        input stage to 95 % of its 120 uA at ss, -40 C and 1.62 V, and read
-       97.8 % in `signoff run signoff/ota.toml`. The crossing study (step 10) runs openloop,
-       swing and the clocked settle bench there, with the output common
-       mode checked.
+       97.8 % in ``signoff run signoff/ota.toml``. The clocked ``cmfb``
+       bench starts ``cmc`` 50 mV from its equilibrium and reads the output
+       common-mode error after 40 us. At the same crossing it read 0.44 mV
+       (``signoff sim signoff/ota.toml cmfb --schematic``), so the
+       transmission gates of the CMFB still work at mid-supply there, and
+       the stretch row ``cm_error_cold`` keeps the figure printed. The
+       crossing study (step 10) runs openloop, swing and the clocked settle
+       bench there as well.
