@@ -7,7 +7,7 @@ import pytest
 
 from reiterativesizer import corners
 from reiterativesizer.design import load
-from reiterativesizer.margins import MARGIN_MIN, STACK, MarginError, evaluate, format_report, parse, worst
+from reiterativesizer.margins import MARGIN_MIN, STACK, MarginError, evaluate, format_report, parse, parse_file, worst
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -93,6 +93,15 @@ def test_a_garbled_or_cut_log_fails(damage, words):
         parse(damage(LOG), EXPECTED)
     print(err.value)
     assert words in str(err.value)
+
+
+def test_a_missing_log_fails(tmp_path):
+    with pytest.raises(MarginError, match="not found"):
+        parse_file(tmp_path / "op.log", EXPECTED)
+
+
+def test_the_captured_log_reads_from_its_file():
+    assert parse_file(CASES / "op_tt.txt", EXPECTED) == parse(LOG, EXPECTED)
 
 
 def test_worst_of_nothing_fails():

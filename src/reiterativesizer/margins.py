@@ -85,6 +85,14 @@ def mirror_ratio(design):
     return tail["nf"] / diode["nf"]
 
 
+def parse_file(path, expected):
+    """Operating-point values from an ngspice log file."""
+    path = Path(path)
+    if not path.is_file():
+        raise MarginError(f"operating-point log not found: {path}")
+    return parse(path.read_text(errors="replace"), expected)
+
+
 def evaluate(points, design):
     """Rows of the margin report, and the list of flags."""
     tail_design = design["elements"]["tail"].get("current_ua")
@@ -176,10 +184,11 @@ def run_report(corner_name, design_path, netlist, out_dir, limits=corners.LIMITS
         raise MarginError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
         raise MarginError("ngspice did not finish within 600 s") from None
-    (folder / "op.log").write_text(done.stdout + done.stderr)
+    log = folder / "op.log"
+    log.write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"(?m)^Error", done.stdout + done.stderr):
-        raise MarginError(f"ngspice failed, see {folder / 'op.log'}")
-    points = parse(done.stdout, [d["path"] for d in found])
+        raise MarginError(f"ngspice failed, see {log}")
+    points = parse_file(log, [d["path"] for d in found])
     rows, flags = evaluate(points, design)
     report = format_report(label, rows, flags)
     (folder / "margins.txt").write_text(report)

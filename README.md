@@ -35,7 +35,9 @@ The operating conditions of the first cut are:
 | folding source current | 135 µA per side, 15 µA of it from `cmc` |
 | top source current | 75 µA per side |
 
-The input common mode is 0.15 V rather than 0.3 V, because at ss, -40 °C and 1.62 V a 0.3 V input common mode leaves the tail only 0.146 V (see `doc/design_review.rst`).
+The input common mode is 0.15 V rather than 0.3 V, because at ss, -40 °C and 1.62 V a 0.3 V input common mode leaves the tail only 0.145 V (`reiterativesizer op --corner ss_hot --temp -40 --vdd 1.62 --vicm 0.3`, see `doc/design_review.rst`).
+
+Each gain booster is a folded cascode of its own. Booster N holds its output common mode at `vbnc`, which sets the folding nets. Booster P holds its own inputs, the sources of the pfet cascodes, at `vqref`, a fixed drop below `vdd`, because its outputs sit too low for a differential pair to sense them at 1.62 V. A MIM capacitor on each booster output keeps the crossover of the booster's common-mode loop below the pole of its sense diode.
 
 ## Commands
 
@@ -60,8 +62,10 @@ The benches in `benches/` are plain ngspice decks that the sign-off runs at ever
 | `noise.sp` | `vn_100k_nv` and `vn_10_nv`, the input-referred density in nV/√Hz |
 | `supply.sp` | `idd_ua`, the quiescent current from `vdd` |
 | `offset.sp` | `vos_mv`, the input offset of one mismatch sample |
+| `tail.sp` | `tail_pct`, the current of the drawn input stage's tail against the 120 µA that its bias diode asks |
+| `cmfb.sp` | `ocm_err_mv` and `ocm_ripple_mv`, the output common-mode error under running clocks, 40 µs after `cmc` starts 50 mV away from its equilibrium |
 
-The switched-capacitor CMFB has no DC path, so every bench holds `cmc` through a 1 GH inductor from a source at the loop's DC equilibrium, V(cmc) = V(ocm) - V(vcm) + V(vbc). You can run one bench while designing:
+The tail and cmfb benches run at the slow corner at -40 °C and 1.62 V, through the rows `tail_cold` and `cm_error_cold` of `signoff/ota.toml`. The switched-capacitor CMFB has no DC path, so every bench but cmfb holds `cmc` through a 1 GH inductor from a source at the loop's DC equilibrium, V(cmc) = V(ocm) - V(vcm) + V(vbc). You can run one bench while designing:
 
 ```
 signoff sim signoff/ota.toml noise --schematic --corner ss_hot
