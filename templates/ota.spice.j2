@@ -44,7 +44,7 @@
 {{ x.fet("XM8", "on ref u2 vdd", d.bp_cas) }}
 {{ x.fet("XM11", "op vbn vss vss", d.bp_load) }}
 {{ x.fet("XM12", "on vbn vss vss", d.bp_load) }}
-* common-mode sense pairs on the inputs, which holds the pfet cascode sources at qref
+* common-mode sense pairs on the inputs, which hold the pfet cascode sources at qref
 {{ x.fet("XMA", "vdd sp ta vss", d.bp_cm_in) }}
 {{ x.fet("XMB", "cmb qref ta vss", d.bp_cm_in) }}
 {{ x.fet("XMC", "vdd sn tb vss", d.bp_cm_in) }}
