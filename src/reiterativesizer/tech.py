@@ -7,7 +7,6 @@ import numpy as np
 import laygo2.object.database
 import laygo2.object.grid
 
-KIT = "sky130"
 
 # Database unit is 1 nm, so every coordinate below is an integer in nm.
 DBU_UM = 0.001
