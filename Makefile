@@ -7,7 +7,7 @@ TEMPLATES := $(wildcard templates/*.j2)
 SOURCES := $(wildcard src/reiterativesizer/*.py src/reiterativesizer/layout/*.py)
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv render netlists layout signoff test clean
+.PHONY: all venv render netlists layout signoff margins test clean
 
 all: signoff
 
@@ -37,6 +37,12 @@ build/gds/ota_input.gds: $(DESIGN) $(SOURCES) | venv
 
 signoff: netlists layout
 	signoff run signoff/ota.toml
+
+# Print the operating-point margins at every corner; a flag does not stop make
+margins: venv
+	-$(BIN)/reiterativesizer op --corner tt
+	-$(BIN)/reiterativesizer op --corner ss_hot
+	-$(BIN)/reiterativesizer op --corner ff_cold
 
 test: venv
 	$(BIN)/pytest

@@ -46,7 +46,7 @@ Each gain booster is a folded cascode of its own. Booster N holds its output com
 | `reiterativesizer render [--design FILE] [--out DIR]` | renders the netlists from a design file |
 | `reiterativesizer op --corner NAME [--temp C] [--vdd V] [--vicm V]` | runs the operating point with the output held at 0 V, +0.8 V and -0.8 V differential, and prints VDS minus VDSAT of every stack device and the tail's VSD and current |
 
-The op command flags every stack device with less than 50 mV of margin and a tail that carries less than 95 % of the current that its mirror sets. It exits with 1 when it flags anything, and writes its deck, log and report to `build/op/CORNER/`. The corners are read from `signoff/ota.limits.toml`, and `--temp` and `--vdd` move one corner to a crossing, for example:
+`make margins` runs it at the three corners of the specification. The op command flags every stack device with less than 50 mV of margin and a tail that carries less than 95 % of the current that its mirror sets. It exits with 1 when it flags anything, and writes its deck, log and report to `build/op/CORNER/`. The corners are read from `signoff/ota.limits.toml`, and `--temp` and `--vdd` move one corner to a crossing, for example:
 
 ```
 reiterativesizer op --corner ss_hot --temp -40 --vdd 1.62
