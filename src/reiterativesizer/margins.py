@@ -8,7 +8,6 @@ from . import corners
 from .design import load as load_design
 from .render import environment
 
-ROOT = Path(__file__).resolve().parents[2]
 MARGIN_MIN = 0.050
 TAIL_FRACTION_MIN = 0.95
 POINTS = (0.0, 0.8, -0.8)
