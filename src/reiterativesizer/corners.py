@@ -1,8 +1,7 @@
 """Process corners of the specification"""
-import tomllib
 from pathlib import Path
 
-from .design import KIT
+from .design import read_kit_file
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "ota.limits.toml"
@@ -17,14 +16,7 @@ class CornerError(Exception):
 def load(limits=LIMITS):
     """Corners of the locked specification, by name."""
     path = Path(limits)
-    if not path.is_file():
-        raise CornerError(f"specification not found: {path}")
-    try:
-        spec = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as err:
-        raise CornerError(f"specification {path} is not valid TOML: {err}") from err
-    if spec.get("kit") != KIT:
-        raise CornerError(f"specification {path}: kit {spec.get('kit')!r} is not supported, only {KIT!r}")
+    spec = read_kit_file(path, "specification", CornerError)
     corners = {}
     for entry in spec.get("corner", []):
         try:

@@ -37,19 +37,24 @@ def _element(section, name, entry, models, keys):
     return out
 
 
-def load(path):
-    """Read and check a design file, returning a dict of conditions and elements."""
+def read_kit_file(path, what, error):
+    """A TOML file of this kit, or the given error naming what it is."""
     path = Path(path)
     if not path.is_file():
-        raise DesignError(f"design file not found: {path}")
+        raise error(f"{what} not found: {path}")
     try:
         raw = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as err:
-        raise DesignError(f"design file {path} is not valid TOML: {err}") from err
+        raise error(f"{what} {path} is not valid TOML: {err}") from err
+    if raw.get("kit") != KIT:
+        raise error(f"{what} {path}: kit {raw.get('kit')!r} is not supported, only {KIT!r}")
+    return raw
 
-    kit = raw.get("kit")
-    if kit != KIT:
-        raise DesignError(f"design file {path}: kit {kit!r} is not supported, only {KIT!r}")
+
+def load(path):
+    """Read and check a design file, returning a dict of conditions and elements."""
+    path = Path(path)
+    raw = read_kit_file(path, "design file", DesignError)
 
     conditions = raw.get("conditions")
     if not isinstance(conditions, dict):
@@ -70,4 +75,4 @@ def load(path):
             elements[name] = _element(section, name, entry, models, keys)
             elements[name]["kind"] = section
 
-    return {"path": str(path), "kit": kit, "conditions": conditions, "elements": elements}
+    return {"path": str(path), "kit": KIT, "conditions": conditions, "elements": elements}
