@@ -90,3 +90,18 @@ def test_the_cli_reports_a_bad_design_and_exits_nonzero(tmp_path, capsys):
     from reiterativesizer.cli import main
     assert main(["render", "--design", str(CASES / "design_nokit.toml"), "--out", str(tmp_path)]) == 1
     assert "nokit" in capsys.readouterr().err
+
+
+def test_the_tail_bench_biases_the_tail_as_the_design_does():
+    elements = load(DESIGN)["elements"]
+    diode, tail = elements["pb_diode"], elements["tail"]
+    text = (ROOT / "benches" / "tail.sp").read_text()
+    line = re.search(r"(?m)^Xdiode vbp vbp vdd vdd sky130_fd_pr__(\S+) w=(\S+) l=(\S+) m=(\d+)$", text)
+    current = re.search(r"(?m)^Iref vbp 0 (\d+(?:\.\d+)?)u$", text)
+    target = re.search(r"let tail_pct = tail_ua/(\d+(?:\.\d+)?)\*100", text)
+    assert line and current and target
+    model, width, length, count = line.groups()
+    print(f"bench diode {model} w={width} l={length} m={count} at {current[1]} uA, tail judged against {target[1]} uA")
+    assert (model, float(width), float(length), int(count)) == (diode["model"], diode["w"], diode["l"], diode["nf"])
+    assert float(current[1]) * tail["nf"] / diode["nf"] == pytest.approx(tail["current_ua"])
+    assert float(target[1]) == pytest.approx(tail["current_ua"])
