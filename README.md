@@ -54,7 +54,7 @@ reiterativesizer op --corner ss_hot --temp -40 --vdd 1.62
 
 ## Benches
 
-The benches in `benches/` are plain ngspice decks that the sign-off runs at every corner. Each instantiates `ota` as `xdut` and prints its figures as `name = value`.
+The benches in `benches/` are plain ngspice decks that the sign-off runs at the corners of their rows. Each instantiates the cell that it measures as `xdut` and prints its figures as `name = value`.
 
 | bench | figures |
 |---|---|
@@ -79,7 +79,7 @@ The templates, grids, placement, routing and vias are laygo2's, on the project's
 
 ## Packages
 
-The package needs numpy, scipy, pandas, jinja2, spicelib, laygo2, matplotlib and gdstk, and pytest for the tests. All are installed from PyPI into `.venv` by `make`. gdstk stands in for gdspy, which laygo2's own GDS writer would need.
+The package needs numpy, scipy, pandas, jinja2, spicelib, laygo2, matplotlib and gdstk, pyyaml for laygo2, and pytest for the tests. All are installed from PyPI into `.venv` by `make`. gdstk stands in for gdspy, which laygo2's own GDS writer would need.
 
 ## Open items
 
