@@ -64,6 +64,7 @@ The benches in `benches/` are plain ngspice decks that the sign-off runs at the 
 | `offset.sp` | `vos_mv`, the input offset of one mismatch sample |
 | `tail.sp` | `tail_pct`, the current of the drawn input stage's tail against the 120 µA that its bias diode asks |
 | `cmfb.sp` | `ocm_err_mv` and `ocm_ripple_mv`, the output common-mode error under running clocks, 40 µs after `cmc` starts 50 mV away from its equilibrium |
+| `powerup.sp` | `start_err_mv` and `start_idd_ua`, the output common-mode error and supply current 35 µs after a 5 µs supply ramp with the clocks running |
 
 The tail and cmfb benches run at the slow corner at -40 °C and 1.62 V, through the rows `tail_cold` and `cm_error_cold` of `signoff/ota.toml`. The switched-capacitor CMFB has no DC path, so every bench of `ota` but cmfb holds `cmc` through a 1 GH inductor from a source at the loop's DC equilibrium, V(cmc) = V(ocm) - V(vcm) + V(vbc). You can run one bench while designing:
 
