@@ -12,16 +12,16 @@ class DesignError(Exception):
     pass
 
 
-def _positive(section, name, entry, key, kind=float):
+def _positive(where, entry, key, kind=float):
     if key not in entry:
-        raise DesignError(f"{section}.{name}: missing '{key}'")
+        raise DesignError(f"{where}: missing '{key}'")
     value = entry[key]
     if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise DesignError(f"{section}.{name}.{key}: expected a number, got {value!r}")
+        raise DesignError(f"{where}.{key}: expected a number, got {value!r}")
     if kind is int and value != int(value):
-        raise DesignError(f"{section}.{name}.{key}: expected a whole finger count, got {value!r}")
+        raise DesignError(f"{where}.{key}: expected a whole finger count, got {value!r}")
     if value <= 0:
-        raise DesignError(f"{section}.{name}.{key}: must be positive, got {value!r}")
+        raise DesignError(f"{where}.{key}: must be positive, got {value!r}")
     return kind(value)
 
 
@@ -33,7 +33,7 @@ def _element(section, name, entry, models, keys):
         raise DesignError(f"{section}.{name}: model {model!r} is not one of {sorted(models)}")
     out = dict(entry)
     for key, kind in keys:
-        out[key] = _positive(section, name, entry, key, kind)
+        out[key] = _positive(f"{section}.{name}", entry, key, kind)
     return out
 
 
@@ -60,7 +60,7 @@ def load(path):
     if not isinstance(conditions, dict):
         raise DesignError(f"design file {path}: missing [conditions]")
     for key in ("vicm", "vcm_ratio"):
-        _positive("conditions", "", conditions, key)
+        _positive("conditions", conditions, key)
 
     elements = {}
     groups = (
