@@ -70,6 +70,34 @@ def test_the_worst_of_two_unequal_margins_is_reported_in_either_order(first, sec
     assert flags == []
 
 
+def test_a_tail_under_95_percent_of_its_mirror_is_flagged_with_ample_headroom():
+    values = parse(LOG, EXPECTED)[0.0]
+    mirrored = abs(values["xbias.xmp"]["id"]) * DESIGN["elements"]["tail"]["nf"] / DESIGN["elements"]["pb_diode"]["nf"]
+    rows, flags = evaluate(parse(set_value(LOG, "xin.xmt", "id", 0.949 * mirrored), EXPECTED), DESIGN)
+    tail = next(row for row in rows if row["role"] == "tail" and row["point"] == 0.0)
+    report = format_report("tt", rows, flags)
+    print(report)
+    assert tail["margin"] > 3 * MARGIN_MIN
+    assert tail["flag"]
+    assert re.search(r"(?m)^\s+0\.00 xin\.xmt .* LOW ", report)
+
+
+def test_the_flag_gives_the_margin_in_millivolts():
+    vds = vdsat_of("xmfp") + 0.030
+    flags = flags_for(set_value(LOG, "xmfp", "vds", vds))
+    print(flags)
+    found = re.search(r"VDS - VDSAT = (-?\d+\.\d) mV", flags[0])
+    assert found and float(found[1]) == pytest.approx(30.0, abs=0.05)
+
+
+def test_a_missing_pdk_root_fails_with_a_clear_message(tmp_path, monkeypatch):
+    from reiterativesizer.margins import run_report
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(MarginError, match="PDK_ROOT is not set"):
+        run_report("tt", ROOT / "design" / "ota_hand.toml", ROOT / "netlist" / "ota.spice", tmp_path)
+    assert not (tmp_path / "tt").exists()
+
+
 def test_a_tail_under_95_percent_of_its_mirror_is_flagged_and_one_over_is_not():
     values = parse(LOG, EXPECTED)[0.0]
     mirrored = abs(values["xbias.xmp"]["id"]) * DESIGN["elements"]["tail"]["nf"] / DESIGN["elements"]["pb_diode"]["nf"]

@@ -62,6 +62,7 @@ def test_sizes_come_from_the_design_file(tmp_path):
     ("design_garbled.toml", "not valid TOML"),
     ("design_nokit.toml", "kit 'nokit' is not supported"),
     ("design_no_width.toml", "missing 'w'"),
+    ("design_zero_width.toml", "must be positive, got 0.0"),
     ("design_foreign_model.toml", "is not one of"),
     ("design_absent.toml", "not found"),
 ])
