@@ -7,7 +7,7 @@ TEMPLATES := $(wildcard templates/*.j2)
 SOURCES := $(wildcard src/reiterativesizer/*.py src/reiterativesizer/layout/*.py)
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv render netlists layout signoff margins test clean
+.PHONY: all venv render netlists layout signoff margins plots test clean
 
 all: signoff
 
@@ -43,6 +43,10 @@ margins: venv
 	-$(BIN)/reiterativesizer op --corner tt
 	-$(BIN)/reiterativesizer op --corner ss_hot
 	-$(BIN)/reiterativesizer op --corner ff_cold
+
+# Draw the loop gains and swing curves from the last sign-off or bench run
+plots: venv
+	$(BIN)/reiterativesizer plots
 
 test: venv
 	$(BIN)/pytest

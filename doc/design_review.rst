@@ -42,7 +42,11 @@ Findings of the first reading
        the top sources are held the same way through ``vbpc``.
      - ``reiterativesizer op`` prints VDS minus VDSAT of every stack device
        at the differential outputs 0 V, +0.8 V and -0.8 V and flags any
-       margin under 50 mV. The swing bench beside it comes with step 3.
+       margin under 50 mV. The swing bench judges the gain where the
+       cascodes leave saturation. It reads 2.32, 1.76 and 2.64 Vpp at tt,
+       ss_hot and ff_cold on the schematic (``signoff sim signoff/ota.toml
+       swing --schematic``), so the cascodes flagged at ss_hot at +/-0.8 V
+       still hold 89.4 dB there.
    * - 3
      - Noise budget left out the current sources' flicker noise
      - high
@@ -65,9 +69,12 @@ Findings of the first reading
        gain at 104.8 dB to 118.5 dB over the locked corners on the
        schematic (``signoff sim signoff/ota.toml openloop --schematic``). The gain at the swing edges is measured by the swing
        bench.
-     - The swing bench prints the gain at +0.8 V and -0.8 V (step 3). The
-       behavioural loop test at 80 dB comes with step 7 and the count bench
-       with step 6.
+     - The swing bench prints the lower gain at +0.8 V and -0.8 V as
+       ``gain_edge_db``, held by the stretch row ``gain_edge`` to 95 dB. On
+       the schematic it reads 108.1, 89.4 and 112.2 dB at tt, ss_hot and
+       ff_cold (``signoff sim signoff/ota.toml swing --schematic``), so
+       ss_hot misses the 95 dB target at the edges. The behavioural loop
+       test at 80 dB comes with step 7 and the count bench with step 6.
    * - 5
      - Offset and charge injection were multiplied by 32
      - high
@@ -92,8 +99,24 @@ Findings of the first reading
        at the output pins broke only the outer path.
      - ``cmsp`` and ``cmsn`` are pins of their own. Every bench ties them to
        the outputs, and the cmloop bench injects between them.
-     - cmloop at tt with Cc halved moves the crossover by about two times
-       (step 3).
+     - The cmloop bench breaks the loop between the outputs and
+       ``cmsp``, ``cmsn``. At tt it crosses over at 7.45 MHz in the transfer
+       phase and 12.98 MHz in the hold phase, with 88.2 and 87.5 degrees
+       (``signoff sim signoff/ota.toml cmloop --schematic --corner tt``).
+       With Cc halved (w = l = 7 um in place of 10 um, rendered by
+       ``sed '/^\[capacitor.cc\]/,/^l =/ s/= 10.0/= 7.0/'
+       design/ota_hand.toml > build/review/cc_half.toml``, ``reiterativesizer
+       render --design build/review/cc_half.toml --out build/review/cc_half``
+       and ``signoff sim signoff/ota.toml cmloop --schematic --corner tt -D
+       netlist=build/review/cc_half``) the crossovers fall to 5.61 and
+       8.57 MHz, by 1.33 and 1.51 times, not two. The crossover follows the
+       divider from the sense inputs to ``cmc``, which read 0.472 and 0.419
+       at 1 MHz with the drawn Cc and 0.349 and 0.264 with Cc halved, measured
+       in copies of the two runs' decks with ``meas ac`` of
+       mag(v(xt.xdut.cmc)/v(tsp)) and mag(v(xh.xdut.cmc)/v(hsp)) at 1 MHz
+       added after the voltage-injection run. The net
+       ``cmc`` carries about 570 fF of its own, against 2 Cc = 412 fF, so the
+       loop gain scales as 2 Cc/(2 Cc + 570 fF) and not as Cc.
    * - 8
      - Phase margin was measured only in the easier phase
      - medium
@@ -102,7 +125,16 @@ Findings of the first reading
        phase became 48 degrees.
      - The loop and cmloop benches run both phases and report the lower
        margin.
-     - The loop bench in both phases at tt and ff_cold (step 3).
+     - The loop bench runs both phases and reports the lower margin
+       (``signoff sim signoff/ota.toml loop --schematic --corner
+       tt,ff_cold``). At tt the transfer phase crosses over at 46.8 MHz with
+       78.4 degrees and the hold phase at 89.9 MHz with 53.0 degrees; at
+       ff_cold 73.8 MHz with 76.6 degrees and 136.6 MHz with 48.0 degrees.
+       The hold-phase crossover is 1.9 times the transfer-phase one, more than
+       the 1.6 of the finding, and the hold phase misses the 60 degree row at
+       every corner, because the loop phase passes -135 degrees at 70 to
+       160 MHz. The row stays pending until the folding net and the boosters
+       are resized.
    * - 9
      - The folding current was below the tail current
      - medium

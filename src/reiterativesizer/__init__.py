@@ -1,2 +1,2 @@
-"""Sizer, renderer and bench runner for the integrator OTA."""
+"""Sizer, renderer and layout generator for the integrator OTA."""
 __version__ = "0.1.0"

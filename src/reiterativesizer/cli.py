@@ -22,6 +22,16 @@ def _op(args):
         return 1
 
 
+def _plots(args):
+    from .corners import CornerError
+    from .plots import PlotError, plot_benches
+    try:
+        plot_benches(args.signoff, args.out)
+    except (PlotError, CornerError) as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="reiterativesizer")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -40,6 +50,11 @@ def main(argv=None):
     op.add_argument("--vdd", type=float, help="supply in V in place of the corner's")
     op.add_argument("--vicm", type=float, help="input common mode in V in place of the design file's")
     op.set_defaults(func=_op)
+
+    plots = sub.add_parser("plots", help="loop-gain and swing plots from the benches' run folders")
+    plots.add_argument("--signoff", default="build/signoff/ota", help="the sign-off's output folder")
+    plots.add_argument("--out", default="build/plots")
+    plots.set_defaults(func=_plots)
 
     args = parser.parse_args(argv)
     try:

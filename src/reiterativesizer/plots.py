@@ -1,0 +1,123 @@
+"""Plots of the bench data"""
+from pathlib import Path
+
+import numpy as np
+
+from . import corners
+
+SIGNOFF = Path("build/signoff/ota")
+PLOTS = Path("build/plots")
+PHASES = ("transfer", "hold")
+
+
+class PlotError(Exception):
+    pass
+
+
+def _how(bench):
+    return (f"run `signoff run signoff/ota.toml`, or `signoff sim signoff/ota.toml {bench} --schematic`, "
+            f"which writes the {bench} bench's data in its run folders")
+
+
+def read_columns(path, bench, count):
+    """The numeric columns of one wrdata file, which must hold count of them."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"no data of the {bench} bench at {path}: {_how(bench)}")
+    rows = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if not line.strip() or line.startswith("*"):
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise PlotError(f"{path}, line {number}: cannot read '{line.strip()}'") from None
+        if len(values) != count:
+            raise PlotError(f"{path}, line {number}: {len(values)} columns, expected {count}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise PlotError(f"{path} holds {len(rows)} rows, too few to plot")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise PlotError(f"{path} holds a value that is not a finite number")
+    return data
+
+
+def loop_gain(folder, bench):
+    """Frequency, magnitude in dB and phase in degrees of each phase's loop gain."""
+    curves = {}
+    for phase in PHASES:
+        data = read_columns(Path(folder) / f"{bench}_{phase}.dat", bench, 4)
+        if not np.array_equal(data[:, 0], data[:, 2]) or np.any(np.diff(data[:, 0]) <= 0):
+            raise PlotError(f"{folder}/{bench}_{phase}.dat: the frequency columns disagree or do not rise")
+        curves[phase] = data[:, [0, 1, 3]]
+    return curves
+
+
+def swing_curve(folder):
+    """Differential output and gain in dB of every step, sorted by output."""
+    data = read_columns(Path(folder) / "swing.dat", "swing", 3)
+    order = np.argsort(data[:, 1], kind="stable")
+    return data[order][:, 1:]
+
+
+def _figure():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+def draw_loop(curves, title, target):
+    plt = _figure()
+    figure, (magnitude, phase) = plt.subplots(2, 1, sharex=True, figsize=(7, 6))
+    for name, data in curves.items():
+        magnitude.semilogx(data[:, 0], data[:, 1], label=f"{name} phase")
+        phase.semilogx(data[:, 0], data[:, 2], label=f"{name} phase")
+    magnitude.axhline(0, color="grey", linewidth=0.8)
+    phase.axhline(-180, color="grey", linewidth=0.8)
+    magnitude.set_ylabel("|T| (dB)")
+    phase.set_ylabel("phase of T (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    magnitude.set_title(title)
+    magnitude.legend()
+    magnitude.grid(True, which="both", alpha=0.3)
+    phase.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target, dpi=100)
+    plt.close(figure)
+
+
+def draw_swing(data, title, target):
+    plt = _figure()
+    figure, axes = plt.subplots(figsize=(7, 4))
+    axes.plot(data[:, 0], data[:, 1], marker=".")
+    axes.axhline(80, color="grey", linewidth=0.8)
+    for edge in (-0.8, 0.8):
+        axes.axvline(edge, color="grey", linestyle=":", linewidth=0.8)
+    axes.set_xlabel("differential output (V)")
+    axes.set_ylabel("incremental gain (dB)")
+    axes.set_title(title)
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target, dpi=100)
+    plt.close(figure)
+
+
+def plot_benches(signoff=SIGNOFF, out=PLOTS, limits=corners.LIMITS):
+    """Loop-gain and swing plots at every corner of the specification, from the benches' run folders."""
+    signoff, out = Path(signoff), Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    written = []
+    for corner in corners.load(limits):
+        for bench in ("loop", "cmloop"):
+            curves = loop_gain(signoff / "spec" / bench / corner, bench)
+            target = out / f"{bench}_{corner}.png"
+            draw_loop(curves, f"{bench} at {corner}", target)
+            written.append(target)
+            print(f"wrote {target}", flush=True)
+        target = out / f"swing_{corner}.png"
+        draw_swing(swing_curve(signoff / "spec" / "swing" / corner), f"swing at {corner}", target)
+        written.append(target)
+        print(f"wrote {target}", flush=True)
+    return written

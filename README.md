@@ -44,6 +44,7 @@ Each gain booster is a folded cascode of its own. Booster N holds its output com
 | command | what it does |
 |---|---|
 | `reiterativesizer render [--design FILE] [--out DIR]` | renders the netlists from a design file |
+| `reiterativesizer plots [--signoff DIR] [--out DIR]` | draws the loop-gain and swing plots from the benches' run folders |
 | `reiterativesizer op --corner NAME [--temp C] [--vdd V] [--vicm V]` | runs the operating point with the output held at 0 V, +0.8 V and -0.8 V differential, and prints VDS minus VDSAT of every stack device and the tail's VSD and current |
 
 `make margins` runs it at the three corners of the specification. The op command flags every stack device with less than 50 mV of margin and a tail that carries less than 95 % of the current that its mirror sets. It exits with 1 when it flags anything, and writes its deck, log and report to `build/op/CORNER/`. The corners are read from `signoff/ota.limits.toml`, and `--temp` and `--vdd` move one corner to a crossing, for example:
@@ -65,11 +66,29 @@ The benches in `benches/` are plain ngspice decks that the sign-off runs at the 
 | `tail.sp` | `tail_pct`, the current of the drawn input stage's tail against the 120 µA that its bias diode asks |
 | `cmfb.sp` | `ocm_err_mv` and `ocm_ripple_mv`, the output common-mode error under running clocks, 40 µs after `cmc` starts 50 mV away from its equilibrium |
 | `powerup.sp` | `start_err_mv` and `start_idd_ua`, the output common-mode error and supply current 35 µs after a 5 µs supply ramp with the clocks running |
+| `loop.sp` | `pm_deg`, the lower phase margin of the transfer and hold phases, with `pm_transfer_deg`, `pm_hold_deg`, `ugf_transfer_mhz`, `ugf_hold_mhz` and `lower_in_hold` (1 when the hold phase has the lower margin) |
+| `cmloop.sp` | the same figures for the common-mode loop through the switched-capacitor CMFB |
+| `swing.sp` | `swing_vpp`, the span of differential output around zero over which the incremental gain stays at or above 80 dB, and `gain_edge_db`, the lower of the gains at +0.8 V and -0.8 V |
+
+The loop and cmloop benches place the OTA in the integrator network of the paper's Fig. 1 as static capacitors, once in each phase. In the transfer phase (`phi2` high) C2 = 1 pF runs from each virtual ground to ground and C1 = 2 pF, two unit cells of C2, from each output to the opposite input. In the hold phase (`phi1` high) C2 is switched out. Each output carries 0.5 pF. The loop gain is found by Tian's double injection, a voltage source in series and a current source into the OTA side, in two AC runs whose results are combined as T = (2(AD - BC) - A + D)/(2(BC - AD) + A - D + 1). The loop bench injects in differential mode at the outputs, and the cmloop bench in common mode between the outputs and the sense inputs `cmsp`, `cmsn`. Both hold the OTA's operating point through `benches/integrator.inc`, and write the loop gain of each phase with `wrdata` into their run folders.
+
+The swing bench steps the servo's target outwards from zero in 20 mV steps on each side and takes the gain by AC at 1 Hz at each step, until the gain is under 80 dB and the step is past 0.8 V. It writes every step into `swing.dat`. The reported span runs between the last steps that still hold 80 dB.
+
+The stretch row `ugf` prints the transfer-phase crossover of the loop bench, which is the unity-gain frequency that the sizer predicts. The stretch row `gain_edge` prints `gain_edge_db` against the 95 dB that the count row needs over the whole swing.
+
+`make plots` draws the loop gains of both phases and the swing curve at every corner into `build/plots/`, from the data that the last `signoff run` or `signoff sim` left in `build/signoff/ota/spec/`. A missing data file stops it with the command that makes it.
 
 The tail and cmfb benches run at the slow corner at -40 °C and 1.62 V, through the rows `tail_cold` and `cm_error_cold` of `signoff/ota.toml`. The switched-capacitor CMFB has no DC path, so every bench of `ota` but cmfb holds `cmc` through a 1 GH inductor from a source at the loop's DC equilibrium, V(cmc) = V(ocm) - V(vcm) + V(vbc). You can run one bench while designing:
 
 ```
 signoff sim signoff/ota.toml noise --schematic --corner ss_hot
+```
+
+The schematics are read from `$netlist/{cell}.spice`, with `netlist` set to `netlist` in `signoff/ota.toml`. A review run of a variant renders it into a folder of its own and points the sign-off there:
+
+```
+reiterativesizer render --design build/review/cc_half.toml --out build/review/cc_half
+signoff sim signoff/ota.toml cmloop --schematic --corner tt -D netlist=build/review/cc_half
 ```
 
 ## Layout
