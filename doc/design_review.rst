@@ -43,7 +43,7 @@ Findings of the first reading
      - ``reiterativesizer op`` prints VDS minus VDSAT of every stack device
        at the differential outputs 0 V, +0.8 V and -0.8 V and flags any
        margin under 50 mV. The swing bench judges the gain where the
-       cascodes leave saturation. It reads 2.32, 1.76 and 2.64 Vpp at tt,
+       cascodes leave saturation. It reads 2.33, 1.80 and 2.65 Vpp at tt,
        ss_hot and ff_cold on the schematic (``signoff sim signoff/ota.toml
        swing --schematic``), so the cascodes flagged at ss_hot at +/-0.8 V
        still hold 89.4 dB there.

@@ -72,7 +72,7 @@ The benches in `benches/` are plain ngspice decks that the sign-off runs at the 
 
 The loop and cmloop benches place the OTA in the integrator network of the paper's Fig. 1 as static capacitors, once in each phase. In the transfer phase (`phi2` high) C2 = 1 pF runs from each virtual ground to ground and C1 = 2 pF, two unit cells of C2, from each output to the opposite input. In the hold phase (`phi1` high) C2 is switched out. Each output carries 0.5 pF. The loop gain is found by Tian's double injection, a voltage source in series and a current source into the OTA side, in two AC runs whose results are combined as T = (2(AD - BC) - A + D)/(2(BC - AD) + A - D + 1). The loop bench injects in differential mode at the outputs, and the cmloop bench in common mode between the outputs and the sense inputs `cmsp`, `cmsn`. Both hold the OTA's operating point through `benches/integrator.inc`, and write the loop gain of each phase with `wrdata` into their run folders.
 
-The swing bench steps the servo's target outwards from zero in 20 mV steps on each side and takes the gain by AC at 1 Hz at each step, until the gain is under 80 dB and the step is past 0.8 V. It writes every step into `swing.dat`. The reported span runs between the last steps that still hold 80 dB.
+The swing bench steps the servo's target outwards from zero in 20 mV steps on each side and takes the gain by AC at 1 Hz at each step, until the gain is under 80 dB and the step is past 0.8 V. It writes every step into `swing.dat`. Each edge of the reported span is interpolated in dB between the last step that holds 80 dB and the first that does not. A step whose operating point misses its target by more than 1 mV ends that side at the step before it. The bench sets `vntol` to 1 nV, because the servo holds the input to microvolts and the default tolerance would leave the gain up to 0.1 dB off.
 
 The stretch row `ugf` prints the transfer-phase crossover of the loop bench, which is the unity-gain frequency that the sizer predicts. The stretch row `gain_edge` prints `gain_edge_db` against the 95 dB that the count row needs over the whole swing.
 
