@@ -7,9 +7,9 @@ TEMPLATES := $(wildcard templates/*.j2)
 SOURCES := $(wildcard src/reiterativesizer/*.py src/reiterativesizer/layout/*.py)
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv render netlists layout signoff margins plots test clean
+.PHONY: all venv tables render netlists layout signoff margins plots test clean
 
-all: signoff
+all: tables signoff
 
 # Create the virtual environment and install the package
 $(BIN)/reiterativesizer: pyproject.toml
@@ -19,6 +19,12 @@ $(BIN)/reiterativesizer: pyproject.toml
 	touch $@
 
 venv: $(BIN)/reiterativesizer
+
+# Sweep the device tables when they are missing or their sweep has changed
+tables: build/tables/index.json
+
+build/tables/index.json: signoff/ota.limits.toml src/reiterativesizer/tables.py | venv
+	$(BIN)/reiterativesizer tables
 
 # Update the committed netlists after a design change
 render: venv
@@ -44,11 +50,11 @@ margins: venv
 	-$(BIN)/reiterativesizer op --corner ss_hot
 	-$(BIN)/reiterativesizer op --corner ff_cold
 
-# Draw the loop gains and swing curves from the last sign-off or bench run
-plots: venv
+# Draw the table plots, and the loop gains and swing curves of the last sign-off or bench run
+plots: tables
 	$(BIN)/reiterativesizer plots
 
-test: venv
+test: tables
 	$(BIN)/pytest
 
 clean:

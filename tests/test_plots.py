@@ -89,3 +89,19 @@ def test_the_cli_reports_missing_data_and_exits_nonzero(tmp_path, capsys):
     from reiterativesizer.cli import main
     assert main(["plots", "--signoff", str(tmp_path / "none"), "--out", str(tmp_path / "plots")]) == 1
     assert "run `signoff run signoff/ota.toml`" in capsys.readouterr().err
+
+
+def test_the_table_plot_of_one_device_is_drawn(tmp_path):
+    from reiterativesizer import tables
+    from reiterativesizer.plots import draw_tables
+    target = tmp_path / "tables_tt_nfet_01v8.png"
+    draw_tables(tables.load("nfet_01v8", "tt"), target)
+    print(f"wrote {target}, {target.stat().st_size} bytes")
+    assert target.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_table_plots_without_tables_name_make_tables(tmp_path):
+    from reiterativesizer.plots import plot_tables
+    from reiterativesizer.tables import TableError
+    with pytest.raises(TableError, match="run `make tables`"):
+        plot_tables(tmp_path / "none", tmp_path / "plots")

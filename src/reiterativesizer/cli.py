@@ -24,10 +24,22 @@ def _op(args):
 
 def _plots(args):
     from .corners import CornerError
-    from .plots import PlotError, plot_benches
+    from .plots import PlotError, plot_benches, plot_tables
+    from .tables import TableError
     try:
+        plot_tables(args.tables, args.out)
         plot_benches(args.signoff, args.out)
-    except (PlotError, CornerError) as err:
+    except (PlotError, CornerError, TableError) as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 1
+
+
+def _tables(args):
+    from .corners import CornerError
+    from .tables import TableError, build
+    try:
+        build(args.out, args.workers)
+    except (TableError, CornerError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 1
 
@@ -51,7 +63,13 @@ def main(argv=None):
     op.add_argument("--vicm", type=float, help="input common mode in V in place of the design file's")
     op.set_defaults(func=_op)
 
-    plots = sub.add_parser("plots", help="loop-gain and swing plots from the benches' run folders")
+    tables = sub.add_parser("tables", help="device tables at every corner of the specification")
+    tables.add_argument("--out", default="build/tables")
+    tables.add_argument("--workers", type=int, help="ngspice runs at once, the core count by default")
+    tables.set_defaults(func=_tables)
+
+    plots = sub.add_parser("plots", help="table plots, and loop-gain and swing plots from the benches' run folders")
+    plots.add_argument("--tables", default="build/tables", help="the device tables' folder")
     plots.add_argument("--signoff", default="build/signoff/ota", help="the sign-off's output folder")
     plots.add_argument("--out", default="build/plots")
     plots.set_defaults(func=_plots)

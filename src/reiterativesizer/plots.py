@@ -104,6 +104,69 @@ def draw_swing(data, title, target):
     plt.close(figure)
 
 
+def draw_tables(table, target):
+    """gm/ID against ID/W, gm/gds and fT against gm/ID, and flicker noise against gate area."""
+    from .tables import LENGTHS, TableError
+    plt = _figure()
+    figure, ((current, gain), (speed, area_axes)) = plt.subplots(2, 2, figsize=(11, 8))
+    vds, shown = 0.6, [length for length in LENGTHS if length in (0.15, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0)]
+    for length in shown:
+        density = table.sweep("id_per_um", length, vds)[1]
+        gm = table.sweep("gm_per_um", length, vds)[1]
+        gds = table.sweep("gds_per_um", length, vds)[1]
+        cgg = table.sweep("cgg_per_um", length, vds)[1]
+        peak = int(np.argmax(gm / density))
+        density, gm, gds, cgg = density[peak:], gm[peak:], gds[peak:], cgg[peak:]
+        gm_id = gm / density
+        current.semilogx(density, gm_id, label=f"L = {length:g} um")
+        gain.plot(gm_id, gm / gds, label=f"L = {length:g} um")
+        speed.semilogy(gm_id, gm / (2 * np.pi * cgg), label=f"L = {length:g} um")
+    area, noise = [], []
+    for length in LENGTHS:
+        try:
+            vgs = table.vgs_for(12.0, length, vds)
+            gm = table.at("gm_per_um", length, vgs, vds) * table.width
+            flicker = table.at("sid_flicker_1hz_per_um", length, vgs, vds) * table.width
+            slope = table.at("flicker_slope", length, vgs, vds)
+        except TableError:
+            continue
+        area.append(table.width * length)
+        noise.append(np.sqrt(flicker / 1e5 ** slope) / gm)
+    area_axes.loglog(area, np.array(noise) * 1e9, marker=".")
+    current.set_xlabel("ID/W (A/um)")
+    current.set_ylabel("gm/ID (1/V)")
+    gain.set_xlabel("gm/ID (1/V)")
+    gain.set_ylabel("gm/gds")
+    speed.set_xlabel("gm/ID (1/V)")
+    speed.set_ylabel("fT (Hz)")
+    area_axes.set_xlabel(f"gate area W L (um2), W = {table.width:g} um")
+    area_axes.set_ylabel("flicker at the gate, 100 kHz (nV/rtHz)")
+    area_axes.set_title("gm/ID = 12")
+    for axes in (current, gain, speed, area_axes):
+        axes.grid(True, which="both", alpha=0.3)
+    current.legend(fontsize=8)
+    figure.suptitle(f"{table.device} at {table.corner}, VDS = {vds:g} V, VSB = 0")
+    figure.tight_layout()
+    figure.savefig(target, dpi=100)
+    plt.close(figure)
+
+
+def plot_tables(root=None, out=PLOTS, limits=corners.LIMITS):
+    """The table plots of both devices at every corner of the specification."""
+    from . import tables
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    written = []
+    for corner in corners.load(limits):
+        for device in tables.DEVICES:
+            table = tables.load(device, corner, *([Path(root)] if root else []))
+            target = out / f"tables_{corner}_{device}.png"
+            draw_tables(table, target)
+            written.append(target)
+            print(f"wrote {target}", flush=True)
+    return written
+
+
 def plot_benches(signoff=SIGNOFF, out=PLOTS, limits=corners.LIMITS):
     """Loop-gain and swing plots at every corner of the specification, from the benches' run folders."""
     signoff, out = Path(signoff), Path(out)

@@ -10,8 +10,8 @@ Two commands do all the set-up and work:
 
 | command | what it does |
 |---|---|
-| `make` | creates `.venv` and installs the package, renders a fresh netlist into `build/netlist/`, draws `build/gds/ota_input.gds`, then runs `signoff run signoff/ota.toml` |
-| `make test` | creates `.venv` if needed and runs the unit tests with pytest |
+| `make` | creates `.venv` and installs the package, sweeps the device tables into `build/tables/` when they are missing, renders a fresh netlist into `build/netlist/`, draws `build/gds/ota_input.gds`, then runs `signoff run signoff/ota.toml` |
+| `make test` | creates `.venv` and the device tables if needed and runs the unit tests with pytest |
 
 `make` prints the render and layout steps, then the sign-off report, one line per check group with its items, and ends with the verdict. The sign-off writes `build/signoff/ota/report.json` with every figure, the logs of each tool, and `spec/table.md` and `spec/values.csv` with the specification table.
 
@@ -44,7 +44,8 @@ Each gain booster is a folded cascode of its own. Booster N holds its output com
 | command | what it does |
 |---|---|
 | `reiterativesizer render [--design FILE] [--out DIR]` | renders the netlists from a design file |
-| `reiterativesizer plots [--signoff DIR] [--out DIR]` | draws the loop-gain and swing plots from the benches' run folders |
+| `reiterativesizer tables [--out DIR] [--workers N]` | sweeps the device tables at every corner |
+| `reiterativesizer plots [--tables DIR] [--signoff DIR] [--out DIR]` | draws the table plots, and the loop-gain and swing plots from the benches' run folders |
 | `reiterativesizer op --corner NAME [--temp C] [--vdd V] [--vicm V]` | runs the operating point with the output held at 0 V, +0.8 V and -0.8 V differential, and prints VDS minus VDSAT of every stack device and the tail's VSD and current |
 
 `make margins` runs it at the three corners of the specification. The op command flags every stack device with less than 50 mV of margin and a tail that carries less than 95 % of the current that its mirror sets. It exits with 1 when it flags anything, and writes its deck, log and report to `build/op/CORNER/`. The corners are read from `signoff/ota.limits.toml`, and `--temp` and `--vdd` move one corner to a crossing, for example:
@@ -76,7 +77,7 @@ The swing bench steps the servo's target outwards from zero in 20 mV steps on ea
 
 The stretch row `ugf` prints the transfer-phase crossover of the loop bench, which is the unity-gain frequency that the sizer predicts. The stretch row `gain_edge` prints `gain_edge_db` against the 95 dB that the count row needs over the whole swing.
 
-`make plots` draws the loop gains of both phases and the swing curve at every corner into `build/plots/`, from the data that the last `signoff run` or `signoff sim` left in `build/signoff/ota/spec/`. A missing data file stops it with the command that makes it.
+`make plots` also draws the loop gains of both phases and the swing curve at every corner into `build/plots/`, from the data that the last `signoff run` or `signoff sim` left in `build/signoff/ota/spec/`. A missing data file stops it with the command that makes it.
 
 The tail and cmfb benches run at the slow corner at -40 °C and 1.62 V, through the rows `tail_cold` and `cm_error_cold` of `signoff/ota.toml`. The switched-capacitor CMFB has no DC path, so every bench of `ota` but cmfb holds `cmc` through a 1 GH inductor from a source at the loop's DC equilibrium, V(cmc) = V(ocm) - V(vcm) + V(vbc). You can run one bench while designing:
 
@@ -90,6 +91,46 @@ The schematics are read from `$netlist/{cell}.spice`, with `netlist` set to `net
 reiterativesizer render --design build/review/cc_half.toml --out build/review/cc_half
 signoff sim signoff/ota.toml cmloop --schematic --corner tt -D netlist=build/review/cc_half
 ```
+
+## Device tables
+
+`make tables` sweeps sky130_fd_pr nfet_01v8 and pfet_01v8 at every corner of `signoff/ota.limits.toml`, with the process, supply and temperature read from that file. Each sweep loads its corner's section of `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, written out as the section's own includes, because ngspice takes several seconds to read a whole `.lib` file. The tables hold one finger of W = 5 µm, so the sizer sizes in fingers of 5 µm.
+
+| axis | values |
+|---|---|
+| L | 31 values from 0.15 µm to 8 µm: the edges of the kit's model bins (0.15, 0.18, 0.25, 0.5, 1, 2, 4 and 8 µm) and geometric steps of at most 1.15 inside each bin |
+| VDS | 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2 and 1.5 V |
+| VSB | 0, 0.2, 0.4 and 0.6 V |
+| VGS | 0 V to the corner's supply in 10 mV steps |
+| VGS of the noise runs | 0.1 V to the supply in 50 mV steps |
+
+The pfet axes are magnitudes (VSG, VSD and VBS). Every extensive quantity is stored per µm of width.
+
+| column | meaning |
+|---|---|
+| `id_per_um`, `gm_per_um`, `gds_per_um`, `gmb_per_um` | drain current and conductances |
+| `cgg_per_um`, `cgs_per_um`, `cgd_per_um`, `cdd_per_um` | BSIM4 intrinsic capacitances, as magnitudes; fT = gm/(2π·cgg) |
+| `vth`, `vdsat` | threshold and saturation voltage |
+| `sid_thermal_per_um` | drain noise current density in A²/Hz of all generators but flicker |
+| `sid_flicker_1hz_per_um`, `flicker_slope` | flicker density in A²/Hz at 1 Hz and its exponent, S(f) = S(1 Hz)/f^slope, from 10 Hz and 100 kHz |
+
+The noise comes from one `.noise` run at each VGS of the noise grid, in which ngspice reports the flicker and thermal share of every device. ngspice gives these spectra in A/√Hz, and the tables store their squares.
+
+One ngspice process with one thread sweeps one device at one corner over a block of three lengths, in its own folder under `build/tables/runs/`. A process pool as large as the core count runs the blocks and prints each as it finishes (`reiterativesizer tables --workers N` sets the pool). The tables are written as `build/tables/CORNER/DEVICE/{dc,noise}.csv.gz` with `meta.json`, which names the conditions and the grid. They are never committed.
+
+`reiterativesizer.tables.load(device, corner)` gives the lookups:
+
+| method | returns |
+|---|---|
+| `at(quantity, l, vgs, vds, vsb=0)` | one column at one bias |
+| `sweep(quantity, l, vds, vsb=0)` | one DC column over VGS |
+| `vgs_for(gm_id, l, vds, vsb=0)` | the VGS that gives a gm/ID, above the weak-inversion peak |
+| `at_gm_id(quantity, gm_id, l, vds, vsb=0)` | one column at the VGS of a gm/ID |
+| `width_for(current, gm_id, l, vds, vsb=0)` | the width in µm that carries a current at a gm/ID |
+
+Interpolation is linear in log L, VDS, VSB and VGS, and in the logarithm of every positive quantity. A bias outside the grid, a gm/ID that the curve does not reach, a missing or damaged table, a table of other conditions, a corner outside the specification and another kit all raise `TableError`. Between grid points the model bins make L the least smooth axis. A one-off ngspice scan of 161 lengths at tt, made outside the repository while the grid was chosen (VGS = 0.7 V for nfet_01v8 and 0.8 V for pfet_01v8, VDS = 0.75 V), set against interpolation on the grid, found errors of ID, gm or gds of up to 10.7 % for nfet_01v8 between 0.15 µm and 0.25 µm, 5.9 % between 0.5 µm and 0.574 µm, 2.8 % between 0.25 µm and 0.5 µm and 0.8 % above 0.574 µm, and at most 3.5 % for pfet_01v8. Choose L on the grid where it is short.
+
+`make plots` draws gm/ID against ID/W, gm/gds and fT against gm/ID, and the flicker noise at the gate at 100 kHz against gate area (at gm/ID = 12), for each device and corner, as `build/plots/tables_CORNER_DEVICE.png`.
 
 ## Layout
 
