@@ -284,3 +284,45 @@ def test_a_damaged_raw_file_fails(small_raw, tmp_path, damage, words):
 def test_a_missing_raw_file_fails(tmp_path):
     with pytest.raises(TableError, match="missing"):
         tables.read_raw(tmp_path / "absent.raw")
+
+
+def fake_ngspice(folder, text):
+    """A stand-in for ngspice on the path that prints a fixed log."""
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text(f"#!/bin/sh\ncat <<'END'\n{text}\nEND\n")
+    script.chmod(0o755)
+    return folder
+
+
+@pytest.mark.parametrize("text, words", [
+    ("Error: unknown subckt: sky130_fd_pr__nfet_01v8\nsweep done", "unknown subckt"),
+    ("dc simulation(s) aborted\nsweep done", "aborted"),
+    ("no end of this run", "no end of run"),
+])
+def test_a_failed_sweep_fails(tmp_path, monkeypatch, text, words):
+    monkeypatch.setenv("PATH", f"{fake_ngspice(tmp_path / 'bin', text)}:{os.environ['PATH']}")
+    job = ("nfet_01v8", corners.get("tt"), (1.0,), tmp_path / "run", os.environ["PDK_ROOT"])
+    with pytest.raises(TableError) as err:
+        tables._run_block(job)
+    print(err.value)
+    assert words in str(err.value)
+
+
+def test_a_sweep_without_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    job = ("nfet_01v8", corners.get("tt"), (1.0,), tmp_path / "run", os.environ["PDK_ROOT"])
+    with pytest.raises(TableError, match="ngspice is not on PATH"):
+        tables._run_block(job)
+
+
+def test_a_sweep_that_wrote_no_raw_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", f"{fake_ngspice(tmp_path / 'bin', 'sweep done')}:{os.environ['PATH']}")
+    job = ("nfet_01v8", corners.get("tt"), (1.0,), tmp_path / "run", os.environ["PDK_ROOT"])
+    with pytest.raises(TableError, match="dc.raw is missing"):
+        tables._run_block(job)
+
+
+def test_a_pool_without_workers_is_refused(tmp_path):
+    with pytest.raises(TableError, match="0 workers"):
+        tables.build(tmp_path, workers=0)

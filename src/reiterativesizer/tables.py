@@ -78,7 +78,7 @@ def library_section(process, pdk_root):
     return lines
 
 
-def _instance(device, index, vds, vsb):
+def _instance(index, vds, vsb):
     return f"xl{index}d{VDS.index(vds)}s{VSB.index(vsb)}"
 
 
@@ -97,14 +97,14 @@ def sweep_deck(device, corner, lengths, pdk_root):
                       f"Vd{group} d{group} s{group} {polarity * vds:g}"]
             sensed.append(f"i(vd{group})")
             for index, length in enumerate(lengths):
-                lines.append(f"{_instance(device, index, vds, vsb)} d{group} g{group} s{group} 0 {model} "
+                lines.append(f"{_instance(index, vds, vsb)} d{group} g{group} s{group} 0 {model} "
                              f"w={WIDTH:g} l={length:g} nf=1")
     # The noise output sums every drain current, and ngspice reports each device's share of it
     lines.append("Bout out 0 V = " + " + ".join(sensed))
 
     # One save line a device, because ngspice drops a save line that grows too long
     lines.append(".control")
-    lines += ["save " + " ".join(f"@m.{_instance(device, index, vds, vsb)}.m{model}[{name}]" for name in QUANTITIES)
+    lines += ["save " + " ".join(f"@m.{_instance(index, vds, vsb)}.m{model}[{name}]" for name in QUANTITIES)
               for index in range(len(lengths)) for vds in VDS for vsb in VSB]
     lines += [f"dc vgs 0 {corner['vdd']:g} {VGS_STEP:g}", "write dc.raw", "delete all"]
     for number, level in enumerate(noise_levels(corner["vdd"])):
@@ -158,7 +158,7 @@ def read_block(folder, device, corner, lengths):
     for index, length in enumerate(lengths):
         for vds in VDS:
             for vsb in VSB:
-                instance = _instance(device, index, vds, vsb)
+                instance = _instance(index, vds, vsb)
                 values = {}
                 for name, column in QUANTITIES.items():
                     trace = f"@m.{instance}.m{model}[{name}]"
@@ -184,7 +184,7 @@ def read_block(folder, device, corner, lengths):
         for index, length in enumerate(lengths):
             for vds in VDS:
                 for vsb in VSB:
-                    stem = f"onoise.m.{_instance(device, index, vds, vsb)}.m{model}"
+                    stem = f"onoise.m.{_instance(index, vds, vsb)}.m{model}"
                     total, flicker = _trace(raw, stem, path), _trace(raw, f"{stem}.1overf", path)
                     thermal = total[spots[THERMAL_AT]] ** 2 - flicker[spots[THERMAL_AT]] ** 2
                     low, high = flicker[spots[FLICKER_LOW]] ** 2, flicker[spots[FLICKER_HIGH]] ** 2
@@ -257,7 +257,9 @@ def build(out=TABLES, workers=None, limits=corners.LIMITS, pdk_root=None):
         raise TableError("PDK_ROOT is not set")
     out = Path(out)
     spec = corners.load(limits)
-    workers = workers or len(os.sched_getaffinity(0))
+    workers = len(os.sched_getaffinity(0)) if workers is None else workers
+    if workers < 1:
+        raise TableError(f"a pool of {workers} workers runs nothing")
     blocks = [LENGTHS[start:start + LENGTHS_PER_BLOCK] for start in range(0, len(LENGTHS), LENGTHS_PER_BLOCK)]
     jobs = [(device, corner, lengths, out / "runs" / f"{name}_{device}_{number}", pdk_root)
             for name, corner in spec.items() for device in DEVICES for number, lengths in enumerate(blocks)]
