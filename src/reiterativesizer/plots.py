@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corners
+from . import corners, tables
 
 SIGNOFF = Path("build/signoff/ota")
 PLOTS = Path("build/plots")
@@ -106,10 +106,9 @@ def draw_swing(data, title, target):
 
 def draw_tables(table, target):
     """gm/ID against ID/W, gm/gds and fT against gm/ID, and flicker noise against gate area."""
-    from .tables import LENGTHS, TableError
     plt = _figure()
     figure, ((current, gain), (speed, area_axes)) = plt.subplots(2, 2, figsize=(11, 8))
-    vds, shown = 0.6, [length for length in LENGTHS if length in (0.15, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0)]
+    vds, shown = 0.6, [length for length in tables.LENGTHS if length in (0.15, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0)]
     for length in shown:
         density = table.sweep("id_per_um", length, vds)[1]
         gm = table.sweep("gm_per_um", length, vds)[1]
@@ -122,13 +121,13 @@ def draw_tables(table, target):
         gain.plot(gm_id, gm / gds, label=f"L = {length:g} um")
         speed.semilogy(gm_id, gm / (2 * np.pi * cgg), label=f"L = {length:g} um")
     area, noise = [], []
-    for length in LENGTHS:
+    for length in tables.LENGTHS:
         try:
             vgs = table.vgs_for(12.0, length, vds)
             gm = table.at("gm_per_um", length, vgs, vds) * table.width
             flicker = table.at("sid_flicker_1hz_per_um", length, vgs, vds) * table.width
             slope = table.at("flicker_slope", length, vgs, vds)
-        except TableError:
+        except tables.TableError:
             continue
         area.append(table.width * length)
         noise.append(np.sqrt(flicker / 1e5 ** slope) / gm)
@@ -151,15 +150,14 @@ def draw_tables(table, target):
     plt.close(figure)
 
 
-def plot_tables(root=None, out=PLOTS, limits=corners.LIMITS):
+def plot_tables(root=tables.TABLES, out=PLOTS, limits=corners.LIMITS):
     """The table plots of both devices at every corner of the specification."""
-    from . import tables
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     written = []
     for corner in corners.load(limits):
         for device in tables.DEVICES:
-            table = tables.load(device, corner, *([Path(root)] if root else []))
+            table = tables.load(device, corner, Path(root))
             target = out / f"tables_{corner}_{device}.png"
             draw_tables(table, target)
             written.append(target)
