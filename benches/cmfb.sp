@@ -20,6 +20,9 @@ Bstart start 0 V = v(xdut.vbc) + 0.05
 Rstart xdut.cmc start 1T
 
 xdut vdd vss inp inn outp outn outp outn vcm phi1 phi2 ota
+
+* hold every resistor end between the rails, because the kit resistor model lets the solver settle at kilovolts
+.include ../netlist/ota_clamps.spice
 Cl1 outp 0 0.5p
 Cl2 outn 0 0.5p
 

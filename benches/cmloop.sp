@@ -27,6 +27,9 @@ XC1hnb hxn hip sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=1
 Clhp hxp 0 0.5p
 Clhn hxn 0 0.5p
 
+* hold every resistor end between the rails, because the kit resistor model lets the solver settle at kilovolts
+.include ../netlist/ota_clamps_loop.spice
+
 * common-mode injection between the outputs and the sense inputs
 Vtvp tsp txp dc 0 ac {kv}
 Vtvn tsn txn dc 0 ac {kv}

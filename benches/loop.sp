@@ -27,6 +27,9 @@ XC1hnb hyn hip sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=1
 Clhp hyp 0 0.5p
 Clhn hyn 0 0.5p
 
+* hold every resistor end between the rails, because the kit resistor model lets the solver settle at kilovolts
+.include ../netlist/ota_clamps_loop.spice
+
 * differential injection at the outputs: voltage in series towards the network, current into the OTA side
 Vtvp typ txp dc 0 ac {0.5*kv}
 Vtvn tyn txn dc 0 ac {0.5*kv} 180

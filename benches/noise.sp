@@ -1,6 +1,9 @@
 * noise: input-referred differential noise density of the OTA
 .param vicm=0.15 kcm=0.5
 
+* thermal noise of the kit resistors' bodies, which ngspice leaves out
+.include ../netlist/ota_resnoise.spice
+
 * supply, references and clocks held in phase 1
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -21,6 +24,9 @@ Bcm cmh 0 V = 0.5*(v(outp) + v(outn)) - v(vcm) + v(xdut.vbc)
 Lcm cmh xdut.cmc 1G
 
 xdut vdd vss inp inn outp outn outp outn vcm phi1 phi2 ota
+
+* hold every resistor end between the rails, because the kit resistor model lets the solver settle at kilovolts
+.include ../netlist/ota_clamps.spice
 Cl1 outp 0 0.5p
 Cl2 outn 0 0.5p
 

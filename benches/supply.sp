@@ -21,6 +21,9 @@ Lcm cmh xdut.cmc 1G
 
 xdut vdd vss inp inn outp outn outp outn vcm phi1 phi2 ota
 
+* hold every resistor end between the rails, because the kit resistor model lets the solver settle at kilovolts
+.include ../netlist/ota_clamps.spice
+
 .control
 op
 let idd_ua = -i(vdd)*1e6

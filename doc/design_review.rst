@@ -2,7 +2,8 @@ Design review findings
 ======================
 
 The plan of the integrator OTA was read for faults before any design work,
-and a second reading of the plan followed. This table keeps every finding
+a second reading of the plan followed, and a third reading checked the
+revised plan of the noise closure. This table keeps every finding
 with its failing case, the fix that the design carries, and the test or run
 that covers it. A run that belongs to a later build step names that step.
 Figures quoted here name the run that made them.
@@ -37,43 +38,45 @@ Findings of the first reading
      - high
      - A folding source at gm/ID = 6.25 saturates near 0.40 V at 125 C,
        but the folding net was held at 0.2 V, which costs about 20 dB.
-     - The folding net is set by booster N's reference ``vbnc`` to about
-       70 mV above the folding source's VDSAT at every locked corner, and
-       the top sources are held the same way through ``vbpc``.
+     - The folding net is set by booster N's reference ``vbnc`` above the
+       folding source's degeneration drop and VDSAT at every locked corner,
+       and the top sources are held the same way through ``vqref``.
      - ``reiterativesizer op`` prints VDS minus VDSAT of every stack device
        at the differential outputs 0 V, +0.8 V and -0.8 V and flags any
        margin under 50 mV. The swing bench judges the gain where the
-       cascodes leave saturation. It reads 2.33, 1.80 and 2.65 Vpp at tt,
-       ss_hot and ff_cold on the schematic (``signoff sim signoff/ota.toml
-       swing --schematic``), so the cascodes flagged at ss_hot at +/-0.8 V
-       still hold 89.4 dB there.
+       cascodes leave saturation. With the degenerated sources it reads
+       2.44, 1.69 and 2.93 Vpp at tt, ss_hot and ff_cold on the schematic
+       (``signoff run signoff/ota.toml``), so the cascodes flagged at ss_hot
+       at +/-0.8 V (``reiterativesizer op --corner ss_hot``) still hold
+       83.8 dB there.
    * - 3
      - Noise budget left out the current sources' flicker noise
      - high
      - The folding nfet of W = 7 um, L = 1 um at 80 uA shows 56 nV/rtHz at
        its gate at 100 kHz, so the 12 nV/rtHz row was missed by 3.4 times.
-     - The hand-sized first cut draws the folding sources at W/L = 1 with
-       L = 8 um and the top sources at L = 2 um. It still misses the row,
-       with 15.8 nV/rtHz at tt and 22.3 nV/rtHz at ss_hot on the schematic
-       (``signoff sim signoff/ota.toml noise --schematic``). The equation
-       sizer of step 4 sizes every current source by gate area from the
-       tables.
-     - The noise bench at every corner now. The hand formula within 20 %
-       of the bench comes with step 4.
+     - The first cut drew the folding sources at W/L = 1 with L = 8 um and
+       missed the row with 22.3 nV/rtHz at ss_hot. The folding and top
+       sources are now degenerated, which divides their flicker noise by
+       (1 + gm·R)², and the folding devices are drawn at L = 4 um (see the
+       third reading and ``doc/noise_closure.rst``).
+     - The noise bench reads 9.25, 11.04 and 7.38 nV/rtHz at tt, ss_hot and
+       ff_cold on the schematic (``signoff run signoff/ota.toml``), and
+       ``reiterativesizer noise`` gives each device's thermal and flicker
+       share. The hand formula within 20 % of the bench comes with step 4.
    * - 4
      - The count row needs about 95 dB across the swing
      - high
      - At 80 dB the integrator loses (C2/C1)·V/A per step, so the distance
        from Eq. (2) is about 2.7 mV against a 0.78 mV limit.
      - The boosters are folded cascodes of their own, which puts the centre
-       gain at 104.8 dB to 118.5 dB over the locked corners on the
-       schematic (``signoff sim signoff/ota.toml openloop --schematic``). The gain at the swing edges is measured by the swing
-       bench.
+       gain at 113.0 dB to 116.9 dB over the locked corners on the
+       schematic (``signoff run signoff/ota.toml``). The gain at the swing
+       edges is measured by the swing bench.
      - The swing bench prints the lower gain at +0.8 V and -0.8 V as
        ``gain_edge_db``, held by the stretch row ``gain_edge`` to 95 dB. On
-       the schematic it reads 108.1, 89.4 and 112.2 dB at tt, ss_hot and
-       ff_cold (``signoff sim signoff/ota.toml swing --schematic``), so
-       ss_hot misses the 95 dB target at the edges. The behavioural loop
+       the schematic it reads 111.9, 83.8 and 111.1 dB at tt, ss_hot and
+       ff_cold (``signoff run signoff/ota.toml``), so ss_hot misses the
+       95 dB target at the edges, where both cascodes are in triode. The behavioural loop
        test at 80 dB comes with step 7 and the count bench with step 6.
    * - 5
      - Offset and charge injection were multiplied by 32
@@ -100,9 +103,14 @@ Findings of the first reading
      - ``cmsp`` and ``cmsn`` are pins of their own. Every bench ties them to
        the outputs, and the cmloop bench injects between them.
      - The cmloop bench breaks the loop between the outputs and
-       ``cmsp``, ``cmsn``. At tt it crosses over at 7.45 MHz in the transfer
-       phase and 12.98 MHz in the hold phase, with 88.2 and 87.5 degrees
-       (``signoff sim signoff/ota.toml cmloop --schematic --corner tt``).
+       ``cmsp``, ``cmsn``. On the first cut (commit 7f1f410) at tt it crossed
+       over at 7.45 MHz in the transfer phase and 12.98 MHz in the hold
+       phase, with 88.2 and 87.5 degrees (``signoff sim signoff/ota.toml
+       cmloop --schematic --corner tt``). The runs with Cc halved below
+       belong to that design. On the degenerated design the cmc-steered
+       sources have resistors of their own and the outputs carry 1 pF each,
+       so the crossovers at tt fell to 1.40 and 1.60 MHz, with 92.7 and
+       97.4 degrees (``signoff run signoff/ota.toml``).
        With Cc halved (w = l = 7 um in place of 10 um, rendered by
        ``sed '/^\[capacitor.cc\]/,/^l =/ s/= 10.0/= 7.0/'
        design/ota_hand.toml > build/review/cc_half.toml``, ``reiterativesizer
@@ -127,24 +135,26 @@ Findings of the first reading
        margin.
      - The loop bench runs both phases and reports the lower margin
        (``signoff sim signoff/ota.toml loop --schematic --corner
-       tt,ff_cold``). At tt the transfer phase crosses over at 46.8 MHz with
-       78.4 degrees and the hold phase at 89.9 MHz with 53.0 degrees; at
-       ff_cold 73.8 MHz with 76.6 degrees and 136.6 MHz with 48.0 degrees.
-       The hold-phase crossover is 1.9 times the transfer-phase one, more than
-       the 1.6 of the finding, and the hold phase misses the 60 degree row at
-       every corner, because the loop phase passes -135 degrees at 70 to
-       160 MHz. The row stays pending until the folding net and the boosters
-       are resized.
+       tt,ff_cold``). On the first cut (commit 7f1f410) the hold phase
+       missed the 60 degree row at every corner, with 53.0 degrees at
+       89.9 MHz at tt and 48.0 degrees at 136.6 MHz at ff_cold, because the
+       loop phase passed -135 degrees at 70 to 160 MHz. The degenerated
+       design carries 1 pF on each output. At tt the transfer phase now
+       crosses over at 26.3 MHz with 80.6 degrees and the hold phase at
+       37.3 MHz with 73.8 degrees, and at ff_cold at 34.1 MHz with 77.5
+       degrees and 49.1 MHz with 66.5 degrees (``signoff run
+       signoff/ota.toml``). The hold phase has the lower margin at every
+       corner, and its crossover is 1.42 times the transfer-phase one.
    * - 9
      - The folding current was below the tail current
      - medium
      - A 0.5 V step steers the whole tail to one side, and a folding source
        that sinks less cuts off its cascode and throws booster N out of
        range.
-     - Each folding source carries 135 uA (120 uA from ``vbn`` and 15 uA
-       from ``cmc``) against the 120 uA tail, which is 12.5 % of margin
-       rather than 20 %, because the noise budget of the top sources limits
-       their current.
+     - Each folding source carries 165 uA at tt (150 uA from ``vbnf`` and
+       15 uA from ``cmc``) against the 150 uA tail, which is 10 % of margin
+       rather than 20 %, because the supply row at ss_hot limits the current
+       that the noise row needs in the input pair.
      - The settle bench at ss_hot prints the folding nets and booster
        outputs through the step (step 6).
    * - 10
@@ -152,15 +162,22 @@ Findings of the first reading
      - medium
      - With res_xhigh_po at 0.68 of its typical value, a 1/R reference
        takes a 305 uA design to 449 uA.
-     - The first cut keeps a supply-referenced reference, (VDD - VGS)/R, so
-       the supply current runs from 325 uA (ss_hot) to 575 uA (ff_cold) on
-       the schematic (``signoff sim signoff/ota.toml supply --schematic``).
-       A VGS/R reference was tried and dropped, because its feedback device
-       has no headroom under a pfet_01v8 diode at 1.62 V.
-     - The supply bench at ff, low R and C, 125 C and 1.98 V reads 594 uA on
-       the schematic (``signoff sim signoff/ota.toml supply --schematic
-       --corner ff_cold --at temp=125 --at vdd=1.98``), 6 uA under the
-       limit. The crossing study (step 10) repeats it after extraction.
+     - The first cut kept a supply-referenced reference, (VDD - VGS)/R, so
+       its supply current ran from 325 uA (ss_hot) to 575 uA (ff_cold). The
+       reference is now a constant-gm reference in weak inversion, whose
+       current follows T/R (third reading, finding 3.1, and
+       ``doc/noise_closure.rst``). The supply current reads 501.9, 557.5 and
+       501.2 uA at tt, ss_hot and ff_cold on the schematic (``signoff run
+       signoff/ota.toml``), highest at ss_hot.
+     - The supply bench at ff, low R and C, 125 C and 1.98 V read 594 uA on
+       the first cut and reads 801.6 uA on the degenerated design
+       (``signoff sim signoff/ota.toml supply --schematic --corner ff_cold
+       --at temp=125 --at vdd=1.98``), 1.44 times its ss_hot current and
+       202 uA over the limit. Any reference set by the resistor draws about
+       R_high/R_low = 1.35 times more there than at ss_hot, and the noise row
+       at ss_hot needs the ss_hot current, so the miss stays listed under
+       ``study:crossings``. The crossing study (step 10) repeats it after
+       extraction.
    * - 11
      - No planned fault entry caught the booster-tail patch
      - high
@@ -219,3 +236,104 @@ Findings of the second reading
        the stretch row ``cm_error_cold`` keeps the figure printed. The
        crossing study (step 10) runs openloop, swing and the clocked settle
        bench there as well.
+
+Findings of the third reading
+-----------------------------
+
+The third reading checked the revised plan of the noise closure: degenerated
+folding and top sources and a corner-stable reference. The design now
+carries both (``doc/noise_closure.rst``). The degeneration met the noise row
+on the schematic with 9.25, 11.04 and 7.38 nV/rtHz at tt, ss_hot and ff_cold
+(``signoff run signoff/ota.toml``). At ss_hot and 100 kHz the folding
+sources now hold 45.9 % of the noise power (26.0 % in the devices and 19.9 %
+in their resistors), the input pair 32.9 %, the top sources 15.3 % and the
+cmc-steered sources 4.5 % (``reiterativesizer noise --corner ss_hot``,
+summed by stage). The resistor bodies' noise is added in the noise bench by
+the companions of ``netlist/ota_resnoise.spice``, which
+``tests/test_noise.py`` checks on one res_xhigh_po_0p69 of 29.0 kOhm at tt:
+the kit device alone shows 1.75 nV/rtHz, and its companion adds
+21.93 nV/rtHz against 21.93 nV/rtHz of 4kTR by hand, without moving its DC
+voltage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 8 30 30 30
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 3.1
+     - ngspice drops the resistor's temperature coefficient
+     - high
+     - One res_xhigh_po reads the same resistance at -40 C and 125 C, so a
+       reference set by it is simulated without the declared coefficient of
+       about -2.5e-3 per kelvin.
+     - ``reiterativesizer bench --declared-tc`` and ``reiterativesizer
+       study-tc`` write a copy of the corner's resistor parameter file with
+       the res_xhigh_po sheet resistance scaled for the temperature and
+       include it in place of the kit's. The reference is a constant-gm
+       reference in weak inversion, whose current is highest at ss_hot of
+       the three corners as simulated.
+     - ``tests/test_declared.py``: a res_xhigh_po_0p69 of l = 20 um at the
+       high corner reads R(-40 C)/R(27 C) = 0.99993 and R(125 C)/R(27 C) =
+       0.99951 as simulated, and 1.18731 and 0.76919 with the emulated file.
+       ``reiterativesizer study-tc`` reads the supply current as 501.9,
+       557.5, 501.2 and 801.6 uA at tt, ss_hot, ff_cold and ff with low R
+       and C at 125 C and 1.98 V as simulated, and 504.4, 728.9, 429.1 and
+       1008.7 uA with the declared coefficient. The noise reads 9.25, 11.04,
+       7.38 and 9.79 nV/rtHz as simulated and 9.23, 10.23, 7.73 and
+       9.29 nV/rtHz declared. The supply misses at ss_hot with the declared
+       coefficient and at the crossing both ways, and these misses stand in
+       ``signoff/pending`` under ``study:resistor_tc`` and
+       ``study:crossings``. The reference's own current, relative to tt,
+       reads 1.112, 0.996 and 1.585 as simulated and 1.451, 0.847 and 1.989
+       declared at ss_hot, ff_cold and the crossing. The highest case is
+       1.44 times the ss_hot supply current as simulated, 1.38 times with
+       the declared coefficient and 1.81 times across both (a copy of the
+       supply bench printing the current of ``xdut.xbias.xmp``, run through
+       ``reiterativesizer.spice`` with the emulated header).
+   * - 3.2
+     - The kit library's ss and ff sections carry nominal R and C
+     - medium
+     - After ``.lib ss`` a resistor reads 30.73 kOhm at 125 C instead of
+       35.33 kOhm, so ss_hot would be proven with 15 % too much current.
+     - Every project deck builds its model header from the parameter files
+       of the corner's process and passives, as the sign-off does.
+     - ``tests/test_declared.py`` reads one resistor at every corner: ss_hot
+       reads 1.1494 and ff_cold 0.8500 of tt, while a header built on the
+       library's plain ss section reads 0.9995 at 125 C and fails the test.
+   * - 3.3
+     - Long degenerated folding devices load the folding net
+     - medium
+     - A 470 um by 2 um folding device adds 867 fF to the folding net and
+       puts its pole near 230 MHz at ss_hot.
+     - The folding device is 40 fingers of 15/4 um, 600 um by 4 um, because
+       at L = 2 um its flicker noise left the noise row at 12.71 nV/rtHz at
+       ss_hot (``doc/noise_closure.rst``, step 1). Its drain adds about
+       1.08 pF at tt and 1.46 pF at ff_cold. The outputs carry 1 pF each,
+       which holds the hold-phase crossover at about a third of the folding
+       pole.
+     - ``reiterativesizer op`` prints the folding net's capacitance, 1214 fF
+       at tt from the BSIM4 operating-point capacitances, which leave out
+       the gate overlap (AC runs of the same devices give 1429 fF). The
+       loop bench in the hold phase crosses over at 37.3 MHz with 73.8
+       degrees at tt and 49.1 MHz with 66.5 degrees at ff_cold, where the
+       phase reaches -166 degrees at twice the crossover (``signoff run
+       signoff/ota.toml`` and its ``loop_hold.dat``). The cascode gm over the
+       net's capacitance gives an unboosted pole of 175 MHz at tt and
+       156 MHz at ff_cold by hand.
+   * - 3.4
+     - A cmc device that shares the folding source's resistor loses its
+       range
+     - medium
+     - With a shared resistor, turning the 15 uA cmc device off lowers the
+       branch by only 5.5 uA.
+     - The cmc-steered devices have resistors of their own, one unit each.
+     - A copy of the supply bench with ``cmc`` driven by a DC source at
+       ss_hot: from the equilibrium (cmc = 0.705 V) to cmc = 0 the folding
+       branch falls by 15.58 uA, 99.4 % of the cmc device's 15.68 uA, while
+       a shared resistor would give 6.05 uA by hand. The CMFB
+       transconductance is 79.8 uS per side at the equilibrium.

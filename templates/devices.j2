@@ -2,7 +2,11 @@
 {{ name }} {{ nets }} sky130_fd_pr__{{ dev.model }} w={{ dev.w | num }} l={{ dev.l | num }} m={{ dev.nf }}
 {%- endmacro -%}
 {%- macro res(name, nets, dev) -%}
-{{ name }} {{ nets }} sky130_fd_pr__{{ dev.model }} l={{ dev.l | num }} mult=1
+{%- for unit in range(dev.units) %}
+{%- if not loop.first %}
+{% endif -%}
+{{ name }}{{ "_%d" % unit if dev.units > 1 else "" }} {{ nets }} sky130_fd_pr__{{ dev.model }} l={{ dev.l | num }} mult=1
+{%- endfor %}
 {%- endmacro -%}
 {%- macro cap(name, nets, dev) -%}
 {{ name }} {{ nets }} sky130_fd_pr__{{ dev.model }} w={{ dev.w | num }} l={{ dev.l | num }} m=1

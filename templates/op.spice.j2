@@ -23,6 +23,9 @@ Lcm cmh xdut.cmc 1G
 
 xdut vdd vss inp inn outp outn outp outn vcm phi1 phi2 ota
 
+* hold every resistor end between the rails, as the benches do
+.include {{ clamps }}
+
 .control
 {%- for vod in points %}
 alterparam vod={{ vod }}

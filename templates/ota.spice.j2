@@ -83,21 +83,36 @@
 {%- endfor %}
 .ends ota_cmfb
 
-.subckt ota_bias vbp vbn vbc vbnc vbpc vqref vdd vss
-* reference branch
-{{ x.res("XR", "vdd vbn vss", d.ref) }}
-{{ x.fet("XMR", "vbn vbn vss vss", d.ref_diode) }}
-* pfet bias
-{{ x.fet("XMS", "vbp vbn vss vss", d.pb_sink) }}
+.subckt ota_bias vbp vbn vbnf vbpt vbc vbnc vbpc vqref vdd vss
+* constant-gm reference, weak inversion, so its current follows T/R
+{{ x.fet("XM1", "vbr vbr vss vss", d.ref_unit) }}
+{{ x.fet("XM2", "vbp vbr sr vss", d.ref_wide) }}
+{{ x.res("XR", "sr vss vss", d.ref) }}
 {{ x.fet("XMP", "vbp vbp vdd vdd", d.pb_diode) }}
-* switched-capacitor CMFB bias
+{{ x.fet("XMM", "vbr vbp vdd vdd", d.pb_diode) }}
+* start-up, which pulls vbp down until the reference carries current
+{{ x.fet("XMSL", "st vss vdd vdd", d.start_load) }}
+{{ x.fet("XMSS", "st vbr vss vss", d.start_sense) }}
+{{ x.fet("XMSP", "vbp st vss vss", d.start_pull) }}
+* nfet bias for the boosters
+{{ x.fet("XMRS", "vbn vbp vdd vdd", d.ref_feed) }}
+{{ x.fet("XMR", "vbn vbn vss vss", d.ref_diode) }}
+* degenerated bias diodes of the folding and top sources
+{{ x.fet("XMFS", "vbnf vbp vdd vdd", d.fold_feed) }}
+{{ x.fet("XMFD", "vbnf vbnf sbf vss", d.fold_diode) }}
+{{ x.res("XRFD", "sbf vss vss", d.fold_bias_res) }}
+{{ x.fet("XMPS", "vbpt vbn vss vss", d.top_feed) }}
+{{ x.fet("XMPD", "vbpt vbpt sbp vdd", d.top_diode) }}
+{{ x.res("XRPD", "vdd sbp vss", d.top_bias_res) }}
+* switched-capacitor CMFB bias, a copy of the cmc-steered source
 {{ x.fet("XMCS", "vbc vbp vdd vdd", d.vbc_src) }}
-{{ x.fet("XMCD", "vbc vbc vss vss", d.vbc_diode) }}
+{{ x.fet("XMCD", "vbc vbc sbc vss", d.vbc_diode) }}
+{{ x.res("XRCD", "sbc vss vss", d.vbc_res) }}
 * booster references
 {{ x.fet("XMBS", "vbnc vbp vdd vdd", d.vbnc_src) }}
 {{ x.fet("XMBD", "vbnc vbnc vss vss", d.vbnc_diode) }}
-{{ x.fet("XMPS", "vbpc vbn vss vss", d.vbpc_sink) }}
-{{ x.fet("XMPD", "vbpc vbpc vdd vdd", d.vbpc_diode) }}
+{{ x.fet("XMPQ", "vbpc vbn vss vss", d.vbpc_sink) }}
+{{ x.fet("XMPB", "vbpc vbpc vdd vdd", d.vbpc_diode) }}
 {{ x.res("XRQ", "vdd vqref vss", d.qref) }}
 {{ x.fet("XMQ", "vqref vbn vss vss", d.qref_sink) }}
 .ends ota_bias
@@ -105,22 +120,31 @@
 .subckt ota vdd vss inp inn outp outn cmsp cmsn vcm phi1 phi2
 * input stage
 xin inp inn fp fn vbp vdd vss ota_input
-* top sources and pfet cascodes
-{{ x.fet("XMTP", "qp vbp vdd vdd", d.top) }}
-{{ x.fet("XMTN", "qn vbp vdd vdd", d.top) }}
+* degenerated top sources and pfet cascodes
+{{ x.res("XRTP", "vdd stp vss", d.top_res) }}
+{{ x.res("XRTN", "vdd stn vss", d.top_res) }}
+{{ x.fet("XMTP", "qp vbpt stp vdd", d.top) }}
+{{ x.fet("XMTN", "qn vbpt stn vdd", d.top) }}
 {{ x.fet("XMPCP", "outp bp_p qp vdd", d.pcas) }}
 {{ x.fet("XMPCN", "outn bp_n qn vdd", d.pcas) }}
-* nfet cascodes and folding sources
+* nfet cascodes and degenerated folding sources, the cmc-steered part on resistors of its own
 {{ x.fet("XMNCP", "outp bn_p fp vss", d.ncas) }}
 {{ x.fet("XMNCN", "outn bn_n fn vss", d.ncas) }}
-{{ x.fet("XMFP", "fp vbn vss vss", d.fold) }}
-{{ x.fet("XMFN", "fn vbn vss vss", d.fold) }}
-{{ x.fet("XMFCP", "fp cmc vss vss", d.foldc) }}
-{{ x.fet("XMFCN", "fn cmc vss vss", d.foldc) }}
+{{ x.fet("XMFP", "fp vbnf sfp vss", d.fold) }}
+{{ x.fet("XMFN", "fn vbnf sfn vss", d.fold) }}
+{{ x.res("XRFP", "sfp vss vss", d.fold_res) }}
+{{ x.res("XRFN", "sfn vss vss", d.fold_res) }}
+{{ x.fet("XMFCP", "fp cmc scp vss", d.foldc) }}
+{{ x.fet("XMFCN", "fn cmc scn vss", d.foldc) }}
+{{ x.res("XRFCP", "scp vss vss", d.foldc_res) }}
+{{ x.res("XRFCN", "scn vss vss", d.foldc_res) }}
+* load compensation
+{{ x.cap("XCOP", "outp vss", d.out_comp) }}
+{{ x.cap("XCON", "outn vss", d.out_comp) }}
 * gain boosters
 xbn fp fn bn_p bn_n vbnc vbp vbn vdd vss ota_boostn
 xbp qp qn bp_p bp_n vbpc vqref vbp vbn vdd vss ota_boostp
 * common-mode feedback and bias
 xcm cmsp cmsn cmc vcm vbc phi1 phi2 vdd vss ota_cmfb
-xbias vbp vbn vbc vbnc vbpc vqref vdd vss ota_bias
+xbias vbp vbn vbnf vbpt vbc vbnc vbpc vqref vdd vss ota_bias
 .ends ota

@@ -49,6 +49,14 @@ def run_deck(bench, standin, folder):
     deck = f"* {bench} on {standin}\n{header}.include {CASES / standin}\n{body}"
     (folder / "deck.sp").write_text(deck)
     shutil.copy(BENCHES / "integrator.inc", folder)
+
+    # Lay every clamp file that the bench includes, empty, because a stand-in has no kit resistor to clamp
+    for name in re.findall(r"(?mi)^\.include\s+\.\./netlist/(ota_clamps\w*\.spice)\s*$", body):
+        clamps = folder.parent / "netlist" / name
+        clamps.parent.mkdir(exist_ok=True)
+        clamps.write_text(f"* {name} for a stand-in, which has no kit resistor\n")
+        print(f"laid an empty {clamps}")
+
     (folder / ".spiceinit").write_text(SPICEINIT)
 
     ngspice = shutil.which("ngspice")

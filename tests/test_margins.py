@@ -7,13 +7,17 @@ import pytest
 
 from reiterativesizer import corners
 from reiterativesizer.design import load
-from reiterativesizer.margins import MARGIN_MIN, STACK, MarginError, evaluate, format_report, parse, parse_file, worst
+from reiterativesizer.margins import (FOLDING, MARGIN_MIN, STACK, MarginError, devices, evaluate, folding_capacitance,
+                                      format_report, parse, parse_file, worst)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
-DESIGN = load(ROOT / "design" / "ota_hand.toml")
-EXPECTED = [path for path, _ in STACK] + ["xin.xmt", "xbias.xmp"]
+DESIGN_PATH = ROOT / "design" / "ota_hand.toml"
+DESIGN = load(DESIGN_PATH)
+MARGIN_DEVICES = [path for path, _ in STACK] + ["xin.xmt", "xbias.xmp"]
+EXPECTED = [device["path"] for device in devices(DESIGN)]
 LOG = (CASES / "op_tt.txt").read_text()
+FOLDING_TOLERANCE = 0.30
 
 
 def set_value(text, path, quantity, value, point="0.0"):
@@ -34,9 +38,15 @@ def flags_for(text):
     return evaluate(parse(text, EXPECTED), DESIGN)[1]
 
 
+def report_of(text):
+    points = parse(text, EXPECTED)
+    rows, flags = evaluate(points, DESIGN)
+    return rows, flags, format_report("tt", rows, flags, folding_capacitance(points))
+
+
 def test_the_captured_tt_point_has_no_flag():
-    rows, flags = evaluate(parse(LOG, EXPECTED), DESIGN)
-    print(format_report("tt", rows, flags))
+    rows, flags, report = report_of(LOG)
+    print(report)
     assert len(rows) == 3 * (len(STACK) + 1)
     assert flags == []
 
@@ -73,9 +83,8 @@ def test_the_worst_of_two_unequal_margins_is_reported_in_either_order(first, sec
 def test_a_tail_under_95_percent_of_its_mirror_is_flagged_with_ample_headroom():
     values = parse(LOG, EXPECTED)[0.0]
     mirrored = abs(values["xbias.xmp"]["id"]) * DESIGN["elements"]["tail"]["nf"] / DESIGN["elements"]["pb_diode"]["nf"]
-    rows, flags = evaluate(parse(set_value(LOG, "xin.xmt", "id", 0.949 * mirrored), EXPECTED), DESIGN)
+    rows, flags, report = report_of(set_value(LOG, "xin.xmt", "id", 0.949 * mirrored))
     tail = next(row for row in rows if row["role"] == "tail" and row["point"] == 0.0)
-    report = format_report("tt", rows, flags)
     print(report)
     assert tail["margin"] > 3 * MARGIN_MIN
     assert tail["flag"]
@@ -172,21 +181,46 @@ def node_voltages(text):
     return points
 
 
-def test_margins_agree_with_node_voltages_and_a_hand_vdsat(tmp_path):
+@pytest.fixture(scope="module")
+def live_tt(tmp_path_factory):
+    """The op command at tt on a fresh rendering of the design file, and the same deck printing the source nodes."""
+    from reiterativesizer import spice
     from reiterativesizer.margins import run_report
-    status = run_report("tt", ROOT / "design" / "ota_hand.toml", ROOT / "netlist" / "ota.spice", tmp_path)
-    text = (tmp_path / "tt" / "op.log").read_text()
-    values, nodes = parse(text, EXPECTED), node_voltages(text)
+    from reiterativesizer.render import render
+    folder = tmp_path_factory.mktemp("op")
+    render(DESIGN_PATH, folder / "netlist")
+    status = run_report("tt", DESIGN_PATH, folder / "netlist" / "ota.spice", folder / "op")
+    log = (folder / "op" / "tt" / "op.log").read_text()
     print(f"op at tt exited {status}")
 
-    # Terminal voltages of each device from the node voltages of the same run
+    # Rerun the deck with the degenerated sources' nodes, which the op deck does not print
+    sources = "print v(xdut.stp) v(xdut.stn) v(xdut.sfp) v(xdut.sfn) v(xdut.scp) v(xdut.scn)"
+    deck = (folder / "op" / "tt" / "op.sp").read_text()
+    deck, count = re.subn(r"(?m)^(print v\(vdd\) .*)$", lambda found: found[1] + "\n" + sources, deck)
+    assert count == 3, "the op deck no longer prints its node voltages at three points"
+    print(f"running the op deck with the source nodes in {folder / 'sources'}")
+    nodes = spice.run(folder / "sources", deck, name="op.sp")
+    return {"status": status, "log": log, "report": (folder / "op" / "tt" / "margins.txt").read_text(),
+            "nodes": node_voltages(nodes), "points": parse(log, EXPECTED)}
+
+
+def test_margins_agree_with_node_voltages_and_a_hand_vdsat(live_tt):
+    values, nodes, first = live_tt["points"], live_tt["nodes"], node_voltages(live_tt["log"])
+
+    # The second run must settle where the first did
+    for point, at in first.items():
+        for node, voltage in at.items():
+            assert abs(nodes[point][node] - voltage) < 1e-6, f"{node} at vod={point:g}"
+
+    # Terminal voltages of each device from the node voltages
     for point, at in nodes.items():
         supply, cs = at["vdd"], at["xdut.xin.cs"]
         expected = {
-            "xmtp": supply - at["xdut.qp"], "xmtn": supply - at["xdut.qn"],
+            "xmtp": at["xdut.stp"] - at["xdut.qp"], "xmtn": at["xdut.stn"] - at["xdut.qn"],
             "xmpcp": at["xdut.qp"] - at["outp"], "xmpcn": at["xdut.qn"] - at["outn"],
             "xmncp": at["outp"] - at["xdut.fp"], "xmncn": at["outn"] - at["xdut.fn"],
-            "xmfp": at["xdut.fp"], "xmfn": at["xdut.fn"], "xmfcp": at["xdut.fp"], "xmfcn": at["xdut.fn"],
+            "xmfp": at["xdut.fp"] - at["xdut.sfp"], "xmfn": at["xdut.fn"] - at["xdut.sfn"],
+            "xmfcp": at["xdut.fp"] - at["xdut.scp"], "xmfcn": at["xdut.fn"] - at["xdut.scn"],
             "xin.xmt": supply - cs,
         }
         for path, vds in expected.items():
@@ -195,9 +229,75 @@ def test_margins_agree_with_node_voltages_and_a_hand_vdsat(tmp_path):
             assert abs(got - vds) < 1e-3
 
     # VDSAT against the hand estimate 2 ID/gm, which a factor of 2 would leave
-    for path in EXPECTED:
+    for path in MARGIN_DEVICES:
         device = values[0.0][path]
         hand = 2 * abs(device["id"]) / abs(device["gm"])
         ratio = abs(device["vdsat"]) / hand
         print(f"{path}: VDSAT {abs(device['vdsat']) * 1e3:.0f} mV, 2 ID/gm {hand * 1e3:.0f} mV, ratio {ratio:.2f}")
         assert 0.6 < ratio < 1.4
+
+
+# Terminal of every device on fp and the op quantities that make its capacitance
+FOLDING_TERMINALS = {"xmfp": ("cdd", "capbd"), "xmfcp": ("cdd", "capbd"), "xin.xmb": ("cdd", "capbd"),
+                     "xmncp": ("css", "capbs"), "xbn.xm1": ("cgg",)}
+
+
+def test_the_report_gives_the_folding_net_at_every_point():
+    points = parse(LOG, EXPECTED)
+    report = report_of(LOG)[2]
+    printed = [float(value) for value in re.findall(r"(?m)^\s+\S+ folding net fp: (\S+) fF", report)]
+    print("\n".join(line for line in report.splitlines() if "folding" in line))
+    assert len(printed) == len(points) == 3
+    for point, value in zip(points, printed):
+        total = sum(points[point][path][name] for path, names in FOLDING_TERMINALS.items() for name in names)
+        assert value == pytest.approx(total * 1e15, abs=0.05)
+    assert {path for path, _, _ in FOLDING} == set(FOLDING_TERMINALS)
+
+
+@pytest.mark.parametrize("path, quantity", [("xmfp", "cdd"), ("xin.xmb", "capbd"), ("xmncp", "css"),
+                                            ("xmncp", "capbs"), ("xbn.xm1", "cgg")])
+def test_a_missing_capacitance_fails(path, quantity):
+    text = "\n".join(line for line in LOG.splitlines()
+                     if not re.match(rf"@m\.xdut\.{re.escape(path)}\.\S+\[{quantity}\] =", line)) + "\n"
+    with pytest.raises(MarginError) as err:
+        parse(text, EXPECTED)
+    print(err.value)
+    assert f"no {quantity} for {path}" in str(err.value)
+
+    # The sum checks on its own as well
+    points = parse(LOG, EXPECTED)
+    del points[0.8][path][quantity]
+    with pytest.raises(MarginError, match=f"no {quantity} for {re.escape(path)}"):
+        folding_capacitance(points)
+
+
+def test_a_report_without_the_folding_net_fails():
+    points = parse(LOG, EXPECTED)
+    rows, flags = evaluate(points, DESIGN)
+    folding = folding_capacitance(points)
+    del folding[-0.8]
+    with pytest.raises(MarginError, match="no folding net capacitance at vod=-0.8"):
+        format_report("tt", rows, flags, folding)
+
+
+def test_the_folding_net_at_tt_agrees_with_a_hand_sum_from_the_tables(live_tt):
+    """Hand sum at vod = 0: each device's per-um capacitance from the tt tables at its own VGS, VDS and VSB
+    (VSB = -vbs as ngspice prints it) times w times nf of the design file. A drain counts cdd, the cascode's
+    source counts cgs, which stands for css in saturation, and the booster's gate counts cgg. The tables hold
+    no junction capacitance, so the hand sum leaves capbd and capbs out."""
+    from reiterativesizer import tables
+    per_um = {"drain": "cdd_per_um", "source": "cgs_per_um", "gate": "cgg_per_um"}
+    values = live_tt["points"][0.0]
+    hand = 0.0
+    for path, role, terminal in FOLDING:
+        element, bias = DESIGN["elements"][role], values[path]
+        table = tables.load(element["model"], "tt")
+        share = table.at(per_um[terminal], element["l"], bias["vgs"], bias["vds"], -bias["vbs"]) * element["w"] * element["nf"]
+        print(f"{path} {terminal}: VGS {bias['vgs']:.3f} V, VDS {bias['vds']:.3f} V, VSB {-bias['vbs']:.3f} V, "
+              f"{per_um[terminal]} x {element['w']:g} um x {element['nf']} = {share * 1e15:.1f} fF")
+        hand += share
+    printed = re.search(r"(?m)^\s+0\.00 folding net fp: (\S+) fF", live_tt["report"])
+    assert printed, "the report gives no folding net at vod=0"
+    report = float(printed[1]) * 1e-15
+    print(f"folding net fp at tt: report {report * 1e15:.1f} fF, hand {hand * 1e15:.1f} fF, ratio {report / hand:.3f}")
+    assert abs(report / hand - 1) < FOLDING_TOLERANCE

@@ -1,17 +1,26 @@
 """Netlist rendering"""
+import os
 import re
 import shutil
 from pathlib import Path
 
 import pytest
 
+from reiterativesizer import corners, spice
 from reiterativesizer.design import DesignError, load
-from reiterativesizer.render import CELLS, render
+from reiterativesizer.render import CELLS, CLAMPS, KIT_BODY_NODES, RESNOISE, render
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 DESIGN = ROOT / "design" / "ota_hand.toml"
 OWN_CELLS = {"ota", "ota_input", "ota_boostn", "ota_boostp", "ota_cmfb", "ota_bias"}
+SUPPLIES = {"vdd", "vss"}
+KIT_MODELS = Path("sky130A") / "libs.tech" / "combined"
+KIT_WRAPPERS = KIT_MODELS / "rescap" / "sky130_fd_pr__model__res.model.spice"
+KIT_BODY = KIT_MODELS / "continuous" / "models_resistors.spice"
+COMPANION_TOLERANCE = 0.005
+CLAMP_CURRENT_MAX = 1e-9
+HAZARD_VOLTAGE = 100.0
 
 
 def device_lines(text):
@@ -20,7 +29,8 @@ def device_lines(text):
 
 def test_render_writes_every_cell_with_a_generated_title(tmp_path):
     written = render(DESIGN, tmp_path)
-    assert sorted(path.name for path in written) == sorted(f"{cell}.spice" for cell in CELLS)
+    names = [*CELLS, RESNOISE, *CLAMPS]
+    assert sorted(path.name for path in written) == sorted(f"{name}.spice" for name in names)
     for path in written:
         first = path.read_text().splitlines()[0]
         print(f"{path.name}: {first}")
@@ -28,7 +38,8 @@ def test_render_writes_every_cell_with_a_generated_title(tmp_path):
 
 
 def test_every_device_is_a_kit_device_or_an_own_cell(tmp_path):
-    text = (render(DESIGN, tmp_path)[0]).read_text()
+    render(DESIGN, tmp_path)
+    text = (tmp_path / "ota.spice").read_text()
     lines = device_lines(text)
     assert len(lines) > 40
     for line in lines:
@@ -40,20 +51,30 @@ def test_every_device_is_a_kit_device_or_an_own_cell(tmp_path):
 
 
 def test_labelled_nets_are_in_the_top_cell(tmp_path):
-    text = render(DESIGN, tmp_path)[0].read_text()
+    render(DESIGN, tmp_path)
+    text = (tmp_path / "ota.spice").read_text()
     top = text[text.index(".subckt ota vdd"):]
     for net in ("cmc", "vbc", "fp", "fn", "bn_p", "bn_n", "bp_p", "bp_n"):
         assert re.search(rf"\s{net}\s", top), net
 
 
+def with_input_key(key, value):
+    """The design file's text with one key of [device.input] set to another value."""
+    text = DESIGN.read_text()
+    changed, count = re.subn(rf"(?ms)^(\[device\.input\]\n(?:(?!\[).*?\n)*?){key} = [^\n]*$", rf"\g<1>{key} = {value}", text)
+    assert count == 1, f"the design file has no {key} under [device.input]"
+    return changed
+
+
 def test_sizes_come_from_the_design_file(tmp_path):
     design = tmp_path / "design.toml"
-    text = DESIGN.read_text().replace("[device.input]\nmodel = \"pfet_01v8\"\nw = 12.5", "[device.input]\nmodel = \"pfet_01v8\"\nw = 11.25")
-    assert text != DESIGN.read_text()
-    design.write_text(text)
-    netlist = render(design, tmp_path / "out")[1].read_text()
+    element = load(DESIGN)["elements"]["input"]
+    width = element["w"] + 1.25
+    design.write_text(with_input_key("w", width))
+    render(design, tmp_path / "out")
+    netlist = (tmp_path / "out" / "ota_input.spice").read_text()
     print(netlist)
-    assert "XMA fn inp cs cs sky130_fd_pr__pfet_01v8 w=11.25 l=1 m=16" in netlist
+    assert f"XMA fn inp cs cs sky130_fd_pr__pfet_01v8 w={width:g} l={element['l']:g} m={element['nf']}" in netlist
     tail = load(DESIGN)["elements"]["tail"]
     assert f"XMT cs vbp vdd vdd sky130_fd_pr__pfet_01v8 w={tail['w']:g} l={tail['l']:g} m={tail['nf']}" in netlist
 
@@ -82,8 +103,8 @@ def test_a_device_the_templates_need_but_the_file_lacks_is_named(tmp_path):
 
 def test_a_finger_count_that_is_not_whole_fails(tmp_path):
     design = tmp_path / "design.toml"
-    design.write_text(DESIGN.read_text().replace("nf = 16\ncurrent_ua = 60.0", "nf = 15.5\ncurrent_ua = 60.0"))
-    with pytest.raises(DesignError, match="whole finger count"):
+    design.write_text(with_input_key("nf", 15.5))
+    with pytest.raises(DesignError, match=r"device\.input\.nf: expected a whole number, got 15\.5"):
         load(design)
 
 
@@ -103,6 +124,245 @@ def test_the_tail_bench_biases_the_tail_as_the_design_does():
     assert line and current and target
     model, width, length, count = line.groups()
     print(f"bench diode {model} w={width} l={length} m={count} at {current[1]} uA, tail judged against {target[1]} uA")
-    assert (model, float(width), float(length), int(count)) == (diode["model"], diode["w"], diode["l"], diode["nf"])
-    assert float(current[1]) * tail["nf"] / diode["nf"] == pytest.approx(tail["current_ua"])
+
+    # The bench diode may have more fingers than the design's, so it must be the same unit at the same current a finger
+    unit = (model, float(width), float(length))
+    assert unit == (diode["model"], diode["w"], diode["l"]) == (tail["model"], tail["w"], tail["l"])
+    assert float(current[1]) / int(count) == pytest.approx(tail["current_ua"] / tail["nf"])
     assert float(target[1]) == pytest.approx(tail["current_ua"])
+
+
+@pytest.mark.parametrize("case, words", [
+    ("design_units_zero.toml", "resistor.top_res.units: must be positive, got 0"),
+    ("design_units_negative.toml", "resistor.top_res.units: must be positive, got -2"),
+    ("design_units_fraction.toml", "resistor.top_res.units: expected a whole number, got 2.5"),
+    ("design_units_string.toml", "resistor.top_res.units: expected a number, got '6'"),
+])
+def test_a_bad_unit_count_fails_with_a_message_naming_the_key(case, words):
+    with pytest.raises(DesignError) as err:
+        load(CASES / case)
+    print(f"{case}: {err.value}")
+    assert words in str(err.value)
+
+
+def test_a_missing_unit_count_gives_one_unit():
+    units = load(CASES / "design_units_missing.toml")["elements"]["top_res"]["units"]
+    print(f"design_units_missing.toml: units = {units!r}")
+    assert units == 1 and isinstance(units, int)
+
+
+def subcircuits(text):
+    """Ports and element lines of every subcircuit, by lower-case name."""
+    cells, current = {}, None
+    for line in text.lower().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            current = words[1]
+            cells[current] = {"ports": [word for word in words[2:] if "=" not in word], "lines": []}
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None:
+            cells[current]["lines"].append(words)
+    return cells
+
+
+def kit_resistors(text, prefix):
+    """Every res_xhigh_po under ota with its bench nets, w and l, by walking the hierarchy down from ota."""
+    cells, found = subcircuits(text), []
+
+    def walk(cell, path, nets):
+        for words in cells[cell]["lines"]:
+            nodes = [word for word in words[1:] if "=" not in word]
+            model, local = nodes[-1], [nets.get(net, f"{path}.{net}") for net in nodes[:-1]]
+            kit = re.fullmatch(r"sky130_fd_pr__res_xhigh_po_(\d)p(\d+)", model)
+            if kit:
+                length = dict(word.split("=") for word in words if "=" in word)["l"]
+                found.append({"path": f"{path}.{words[0]}", "ends": tuple(local[:2]), "w": float(f"{kit[1]}.{kit[2]}"),
+                              "l": float(length)})
+            elif model in cells:
+                walk(model, f"{path}.{words[0]}", dict(zip(cells[model]["ports"], local)))
+
+    walk("ota", prefix, {port: port for port in cells["ota"]["ports"]})
+    return found
+
+
+def clamps_of(text):
+    """High and low clamp counts by node, from the diode lines of a clamp file."""
+    high, low = {}, {}
+    models = re.findall(r"(?mi)^\.model\s+(\S+)\s+d\b", text)
+    for line in text.lower().splitlines():
+        words = line.split()
+        if not words or not words[0].startswith("d"):
+            continue
+        assert len(words) == 4 and words[3] in models, f"not a clamp diode of this file: {line}"
+        anode, cathode = words[1:3]
+        if cathode == "vdd":
+            high[anode] = high.get(anode, 0) + 1
+        elif anode == "0":
+            low[cathode] = low.get(cathode, 0) + 1
+        else:
+            pytest.fail(f"a diode that clamps to neither rail: {line}")
+    return high, low
+
+
+@pytest.fixture(scope="module")
+def rendered(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("netlist")
+    print(f"rendering {DESIGN.name} into {folder}")
+    render(DESIGN, folder)
+    return folder
+
+
+def test_every_kit_resistor_has_exactly_one_noise_companion(rendered):
+    resistors = kit_resistors((rendered / "ota.spice").read_text(), "xdut")
+    companions = {}
+    for line in (rendered / f"{RESNOISE}.spice").read_text().lower().splitlines():
+        words = line.split()
+        if words and words[0].startswith("x"):
+            assert words[0] not in companions, f"companion {words[0]} appears twice"
+            companions[words[0]] = words
+    print(f"{len(resistors)} kit resistors, {len(companions)} companions")
+    assert resistors
+
+    for resistor in resistors:
+        name = "xnoise_" + resistor["path"].replace(".", "_")
+        assert name in companions, f"{resistor['path']} has no companion {name}"
+        words = companions.pop(name)
+        values = dict(word.split("=") for word in words if "=" in word)
+        assert words[3] == "resnoise_xhigh_po"
+        assert sorted(words[1:3]) == sorted(resistor["ends"]), f"{name} is on {words[1:3]}, not {resistor['ends']}"
+        assert (float(values["w"]), float(values["l"])) == (resistor["w"], resistor["l"]), name
+    assert companions == {}, f"companions of no kit resistor: {sorted(companions)}"
+
+
+@pytest.mark.parametrize("name", sorted(CLAMPS))
+def test_every_resistor_end_and_body_node_has_one_clamp_to_each_rail(rendered, name):
+    text = (rendered / "ota.spice").read_text()
+    expected = set()
+    for prefix in CLAMPS[name]:
+        for resistor in kit_resistors(text, prefix):
+            expected |= {end for end in resistor["ends"] if end not in SUPPLIES}
+            expected |= {f"{resistor['path']}.{node}" for node in KIT_BODY_NODES}
+    high, low = clamps_of((rendered / f"{name}.spice").read_text())
+    print(f"{name}: {len(expected)} nodes for {', '.join(CLAMPS[name])}, {sum(high.values())} high and "
+          f"{sum(low.values())} low clamps")
+    assert set(high) == expected and set(low) == expected
+    assert set(high.values()) == {1} and set(low.values()) == {1}
+
+
+def kit_cell(text, name):
+    """Ports and element lines of one subcircuit of a kit file, continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    cells = subcircuits("\n".join(line.split(";")[0] for line in lines))
+    return cells.get(name.lower())
+
+
+def test_the_kit_resistor_cells_still_have_the_clamped_body_nodes():
+    root = Path(os.environ["PDK_ROOT"])
+    must_follow = "the clamp nodes in reiterativesizer.render.KIT_BODY_NODES must follow the kit"
+    wrappers = (root / KIT_WRAPPERS).read_text()
+    names = sorted(set(re.findall(r"(?mi)^\.subckt\s+(sky130_fd_pr__res_xhigh_po_\dp\d+)\s", wrappers)))
+    print(f"{KIT_WRAPPERS.name}: {', '.join(names)}")
+    assert names, f"the kit has no sky130_fd_pr__res_xhigh_po_* cell, so {must_follow}"
+
+    # Every wrapper holds the body cell as its only instance
+    instances = set()
+    for name in names:
+        cell = kit_cell(wrappers, name)
+        inner = [words[0] for words in cell["lines"] if [w for w in words if "=" not in w][-1] == "sky130_fd_pr__res_xhigh_po"]
+        assert len(inner) == 1, f"{name} no longer holds one sky130_fd_pr__res_xhigh_po, so {must_follow}"
+        instances.add(inner[0])
+
+    # Nodes of the body cell that are not its ports
+    body = kit_cell((root / KIT_BODY).read_text(), "sky130_fd_pr__res_xhigh_po")
+    assert body, f"{KIT_BODY.name} no longer defines sky130_fd_pr__res_xhigh_po, so {must_follow}"
+    nodes = {node for words in body["lines"] if words[0].startswith("r") for node in words[1:3]}
+    inner_nodes = sorted(nodes - set(body["ports"]))
+    found = tuple(f"{instance}.{node}" for instance in sorted(instances) for node in inner_nodes)
+    print(f"wrapper instance {sorted(instances)}, body cell ports {body['ports']}, inner nodes {inner_nodes}")
+    assert found == KIT_BODY_NODES, f"the kit's body nodes are {found}, not {KIT_BODY_NODES}, so {must_follow}"
+
+
+def test_the_companion_value_matches_the_kit_resistor_in_ngspice(rendered, tmp_path):
+    pairs = sorted({(element["model"], element["l"]) for element in load(DESIGN)["elements"].values()
+                    if element["kind"] == "resistor" and element["model"].startswith("res_xhigh_po_")})
+    text = (rendered / f"{RESNOISE}.spice").read_text()
+    companion = re.search(r"(?ms)^\.subckt resnoise_xhigh_po .*?^\.ends resnoise_xhigh_po$", text)
+    assert companion, f"{RESNOISE}.spice holds no subckt resnoise_xhigh_po"
+
+    # One kit device at 1 uA and one companion on a fixed load, which keeps its cancelled node solvable
+    lines, prints = [companion[0]], []
+    for index, (model, length) in enumerate(pairs):
+        width = float(model.rsplit("_", 1)[1].replace("p", "."))
+        lines += [f"I{index} 0 a{index} dc 1u", f"X{index} a{index} 0 0 sky130_fd_pr__{model} l={length:g}",
+                  f"xc{index} c{index} 0 resnoise_xhigh_po w={width:g} l={length:g}", f"Rfix{index} c{index} 0 1k"]
+        prints += [f"let kit{index} = v(a{index})/1u", f"let rkit{index} = @r.xc{index}.rn[resistance]",
+                   f"print kit{index} rkit{index}"]
+    body = "\n".join(lines) + "\n.control\nop\n" + "\n".join(prints) + "\n.endc\n.end\n"
+    header = corners.model_header(corners.get("tt"), os.environ["PDK_ROOT"])
+    print(f"running {len(pairs)} kit resistors at tt in {tmp_path}")
+    found = spice.figures(spice.run(tmp_path, spice.deck("companion against the kit resistor", header, [], body)),
+                          [f"{name}{index}" for index in range(len(pairs)) for name in ("kit", "rkit")])
+    for index, (model, length) in enumerate(pairs):
+        kit, formula = found[f"kit{index}"], found[f"rkit{index}"]
+        print(f"{model} l={length:g}: kit {kit:.2f} ohm, companion rkit {formula:.2f} ohm, {(formula / kit - 1) * 100:+.3f} %")
+        assert abs(formula / kit - 1) < COMPANION_TOLERANCE
+
+
+def bench_copy(rendered, folder, bench):
+    """A bench deck beside its own copy of the rendered netlist, so that its includes resolve to that copy."""
+    shutil.copytree(rendered, folder / "netlist")
+    (folder / "benches").mkdir()
+    shutil.copy(ROOT / "benches" / f"{bench}.sp", folder / "benches")
+    return folder / "benches" / f"{bench}.sp"
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_the_clamps_carry_no_current_at_the_supply_operating_point(rendered, tmp_path, corner):
+    deck = bench_copy(rendered, tmp_path, "supply")
+    diodes = re.findall(r"(?mi)^(dclamp_\S+)\s", (tmp_path / "netlist" / "ota_clamps.spice").read_text())
+    assert diodes
+    control = ".control\nop\n" + "".join(f"print @{diode.lower()}[id]\n" for diode in diodes) + ".endc\n"
+    header = corners.model_header(corners.get(corner), os.environ["PDK_ROOT"]) + ".option seed=1\n"
+    netlists = [tmp_path / "netlist" / f"{cell}.spice" for cell in CELLS]
+    print(f"running supply at {corner} with {len(diodes)} clamp currents in {tmp_path / 'run'}")
+    log = spice.run(tmp_path / "run", spice.deck(f"supply at {corner}, clamp currents", header, netlists,
+                                                 spice.bench_body(deck, control)))
+    currents = {found[1]: float(found[2]) for found in re.finditer(r"(?m)^@(dclamp_\S+)\[id\]\s*=\s*(\S+)\s*$", log)}
+    assert sorted(currents) == sorted(diode.lower() for diode in diodes), "the log lacks some clamp currents"
+    largest = max(currents, key=lambda name: abs(currents[name]))
+    print(f"largest clamp current at {corner}: {largest} {currents[largest]:.3e} A")
+    assert abs(currents[largest]) < CLAMP_CURRENT_MAX
+
+
+# Which targets settle at kilovolts moves with the sizes. On the current design the unclamped swing bench
+# stops at 0.08 V on both sides, where the operating point puts a body node of xdut.xrtn at -23 kV.
+@pytest.mark.parametrize("target", [
+    pytest.param(0.02, marks=pytest.mark.xfail(strict=True, reason=(
+        "at ss_hot with vtgt = 0.02 V the unclamped operating point of the current design stays within the rails "
+        "(largest node 1.62 V); 0.08 V settles at -23 kV"))),
+    0.08,
+])
+def test_without_the_clamps_the_swing_operating_point_settles_at_kilovolts(rendered, tmp_path, target):
+    deck = bench_copy(rendered, tmp_path, "swing")
+    (tmp_path / "netlist" / "ota_clamps.spice").write_text("* no clamps, to show the hazard that they guard against\n")
+    control = f".control\nalter vtgt = {target:g}\nop\nprint all\n.endc\n"
+    header = corners.model_header(corners.get("ss_hot"), os.environ["PDK_ROOT"]) + ".option seed=1\n"
+    netlists = [tmp_path / "netlist" / f"{cell}.spice" for cell in CELLS]
+    print(f"running the swing operating point at ss_hot, vtgt = {target:g} V, without clamps in {tmp_path / 'run'}")
+    log = spice.run(tmp_path / "run", spice.deck(f"swing at ss_hot, vtgt = {target:g} V, no clamps", header, netlists,
+                                                 spice.bench_body(deck, control)))
+    nodes = {found[1]: float(found[2]) for found in re.finditer(r"(?m)^\s*([^\s=()]+)\s*=\s*(\S+)\s*$", log)
+             if "#branch" not in found[1]}
+    assert "outp" in nodes and "xdut.fp" in nodes, "the log prints no node voltages"
+    highest = max(nodes, key=lambda name: abs(nodes[name]))
+    print(f"{len(nodes)} nodes, highest {highest} at {nodes[highest]:.4g} V")
+    assert abs(nodes[highest]) > HAZARD_VOLTAGE, (
+        f"without the clamps every node stays within {HAZARD_VOLTAGE:g} V, so the clamps may no longer be needed")

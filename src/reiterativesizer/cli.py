@@ -44,6 +44,43 @@ def _tables(args):
         return 1
 
 
+def _noise(args):
+    from .corners import CornerError
+    from .noise import NoiseError, run_breakdown
+    from .spice import SpiceError
+    try:
+        run_breakdown(args.corner, args.netlist, args.out)
+    except (NoiseError, CornerError, SpiceError) as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 1
+
+
+def _bench(args):
+    from .corners import CornerError
+    from .spice import SpiceError
+    from .study import StudyError, run_bench
+    try:
+        folder, found = run_bench(args.bench, args.corner, args.netlist, args.out, temp=args.temp, vdd=args.vdd,
+                                  declared=args.declared_tc)
+    except (StudyError, SpiceError, CornerError) as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 1
+    print(f"ran {args.bench} at {args.corner} in {folder}")
+    for name, value in found:
+        print(f"{name} = {value}")
+
+
+def _study_tc(args):
+    from .corners import CornerError
+    from .spice import SpiceError
+    from .study import StudyError, study_tc
+    try:
+        study_tc(args.netlist, args.signoff)
+    except (StudyError, SpiceError, CornerError) as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="reiterativesizer")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -73,6 +110,27 @@ def main(argv=None):
     plots.add_argument("--signoff", default="build/signoff/ota", help="the sign-off's output folder")
     plots.add_argument("--out", default="build/plots")
     plots.set_defaults(func=_plots)
+
+    noise = sub.add_parser("noise", help="input-referred noise shares of every device at one corner")
+    noise.add_argument("--corner", required=True)
+    noise.add_argument("--netlist", default="netlist", help="the folder of ota.spice")
+    noise.add_argument("--out", default="build/noise")
+    noise.set_defaults(func=_noise)
+
+    bench = sub.add_parser("bench", help="one bench at a corner or crossing, as the sign-off runs it")
+    bench.add_argument("bench", help="a deck of benches/, without .sp")
+    bench.add_argument("--corner", required=True, help="a corner of the specification or a crossing")
+    bench.add_argument("--temp", type=float, help="temperature in C in place of the case's")
+    bench.add_argument("--vdd", type=float, help="supply in V in place of the case's")
+    bench.add_argument("--declared-tc", action="store_true", help="emulate the declared coefficient of res_xhigh_po")
+    bench.add_argument("--netlist", default="netlist", help="the folder of ota.spice and ota_input.spice")
+    bench.add_argument("--out", default="build/bench")
+    bench.set_defaults(func=_bench)
+
+    study_tc = sub.add_parser("study-tc", help="supply and noise with and without the declared resistor coefficient")
+    study_tc.add_argument("--netlist", default="netlist", help="the folder of ota.spice and ota_input.spice")
+    study_tc.add_argument("--signoff", default="build/signoff/ota", help="the sign-off's output folder")
+    study_tc.set_defaults(func=_study_tc)
 
     args = parser.parse_args(argv)
     try:

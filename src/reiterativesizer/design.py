@@ -19,7 +19,7 @@ def _positive(where, entry, key, kind=float):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise DesignError(f"{where}.{key}: expected a number, got {value!r}")
     if kind is int and value != int(value):
-        raise DesignError(f"{where}.{key}: expected a whole finger count, got {value!r}")
+        raise DesignError(f"{where}.{key}: expected a whole number, got {value!r}")
     if value <= 0:
         raise DesignError(f"{where}.{key}: must be positive, got {value!r}")
     return kind(value)
@@ -74,5 +74,9 @@ def load(path):
                 raise DesignError(f"{section}.{name}: name used twice")
             elements[name] = _element(section, name, entry, models, keys)
             elements[name]["kind"] = section
+            if section == "resistor":
+                # Parallel units of one drawn resistor
+                units = entry.get("units", 1)
+                elements[name]["units"] = _positive(f"{section}.{name}", {"units": units}, "units", int)
 
     return {"path": str(path), "kit": KIT, "conditions": conditions, "elements": elements}

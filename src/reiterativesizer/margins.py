@@ -1,10 +1,9 @@
 """Operating-point margins of the stack devices"""
 import os
 import re
-import subprocess
 from pathlib import Path
 
-from . import corners
+from . import corners, spice
 from .design import load as load_design
 from .render import environment
 
@@ -22,7 +21,17 @@ STACK = (
 )
 TAIL = ("xin.xmt", "tail")
 REFERENCE = ("xbias.xmp", "pb_diode")
-QUANTITIES = ("vds", "vdsat", "id", "gm")
+
+# Devices with a terminal on the folding net fp: instance path, design role, terminal
+FOLDING = (
+    ("xmfp", "fold", "drain"), ("xmfcp", "foldc", "drain"), ("xin.xmb", "input", "drain"),
+    ("xmncp", "ncas", "source"), ("xbn.xm1", "bn_in", "gate"),
+)
+# BSIM4 capacitances of one terminal with the others at AC ground. ngspice leaves the gate overlap
+# capacitances out of every one of them, so the sum falls short of the node capacitance by the overlaps.
+TERMINAL_CAPACITANCES = {"drain": ("cdd", "capbd"), "source": ("css", "capbs"), "gate": ("cgg",)}
+CAPACITANCES = ("cdd", "capbd", "css", "capbs", "cgg")
+QUANTITIES = ("vds", "vdsat", "id", "gm", "vgs", "vbs") + CAPACITANCES
 LINE = re.compile(r"^@m\.xdut\.([\w.]+)\.msky130_fd_pr__\w+\[(\w+)\]\s*=\s*(\S+)\s*$")
 POINT = re.compile(r"^point\s+(\S+)\s*$")
 
@@ -33,7 +42,9 @@ class MarginError(Exception):
 
 def devices(design):
     out = []
-    for path, role in (*STACK, TAIL, REFERENCE):
+    seen = {path for path, _ in (*STACK, TAIL, REFERENCE)}
+    folding = [(path, role) for path, role, _ in FOLDING if path not in seen]
+    for path, role in (*STACK, TAIL, REFERENCE, *folding):
         element = design["elements"].get(role)
         if element is None:
             raise MarginError(f"the design file has no device '{role}'")
@@ -126,6 +137,23 @@ def evaluate(points, design):
     return rows, flags
 
 
+def folding_capacitance(points):
+    """Capacitance of the folding net fp in F at each point, in total and by device."""
+    found = {}
+    for point, values in points.items():
+        parts = {}
+        for path, _, terminal in FOLDING:
+            device = values.get(path)
+            if device is None:
+                raise MarginError(f"point {point:g}: no values for {path}, which loads the folding net")
+            missing = [name for name in TERMINAL_CAPACITANCES[terminal] if name not in device]
+            if missing:
+                raise MarginError(f"point {point:g}: no {', '.join(missing)} for {path}")
+            parts[path] = sum(device[name] for name in TERMINAL_CAPACITANCES[terminal])
+        found[point] = {"total": sum(parts.values()), "parts": parts}
+    return found
+
+
 def worst(rows):
     """The stack or tail row with the least margin."""
     if not rows:
@@ -133,16 +161,24 @@ def worst(rows):
     return min(rows, key=lambda row: row["margin"])
 
 
-def format_report(corner, rows, flags):
+def format_report(corner, rows, flags, folding):
     lines = [f"operating-point margins at {corner}", "",
              f"{'vod':>6} {'device':<9} {'role':<6} {'VDS':>7} {'VDSAT':>7} {'margin':>8}  note"]
-    for row in rows:
+    for index, row in enumerate(rows):
         note = "LOW" if row["flag"] else ""
         if row["role"] == "tail":
             note = (note + f" {row['current_ua']:.1f} uA, {row['fraction'] * 100:.1f} % of its mirror's"
                     f" {row['mirrored_ua']:.1f} uA, {row['nominal'] * 100:.1f} % of the design value").strip()
         lines.append(f"{row['point']:>6.2f} {row['device']:<9} {row['role']:<6} {row['vds']:7.3f} "
                      f"{row['vdsat']:7.3f} {row['margin'] * 1e3:7.1f}m  {note}")
+
+        # Folding net after the last row of each point
+        if index + 1 == len(rows) or rows[index + 1]["point"] != row["point"]:
+            if row["point"] not in folding:
+                raise MarginError(f"no folding net capacitance at vod={row['point']:g}")
+            net = folding[row["point"]]
+            parts = ", ".join(f"{path} {value * 1e15:.1f} fF" for path, value in net["parts"].items())
+            lines.append(f"{row['point']:>6.2f} folding net fp: {net['total'] * 1e15:.1f} fF ({parts})")
     low = worst(rows)
     lines += ["", f"least margin: {low['device']} at vod={low['point']:g}, {low['margin'] * 1e3:.1f} mV"]
     lines += [f"FLAG {flag}" for flag in flags] or ["no device under its margin"]
@@ -173,23 +209,16 @@ def run_report(corner_name, design_path, netlist, out_dir, limits=corners.LIMITS
     deck = environment().get_template("op.spice.j2").render(
         corner=corner, header=corners.model_header(corner, pdk_root), netlist=netlist,
         vicm=design["conditions"]["vicm"] if vicm is None else vicm, kcm=design["conditions"]["vcm_ratio"],
-        points=POINTS, devices=found, quantities=QUANTITIES)
-    (folder / "op.sp").write_text(deck)
+        points=POINTS, devices=found, quantities=QUANTITIES, clamps=netlist.parent / "ota_clamps.spice")
     print(f"running the operating point at {label} in {folder}", flush=True)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        done = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, env=env, capture_output=True, text=True, timeout=600)
-    except FileNotFoundError:
-        raise MarginError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise MarginError("ngspice did not finish within 600 s") from None
+        spice.run(folder, deck, name="op.sp", timeout=600)
+    except spice.SpiceError as err:
+        raise MarginError(str(err)) from None
     log = folder / "op.log"
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^Error", done.stdout + done.stderr):
-        raise MarginError(f"ngspice failed, see {log}")
     points = parse_file(log, [d["path"] for d in found])
     rows, flags = evaluate(points, design)
-    report = format_report(label, rows, flags)
+    report = format_report(label, rows, flags, folding_capacitance(points))
     (folder / "margins.txt").write_text(report)
     print(report, end="")
     return 1 if flags else 0

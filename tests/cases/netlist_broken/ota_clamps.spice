@@ -1,0 +1,1 @@
+* clamps of a netlist with no kit resistor, so that the supply bench reaches ngspice
