@@ -111,7 +111,7 @@ The benches in `benches/` are plain ngspice decks that the sign-off runs at the 
 Two kit hazards are handled by files that `reiterativesizer render` writes beside the netlist from the rendered resistors, so they follow every design change.
 
 - ngspice gives no thermal noise for the body of sky130_fd_pr__res_xhigh_po. The noise bench includes `netlist/ota_resnoise.spice`, which places across every kit resistor a plain resistor of the kit resistor's value, computed from the kit's own sheet-resistance, head and width parameters of the corner, in parallel with a noiseless conductance of -1/R. The pair adds 4kT/R at the corner's temperature and moves neither the operating point nor the gain.
-- The kit's res_xhigh_po body resistance turns negative about 100 V beyond the rails, so ngspice's operating-point search can settle with a resistor end or body node at kilovolts, with the boosters and the common-mode loop latched. Every bench that needs an operating point includes `netlist/ota_clamps.spice` (or `netlist/ota_clamps_loop.spice` for the two OTAs of the loop benches), which holds each resistor end and body node between the rails with two diodes. The diodes carry no current at a real operating point.
+- The kit's res_xhigh_po body resistance turns negative about 100 V beyond the rails, so ngspice's operating-point search can settle with a resistor end or body node at kilovolts, with the boosters and the common-mode loop latched. Every bench that needs an operating point includes `netlist/ota_clamps.spice` (or `netlist/ota_clamps_loop.spice` for the two OTAs of the loop benches), which holds each resistor end and body node between the rails with two diodes. `tests/test_render.py` holds the current of every one of them under 1 nA at the supply bench's operating point at the three corners, and records the kilovolt point that the swing bench reaches without them at ss_hot.
 
 The loop and cmloop benches place the OTA in the integrator network of the paper's Fig. 1 as static capacitors, once in each phase. In the transfer phase (`phi2` high) C2 = 1 pF runs from each virtual ground to ground and C1 = 2 pF, two unit cells of C2, from each output to the opposite input. In the hold phase (`phi1` high) C2 is switched out. Each output carries 0.5 pF. The loop gain is found by Tian's double injection, a voltage source in series and a current source into the OTA side, in two AC runs whose results are combined as T = (2(AD - BC) - A + D)/(2(BC - AD) + A - D + 1). The loop bench injects in differential mode at the outputs, and the cmloop bench in common mode between the outputs and the sense inputs `cmsp`, `cmsn`. Both hold the OTA's operating point through `benches/integrator.inc`, and write the loop gain of each phase with `wrdata` into their run folders.
 
