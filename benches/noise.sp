@@ -27,6 +27,7 @@ xdut vdd vss inp inn outp outn outp outn vcm phi1 phi2 ota
 
 * hold every resistor end between the rails, because the kit resistor model lets the solver settle at kilovolts
 .include ../netlist/ota_clamps.spice
+
 Cl1 outp 0 0.5p
 Cl2 outn 0 0.5p
 

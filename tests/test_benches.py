@@ -10,11 +10,11 @@ import pytest
 from scipy.optimize import brentq
 
 from reiterativesizer import corners
+from reiterativesizer.spice import SPICEINIT
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 CASES = Path(__file__).resolve().parent / "cases"
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 LOOP_FIGURES = ["ugf_transfer_mhz", "ugf_hold_mhz", "pm_transfer_deg", "pm_hold_deg", "pm_deg", "lower_in_hold"]
 SWING_FIGURES = ["swing_vpp", "gain_edge_db", "edge_pos", "edge_neg", "gain_pos", "gain_neg"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

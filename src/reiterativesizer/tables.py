@@ -17,6 +17,7 @@ from scipy.interpolate import RegularGridInterpolator
 
 from . import corners
 from .design import KIT
+from .spice import SPICEINIT
 
 ROOT = Path(__file__).resolve().parents[2]
 TABLES = ROOT / "build" / "tables"
@@ -44,7 +45,6 @@ QUANTITIES = {"id": "id", "gm": "gm", "gds": "gds", "gmbs": "gmb", "cgg": "cgg",
 PER_UM = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd")
 DC_COLUMNS = ["l", "vds", "vsb", "vgs"] + [f"{name}_per_um" for name in PER_UM] + ["vth", "vdsat"]
 NOISE_COLUMNS = ["l", "vds", "vsb", "vgs", "sid_thermal_per_um", "sid_flicker_1hz_per_um", "flicker_slope"]
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 
 class TableError(Exception):
