@@ -2,14 +2,15 @@
 PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
-DESIGN := design/ota_hand.toml
+SPEC := spec/ota.toml
+DESIGN := design/ota.toml
 TEMPLATES := $(wildcard templates/*.j2)
 SOURCES := $(wildcard src/reiterativesizer/*.py src/reiterativesizer/layout/*.py)
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv tables render netlists layout signoff margins plots test clean
+.PHONY: all venv tables size render netlists layout signoff compare margins plots test clean
 
-all: tables signoff
+all: compare
 
 # Create the virtual environment and install the package
 $(BIN)/reiterativesizer: pyproject.toml
@@ -26,23 +27,27 @@ tables: build/tables/index.json
 build/tables/index.json: signoff/ota.limits.toml src/reiterativesizer/tables.py | venv
 	$(BIN)/reiterativesizer tables
 
-# Update the committed netlists after a design change
-render: venv
+# Size the main amplifier from the specification, which rewrites the design file when it changes
+size: tables
+	$(BIN)/reiterativesizer size $(SPEC)
+
+# Update the committed netlists from the design file
+render: size
 	$(BIN)/reiterativesizer render --design $(DESIGN) --out netlist
 
 # Render a fresh copy for the rebuilt check
-netlists: build/netlist/ota.spice
-
-build/netlist/ota.spice: $(DESIGN) $(TEMPLATES) $(SOURCES) | venv
+netlists: render
 	$(BIN)/reiterativesizer render --design $(DESIGN) --out build/netlist
 
-layout: build/gds/ota_input.gds
-
-build/gds/ota_input.gds: $(DESIGN) $(SOURCES) | venv
+layout: size
 	$(BIN)/python -m reiterativesizer.layout $(DESIGN) build/gds
 
 signoff: netlists layout
 	signoff run signoff/ota.toml
+
+# Print the predicted figures beside the sign-off's
+compare: signoff
+	$(BIN)/reiterativesizer compare
 
 # Print the operating-point margins at every corner; a flag does not stop make
 margins: venv

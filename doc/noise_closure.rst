@@ -9,7 +9,10 @@ and 10.0 % in the cmc-steered sources. Its supply-referenced reference gave
 ss_hot 325 uA against 575 uA at ff_cold, where the supply row binds.
 
 The design now carries the two changes of the revised plan, and the sizes in
-``design/ota_hand.toml`` were found by the steps below.
+``design/ota_hand.toml`` were found by the steps below. That file is the
+hand-sized starting point. The design that is signed off is sized from
+``spec/ota.toml`` by ``reiterativesizer size``, with the same topology and
+the same currents at tt (see the README, Sizing).
 
 Reference
 ---------

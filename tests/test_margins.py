@@ -103,7 +103,7 @@ def test_a_missing_pdk_root_fails_with_a_clear_message(tmp_path, monkeypatch):
     from reiterativesizer.margins import run_report
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(MarginError, match="PDK_ROOT is not set"):
-        run_report("tt", ROOT / "design" / "ota_hand.toml", ROOT / "netlist" / "ota.spice", tmp_path)
+        run_report("tt", ROOT / "design" / "ota.toml", ROOT / "netlist" / "ota.spice", tmp_path)
     assert not (tmp_path / "tt").exists()
 
 

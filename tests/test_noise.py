@@ -1,4 +1,5 @@
 """Noise breakdown by device"""
+import csv
 import math
 import os
 import re
@@ -9,8 +10,11 @@ import pytest
 
 from reiterativesizer import corners, spice
 from reiterativesizer.cli import main
-from reiterativesizer.noise import (NoiseError, breakdown, format_roles, format_table, hierarchy, read, roles,
-                                    run_breakdown)
+from reiterativesizer import noise
+from reiterativesizer.noise import (NoiseError, agreement, breakdown, control, degeneration, drain_noise,
+                                    format_hand, format_roles, format_table, gamma, hand_figures, hierarchy,
+                                    op_name, parallel, read, read_op, read_prediction, roles, run_noise, signal_path)
+from reiterativesizer.tables import load
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -308,18 +312,32 @@ def test_the_command_fails_on_a_wrong_corner_and_without_ngspice(tmp_path, monke
     assert "ngspice is not on PATH" in error
 
 
-def test_the_total_at_tt_agrees_with_the_noise_bench(tmp_path):
-    netlist = ROOT / "netlist"
-    rows, totals = run_breakdown("tt", netlist, tmp_path / "breakdown")
+@pytest.fixture(scope="module")
+def corner_run(tmp_path_factory):
+    """The noise command's run at a corner on the committed netlist, made once a module."""
+    done = {}
+
+    def run(corner):
+        if corner not in done:
+            folder = tmp_path_factory.mktemp(f"noise_{corner}")
+            print(f"running the noise command at {corner} in {folder}")
+            done[corner] = (folder, run_noise(corner, ROOT / "netlist", folder, predicted=folder / "none.csv"))
+        return done[corner]
+    return run
+
+
+def test_the_total_at_tt_agrees_with_the_noise_bench(tmp_path, corner_run):
+    folder, (rows, totals, figures) = corner_run("tt")
 
     # Run the bench as the sign-off does, with its own control block
+    netlist = ROOT / "netlist"
     header = corners.model_header(corners.get("tt"), os.environ["PDK_ROOT"])
     text = spice.deck("noise at tt", header, [netlist / "ota.spice"], spice.bench_body(ROOT / "benches" / "noise.sp"))
     print("running the noise bench at tt")
     bench = spice.figures(spice.run(tmp_path / "bench", text), ["vn_100k_nv"])["vn_100k_nv"]
     total = totals["100k"]["total_nv"]
     print(f"breakdown {total:.4f} nV/rtHz, bench {bench:.4f} nV/rtHz at 100 kHz")
-    assert (tmp_path / "breakdown" / "tt" / "breakdown.csv").is_file()
+    assert (folder / "tt" / "breakdown.csv").is_file()
     assert total == pytest.approx(bench, rel=0.005)
 
 
@@ -357,3 +375,395 @@ def test_the_companion_adds_4ktr_and_keeps_the_dc_voltage(xhigh_po):
     assert abs(shift) < 1e-6
     assert added == pytest.approx(thermal, rel=0.05)
     assert xhigh_po["r_dc"] == pytest.approx(xhigh_po["r_formula"], rel=0.05)
+
+
+# Hand-made signal path with the instance names of ota; xrfp_1 is drawn the other way round, and xrx sits
+# beside the source net of xmfp without degenerating it
+SIGNAL = """.subckt ota_input inp inn fp fn vbp vdd vss
+xmt cs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 m=20
+xma fn inp cs cs sky130_fd_pr__pfet_01v8 w=12.5 l=1 m=40
+xmb fp inn cs cs sky130_fd_pr__pfet_01v8 w=12.5 l=1 m=40
+.ends ota_input
+.subckt ota vdd vss inp inn outp outn
+xin inp inn fp fn vbp vdd vss ota_input
+xrtp_0 vdd stp vss sky130_fd_pr__res_xhigh_po_5p73 l=15.5
+xrtn_0 vdd stn vss sky130_fd_pr__res_xhigh_po_5p73 l=15.5
+xmtp qp vbpt stp vdd sky130_fd_pr__pfet_01v8 w=16 l=2 m=30
+xmtn qn vbpt stn vdd sky130_fd_pr__pfet_01v8 w=16 l=2 m=30
+xmpcp outp bp qp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=12
+xmfp fp vbnf sfp vss sky130_fd_pr__nfet_01v8 w=15 l=4 m=40
+xmfn fn vbnf sfn vss sky130_fd_pr__nfet_01v8 w=15 l=4 m=40
+xrfp_0 sfp vss vss sky130_fd_pr__res_xhigh_po_5p73 l=15.5
+xrfp_1 vss sfp vss sky130_fd_pr__res_xhigh_po_5p73 l=15.5
+xrfn_0 sfn vss vss sky130_fd_pr__res_xhigh_po_5p73 l=15.5
+xrfn_1 sfn vss vss sky130_fd_pr__res_xhigh_po_5p73 l=15.5
+xrx sfp fp vss sky130_fd_pr__res_xhigh_po_5p73 l=15.5
+xmfcp fp cmc scp vss sky130_fd_pr__nfet_01v8 w=15 l=4 m=4
+xmfcn fn cmc scn vss sky130_fd_pr__nfet_01v8 w=15 l=4 m=4
+xrfcp scp vss vss sky130_fd_pr__res_xhigh_po_5p73 l=15.5
+xrfcn scn vss vss sky130_fd_pr__res_xhigh_po_5p73 l=15.5
+.ends ota
+.subckt resnoise_xhigh_po a b w=0.69 l=1
+rn a b 30k
+gn a b a b -33.3u
+.ends resnoise_xhigh_po
+xdut vdd 0 inp inn outp outn ota
+"""
+UNITS = ["xdut.xrtp_0", "xdut.xrtn_0", "xdut.xrfp_0", "xdut.xrfp_1", "xdut.xrfn_0", "xdut.xrfn_1", "xdut.xrfcp",
+         "xdut.xrfcn", "xdut.xrx"]
+KELVIN_TT = 27.0 + 273.15
+FOUR_KT = 4 * BOLTZMANN * KELVIN_TT
+
+
+def signal(text=SIGNAL, units=UNITS):
+    return hierarchy(text + "".join(f"xnoise_{unit.replace('.', '_')} a b resnoise_xhigh_po w=5.73 l=15.5\n"
+                                    for unit in units))
+
+
+# Operating point of the hand-made path; the input devices differ on purpose
+MOSFETS = {
+    "xdut.xin.xmb": dict(gm=1.2e-3, gds=2.6e-6, gmbs=3.3e-4, id=7.4e-5, vgs=1.03, vds=0.89, vbs=0.0, w=12.5e-6,
+                         l=1e-6, m=40),
+    "xdut.xin.xma": dict(gm=1.0e-3, gds=2.4e-6, gmbs=3.0e-4, id=6.2e-5, vgs=1.01, vds=0.90, vbs=0.0, w=12.5e-6,
+                         l=1e-6, m=40),
+    "xdut.xmfp": dict(gm=2.6e-3, gds=2.6e-5, gmbs=6.0e-4, id=1.5e-4, vgs=0.64, vds=0.21, vbs=-0.08, w=15e-6, l=4e-6,
+                      m=40),
+    "xdut.xmfcp": dict(gm=2.6e-4, gds=2.6e-6, gmbs=6.0e-5, id=1.5e-5, vgs=0.64, vds=0.21, vbs=-0.08, w=15e-6, l=4e-6,
+                       m=4),
+    "xdut.xmtp": dict(gm=1.2e-3, gds=3.3e-5, gmbs=3.1e-4, id=8.8e-5, vgs=1.13, vds=0.17, vbs=-0.08, w=16e-6, l=2e-6,
+                      m=30),
+}
+MOSFETS |= {"xdut.xmfn": MOSFETS["xdut.xmfp"], "xdut.xmfcn": MOSFETS["xdut.xmfcp"], "xdut.xmtn": MOSFETS["xdut.xmtp"]}
+RESISTORS = {"xdut.xrfp_0": 1100.0, "xdut.xrfp_1": 1100.0, "xdut.xrfn_0": 1100.0, "xdut.xrfn_1": 1100.0,
+             "xdut.xrfcp": 5500.0, "xdut.xrfcn": 5500.0, "xdut.xrtp_0": 900.0, "xdut.xrtn_0": 900.0}
+NFET = {"sid_thermal_per_um": 2.0e-25, "gm_per_um": 6.0e-6, "sid_flicker_1hz_per_um": 2.0e-21, "flicker_slope": 0.9}
+PFET = {"sid_thermal_per_um": 1.0e-25, "gm_per_um": 4.0e-6, "sid_flicker_1hz_per_um": 5.0e-22, "flicker_slope": 1.0}
+
+
+def op_figures():
+    op = {op_name(path, quantity): value for path, figures in MOSFETS.items() for quantity, value in figures.items()}
+    return op | {op_name(unit, "r"): value for unit, value in RESISTORS.items()}
+
+
+class Stub:
+    """A device table with fixed figures, which records every bias asked."""
+
+    def __init__(self, figures):
+        self.figures, self.asked = figures, []
+
+    def at(self, quantity, l, vgs, vds, vsb=0.0):
+        self.asked.append((quantity, l, vgs, vds, vsb))
+        return self.figures[quantity]
+
+
+def bench_rows():
+    """Breakdown rows of the hand-made path at 3 and 1 nV/rtHz, and one row of each group left out."""
+    rows = [{"device": path, "kind": "mosfet", "vn_100k_nv": 3.0, "vn_10_nv": 100.0, "share_100k": 10.0,
+             "share_10": 10.0} for path in MOSFETS]
+    rows += [{"device": unit, "kind": "resistor body", "vn_100k_nv": 1.0, "vn_10_nv": 1.0, "share_100k": 1.0,
+              "share_10": 0.0} for unit in RESISTORS]
+    for device, kind, share in [("xdut.xrfp_0", "resistor head", 0.3), ("xdut.xmpcp", "mosfet", 0.01),
+                                ("xdut.xbn.xm5", "mosfet", 1.2), ("xdut.xbp.xm1", "mosfet", 0.4),
+                                ("xdut.xin.xmt", "mosfet", 0.02), ("dclamp_low_xdut_sfp", "diode", 0.001)]:
+        rows.append({"device": device, "kind": kind, "vn_100k_nv": 0.1, "vn_10_nv": 0.1, "share_100k": share,
+                     "share_10": 2 * share})
+    return rows
+
+
+BENCH_TOTALS = {"100k": {"bench_nv": 9.0}, "10": {"bench_nv": 300.0}}
+
+
+def stub_figures():
+    tables = {"nfet_01v8": Stub(NFET), "pfet_01v8": Stub(PFET)}
+    terms = signal_path(signal())
+    figures = hand_figures(op_figures(), terms, {"name": "tt", "temp": 27.0}, bench_rows(), BENCH_TOTALS,
+                           table_of=tables.__getitem__)
+    return figures, tables
+
+
+def test_the_signal_path_is_found_by_name_and_its_degeneration_by_net():
+    terms = {term["path"]: term for term in signal_path(signal())}
+    for path, term in terms.items():
+        print(f"{term['role']:<20} side {term['side']} {path:<14} {term['device']:<10} units {term['units']}")
+    assert terms["xdut.xin.xmb"]["side"] == "p" and terms["xdut.xin.xma"]["side"] == "n"
+    assert terms["xdut.xin.xmb"]["units"] == []
+    assert terms["xdut.xmfp"]["units"] == ["xdut.xrfp_0", "xdut.xrfp_1"]
+    assert terms["xdut.xmfcn"]["units"] == ["xdut.xrfcn"]
+    assert terms["xdut.xmtp"]["units"] == ["xdut.xrtp_0"] and terms["xdut.xmtp"]["device"] == "pfet_01v8"
+
+    # Ask the op for every quantity and for each companion's plain resistor
+    block = control(list(terms.values()), signal())
+    assert "let op_xdut_xmfp_gmbs = @m.xdut.xmfp.msky130_fd_pr__nfet_01v8[gmbs]" in block
+    assert "let op_xdut_xrfp_1_r = @r.xnoise_xdut_xrfp_1.rn[resistance]" in block
+    assert block.index("write op.raw") < block.index("noise v(outp,outn)")
+
+
+@pytest.mark.parametrize("text, units, message", [
+    (SIGNAL.replace("xmfcn fn cmc scn vss sky130_fd_pr__nfet_01v8 w=15 l=4 m=4\n", ""), UNITS,
+     "no kit device xdut.xmfcn"),
+    (SIGNAL.replace("stn vdd sky130_fd_pr__pfet_01v8 ", "stn vdd sky130_fd_pr__pfet_g5v0d10v5 "), UNITS,
+     "xdut.xmtn is sky130_fd_pr__pfet_g5v0d10v5, which the device tables do not hold"),
+    (SIGNAL.replace("xrfcp scp vss vss", "xrfcp scp fp vss"), UNITS,
+     "xdut.xmfcp has no res_xhigh_po between its source scp and its body vss"),
+    (SIGNAL, [unit for unit in UNITS if unit != "xdut.xrfp_1"], "xdut.xrfp_1 has no noise companion"),
+    (SIGNAL.replace("xmfp fp vbnf sfp vss sky130", "xmfp fp vbnf sfp sky130"), UNITS,
+     "xdut.xmfp has 3 terminals"),
+])
+def test_a_signal_path_that_does_not_fit_fails(text, units, message):
+    print(f"expecting: {message}")
+    with pytest.raises(NoiseError, match=message):
+        signal_path(signal(text, units))
+
+
+def test_the_degenerated_source_refers_its_noise_by_hand():
+    # Folding source of 2.6 mS, 0.6 mS and 26 uS over 550 ohm: G·Rs = 3.226e-3 · 550 = 1.7743
+    device, resistor = degeneration(2.6e-3, 6.0e-4, 2.6e-5, 550.0)
+    print(f"device gain {device:.6f}, resistor gain {resistor:.6f}")
+    assert device == pytest.approx(1 / 2.7743, rel=1e-4)
+    assert resistor == pytest.approx(1.7743 / 2.7743, rel=1e-4)
+
+    # Without degeneration all of the device's noise reaches the drain, and a large resistor passes its own
+    assert degeneration(2.6e-3, 6.0e-4, 2.6e-5, 0.0) == (1.0, 0.0)
+    assert degeneration(2.6e-3, 6.0e-4, 2.6e-5, 1e12)[1] == pytest.approx(1.0, rel=1e-6)
+    assert parallel([1100.0, 1100.0]) == pytest.approx(550.0)
+    with pytest.raises(NoiseError, match="no parallel value"):
+        parallel([1100.0, 0.0])
+
+
+def test_thermal_and_flicker_noise_of_one_device_by_hand():
+    table = Stub(NFET)
+    bias = {"l": 4.0, "vgs": 0.64, "vds": 0.21, "vsb": 0.08, "width": 600.0, "gm": 2.6e-3}
+    coefficient = gamma(table, bias, KELVIN_TT)
+    thermal, flicker = drain_noise(table, bias, KELVIN_TT, 1e5)
+    print(f"gamma {coefficient:.4f}, thermal {thermal:.4e} A2/Hz, flicker {flicker:.4e} A2/Hz at 100 kHz")
+
+    # gamma = 2e-25/(4kT·6e-6); thermal = 2e-25·2.6e-3/6e-6; flicker = 2e-21·600/1e5^0.9
+    assert coefficient == pytest.approx(2.0e-25 / (FOUR_KT * 6.0e-6))
+    assert thermal == pytest.approx(8.6667e-23, rel=1e-4)
+    assert flicker == pytest.approx(3.7947e-23, rel=1e-4)
+    assert table.asked[0][1:] == (4.0, 0.64, 0.21, 0.08)
+
+
+def test_gamma_at_one_bias_from_two_table_rows():
+    # Take the two rows of a grid point, away from the interpolation
+    table = load("nfet_01v8", "tt")
+    point = {"l": 4.0, "vds": 0.2, "vsb": 0.0, "vgs": 0.65}
+
+    def row(frame):
+        found = frame[np.isclose(frame["l"], point["l"]) & np.isclose(frame["vds"], point["vds"])
+                      & np.isclose(frame["vsb"], point["vsb"]) & np.isclose(frame["vgs"], point["vgs"])]
+        assert len(found) == 1
+        return found.iloc[0]
+
+    noise_row, dc_row = row(table.noise), row(table.dc)
+    by_hand = noise_row["sid_thermal_per_um"] / (FOUR_KT * dc_row["gm_per_um"])
+    bias = point | {"width": 600.0, "gm": 2.6e-3}
+    found = gamma(table, bias, KELVIN_TT)
+    thermal, flicker = drain_noise(table, bias, KELVIN_TT, 10.0)
+    print(f"gamma {found:.4f} by the lookups, {by_hand:.4f} from the rows")
+    assert found == pytest.approx(by_hand, rel=1e-9)
+    assert thermal == pytest.approx(by_hand * FOUR_KT * 2.6e-3, rel=1e-9)
+    assert flicker == pytest.approx(noise_row["sid_flicker_1hz_per_um"] * 600 / 10 ** noise_row["flicker_slope"],
+                                    rel=1e-9)
+
+
+def test_a_bias_outside_the_tables_or_missing_tables_fail(tmp_path):
+    bias = {"l": 4.0, "vds": 0.01, "vsb": 0.0, "vgs": 0.65, "width": 600.0, "gm": 2.6e-3}
+    with pytest.raises(NoiseError, match="xdut.xmfp: nfet_01v8 at tt: VDS = 0.01 is outside the table"):
+        gamma(load("nfet_01v8", "tt"), bias, KELVIN_TT, "xdut.xmfp")
+    loader = noise._table_loader(corners.get("tt"), tmp_path, corners.LIMITS)
+    with pytest.raises(NoiseError, match="missing"):
+        loader("nfet_01v8")
+
+
+def test_the_hand_total_sums_both_sides_over_the_mean_input_gm():
+    figures, tables = stub_figures()
+    print(format_hand("hand-made path", figures, None, "build/ota/predicted.csv"), end="")
+    rows = {row["device"]: row for row in figures["rows"]}
+
+    # Folding source at 100 kHz by hand: thermal 8.6667e-23 and flicker 3.7947e-23 A2/Hz, gain 1/2.7743
+    gm1 = (1.2e-3 + 1.0e-3) / 2
+    source = math.sqrt((8.6667e-23 + 3.7947e-23) / 2.7743 ** 2) / gm1 * 1e9
+    resistor = math.sqrt(FOUR_KT / 550 * (1.7743 / 2.7743) ** 2) / gm1 * 1e9
+    print(f"folding source {rows['xdut.xmfp']['vn_100k_nv']:.4f} against {source:.4f} nV/rtHz, "
+          f"its resistors {rows['xdut.xrfp']['vn_100k_nv']:.4f} against {resistor:.4f} nV/rtHz")
+    assert rows["xdut.xmfp"]["vn_100k_nv"] == pytest.approx(source, rel=1e-4)
+    assert rows["xdut.xrfp"]["vn_100k_nv"] == pytest.approx(resistor, rel=1e-4)
+    assert rows["xdut.xrfp"]["units"] == 2 and rows["xdut.xrfp"]["r_ohm"] == pytest.approx(550.0)
+
+    # Add up every device of both sides by hand
+    def drain(path, frequency):
+        figures_of = MOSFETS[path]
+        table = PFET if path in ("xdut.xin.xma", "xdut.xin.xmb", "xdut.xmtp", "xdut.xmtn") else NFET
+        width = figures_of["w"] * 1e6 * figures_of["m"]
+        return (table["sid_thermal_per_um"] / table["gm_per_um"] * figures_of["gm"]
+                + table["sid_flicker_1hz_per_um"] * width / frequency ** table["flicker_slope"])
+
+    for label, frequency in (("100k", 1e5), ("10", 10.0)):
+        power = drain("xdut.xin.xma", frequency) + drain("xdut.xin.xmb", frequency)
+        for path, resistance in (("xdut.xmfp", 550.0), ("xdut.xmfcp", 5500.0), ("xdut.xmtp", 900.0)):
+            figures_of = MOSFETS[path]
+            loop = (figures_of["gm"] + figures_of["gmbs"] + figures_of["gds"]) * resistance
+            power += 2 * (drain(path, frequency) / (1 + loop) ** 2 + FOUR_KT / resistance * (loop / (1 + loop)) ** 2)
+        expected = math.sqrt(power) / gm1 * 1e9
+        print(f"{label}: hand total {figures['totals'][label]['hand_nv']:.4f}, by hand {expected:.4f} nV/rtHz")
+        assert figures["totals"][label]["hand_nv"] == pytest.approx(expected, rel=1e-9)
+        assert figures["totals"][label]["ratio"] == pytest.approx(expected / BENCH_TOTALS[label]["bench_nv"])
+        assert sum(role[f"hand_{label}_pct"] for role in figures["roles"]) == pytest.approx(100)
+
+    # The pfet top source is looked up at its own L and VSB
+    assert any(asked[0] == "sid_thermal_per_um" and asked[1:] == pytest.approx((2.0, 1.13, 0.17, 0.08))
+               for asked in tables["pfet_01v8"].asked)
+
+
+def test_the_bench_side_and_what_is_left_out():
+    figures = stub_figures()[0]
+    rows = {row["device"]: row for row in figures["rows"]}
+    assert rows["xdut.xrfp"]["bench_100k_nv"] == pytest.approx(math.sqrt(2))
+    assert rows["xdut.xmtp"]["bench_10_nv"] == pytest.approx(100.0)
+    groups = {group["group"]: group for group in figures["left_out"]}
+    print({name: (group["rows"], group["share_100k"]) for name, group in groups.items()})
+    assert groups["resistor heads"]["share_100k"] == pytest.approx(0.3)
+    assert groups["cascodes"]["share_100k"] == pytest.approx(0.01)
+    assert groups["boosters"]["share_100k"] == pytest.approx(1.6) and groups["boosters"]["rows"] == 2
+    assert groups["other devices"]["share_10"] == pytest.approx(0.042) and groups["other devices"]["rows"] == 2
+
+    # A device of the hand formula that the breakdown lacks cannot be compared
+    rows = [row for row in bench_rows() if row["device"] != "xdut.xmfcn"]
+    with pytest.raises(NoiseError, match="no row of xdut.xmfcn as mosfet"):
+        hand_figures(op_figures(), signal_path(signal()), {"name": "tt", "temp": 27.0}, rows, BENCH_TOTALS,
+                     table_of={"nfet_01v8": Stub(NFET), "pfet_01v8": Stub(PFET)}.__getitem__)
+
+
+def test_a_missing_or_unreadable_op_figure_fails(tmp_path):
+    terms = signal_path(signal())
+    raw = {name: np.array([value]) for name, value in op_figures().items()}
+    assert read_op(read(write_raw(tmp_path / "op.raw", raw)), terms)["op_xdut_xmfp_gm"] == pytest.approx(2.6e-3)
+    for name, change, message in [("op_xdut_xmfp_gds", None, "gives no op_xdut_xmfp_gds"),
+                                  ("op_xdut_xrfcn_r", None, "gives no op_xdut_xrfcn_r"),
+                                  ("op_xdut_xmtp_vbs", np.array([np.nan]), "op_xdut_xmtp_vbs is not one number"),
+                                  ("op_xdut_xin_xma_gm", np.array([1e-3, 1e-3]), "op_xdut_xin_xma_gm is not one")]:
+        print(f"operating point with {name} {'missing' if change is None else change}")
+        broken = dict(raw)
+        if change is None:
+            del broken[name]
+        else:
+            broken[name] = change
+        with pytest.raises(NoiseError, match=message):
+            read_op(broken, terms)
+
+    # A conductance that is not above zero stops the formula
+    op = op_figures() | {"op_xdut_xmfn_gds": 0.0}
+    with pytest.raises(NoiseError, match="xdut.xmfn has gds = 0"):
+        hand_figures(op, terms, {"name": "tt", "temp": 27.0}, bench_rows(), BENCH_TOTALS,
+                     table_of={"nfet_01v8": Stub(NFET), "pfet_01v8": Stub(PFET)}.__getitem__)
+
+
+@pytest.mark.parametrize("ratio, passes", [(1.149, True), (1.151, False), (0.851, True), (0.849, False)])
+def test_the_hand_total_must_be_within_fifteen_percent_of_the_bench(ratio, passes):
+    print(f"hand over bench {ratio}")
+    if passes:
+        assert agreement(10.0 * ratio, 10.0) == pytest.approx(ratio)
+    else:
+        with pytest.raises(NoiseError, match="more than 15 %"):
+            agreement(10.0 * ratio, 10.0)
+    with pytest.raises(NoiseError, match="no agreement check"):
+        agreement(0.0, 10.0)
+
+
+def test_the_prediction_is_read_by_corner(tmp_path):
+    found = read_prediction(CASES / "noise_predicted.csv", "ss_hot")
+    print(f"prediction at ss_hot {found}")
+    assert found == {"100k": 11.2, "10": 340.0}
+    assert read_prediction(tmp_path / "none.csv", "tt") is None
+
+    text = format_hand("hand-made path", stub_figures()[0], found, CASES / "noise_predicted.csv")
+    assert "sizer 11.200 nV/rtHz" in text and "no sizer prediction" not in text
+    text = format_hand("hand-made path", stub_figures()[0], None, tmp_path / "none.csv")
+    assert "no sizer prediction" in text and "reiterativesizer size spec/ota.toml" in text
+
+
+@pytest.mark.parametrize("name, change, message", [
+    ("empty", lambda text: "", "is empty"),
+    ("header", lambda text: text.replace("vn_10_nv", "vn_10"), "header has no vn_10_nv"),
+    ("short line", lambda text: text.replace("ss_hot,97.2,", "ss_hot,"), "line 3 has 6 fields"),
+    ("word", lambda text: text.replace("11.2", "eleven"), "vn_100k_nv of line 3 is 'eleven'"),
+    ("negative", lambda text: text.replace("340.0", "-340.0"), "vn_10_nv of line 3"),
+    ("no row", lambda text: text.replace("ss_hot", "ss_cold"), "0 rows of corner ss_hot"),
+    ("two rows", lambda text: text + "ss_hot,97.2,33.5,11.2,340.0,455.0,1.64\n", "2 rows of corner ss_hot"),
+])
+def test_a_garbled_prediction_fails(tmp_path, name, change, message):
+    path = tmp_path / "predicted.csv"
+    path.write_text(change((CASES / "noise_predicted.csv").read_text()))
+    print(f"prediction with {name}")
+    with pytest.raises(NoiseError, match=message):
+        read_prediction(path, "ss_hot")
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_the_hand_total_agrees_with_the_bench_at_100k(corner_run, corner):
+    folder, (rows, totals, figures) = corner_run(corner)
+    for label, total in figures["totals"].items():
+        print(f"{corner} {label}: hand {total['hand_nv']:.3f}, bench {total['bench_nv']:.3f} nV/rtHz, "
+              f"ratio {total['ratio']:.3f}")
+    for role in figures["roles"]:
+        print(f"  {role['role']:<22} hand {role['hand_100k_nv']:.3f}, bench {role['bench_100k_nv']:.3f} nV/rtHz")
+    total = figures["totals"]["100k"]
+    assert total["bench_nv"] == pytest.approx(totals["100k"]["bench_nv"])
+    agreement(total["hand_nv"], total["bench_nv"])
+
+    # The file carries every term and the total
+    with open(folder / corner / "hand.csv", newline="") as handle:
+        written = list(csv.DictReader(handle))
+    assert len(written) == len(figures["rows"]) + 1
+    assert float(written[-1]["vn_100k_nv"]) == pytest.approx(total["hand_nv"], rel=1e-5)
+
+
+def test_one_folding_source_of_the_tt_run_by_hand(corner_run):
+    folder, (_, _, figures) = corner_run("tt")
+    raw = read(folder / "tt" / "op.raw")
+
+    def op(path, quantity):
+        return float(raw[op_name(path, quantity)][0])
+
+    # Recompute xdut.xmfp and its resistors from the run's operating point and two table lookups
+    l, vgs, vds = op("xdut.xmfp", "l") * 1e6, op("xdut.xmfp", "vgs"), op("xdut.xmfp", "vds")
+    vsb = -op("xdut.xmfp", "vbs")
+    table = load("nfet_01v8", "tt")
+    coefficient = (table.at("sid_thermal_per_um", l, vgs, vds, vsb)
+                   / (FOUR_KT * table.at("gm_per_um", l, vgs, vds, vsb)))
+    gm, loop_g = op("xdut.xmfp", "gm"), op("xdut.xmfp", "gm") + op("xdut.xmfp", "gmbs") + op("xdut.xmfp", "gds")
+    width = op("xdut.xmfp", "w") * 1e6 * op("xdut.xmfp", "m")
+    flicker = (table.at("sid_flicker_1hz_per_um", l, vgs, vds, vsb) * width
+               / 1e5 ** table.at("flicker_slope", l, vgs, vds, vsb))
+    resistance = 1 / sum(1 / op(f"xdut.xrfp_{index}", "r") for index in range(10))
+    gm1 = (op("xdut.xin.xma", "gm") + op("xdut.xin.xmb", "gm")) / 2
+    source = math.sqrt((coefficient * FOUR_KT * gm + flicker)) / (1 + loop_g * resistance) / gm1 * 1e9
+    resistor = math.sqrt(FOUR_KT / resistance) * loop_g * resistance / (1 + loop_g * resistance) / gm1 * 1e9
+    rows = {row["device"]: row for row in figures["rows"]}
+    print(f"xdut.xmfp: gamma {coefficient:.3f}, Rs {resistance:.1f} ohm, {source:.4f} nV/rtHz by hand, "
+          f"{rows['xdut.xmfp']['vn_100k_nv']:.4f} by the command; resistors {resistor:.4f} and "
+          f"{rows['xdut.xrfp']['vn_100k_nv']:.4f}")
+    assert rows["xdut.xmfp"]["vn_100k_nv"] == pytest.approx(source, rel=1e-9)
+    assert rows["xdut.xrfp"]["vn_100k_nv"] == pytest.approx(resistor, rel=1e-9)
+    assert rows["xdut.xrfp"]["bench_100k_nv"] == pytest.approx(resistor, rel=0.01)
+
+
+def test_a_garbled_prediction_stops_the_command_before_its_run(tmp_path):
+    path = tmp_path / "predicted.csv"
+    path.write_text((CASES / "noise_predicted.csv").read_text().replace("9.1", "nine"))
+    print("noise command with a garbled prediction")
+    with pytest.raises(NoiseError, match="vn_100k_nv of line 2 is 'nine'"):
+        run_noise("tt", ROOT / "netlist", tmp_path / "runs", predicted=path)
+    assert not (tmp_path / "runs" / "tt" / "run.sp").exists()
+
+
+def test_the_command_fails_when_the_hand_total_misses(tmp_path, monkeypatch, capsys):
+    # Narrow the tolerance so that the tt run misses it
+    monkeypatch.setattr(noise, "AGREEMENT", 1e-6)
+    print("noise command at tt with a tolerance of 1e-4 %")
+    assert main(["noise", "--corner", "tt", "--netlist", str(ROOT / "netlist"), "--out", str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    print(error.strip())
+    assert "more than 0.0001 %" in error
+    assert (tmp_path / "tt" / "hand.csv").is_file()

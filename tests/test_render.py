@@ -12,7 +12,8 @@ from reiterativesizer.render import CELLS, CLAMPS, KIT_BODY_NODES, RESNOISE, ren
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
-DESIGN = ROOT / "design" / "ota_hand.toml"
+DESIGN = ROOT / "design" / "ota.toml"
+HAND = ROOT / "design" / "ota_hand.toml"
 OWN_CELLS = {"ota", "ota_input", "ota_boostn", "ota_boostp", "ota_cmfb", "ota_bias"}
 SUPPLIES = {"vdd", "vss"}
 KIT_MODELS = Path("sky130A") / "libs.tech" / "combined"
@@ -215,6 +216,14 @@ def rendered(tmp_path_factory):
     return folder
 
 
+@pytest.fixture(scope="module")
+def hand_rendered(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("hand")
+    print(f"rendering {HAND.name} into {folder}")
+    render(HAND, folder)
+    return folder
+
+
 def test_every_kit_resistor_has_exactly_one_noise_companion(rendered):
     resistors = kit_resistors((rendered / "ota.spice").read_text(), "xdut")
     companions = {}
@@ -342,16 +351,23 @@ def test_the_clamps_carry_no_current_at_the_supply_operating_point(rendered, tmp
     assert abs(currents[largest]) < CLAMP_CURRENT_MAX
 
 
-# Which targets settle at kilovolts moves with the sizes. On the current design the unclamped swing bench
-# stops at 0.08 V on both sides, where the operating point puts a body node of xdut.xrtn at -23 kV.
-@pytest.mark.parametrize("target", [
-    pytest.param(0.02, marks=pytest.mark.xfail(strict=True, reason=(
-        "at ss_hot with vtgt = 0.02 V the unclamped operating point of the current design stays within the rails "
+# Which targets settle at kilovolts moves with the sizes. On the hand-sized design the unclamped swing bench
+# stops at 0.08 V on both sides, where the operating point puts a body node of xdut.xrtn at -23 kV. The sized
+# design stays within the rails at both targets, which the listed misses record.
+@pytest.mark.parametrize("design, target", [
+    pytest.param("hand", 0.02, marks=pytest.mark.xfail(strict=True, reason=(
+        "at ss_hot with vtgt = 0.02 V the unclamped operating point of the hand-sized design stays within the rails "
         "(largest node 1.62 V); 0.08 V settles at -23 kV"))),
-    0.08,
+    ("hand", 0.08),
+    pytest.param("sized", 0.02, marks=pytest.mark.xfail(strict=True, reason=(
+        "at ss_hot with vtgt = 0.02 V the unclamped operating point of the sized design stays within the rails"))),
+    pytest.param("sized", 0.08, marks=pytest.mark.xfail(strict=True, reason=(
+        "at ss_hot with vtgt = 0.08 V the unclamped operating point of the sized design stays within the rails "
+        "(largest node 1.62 V)"))),
 ])
-def test_without_the_clamps_the_swing_operating_point_settles_at_kilovolts(rendered, tmp_path, target):
-    deck = bench_copy(rendered, tmp_path, "swing")
+def test_without_the_clamps_the_swing_operating_point_settles_at_kilovolts(rendered, hand_rendered, tmp_path, design,
+                                                                          target):
+    deck = bench_copy(rendered if design == "sized" else hand_rendered, tmp_path, "swing")
     (tmp_path / "netlist" / "ota_clamps.spice").write_text("* no clamps, to show the hazard that they guard against\n")
     control = f".control\nalter vtgt = {target:g}\nop\nprint all\n.endc\n"
     header = corners.model_header(corners.get("ss_hot"), os.environ["PDK_ROOT"]) + ".option seed=1\n"

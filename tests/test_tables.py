@@ -17,8 +17,10 @@ CASES = Path(__file__).resolve().parent / "cases"
 CORNERS = list(corners.load())
 
 # A bias on both grids, and one between grid points in every axis
-ON_GRID = {"nfet_01v8": dict(l=1.0, vds=0.6, vsb=0.0, vgs=0.8), "pfet_01v8": dict(l=1.0, vds=0.6, vsb=0.0, vgs=0.9)}
-BETWEEN = {"nfet_01v8": dict(l=0.6, vds=0.75, vsb=0.1, vgs=0.705), "pfet_01v8": dict(l=0.6, vds=0.75, vsb=0.1, vgs=0.805)}
+ON_GRID = {"nfet_01v8": dict(l=1.0, vds=0.6, vsb=0.0, vgs=0.8), "pfet_01v8": dict(l=1.0, vds=0.6, vsb=0.0, vgs=0.9),
+           "pfet_01v8_lvt": dict(l=1.0, vds=0.6, vsb=0.0, vgs=0.7)}
+BETWEEN = {"nfet_01v8": dict(l=0.6, vds=0.75, vsb=0.1, vgs=0.705), "pfet_01v8": dict(l=0.6, vds=0.75, vsb=0.1, vgs=0.805),
+           "pfet_01v8_lvt": dict(l=0.6, vds=0.75, vsb=0.1, vgs=0.605)}
 MULTIPLIER = 2
 
 

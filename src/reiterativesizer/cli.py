@@ -81,18 +81,39 @@ def _study_tc(args):
         return 1
 
 
+def _size(args):
+    from .corners import CornerError
+    from .sizer import SizeError, run_size
+    from .spec import SpecError
+    from .tables import TableError
+    try:
+        run_size(args.spec, args.design, args.predicted)
+    except (SizeError, SpecError, CornerError, TableError) as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 1
+
+
+def _compare(args):
+    from .compare import CompareError, run_compare
+    try:
+        return run_compare(args.predicted, args.values, args.pending)
+    except CompareError as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="reiterativesizer")
     sub = parser.add_subparsers(dest="command", required=True)
 
     render = sub.add_parser("render", help="render netlist/ota.spice and netlist/ota_input.spice")
-    render.add_argument("--design", default="design/ota_hand.toml")
+    render.add_argument("--design", default="design/ota.toml")
     render.add_argument("--out", default="netlist")
     render.set_defaults(func=_render)
 
     op = sub.add_parser("op", help="operating-point margins of the stack devices at one corner")
     op.add_argument("--corner", default="tt")
-    op.add_argument("--design", default="design/ota_hand.toml")
+    op.add_argument("--design", default="design/ota.toml")
     op.add_argument("--netlist", default="netlist/ota.spice")
     op.add_argument("--out", default="build/op")
     op.add_argument("--temp", type=float, help="temperature in C in place of the corner's")
@@ -131,6 +152,18 @@ def main(argv=None):
     study_tc.add_argument("--netlist", default="netlist", help="the folder of ota.spice and ota_input.spice")
     study_tc.add_argument("--signoff", default="build/signoff/ota", help="the sign-off's output folder")
     study_tc.set_defaults(func=_study_tc)
+
+    size = sub.add_parser("size", help="size the main amplifier and its bias from a specification file")
+    size.add_argument("spec", help="the specification file, for example spec/ota.toml")
+    size.add_argument("--design", default="design/ota.toml", help="the design file to write")
+    size.add_argument("--predicted", default="build/ota/predicted.csv", help="the predicted figures to write")
+    size.set_defaults(func=_size)
+
+    compare = sub.add_parser("compare", help="predicted figures beside the last sign-off's simulated ones")
+    compare.add_argument("--predicted", default="build/ota/predicted.csv")
+    compare.add_argument("--values", default="build/signoff/ota/spec/values.csv")
+    compare.add_argument("--pending", default="signoff/pending")
+    compare.set_defaults(func=_compare)
 
     args = parser.parse_args(argv)
     try:

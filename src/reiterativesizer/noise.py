@@ -1,5 +1,6 @@
-"""Noise breakdown by device"""
+"""Noise breakdown by device and hand formula"""
 import csv
+import math
 import os
 import re
 from pathlib import Path
@@ -7,11 +8,12 @@ from pathlib import Path
 import numpy as np
 
 from . import corners, spice
-from .tables import TableError, read_raw
+from .tables import DEVICES, TABLES, TableError, load, read_raw
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "noise.sp"
 RAW = "noise.raw"
+OP_RAW = "op.raw"
 
 # Read-out points by column suffix, in Hz and as printed, the first one ranks the devices
 POINTS = (("100k", 1e5, "100 kHz"), ("10", 10.0, "10 Hz"))
@@ -21,12 +23,7 @@ KINDS = {"m": "mosfet", "r": "resistor", "d": "diode"}
 COLUMNS = ("share", "thermal", "flicker")
 
 # The trailing 1 asks for one summary point over the whole sweep, which keeps each device's spectra in noise1
-CONTROL = """.control
-noise v(outp,outn) vac dec 10 10 100e3 1
-setplot noise1
-write noise.raw
-.endc
-"""
+NOISE_LINES = ("noise v(outp,outn) vac dec 10 10 100e3 1", "setplot noise1", f"write {RAW}")
 
 # ngspice names a device's spectrum onoise.m.PATH (BSIM4) or onoise_r.PATH inside a subcircuit and onoise_NAME at
 # the top level. BSIM4 generators follow after a dot, those of resistors and diodes after an underscore.
@@ -51,6 +48,7 @@ class NoiseError(Exception):
 def hierarchy(*texts):
     """Subcircuit instances and primitives of netlist texts, by the subcircuit or "" for the top level."""
     instances, elements, defined, current = {"": {}}, {"": set()}, set(), ""
+    ports = {"": {}}
     lines, control = [], False
     for text in texts:
         for line in text.lower().splitlines():
@@ -72,15 +70,17 @@ def hierarchy(*texts):
             defined.add(current)
             instances.setdefault(current, {})
             elements.setdefault(current, set())
+            ports.setdefault(current, {})
         elif words[0] == ".ends":
             current = ""
         elif words[0].startswith("x"):
             nodes = [word for word in words[1:] if "=" not in word and word != "params:"]
             if nodes:
                 instances.setdefault(current, {})[words[0]] = nodes[-1]
+                ports.setdefault(current, {})[words[0]] = nodes[:-1]
         elif not words[0].startswith("."):
             elements.setdefault(current, set()).add(words[0])
-    design = {"instances": instances, "elements": elements, "defined": defined}
+    design = {"instances": instances, "elements": elements, "defined": defined, "ports": ports}
     design["kit"] = kit_cells(design)
     return design
 
@@ -344,8 +344,385 @@ def format_roles(title, summary, points=POINTS):
     return "\n".join(lines) + "\n"
 
 
-def run_breakdown(corner_name, netlist="netlist", out="build/noise", limits=corners.LIMITS):
-    """Run the noise bench's network with per-device noise at one corner, print and write the breakdown."""
+# Hand formula of the signal path
+BOLTZMANN = 1.380649e-23
+ZERO_CELSIUS = 273.15
+AGREEMENT = 0.15
+KIT_PREFIX = "sky130_fd_pr__"
+PREDICTED = ROOT / "build" / "ota" / "predicted.csv"
+PREDICTION_COLUMNS = ("corner", "gain_db", "ugf_mhz", "vn_100k_nv", "vn_10_nv", "idd_ua", "swing_vpp")
+SIZE_COMMAND = "reiterativesizer size spec/ota.toml"
+
+# Roles with the device of side p, which drives outp, and of side n; a source role also names its resistors
+INPUT_ROLE = "input pair"
+SIGNAL_PATH = (
+    (INPUT_ROLE, None, {"p": "xdut.xin.xmb", "n": "xdut.xin.xma"}),
+    ("folding sources", "folding resistors", {"p": "xdut.xmfp", "n": "xdut.xmfn"}),
+    ("cmc-steered sources", "cmc-steered resistors", {"p": "xdut.xmfcp", "n": "xdut.xmfcn"}),
+    ("top sources", "top resistors", {"p": "xdut.xmtp", "n": "xdut.xmtn"}),
+)
+MOSFET_QUANTITIES = ("gm", "gds", "gmbs", "id", "vgs", "vds", "vbs", "w", "l", "m")
+COMPANION_RESISTOR = "rn"
+
+# Breakdown rows outside the hand formula, by group
+CASCODES = ("xdut.xmncp", "xdut.xmncn", "xdut.xmpcp", "xdut.xmpcn")
+BOOSTERS = ("xdut.xbn.", "xdut.xbp.")
+LEFT_OUT = ("cascodes", "boosters", "resistor heads", "other devices")
+
+HAND_FIELDS = ("device", "role", "side", "kind", "units", "l_um", "w_um", "vgs_v", "vds_v", "vsb_v", "id_ua", "gm_us",
+               "gds_us", "gmb_us", "r_ohm", "gamma", "gain")
+
+
+def _natural(name):
+    return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", name)]
+
+
+def _place(path, design):
+    """The subcircuit that holds a kit instance, and the instance's own name."""
+    if path not in design["kit"]:
+        raise NoiseError(f"the netlist has no kit device {path}")
+    context = ""
+    for part in path.split(".")[:-1]:
+        context = design["instances"][context][part]
+    return context, path.rpartition(".")[2]
+
+
+def companion(unit, design):
+    """The bench's noise companion of a kit resistor, which must hold the plain resistor whose value is read."""
+    name = COMPANION_PREFIX + unit.replace(".", "_")
+    if design["instances"][""].get(name) != COMPANION:
+        raise NoiseError(f"{unit} has no noise companion {name} in the bench, so its 4kT/R has no value")
+    if COMPANION_RESISTOR not in design["elements"].get(COMPANION, set()):
+        raise NoiseError(f"the companion {COMPANION} holds no plain resistor {COMPANION_RESISTOR}")
+    return name
+
+
+def signal_path(design):
+    """The hand formula's devices by role and side, each with its table device and its degeneration units."""
+    terms = []
+    for role, resistor_role, sides in SIGNAL_PATH:
+        for side, path in sides.items():
+            context, name = _place(path, design)
+            cell = design["kit"][path]
+            device = cell.removeprefix(KIT_PREFIX)
+            if device not in DEVICES:
+                raise NoiseError(f"{path} is {cell}, which the device tables do not hold")
+            nodes = design["ports"][context][name]
+            if len(nodes) != 4:
+                raise NoiseError(f"{path} has {len(nodes)} terminals, not drain, gate, source and body")
+
+            # Take every kit resistor from the source to the body net as one unit of the degeneration
+            units = []
+            if resistor_role:
+                source, body = nodes[2], nodes[3]
+                parent = path.rpartition(".")[0]
+                for unit, unit_cell in design["kit"].items():
+                    if KIT_RESISTOR in unit_cell and unit.rpartition(".")[0] == parent:
+                        ends = design["ports"][context][unit.rpartition(".")[2]][:2]
+                        if sorted(ends) == sorted((source, body)):
+                            units.append(unit)
+                if not units:
+                    raise NoiseError(f"{path} has no res_xhigh_po between its source {source} and its body {body}")
+                for unit in units:
+                    companion(unit, design)
+            terms.append({"role": role, "resistor_role": resistor_role, "side": side, "path": path, "cell": cell,
+                          "device": device, "units": sorted(units, key=_natural)})
+    return terms
+
+
+def op_name(path, quantity):
+    return "op_" + path.replace(".", "_") + "_" + quantity
+
+
+def control(terms, design):
+    """The control block: the operating point of the signal path into op.raw, then the noise run."""
+    lines = [".control", "op"]
+    for term in terms:
+        lines += [f"let {op_name(term['path'], quantity)} = @m.{term['path']}.m{term['cell']}[{quantity}]"
+                  for quantity in MOSFET_QUANTITIES]
+        lines += [f"let {op_name(unit, 'r')} = @r.{companion(unit, design)}.{COMPANION_RESISTOR}[resistance]"
+                  for unit in term["units"]]
+    lines += [f"write {OP_RAW}", *NOISE_LINES, ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def read_op(raw, terms):
+    """The operating-point figures of the signal path by vector name; a missing or unreadable one is an error."""
+    names = [op_name(term["path"], quantity) for term in terms for quantity in MOSFET_QUANTITIES]
+    names += [op_name(unit, "r") for term in terms for unit in term["units"]]
+    found = {}
+    for name in names:
+        if name not in raw:
+            raise NoiseError(f"the operating point gives no {name}")
+        values = np.asarray(raw[name], dtype=float)
+        if values.shape != (1,) or not np.isfinite(values[0]):
+            raise NoiseError(f"the operating point's {name} is not one number")
+        found[name] = float(values[0])
+    return found
+
+
+def bias_of(op, term):
+    """A device's bias as the tables' magnitudes, with L and its whole width in um and its op conductances.
+
+    BSIM4 reports vgs, vds and vbs of a pfet already multiplied by its type, so they need no sign change.
+    """
+    def get(quantity):
+        return op[op_name(term["path"], quantity)]
+
+    bias = {"l": get("l") * 1e6, "width": get("w") * 1e6 * get("m"), "vgs": get("vgs"), "vds": get("vds"),
+            "vsb": -get("vbs"), "id": abs(get("id")), "gm": get("gm"), "gds": get("gds"), "gmb": get("gmbs")}
+    for name in ("l", "width", "gm", "gds"):
+        if not bias[name] > 0:
+            raise NoiseError(f"{term['path']} has {name} = {bias[name]:g} at the operating point, not above zero")
+    if bias["gmb"] < 0:
+        raise NoiseError(f"{term['path']} has gmbs = {bias['gmb']:g} at the operating point, below zero")
+    return bias
+
+
+def _lookup(table, quantity, bias, path):
+    try:
+        return table.at(quantity, bias["l"], bias["vgs"], bias["vds"], bias["vsb"])
+    except TableError as err:
+        raise NoiseError(f"{path}: {err}") from None
+
+
+def gamma(table, bias, kelvin, path=""):
+    """The tables' thermal noise coefficient at a bias, the drain thermal density over 4kT·gm."""
+    return (_lookup(table, "sid_thermal_per_um", bias, path)
+            / (4 * BOLTZMANN * kelvin * _lookup(table, "gm_per_um", bias, path)))
+
+
+def drain_noise(table, bias, kelvin, frequency, path=""):
+    """Thermal and flicker drain noise current densities in A²/Hz of a device at its bias."""
+    thermal = gamma(table, bias, kelvin, path) * 4 * BOLTZMANN * kelvin * bias["gm"]
+    slope = _lookup(table, "flicker_slope", bias, path)
+    flicker = _lookup(table, "sid_flicker_1hz_per_um", bias, path) * bias["width"] / frequency ** slope
+    return thermal, flicker
+
+
+def degeneration(gm, gmb, gds, resistance):
+    """Current gains into a drain held at AC ground, of the device's own noise current and of its source resistor's.
+
+    With the drain at AC ground the source node gives i = i_d - (gm + gmb + gds)·v_s and v_s = (i - i_r)·Rs, so
+    i = (i_d + G·Rs·i_r)/(1 + G·Rs) with G = gm + gmb + gds.
+    """
+    loop = (gm + gmb + gds) * resistance
+    return 1 / (1 + loop), loop / (1 + loop)
+
+
+def parallel(values):
+    if not values or min(values) <= 0:
+        raise NoiseError(f"resistor values {values} have no parallel value")
+    return 1 / sum(1 / value for value in values)
+
+
+def _table_loader(corner, root, limits):
+    def table_of(device):
+        try:
+            return load(device, corner["name"], Path(root), Path(limits))
+        except TableError as err:
+            raise NoiseError(str(err)) from None
+    return table_of
+
+
+def _bench_rows(rows):
+    return {(row["device"], row["kind"]): row for row in rows}
+
+
+def _bench_power(found, keys, label):
+    missing = [key for key in keys if key not in found]
+    if missing:
+        raise NoiseError(f"the breakdown has no row of {missing[0][0]} as {missing[0][1]}")
+    return sum((found[key][f"vn_{label}_nv"] * 1e-9) ** 2 for key in keys)
+
+
+def hand_figures(op, terms, corner, rows, totals, points=POINTS, table_of=None, root=TABLES, limits=corners.LIMITS):
+    """Hand terms of the signal path from the operating point and the tables, input-referred, beside the breakdown.
+
+    Each side's drain noise currents reach its output through the boosted cascodes, so the differential density
+    is vn² = (S_p + S_n)/gm1², with S the sum of one side's output noise currents and gm1 the mean op gm of the
+    input pair.
+    """
+    table_of = table_of or _table_loader(corner, root, limits)
+    kelvin = corner["temp"] + ZERO_CELSIUS
+    found = _bench_rows(rows)
+    entries, gm_input = [], {}
+    for term in terms:
+        path, bias = term["path"], bias_of(op, term)
+        table = table_of(term["device"])
+        if term["role"] == INPUT_ROLE:
+            gm_input[term["side"]] = bias["gm"]
+        entry = {"device": path, "role": term["role"], "side": term["side"], "kind": "mosfet", "units": 1,
+                 "l_um": bias["l"], "w_um": bias["width"], "vgs_v": bias["vgs"], "vds_v": bias["vds"],
+                 "vsb_v": bias["vsb"], "id_ua": bias["id"] * 1e6, "gm_us": bias["gm"] * 1e6,
+                 "gds_us": bias["gds"] * 1e6, "gmb_us": bias["gmb"] * 1e6, "r_ohm": "",
+                 "gamma": gamma(table, bias, kelvin, path), "gain": 1.0, "bench": [(path, "mosfet")]}
+        resistor = None
+        if term["units"]:
+            resistance = parallel([op[op_name(unit, "r")] for unit in term["units"]])
+            entry["gain"], resistor_gain = degeneration(bias["gm"], bias["gmb"], bias["gds"], resistance)
+            entry["r_ohm"] = resistance
+            stems = sorted({UNIT.sub("", unit) for unit in term["units"]})
+            resistor = {"device": " ".join(stems), "role": term["resistor_role"], "side": term["side"],
+                        "kind": "resistor", "units": len(term["units"]), "r_ohm": resistance, "gain": resistor_gain,
+                        "bench": [(unit, "resistor body") for unit in term["units"]]}
+            resistor.update({name: "" for name in HAND_FIELDS if name not in resistor})
+        for label, frequency, _ in points:
+            thermal, flicker = drain_noise(table, bias, kelvin, frequency, path)
+            entry[f"power_{label}"] = entry["gain"] ** 2 * (thermal + flicker)
+            entry[f"flicker_{label}_pct"] = 100 * flicker / (thermal + flicker)
+            if resistor:
+                resistor[f"power_{label}"] = resistor["gain"] ** 2 * 4 * BOLTZMANN * kelvin / resistance
+                resistor[f"flicker_{label}_pct"] = 0.0
+        entries += [entry] + ([resistor] if resistor else [])
+
+    # Refer the output currents to the input by the pair's mean gm
+    if set(gm_input) != {"p", "n"}:
+        raise NoiseError("the hand formula needs the input device of both sides")
+    gm1 = (gm_input["p"] + gm_input["n"]) / 2
+    result = {"rows": entries, "gm1_us": gm1 * 1e6, "totals": {}}
+    for label, _, _ in points:
+        hand_power = 0.0
+        for entry in entries:
+            power = entry[f"power_{label}"] / gm1 ** 2
+            entry[f"vn_{label}_nv"] = math.sqrt(power) * 1e9
+            entry[f"bench_{label}_nv"] = math.sqrt(_bench_power(found, entry["bench"], label)) * 1e9
+            hand_power += power
+        hand_nv, bench_nv = math.sqrt(hand_power) * 1e9, totals[label]["bench_nv"]
+        result["totals"][label] = {"hand_nv": hand_nv, "bench_nv": bench_nv, "ratio": hand_nv / bench_nv}
+
+    # Sum both sides of every role, in the formula's order
+    result["roles"] = []
+    for name in dict.fromkeys(entry["role"] for entry in entries):
+        members = [entry for entry in entries if entry["role"] == name]
+        summary = {"role": name}
+        for label, _, _ in points:
+            hand = sum(entry[f"vn_{label}_nv"] ** 2 for entry in members)
+            bench = sum(entry[f"bench_{label}_nv"] ** 2 for entry in members)
+            summary[f"hand_{label}_nv"] = math.sqrt(hand)
+            summary[f"hand_{label}_pct"] = 100 * hand / result["totals"][label]["hand_nv"] ** 2
+            summary[f"bench_{label}_nv"] = math.sqrt(bench)
+            summary[f"bench_{label}_pct"] = 100 * bench / result["totals"][label]["bench_nv"] ** 2
+        result["roles"].append(summary)
+    result["left_out"] = left_out(rows, entries, points)
+    return result
+
+
+def left_out(rows, entries, points=POINTS):
+    """The breakdown's shares of the rows outside the hand formula, by group."""
+    covered = {key for entry in entries for key in entry["bench"]}
+    units = {device for device, kind in covered if kind == "resistor body"}
+    groups = {name: {"group": name, "rows": 0, **{f"share_{label}": 0.0 for label, _, _ in points}}
+              for name in LEFT_OUT}
+    for row in rows:
+        if (row["device"], row["kind"]) in covered:
+            continue
+        if row["device"] in units and row["kind"] == "resistor head":
+            name = "resistor heads"
+        elif row["device"] in CASCODES:
+            name = "cascodes"
+        elif row["device"].startswith(BOOSTERS):
+            name = "boosters"
+        else:
+            name = "other devices"
+        groups[name]["rows"] += 1
+        for label, _, _ in points:
+            groups[name][f"share_{label}"] += row[f"share_{label}"]
+    return list(groups.values())
+
+
+def agreement(hand_nv, bench_nv, tolerance=None):
+    """The hand total over the bench's; NoiseError when the two densities are further apart than the tolerance."""
+    tolerance = AGREEMENT if tolerance is None else tolerance
+    if not (hand_nv > 0 and bench_nv > 0):
+        raise NoiseError(f"no agreement check on a hand total of {hand_nv:g} and a bench figure of {bench_nv:g}")
+    ratio = hand_nv / bench_nv
+    if abs(ratio - 1) > tolerance:
+        raise NoiseError(f"the hand total of {hand_nv:.3f} nV/rtHz is {100 * (ratio - 1):+.1f} % from the bench's "
+                         f"{bench_nv:.3f} nV/rtHz at {POINTS[0][2]}, more than {100 * tolerance:g} %")
+    return ratio
+
+
+def read_prediction(path, corner_name, points=POINTS):
+    """The sizer's predicted densities at a corner by point, or None when the sizer has written no prediction."""
+    path = Path(path)
+    if not path.is_file():
+        return None
+    try:
+        with open(path, newline="") as handle:
+            lines = [line for line in csv.reader(handle) if line]
+    except (OSError, UnicodeDecodeError, csv.Error) as err:
+        raise NoiseError(f"prediction {path} cannot be read: {err}") from None
+    if not lines:
+        raise NoiseError(f"prediction {path} is empty")
+    header = [name.strip() for name in lines[0]]
+    missing = [name for name in PREDICTION_COLUMNS if name not in header]
+    if missing:
+        raise NoiseError(f"prediction {path} is garbled: its header has no {', '.join(missing)}")
+    matching = []
+    for number, line in enumerate(lines[1:], start=2):
+        if len(line) != len(header):
+            raise NoiseError(f"prediction {path} is garbled: line {number} has {len(line)} fields, "
+                             f"the header {len(header)}")
+        entry = dict(zip(header, (field.strip() for field in line)))
+        if entry["corner"] == corner_name:
+            matching.append((number, entry))
+    if len(matching) != 1:
+        raise NoiseError(f"prediction {path} has {len(matching)} rows of corner {corner_name}, not one")
+    number, entry = matching[0]
+    prediction = {}
+    for label, _, _ in points:
+        text = entry[f"vn_{label}_nv"]
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        if not (math.isfinite(value) and value > 0):
+            raise NoiseError(f"prediction {path} is garbled: vn_{label}_nv of line {number} is {text!r}")
+        prediction[label] = value
+    return prediction
+
+
+def write_hand(path, figures, points=POINTS):
+    names = list(HAND_FIELDS)
+    for label, _, _ in points:
+        names += [f"vn_{label}_nv", f"flicker_{label}_pct", f"bench_{label}_nv"]
+    total = {name: "" for name in names} | {"device": "total", "role": "hand formula"}
+    for label, _, _ in points:
+        total[f"vn_{label}_nv"] = figures["totals"][label]["hand_nv"]
+        total[f"bench_{label}_nv"] = figures["totals"][label]["bench_nv"]
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=names)
+        writer.writeheader()
+        for entry in figures["rows"] + [total]:
+            writer.writerow({name: entry[name] if isinstance(entry[name], str) else f"{entry[name]:.6g}"
+                             for name in names})
+
+
+def format_hand(title, figures, prediction, predicted_path, points=POINTS):
+    lines = [title]
+    for label, _, name in points:
+        total = figures["totals"][label]
+        line = (f"  {name}: hand {total['hand_nv']:.3f} nV/rtHz, bench {total['bench_nv']:.3f} nV/rtHz, "
+                f"hand/bench {total['ratio']:.3f}")
+        if prediction is not None:
+            line += f", sizer {prediction[label]:.3f} nV/rtHz"
+        lines.append(line)
+    if prediction is None:
+        lines.append(f"  no sizer prediction: {predicted_path} is missing, `{SIZE_COMMAND}` writes it")
+    lines.append(f"  gm1 {figures['gm1_us']:.1f} uS, the mean op gm of the input pair")
+    lines.append("  terms by role, both sides summed, with the bench's figures of the same devices")
+    figures_columns = [("hand nV", "hand_{}_nv"), ("hand %", "hand_{}_pct"), ("bench nV", "bench_{}_nv"),
+                       ("bench %", "bench_{}_pct")]
+    lines += _grid(figures["roles"], [("role", "role")], figures_columns, points)
+    lines.append("  left out of the hand formula, with their shares of the bench's noise power")
+    lines += _grid(figures["left_out"], [("group", "group"), ("rows", "rows")], [("bench %", "share_{}")], points)
+    return "\n".join(lines) + "\n"
+
+
+def run_noise(corner_name, netlist="netlist", out="build/noise", limits=corners.LIMITS, predicted=PREDICTED,
+              root=TABLES):
+    """Run the noise bench's network at one corner; print and write the breakdown and the hand formula."""
     corner = corners.get(corner_name, limits)
     if "PDK_ROOT" not in os.environ:
         raise NoiseError("PDK_ROOT is not set")
@@ -356,15 +733,24 @@ def run_breakdown(corner_name, netlist="netlist", out="build/noise", limits=corn
     folder.mkdir(parents=True, exist_ok=True)
 
     # Remove the last run's files, so that a run that writes none cannot pass on them
-    for name in (RAW, "breakdown.csv"):
+    for name in (RAW, OP_RAW, "breakdown.csv", "hand.csv"):
         (folder / name).unlink(missing_ok=True)
-    body = spice.bench_body(BENCH, control=CONTROL, netlist=netlist)
+
+    # Read the prediction and the tables first, so that a bad one fails before the run
+    prediction = read_prediction(predicted, corner_name)
+    design = hierarchy(cell.read_text(), spice.bench_body(BENCH, control="", netlist=netlist))
+    terms = signal_path(design)
+    table_of = _table_loader(corner, root, limits)
+    for device in sorted({term["device"] for term in terms}):
+        table_of(device)
+
+    body = spice.bench_body(BENCH, control=control(terms, design), netlist=netlist)
     header = corners.model_header(corner, os.environ["PDK_ROOT"])
     text = spice.deck(f"noise breakdown at {corner_name}", header, [cell], body)
     print(f"running the noise breakdown at {corner_name} in {folder}", flush=True)
     spice.run(folder, text)
 
-    rows, totals = breakdown(read(folder / RAW), hierarchy(cell.read_text(), body))
+    rows, totals = breakdown(read(folder / RAW), design)
     write_csv(folder / "breakdown.csv", rows)
     title = (f"noise at {corner_name} ({corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C), "
              f"input-referred power shares, largest first at {POINTS[0][2]}")
@@ -372,4 +758,24 @@ def run_breakdown(corner_name, netlist="netlist", out="build/noise", limits=corn
     print(format_roles(f"roles at {corner_name}, both sides and every parallel unit summed, largest first at "
                        f"{POINTS[0][2]}", roles(rows)), end="")
     print(f"wrote {folder / 'breakdown.csv'}")
-    return rows, totals
+
+    op = read_op(read(folder / OP_RAW), terms)
+    figures = hand_figures(op, terms, corner, rows, totals, table_of=table_of)
+    figures["prediction"] = prediction
+    write_hand(folder / "hand.csv", figures)
+    print(format_hand(f"hand formula at {corner_name} from the operating point and the device tables, "
+                      f"input-referred", figures, prediction, predicted), end="")
+    ratio = figures["totals"][POINTS[0][0]]["ratio"]
+    verdict = "within" if abs(ratio - 1) <= AGREEMENT else "outside"
+    print(f"hand/bench {ratio:.3f} at {POINTS[0][2]}, {verdict} {100 * AGREEMENT:g} %")
+    print(f"wrote {folder / 'hand.csv'}")
+    return rows, totals, figures
+
+
+def run_breakdown(corner_name, netlist="netlist", out="build/noise", limits=corners.LIMITS, predicted=PREDICTED,
+                  root=TABLES):
+    """The noise command: run_noise, failing when the hand total misses the bench by more than the tolerance."""
+    rows, totals, figures = run_noise(corner_name, netlist, out, limits, predicted, root)
+    total = figures["totals"][POINTS[0][0]]
+    agreement(total["hand_nv"], total["bench_nv"])
+    return rows, totals, figures

@@ -108,7 +108,8 @@ def draw_tables(table, target):
     """gm/ID against ID/W, gm/gds and fT against gm/ID, and flicker noise against gate area."""
     plt = _figure()
     figure, ((current, gain), (speed, area_axes)) = plt.subplots(2, 2, figsize=(11, 8))
-    vds, shown = 0.6, [length for length in tables.LENGTHS if length in (0.15, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0)]
+    grid = tables.lengths(table.device)
+    vds, shown = 0.6, [length for length in grid if length in (grid[0], 0.25, 0.5, 1.0, 2.0, 4.0, 8.0)]
     for length in shown:
         density = table.sweep("id_per_um", length, vds)[1]
         gm = table.sweep("gm_per_um", length, vds)[1]
@@ -121,7 +122,7 @@ def draw_tables(table, target):
         gain.plot(gm_id, gm / gds, label=f"L = {length:g} um")
         speed.semilogy(gm_id, gm / (2 * np.pi * cgg), label=f"L = {length:g} um")
     area, noise = [], []
-    for length in tables.LENGTHS:
+    for length in grid:
         try:
             vgs = table.vgs_for(12.0, length, vds)
             gm = table.at("gm_per_um", length, vgs, vds) * table.width

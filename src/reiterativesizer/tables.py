@@ -24,10 +24,12 @@ TABLES = ROOT / "build" / "tables"
 LIBRARY = Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
 
 # Sweep grid; VGS runs over the supply of each corner
-DEVICES = {"nfet_01v8": 1, "pfet_01v8": -1}
+DEVICES = {"nfet_01v8": 1, "pfet_01v8": -1, "pfet_01v8_lvt": -1}
 WIDTH = 5.0
 # L: the edges of the kit's model bins, and geometric steps of at most 1.15 inside each bin
 LENGTHS = (0.15, 0.164, 0.18, 0.201, 0.224, 0.25, 0.287, 0.33, 0.379, 0.435, 0.5, 0.574, 0.66, 0.758, 0.871, 1, 1.15, 1.32, 1.52, 1.74, 2, 2.3, 2.64, 3.03, 3.48, 4, 4.59, 5.28, 6.06, 6.96, 8)
+# pfet_01v8_lvt has no bin under 0.35 um, and a bin edge at 1.5 um
+LVT_LENGTHS = (0.35,) + tuple(1.5 if length == 1.52 else length for length in LENGTHS if length > 0.35)
 VDS = (0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2, 1.5)
 VSB = (0.0, 0.2, 0.4, 0.6)
 VGS_STEP = 0.01
@@ -49,6 +51,10 @@ NOISE_COLUMNS = ["l", "vds", "vsb", "vgs", "sid_thermal_per_um", "sid_flicker_1h
 
 class TableError(Exception):
     pass
+
+
+def lengths(device):
+    return LVT_LENGTHS if device == "pfet_01v8_lvt" else LENGTHS
 
 
 def vgs_levels(vdd):
@@ -237,7 +243,7 @@ def _check_device(device):
 def metadata(device, corner):
     return {"kit": KIT, "device": device, "corner": corner["name"], "process": corner["process"],
             "vdd": corner["vdd"], "temp": corner["temp"], "width_um": WIDTH,
-            "l": list(LENGTHS), "vds": list(VDS), "vsb": list(VSB), "vgs_step": VGS_STEP,
+            "l": list(lengths(device)), "vds": list(VDS), "vsb": list(VSB), "vgs_step": VGS_STEP,
             "noise_vgs": [NOISE_VGS_START, NOISE_VGS_STEP]}
 
 
@@ -260,17 +266,18 @@ def build(out=TABLES, workers=None, limits=corners.LIMITS, pdk_root=None):
     workers = len(os.sched_getaffinity(0)) if workers is None else workers
     if workers < 1:
         raise TableError(f"a pool of {workers} workers runs nothing")
-    blocks = [LENGTHS[start:start + LENGTHS_PER_BLOCK] for start in range(0, len(LENGTHS), LENGTHS_PER_BLOCK)]
-    jobs = [(device, corner, lengths, out / "runs" / f"{name}_{device}_{number}", pdk_root)
-            for name, corner in spec.items() for device in DEVICES for number, lengths in enumerate(blocks)]
+    blocks = {device: [lengths(device)[start:start + LENGTHS_PER_BLOCK]
+                       for start in range(0, len(lengths(device)), LENGTHS_PER_BLOCK)] for device in DEVICES}
+    jobs = [(device, corner, block, out / "runs" / f"{name}_{device}_{number}", pdk_root)
+            for name, corner in spec.items() for device in DEVICES for number, block in enumerate(blocks[device])]
     print(f"sweeping {len(DEVICES)} devices at {len(spec)} corners in {len(jobs)} blocks, {workers} workers", flush=True)
     start, parts = time.monotonic(), {}
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
         running = {pool.submit(_run_block, job): job for job in jobs}
         for done, future in enumerate(concurrent.futures.as_completed(running), 1):
-            device, corner, lengths, _, _ = running[future]
+            device, corner, block, _, _ = running[future]
             parts.setdefault((corner["name"], device), []).append(future.result())
-            print(f"[{done}/{len(jobs)}] {device} at {corner['name']}, L = {', '.join(f'{l:g}' for l in lengths)} um, "
+            print(f"[{done}/{len(jobs)}] {device} at {corner['name']}, L = {', '.join(f'{l:g}' for l in block)} um, "
                   f"{time.monotonic() - start:.0f} s", flush=True)
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
         writes = [pool.submit(_write_table, out / name / device, results, metadata(device, spec[name]))
@@ -323,8 +330,8 @@ class Table:
         self.vdd = spec["vdd"]
         self.dc = _read_csv(folder / "dc.csv.gz", DC_COLUMNS)
         self.noise = _read_csv(folder / "noise.csv.gz", NOISE_COLUMNS)
-        self._dc_axes = (np.log(LENGTHS), np.array(VDS), np.array(VSB), vgs_levels(self.vdd))
-        self._noise_axes = (np.log(LENGTHS), np.array(VDS), np.array(VSB), noise_levels(self.vdd))
+        self._dc_axes = (np.log(lengths(device)), np.array(VDS), np.array(VSB), vgs_levels(self.vdd))
+        self._noise_axes = (np.log(lengths(device)), np.array(VDS), np.array(VSB), noise_levels(self.vdd))
         self._dc = self._grid(self.dc, self._dc_axes, folder / "dc.csv.gz")
         self._noise = self._grid(self.noise, self._noise_axes, folder / "noise.csv.gz")
 

@@ -1,0 +1,157 @@
+"""Sizing specification reader"""
+import math
+from pathlib import Path
+
+from .design import CAPACITOR_MODELS, FET_MODELS, RESISTOR_MODELS, DesignError, _element, read_kit_file
+
+
+class SpecError(Exception):
+    pass
+
+
+# Every key of the specification file: kind, least and greatest value
+SCHEMA = {
+    "margin": {
+        "noise": (float, 0.0, 0.5),
+        "supply_current": (float, 0.0, 0.5),
+        "swing": (float, 0.0, 0.5),
+        "dc_gain_db": (float, 0.0, 40.0),
+    },
+    "network": {
+        "c1_pf": (float, 0.1, 20.0),
+        "c2_pf": (float, 0.1, 20.0),
+        "cl_pf": (float, 0.0, 20.0),
+    },
+    "clock": {
+        "frequency_mhz": (float, 0.01, 100.0),
+        "nonoverlap_ns": (float, 0.0, 100.0),
+    },
+    "settling": {
+        "linear_share": (float, 0.05, 1.0),
+        "accuracy": (float, 1e-6, 0.1),
+    },
+    "conditions": {
+        "vicm": (float, 0.0, 1.0),
+        "vcm_ratio": (float, 0.2, 0.8),
+    },
+    "booster": {
+        "gain_n_db": (float, 0.0, 80.0),
+        "gain_p_db": (float, 0.0, 80.0),
+    },
+    "reference": {
+        "ratio": (int, 2, 64),
+        "unit_fingers": (int, 1, 200),
+        "l": (float, 0.15, 8.0),
+        "pfet_unit_w": (float, 0.42, 100.0),
+        "pfet_unit_l": (float, 0.15, 8.0),
+        "nfet_unit_w": (float, 0.42, 100.0),
+        "nfet_unit_l": (float, 0.15, 8.0),
+    },
+    "input": {
+        "gm_id": (float, 3.0, 30.0),
+        "l": (float, 0.15, 8.0),
+    },
+    "tail": {
+        "units": (int, 4, 400),
+    },
+    "fold": {
+        "gm_id": (float, 3.0, 30.0),
+        "l": (float, 0.15, 8.0),
+        "margin_over_tail": (float, 0.0, 1.0),
+        "cmc_units": (int, 1, 20),
+        "stack_margin_mv": (float, 0.0, 300.0),
+    },
+    "top": {
+        "gm_id": (float, 3.0, 30.0),
+        "l": (float, 0.15, 8.0),
+        "stack_margin_mv": (float, 0.0, 300.0),
+    },
+    "ncas": {
+        "gm_id": (float, 3.0, 30.0),
+        "l": (float, 0.15, 8.0),
+        "stack_margin_mv": (float, 0.0, 300.0),
+    },
+    "pcas": {
+        "gm_id": (float, 3.0, 30.0),
+        "l": (float, 0.35, 8.0),
+        "stack_margin_mv": (float, 0.0, 300.0),
+    },
+    "compensation": {
+        "fold_pole_ratio": (float, 1.0, 20.0),
+    },
+}
+
+FIXED = {
+    "device": (FET_MODELS, (("w", float), ("l", float), ("nf", int))),
+    "resistor": (RESISTOR_MODELS, (("l", float),)),
+    "capacitor": (CAPACITOR_MODELS, (("w", float), ("l", float))),
+}
+
+
+def _value(where, raw, kind, low, high):
+    if isinstance(raw, bool) or not isinstance(raw, (int, float)):
+        raise SpecError(f"{where}: expected a number, got {raw!r}")
+    if kind is int and raw != int(raw):
+        raise SpecError(f"{where}: expected a whole number, got {raw!r}")
+    if not math.isfinite(raw) or not low <= raw <= high:
+        raise SpecError(f"{where}: {raw!r} is out of range, {low:g} to {high:g}")
+    return kind(raw)
+
+
+def _fixed(raw):
+    """Devices that the sizer copies unchanged, in the design file's own format."""
+    if not isinstance(raw, dict):
+        raise SpecError("fixed: expected a table of device, resistor and capacitor tables")
+    elements = {}
+    for section, entries in raw.items():
+        if section not in FIXED:
+            raise SpecError(f"fixed.{section}: unknown key, expected one of {', '.join(FIXED)}")
+        if not isinstance(entries, dict):
+            raise SpecError(f"fixed.{section}: expected a table")
+        models, keys = FIXED[section]
+        for name, entry in entries.items():
+            if name in elements:
+                raise SpecError(f"fixed.{section}.{name}: name used twice")
+            allowed = {"model", *(key for key, _ in keys)} | ({"units"} if section == "resistor" else set())
+            unknown = sorted(set(entry) - allowed) if isinstance(entry, dict) else []
+            if unknown:
+                raise SpecError(f"fixed.{section}.{name}.{unknown[0]}: unknown key")
+            try:
+                elements[name] = dict(_element(f"fixed.{section}", name, entry, models, keys), kind=section)
+            except DesignError as err:
+                raise SpecError(str(err)) from None
+            if section == "resistor":
+                units = entry.get("units", 1)
+                elements[name]["units"] = _value(f"fixed.{section}.{name}.units", units, int, 1, 1000)
+    return elements
+
+
+def load(path):
+    """Read and check a sizing specification, every key named in its error."""
+    path = Path(path)
+    raw = read_kit_file(path, "specification file", SpecError)
+    unknown = sorted(set(raw) - set(SCHEMA) - {"kit", "fixed"})
+    if unknown:
+        raise SpecError(f"{path}: {unknown[0]}: unknown key")
+    spec = {"path": str(path)}
+    for section, keys in SCHEMA.items():
+        entry = raw.get(section)
+        if not isinstance(entry, dict):
+            raise SpecError(f"{path}: {section}: missing table")
+        extra = sorted(set(entry) - set(keys))
+        if extra:
+            raise SpecError(f"{path}: {section}.{extra[0]}: unknown key")
+        spec[section] = {}
+        for key, (kind, low, high) in keys.items():
+            if key not in entry:
+                raise SpecError(f"{path}: {section}.{key}: missing key")
+            spec[section][key] = _value(f"{path}: {section}.{key}", entry[key], kind, low, high)
+    if "fixed" not in raw:
+        raise SpecError(f"{path}: fixed: missing table")
+    spec["fixed"] = _fixed(raw["fixed"])
+
+    # Every degenerated branch carries two reference units, so the input branch must be a whole number of them
+    if spec["tail"]["units"] % 4:
+        raise SpecError(f"{path}: tail.units: {spec['tail']['units']} is not a multiple of 4, so the input branch "
+                        "is not a whole number of the bias diodes' current")
+    return spec

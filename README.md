@@ -10,24 +10,87 @@ Two commands do all the set-up and work:
 
 | command | what it does |
 |---|---|
-| `make` | creates `.venv` and installs the package, sweeps the device tables into `build/tables/` when they are missing, renders a fresh netlist into `build/netlist/`, draws `build/gds/ota_input.gds`, then runs `signoff run signoff/ota.toml` |
+| `make` | creates `.venv` and installs the package, sweeps the device tables into `build/tables/` when they are missing, sizes the amplifier from `spec/ota.toml` into `design/ota.toml`, renders the netlists into `netlist/` and a fresh copy into `build/netlist/`, draws `build/gds/ota_input.gds`, runs `signoff run signoff/ota.toml`, and prints the predicted figures beside the simulated ones |
 | `make test` | creates `.venv` and the device tables if needed and runs the unit tests with pytest |
 
-`make` prints the render and layout steps, then the sign-off report, one line per check group with its items, and ends with the verdict. The sign-off writes `build/signoff/ota/report.json` with every figure, the logs of each tool, and `spec/table.md` and `spec/values.csv` with the specification table.
+`make` prints the sizing steps, the render and layout steps, then the sign-off report, one line per check group with its items, and the verdict, and ends with the comparison. The sign-off writes `build/signoff/ota/report.json` with every figure, the logs of each tool, and `spec/table.md` and `spec/values.csv` with the specification table.
+
+## Sizing
+
+To resize the amplifier, edit `spec/ota.toml` and run `make`. The sizer writes `design/ota.toml` and `build/ota/predicted.csv`, and `make` goes on to render, draw, sign off and compare. Commit the changed `design/ota.toml` and `netlist/` with the specification, because CI fails when `make` changes them.
+
+The specification file holds the designer's choices. The limits come from `signoff/ota.limits.toml` and are never repeated there.
+
+| table | keys | meaning |
+|---|---|---|
+| `margin` | `noise`, `supply_current`, `swing`, `dc_gain_db` | design margin under the noise and supply limits and over the swing limit, as fractions of the limit, and over the gain limit in dB |
+| `network` | `c1_pf`, `c2_pf`, `cl_pf` | integrating and sampling capacitors and the load, per side |
+| `clock` | `frequency_mhz`, `nonoverlap_ns` | the clock, whose phase bounds the settling window with the settling row |
+| `settling` | `linear_share`, `accuracy` | share of the settling window given to linear settling, and the error it must reach |
+| `conditions` | `vicm`, `vcm_ratio` | input common mode, and the output common mode as a fraction of VDD |
+| `booster` | `gain_n_db`, `gain_p_db` | gain of each booster, an input until the boosters are sized |
+| `reference` | `ratio`, `unit_fingers`, `l`, `pfet_unit_w`, `pfet_unit_l`, `nfet_unit_w`, `nfet_unit_l` | the constant-gm reference (wide over unit device, fingers and L of the unit device) and the pfet and nfet mirror units that every bias current is copied from |
+| `input`, `fold`, `top`, `ncas`, `pcas` | `gm_id`, `l`, and `stack_margin_mv` for the stack devices | gm/ID at tt and L of each role, and the margin over VDSAT that the headroom budget gives each stack device at the swing edge |
+| `tail` | `units` | tail current in reference units, a multiple of 4 |
+| `fold` | `margin_over_tail`, `cmc_units` | folding current over the tail current, and the share of it that `cmc` steers, in bias branches |
+| `compensation` | `fold_pole_ratio` | folding pole over the hold-phase crossover |
+| `fixed.device.NAME`, `fixed.resistor.NAME`, `fixed.capacitor.NAME` | as in the design file | the devices that the sizer copies unchanged: start-up, booster references, boosters and CMFB |
+
+An unknown, missing or out-of-range key, a tail that is not a multiple of 4 reference units and another kit are errors that name the key. The file `design/ota_hand.toml` is the hand-sized design that the specification started from. It is kept as a reference, and the tests of the layout generator and of the margin report read it.
+
+The sizer works in bias branches of two reference units (15 µA at 7.5 µA of reference), because every degenerated source is a copy of a bias diode fed by two pfet units. The tail carries `tail.units` reference units, the folding source at least (1 + `margin_over_tail`) times the tail, and the top source the folding current less the input branch. Each step is an equation on the device tables:
+
+| step | equation |
+|---|---|
+| widths | ID/W at each role's gm/ID and L at tt, in fingers of 5 µm, the tables' own finger width. The input pair is rounded up to a multiple of 8 fingers for the layout |
+| degeneration | each source's resistor drop is the headroom that the swing target leaves at the corner where it is least, after the saturation voltages and stack margins of the source and its cascode, read at each corner's own bias |
+| vqref | the resistor that sets booster P's input level leaves the top source its saturation voltage plus margin at every corner |
+| reference | the reference current that the noise needs is rounded up to 0.1 µA. The resistor of the constant-gm reference balances the unit device's VGS against the wide device's VGS plus I·R on the tables, trimmed with the reference's own drain voltages. The reference current at each corner follows from the same balance with the corner's resistor, both as ngspice simulates it and with the declared temperature coefficient |
+| noise | the input-referred density is 2·(S_in + S_fold + S_foldc + S_top)/gm1², with each device's thermal and flicker density from the tables at its bias, a degenerated source passing its own noise by 1/(1 + G·Rs)² and its resistor's 4kT/Rs by (G·Rs/(1 + G·Rs))², G = gm + gmb + gds. The reference current is solved so that the sum of every term at the corner where that term is largest meets the target |
+| output capacitor | the square MIM capacitor that puts the hold-phase crossover, β·gm1/(2π·C), at the folding pole over `fold_pole_ratio` at every corner |
+| gain | gm1 times the two boosted cascode resistances in parallel, each ro + rs + (gm + gmb)·ro·rs·(1 + A), over the degenerated sources and, below, the input device |
+| crossover | β·gm1/(2π·C) in the transfer phase, with β = C1/(C1 + C2 + Cgg of the input device) and C the load, the output capacitor, the cascodes' drains, the CMFB's sense and switched capacitors and C1 in series with C2 + Cgg |
+| swing | 4 times the lesser distance from the output common mode to either stack's edge, with every stack device at VDSAT |
+| supply | the reference current times the mirror ratios of every branch from vdd, and the start-up load |
+
+In the predictions, the folding net and the pfet cascode sources sit where the drawn booster references put them (`vbnc` less the nfet cascode's VGS, and `vqref`). The pfet cascode is pfet_01v8_lvt and comes from its own table.
+
+The size step prints its targets, one line per step with the figure it fixed, the reference current and supply current at each corner as simulated and with the declared coefficient, the levels of the stacks, and the table of predicted figures. For example:
+
+```
+input pair: gm/ID 16.0, L 1 um, 88 fingers of 5 um, 75.0 uA at tt
+```
+
+When a target cannot be met, the sizer names the binding equation and its figures, writes nothing and exits with 1. With `margin.noise = 0.35`, for example, it prints:
+
+```
+error: supply: the noise target of 7.80 nV/rtHz needs 158.6 uA in each input device at ss_hot, which puts the supply current at ss_hot at 1074 uA against 570 uA
+```
+
+`build/ota/predicted.csv` holds one row per corner with `gain_db`, `ugf_mhz` (the transfer-phase crossover that the stretch row `ugf` prints), `vn_100k_nv`, `vn_10_nv`, `idd_ua` and `swing_vpp`. `reiterativesizer compare` prints these beside `build/signoff/ota/spec/values.csv` of the last `make`, with the tolerances below, and marks each miss. It exits with 1 on a miss unless `signoff/pending` holds the row `sizer:compare` and its reason names the row and corner of every miss (for example `dc_gain at tt`) with the figures, so that a new miss still fails. A missing `values.csv`, or a figure missing from it, is an error that names `make`.
+
+| predicted | sign-off row | tolerance |
+|---|---|---|
+| `gain_db` | `dc_gain` | 3 dB |
+| `ugf_mhz` | `ugf` | 20 % of the simulated figure |
+| `vn_100k_nv` | `noise` | 20 % |
+| `vn_10_nv` | `flicker_10hz` | 20 % |
+| `idd_ua` | `supply_current` | printed only |
+| `swing_vpp` | `swing` | printed only |
 
 ## The design file
 
-The hand-sized design lives in `design/ota_hand.toml`. Every device has a model, a finger width `w` and length `l` in micrometres and a finger count `nf`. A resistor has a model, a length `l` and an optional count `units` of equal resistors in parallel, each drawn and netlisted as an instance of its own. The netlist and the layout both read their sizes from this file, so a change of size is made there and nowhere else. After a change, update the committed netlists:
+The design that is signed off lives in `design/ota.toml`, which the sizer writes and whose first line names its generator. Every device has a model, a finger width `w` and length `l` in micrometres, a finger count `nf`, and for the main amplifier's roles the design current `current_ua` at tt. A resistor has a model, a length `l` and an optional count `units` of equal resistors in parallel, each drawn and netlisted as an instance of its own. The netlist and the layout both read their sizes from this file. After a change, update the committed netlists:
 
 ```
 make render
 ```
 
-This writes `netlist/ota.spice` and `netlist/ota_input.spice`, and three files that only the benches use (see Benches), whose first lines name their generator. The sign-off's rebuilt check fails when the committed netlists differ from a fresh render.
+This sizes the design again and writes `netlist/ota.spice` and `netlist/ota_input.spice`, and three files that only the benches use (see Benches), whose first lines name their generator. The sign-off's rebuilt check fails when the committed netlists differ from a fresh render.
 
-The folding sources and the top sources are degenerated by res_xhigh_po_5p73 resistors, so that their noise current approaches 4kT/R rather than the channel noise of an undegenerated device at the same headroom, and their flicker noise is divided by (1 + gm·R)². Every degenerated source is mirrored from a bias diode of the same unit device over one unit resistor, so the mirror ratios hold at every corner. The cmc-steered part of each folding source has a resistor of its own, which keeps the full range of the common-mode loop. All currents come from a constant-gm reference in weak inversion, whose current follows T/R. It therefore draws its highest current at ss_hot, where the noise row binds, and a start-up branch pulls its pfet gate down until the reference carries current. The outputs carry a 1 pF MIM capacitor each, which places the crossover of the hold phase below the folding pole.
+The folding sources and the top sources are degenerated by res_xhigh_po_5p73 resistors, so that their noise current approaches 4kT/R rather than the channel noise of an undegenerated device at the same headroom, and their flicker noise is divided by (1 + gm·R)². Every degenerated source is mirrored from a bias diode of the same unit device over one unit resistor, so the mirror ratios hold at every corner. The cmc-steered part of each folding source has a resistor of its own, which keeps the full range of the common-mode loop. All currents come from a constant-gm reference in weak inversion, whose current follows T/R. It therefore draws its highest current at ss_hot, where the noise row binds, and a start-up branch pulls its pfet gate down until the reference carries current. The outputs carry a MIM capacitor each, which places the crossover of the hold phase below the folding pole.
 
-The operating conditions at tt are:
+The design currents at tt, from `design/ota.toml`, are:
 
 | quantity | value |
 |---|---|
@@ -37,7 +100,7 @@ The operating conditions at tt are:
 | tail current | 150 µA, 20 fingers of the reference's pfet unit |
 | folding source current | 165 µA per side, 150 µA from `vbnf` and 15 µA from `cmc` |
 | top source current | 90 µA per side |
-| degeneration drop | about 83 mV at 27 °C, rising with T because I·R of a constant-gm reference is proportional to T |
+| degeneration drop | 88 mV (folding) and 107 mV (top) at 27 °C, rising with T because I·R of a constant-gm reference is proportional to T |
 
 The input common mode is 0.15 V rather than 0.3 V, because at ss, -40 °C and 1.62 V a 0.3 V input common mode leaves the tail only 0.145 V (`reiterativesizer op --corner ss_hot --temp -40 --vdd 1.62 --vicm 0.3`, see `doc/design_review.rst`).
 
@@ -47,6 +110,8 @@ Each gain booster is a folded cascode of its own. Booster N holds its output com
 
 | command | what it does |
 |---|---|
+| `reiterativesizer size SPEC [--design FILE] [--predicted FILE]` | sizes the main amplifier and its bias from a specification file and writes the design file (`design/ota.toml`) and the predictions (`build/ota/predicted.csv`), see Sizing |
+| `reiterativesizer compare [--predicted FILE] [--values FILE] [--pending FILE]` | prints the predicted figures beside the last sign-off's, see Sizing |
 | `reiterativesizer render [--design FILE] [--out DIR]` | renders the netlists from a design file |
 | `reiterativesizer tables [--out DIR] [--workers N]` | sweeps the device tables at every corner |
 | `reiterativesizer plots [--tables DIR] [--signoff DIR] [--out DIR]` | draws the table plots, and the loop-gain and swing plots from the benches' run folders |
@@ -88,6 +153,26 @@ The noise command shows you where the input-referred noise of the noise bench co
 After the table the command prints the shares summed by role, largest first at 100 kHz, with the number of rows in each role. A role is the device path without a parallel unit's number (`_0`, `_1`, ...) and without a final side letter `p` or `n` when the same path with the other letter is also a row. For example `xdut.xmfp` and `xdut.xmfn` are summed as `xdut.xmf`, and the 20 units of `xdut.xrfp_N` and `xdut.xrfn_N` with their heads and bodies as `xdut.xrf`, while `xdut.xbias.xmp` keeps its name. Note that pairs whose names carry no side letter are not summed, so the input pair stays as `xdut.xin.xma` and `xdut.xin.xmb` and the booster pairs as `xdut.xbp.xm1` and `xdut.xbp.xm2`, and the two inverter devices `xi1n` and `xi1p` of the CMFB are summed as one role although they are not two sides. The role summary is printed only and not written to a file.
 
 The shares must sum to the bench's input-referred noise power within 1 %. The command exits with 1 when they do not, when ngspice is missing or fails, and when the raw file, one of its vectors or one of the two frequencies is missing or unreadable. It also exits with 1 on a noise vector that it cannot name, which is a vector of a device kind other than mosfet, resistor and diode, an unknown generator, a device that is not in the netlist, and a companion whose name gives no res_xhigh_po of the netlist or more than one.
+
+Beside the breakdown, the command works out the noise of the signal path by hand. The same run first takes the operating point of the network and writes gm, gds, gmbs, id, vgs, vds, vbs, w, l and m of every device of the signal path, and the value of the plain resistor `Rn` of every companion, to `op.raw`. The signal path is the input pair (`xdut.xin.xma`, `xdut.xin.xmb`), the folding sources `xdut.xmfp` and `xdut.xmfn`, the cmc-steered sources `xdut.xmfcp` and `xdut.xmfcn`, and the top sources `xdut.xmtp` and `xdut.xmtn`. A source's degeneration is every res_xhigh_po between its source and body nets, in parallel.
+
+A device's drain noise is 4kT·γ·gm plus a flicker term. Here gm is the operating-point value, and γ = S_thermal/(4kT·gm) comes from the tables at the device's L, VGS, VDS and VSB at the corner. The flicker term is the tables' density at 1 Hz times the device's whole width, divided by f raised to the tables' flicker exponent. A resistor adds 4kT/R. The boosted cascode holds each drain at AC ground, so a source degenerated by Rs passes i_d/(1 + G·Rs) of its own noise current and G·Rs/(1 + G·Rs) of its resistor's, with G = gm + gmb + gds. The input-referred density is vn² = (S_p + S_n)/gm1², where S_p and S_n are the summed output noise currents of the two sides and gm1 is the mean operating-point gm of the input pair.
+
+The hand formula leaves out the cascodes, the boosters, the kit's own head noise of the signal path's resistors, and every other device (the tail, the bias, the CMFB and the clamp diodes). The command prints their shares of the bench's noise power from the breakdown. In the runs of `tests/test_noise.py` on the hand-sized design these came to at most 2.5 % at 100 kHz: boosters 1.25 % to 2.17 %, heads 0.25 % to 0.31 %, and cascodes under 0.01 %.
+
+The command prints the hand total, the bench's figure, their ratio and the sizer's prediction at 100 kHz and 10 Hz, then the hand terms by role beside the bench's figures for the same devices, followed by the groups left out. The prediction is the corner's row of `build/ota/predicted.csv`. When that file is missing, the command says so and carries on, and it stops before its run when the file is garbled or holds no row or two rows for the corner. It writes `hand.csv`, with one row for each device and each resistor group and a last row `total`:
+
+| column | meaning |
+|---|---|
+| `device`, `role`, `side`, `kind`, `units` | instance path (a resistor group without its unit number), role, side `p` (driving `outp`) or `n`, `mosfet` or `resistor`, and the number of parallel units |
+| `l_um`, `w_um`, `vgs_v`, `vds_v`, `vsb_v`, `id_ua`, `gm_us`, `gds_us`, `gmb_us` | operating point as magnitudes, with the whole width |
+| `r_ohm` | parallel value of the degeneration |
+| `gamma` | the tables' thermal coefficient at the bias |
+| `gain` | current gain from the device or resistor to the drain of the source |
+| `vn_100k_nv`, `flicker_100k_pct`, `bench_100k_nv` | the term's input-referred density, its flicker part in % of its power, and the bench's density for the same devices |
+| `vn_10_nv`, `flicker_10_pct`, `bench_10_nv` | the same at 10 Hz |
+
+The hand total must agree with the bench within 15 % at 100 kHz, as a density. The command exits with 1 when it does not, after printing and writing `hand.csv`, and when the operating point lacks a figure, a signal-path device is missing, is of a kind the tables do not hold, has no degeneration or has a bias outside the tables, or the tables are missing. The 10 Hz figures are printed but not held to a tolerance.
 
 Note that ngspice gives no thermal noise for the body of sky130_fd_pr__res_xhigh_po, because the kit writes the body as a resistor whose value depends on its own voltage, which ngspice treats as a noiseless behavioural source. Only the heads' noise is seen. In the run of `tests/test_noise.py` at tt, one res_xhigh_po_0p69 of l = 9.2 µm (29.0 kΩ) shows 1.75 nV/√Hz where 4kTR gives 21.93 nV/√Hz. A plain resistor of the kit resistor's value in parallel with a noiseless conductance of -1/R adds the missing noise without moving the operating point. The same tests check the companion, and fail when a kit update adds the body noise, in which case the companions must be removed from the noise bench.
 
@@ -138,11 +223,11 @@ Note that the benches take `ota_resnoise.spice` and `ota_clamps*.spice` from `ne
 
 ## Device tables
 
-`make tables` sweeps sky130_fd_pr nfet_01v8 and pfet_01v8 at every corner of `signoff/ota.limits.toml`, with the process, supply and temperature read from that file. Each sweep loads its corner's section of `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, written out as the section's own includes, because ngspice takes several seconds to read a whole `.lib` file. The tables hold one finger of W = 5 µm, so the sizer sizes in fingers of 5 µm.
+`make tables` sweeps sky130_fd_pr nfet_01v8, pfet_01v8 and pfet_01v8_lvt at every corner of `signoff/ota.limits.toml`, with the process, supply and temperature read from that file. Each sweep loads its corner's section of `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, written out as the section's own includes, because ngspice takes several seconds to read a whole `.lib` file. The tables hold one finger of W = 5 µm, so the sizer sizes in fingers of 5 µm.
 
 | axis | values |
 |---|---|
-| L | 31 values from 0.15 µm to 8 µm: the edges of the kit's model bins (0.15, 0.18, 0.25, 0.5, 1, 2, 4 and 8 µm) and geometric steps of at most 1.15 inside each bin |
+| L | 31 values from 0.15 µm to 8 µm: the edges of the kit's model bins (0.15, 0.18, 0.25, 0.5, 1, 2, 4 and 8 µm) and geometric steps of at most 1.15 inside each bin. pfet_01v8_lvt has no bin under 0.35 µm and a bin edge at 1.5 µm, so its 23 values run from 0.35 µm with 1.5 µm in place of 1.52 µm |
 | VDS | 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2 and 1.5 V |
 | VSB | 0, 0.2, 0.4 and 0.6 V |
 | VGS | 0 V to the corner's supply in 10 mV steps |
@@ -178,7 +263,7 @@ Interpolation is linear in log L, VDS, VSB and VGS, and in the logarithm of ever
 
 ## Layout
 
-`python -m reiterativesizer.layout design/ota_hand.toml build/gds` draws cell `ota_input`, the input pair with its tail. The pair is a common-centroid array (ABBA over BAAB) of four-finger units that share their source diffusion, with a dummy finger at each row end, inside an n-tap guard ring on the common source. The tail sits in its own n-well on `vdd`, and a p-tap ring on `vss` surrounds both. Every port is labelled on metal.
+`python -m reiterativesizer.layout design/ota.toml build/gds` draws cell `ota_input`, the input pair with its tail. The pair is a common-centroid array (ABBA over BAAB) of four-finger units that share their source diffusion, with a dummy finger at each row end, inside an n-tap guard ring on the common source. The tail sits in its own n-well on `vdd`, and a p-tap ring on `vss` surrounds both. Every port is labelled on metal.
 
 The templates, grids, placement, routing and vias are laygo2's, on the project's own SKY130 layers, rules and grids in `src/reiterativesizer/tech.py`. laygo2's GDS exporters need gdspy and drop text labels, so a small exporter in `src/reiterativesizer/layout/export.py` writes the GDS with gdstk instead. The generator refuses an input finger count that is not a multiple of 8 and an odd tail finger count. DRC, LVS and extraction are the sign-off's.
 
