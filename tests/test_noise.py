@@ -685,12 +685,12 @@ def test_the_prediction_is_read_by_corner(tmp_path):
 
 @pytest.mark.parametrize("name, change, message", [
     ("empty", lambda text: "", "is empty"),
-    ("header", lambda text: text.replace("vn_10_nv", "vn_10"), "header has no vn_10_nv"),
+    ("header", lambda text: text.replace("vn_10_nv", "vn_10"), "no column vn_10_nv"),
     ("short line", lambda text: text.replace("ss_hot,97.2,", "ss_hot,"), "line 3 has 6 fields"),
-    ("word", lambda text: text.replace("11.2", "eleven"), "vn_100k_nv of line 3 is 'eleven'"),
-    ("negative", lambda text: text.replace("340.0", "-340.0"), "vn_10_nv of line 3"),
-    ("no row", lambda text: text.replace("ss_hot", "ss_cold"), "0 rows of corner ss_hot"),
-    ("two rows", lambda text: text + "ss_hot,97.2,33.5,11.2,340.0,455.0,1.64\n", "2 rows of corner ss_hot"),
+    ("word", lambda text: text.replace("11.2", "eleven"), "vn_100k_nv has an unreadable value 'eleven'"),
+    ("negative", lambda text: text.replace("340.0", "-340.0"), "vn_10_nv at ss_hot is -340.0"),
+    ("no row", lambda text: text.replace("ss_hot", "ss_cold"), "corner 'ss_cold' is not in the specification"),
+    ("two rows", lambda text: text + "ss_hot,97.2,33.5,11.2,340.0,455.0,1.64\n", "corner ss_hot appears twice"),
 ])
 def test_a_garbled_prediction_fails(tmp_path, name, change, message):
     path = tmp_path / "predicted.csv"
@@ -753,7 +753,7 @@ def test_a_garbled_prediction_stops_the_command_before_its_run(tmp_path):
     path = tmp_path / "predicted.csv"
     path.write_text((CASES / "noise_predicted.csv").read_text().replace("9.1", "nine"))
     print("noise command with a garbled prediction")
-    with pytest.raises(NoiseError, match="vn_100k_nv of line 2 is 'nine'"):
+    with pytest.raises(NoiseError, match="vn_100k_nv has an unreadable value 'nine'"):
         run_noise("tt", ROOT / "netlist", tmp_path / "runs", predicted=path)
     assert not (tmp_path / "runs" / "tt" / "run.sp").exists()
 

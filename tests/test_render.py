@@ -208,20 +208,21 @@ def clamps_of(text):
     return high, low
 
 
+def rendered_into(factory, design, name):
+    folder = factory.mktemp(name)
+    print(f"rendering {design.name} into {folder}")
+    render(design, folder)
+    return folder
+
+
 @pytest.fixture(scope="module")
 def rendered(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("netlist")
-    print(f"rendering {DESIGN.name} into {folder}")
-    render(DESIGN, folder)
-    return folder
+    return rendered_into(tmp_path_factory, DESIGN, "netlist")
 
 
 @pytest.fixture(scope="module")
 def hand_rendered(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("hand")
-    print(f"rendering {HAND.name} into {folder}")
-    render(HAND, folder)
-    return folder
+    return rendered_into(tmp_path_factory, HAND, "hand")
 
 
 def test_every_kit_resistor_has_exactly_one_noise_companion(rendered):

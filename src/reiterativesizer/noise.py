@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import corners, spice
+from .compare import CompareError, read_predicted
 from .tables import DEVICES, TABLES, TableError, load, read_raw
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -350,7 +351,6 @@ ZERO_CELSIUS = 273.15
 AGREEMENT = 0.15
 KIT_PREFIX = "sky130_fd_pr__"
 PREDICTED = ROOT / "build" / "ota" / "predicted.csv"
-PREDICTION_COLUMNS = ("corner", "gain_db", "ugf_mhz", "vn_100k_nv", "vn_10_nv", "idd_ua", "swing_vpp")
 SIZE_COMMAND = "reiterativesizer size spec/ota.toml"
 
 # Roles with the device of side p, which drives outp, and of side n; a source role also names its resistors
@@ -649,36 +649,16 @@ def read_prediction(path, corner_name, points=POINTS):
     if not path.is_file():
         return None
     try:
-        with open(path, newline="") as handle:
-            lines = [line for line in csv.reader(handle) if line]
-    except (OSError, UnicodeDecodeError, csv.Error) as err:
-        raise NoiseError(f"prediction {path} cannot be read: {err}") from None
-    if not lines:
-        raise NoiseError(f"prediction {path} is empty")
-    header = [name.strip() for name in lines[0]]
-    missing = [name for name in PREDICTION_COLUMNS if name not in header]
-    if missing:
-        raise NoiseError(f"prediction {path} is garbled: its header has no {', '.join(missing)}")
-    matching = []
-    for number, line in enumerate(lines[1:], start=2):
-        if len(line) != len(header):
-            raise NoiseError(f"prediction {path} is garbled: line {number} has {len(line)} fields, "
-                             f"the header {len(header)}")
-        entry = dict(zip(header, (field.strip() for field in line)))
-        if entry["corner"] == corner_name:
-            matching.append((number, entry))
-    if len(matching) != 1:
-        raise NoiseError(f"prediction {path} has {len(matching)} rows of corner {corner_name}, not one")
-    number, entry = matching[0]
+        predicted = read_predicted(path)
+    except CompareError as err:
+        raise NoiseError(f"prediction {path} is garbled: {err}") from None
+    if corner_name not in predicted:
+        raise NoiseError(f"prediction {path} has no row of corner {corner_name}")
     prediction = {}
     for label, _, _ in points:
-        text = entry[f"vn_{label}_nv"]
-        try:
-            value = float(text)
-        except ValueError:
-            value = math.nan
-        if not (math.isfinite(value) and value > 0):
-            raise NoiseError(f"prediction {path} is garbled: vn_{label}_nv of line {number} is {text!r}")
+        value = predicted[corner_name][f"vn_{label}_nv"]
+        if value <= 0:
+            raise NoiseError(f"prediction {path} is garbled: vn_{label}_nv at {corner_name} is {value!r}")
         prediction[label] = value
     return prediction
 

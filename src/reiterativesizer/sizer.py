@@ -3,14 +3,13 @@ import csv
 import math
 import os
 import re
-import tomllib
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
 
 from . import corners, tables
-from .design import KIT, DesignError
+from .design import KIT, DesignError, read_kit_file
 from .design import load as load_design
 from .spec import SpecError
 from .spec import load as load_spec
@@ -30,6 +29,8 @@ NOISE_POINTS = (("100k", 1e5), ("10", 10.0))
 
 # Every bias diode branch carries two reference units, because each feed is two pfet units
 BRANCH_UNITS = 2
+# Fingers of the booster bias diode, which the fixed booster devices' nfet units are counted against
+NFET_DIODE_FINGERS = 3
 
 # Branches from vdd that mirror the reference's pfet diode (vbp), and how many instances each role has
 VBP_BRANCHES = (("pb_diode", 2), ("tail", 1), ("ref_feed", 1), ("fold_feed", 1), ("vbc_src", 1), ("vbnc_src", 1))
@@ -213,12 +214,7 @@ def worst(figures, greatest=True):
 
 def limits(path=corners.LIMITS):
     path = Path(path)
-    if not path.is_file():
-        raise SizeError(f"specification {path} not found")
-    try:
-        raw = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as err:
-        raise SizeError(f"specification {path} is not valid TOML: {err}") from None
+    raw = read_kit_file(path, "specification", SizeError)
     rows = {entry.get("name"): entry for entry in raw.get("spec", [])}
     wanted = {"noise": "max", "supply_current": "max", "swing": "min", "dc_gain": "min", "settling": "max"}
     found = {}
@@ -285,7 +281,7 @@ def reference_current(design, corner, tables_by_device, kit, declared=False):
         raise SizeError(f"the reference did not solve at {corner['name']}: {err}") from None
 
 
-def reference_ohms(current, spec, tables_by_device, corner):
+def reference_ohms(current, spec, tables_by_device):
     """Resistance that sets the reference at a current, from the unit and wide devices' VGS on the tables."""
     reference = spec["reference"]
     nfet = tables_by_device["nfet_01v8"]
@@ -619,10 +615,10 @@ def build(spec, context, reference, rounded=True):
         "ref_wide": _device("nfet_01v8", r["unit_fingers"] * r["ratio"], r["l"]),
         "pb_diode": dict(pfet_unit, nf=1),
         "ref_feed": dict(pfet_unit, nf=BRANCH_UNITS),
-        "ref_diode": dict(nfet_unit, nf=3),
+        "ref_diode": dict(nfet_unit, nf=NFET_DIODE_FINGERS),
         "fold_feed": dict(pfet_unit, nf=BRANCH_UNITS),
         "fold_diode": _device("nfet_01v8", fold_unit, spec["fold"]["l"]),
-        "top_feed": dict(nfet_unit, nf=3),
+        "top_feed": dict(nfet_unit, nf=NFET_DIODE_FINGERS),
         "top_diode": _device("pfet_01v8", top_unit, spec["top"]["l"]),
         "vbc_src": dict(pfet_unit, nf=BRANCH_UNITS),
         "vbc_diode": _device("nfet_01v8", fold_unit, spec["fold"]["l"]),
@@ -632,7 +628,7 @@ def build(spec, context, reference, rounded=True):
                        ("pcas", cascode_current), ("ncas", cascode_current), ("fold", number["fold"] * branch),
                        ("foldc", number["foldc"] * branch)):
         elements[role]["current_ua"] = round(amps * 1e6, 3)
-    ohms = reference_ohms(reference, spec, typical, tt)
+    ohms = reference_ohms(reference, spec, typical)
     elements["ref"] = _resistor(length_for(context.kit[tt["name"]], ohms))
     design = {"path": spec["path"], "kit": KIT, "conditions": dict(spec["conditions"]),
               "elements": {**spec["fixed"], **elements}}
