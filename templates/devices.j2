@@ -1,5 +1,5 @@
 {%- macro fet(name, nets, dev) -%}
-{{ name }} {{ nets }} sky130_fd_pr__{{ dev.model }} w={{ dev.w | num }} l={{ dev.l | num }} m={{ dev.nf }}
+{{ name }} {{ nets }} sky130_fd_pr__{{ dev.model }} w={{ dev.w | num }} l={{ dev.l | num }} m={{ dev.nf }} mult={{ dev.nf }}
 {%- endmacro -%}
 {%- macro res(name, nets, dev) -%}
 {%- for unit in range(dev.units) %}

@@ -67,6 +67,17 @@ def with_input_key(key, value):
     return changed
 
 
+def test_every_transistor_carries_its_finger_count_into_the_kit_mismatch_term(rendered):
+    """The kit divides its mismatch by sqrt(l*w*mult) and never reads m, so mult must equal m."""
+    lines = [line for cell in CELLS for line in (rendered / f"{cell}.spice").read_text().splitlines()
+             if re.match(r"^X\S+ .* sky130_fd_pr__[np]fet_", line)]
+    print(f"{len(lines)} transistor lines")
+    assert lines
+    for line in lines:
+        count, mult = re.search(r" m=(\d+)\b", line), re.search(r" mult=(\d+)\b", line)
+        assert count and mult and count[1] == mult[1], line
+
+
 def test_sizes_come_from_the_design_file(tmp_path):
     design = tmp_path / "design.toml"
     element = load(DESIGN)["elements"]["input"]
