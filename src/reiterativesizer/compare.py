@@ -103,18 +103,17 @@ def read_predicted(path=PREDICTED, limits=corners.LIMITS):
     return predicted
 
 
-def read_values(path=VALUES, limits=corners.LIMITS):
-    """The sign-off's figures of the compared rows by row, corner and netlist."""
+def signoff_values(path, units, names):
+    """The sign-off's figures of the rows in units, at the named corners, by row, corner and netlist."""
     path = Path(path)
-    names = _spec_corners(limits)
     values = {}
     for number, record in _records(path, VALUES_HEADER, "run `make` first"):
         row = record["row"]
-        if row not in UNITS:
+        if row not in units:
             continue
         where = f"{path} line {number}, {row} at {record['where']}"
-        if record["unit"] != UNITS[row]:
-            raise CompareError(f"{where} is in {record['unit']!r}, not {UNITS[row]!r}")
+        if record["unit"] != units[row]:
+            raise CompareError(f"{where} is in {record['unit']!r}, not {units[row]!r}")
         value = _number(record["value"], where)
         if record["where"] not in names:
             continue
@@ -124,6 +123,14 @@ def read_values(path=VALUES, limits=corners.LIMITS):
         if key in values:
             raise CompareError(f"{where} repeats the {record['netlist']} figure")
         values[key] = value
+    return values
+
+
+def read_values(path=VALUES, limits=corners.LIMITS):
+    """The sign-off's figures of the compared rows by row, corner and netlist."""
+    path = Path(path)
+    names = _spec_corners(limits)
+    values = signoff_values(path, UNITS, names)
 
     # Require the schematic figure everywhere, take other netlists where present
     missing = [f"{row} at {name}" for row in UNITS for name in names if (row, name, REFERENCE_NETLIST) not in values]

@@ -11,6 +11,7 @@ from scipy.optimize import brentq
 from . import corners, tables
 from .design import KIT, DesignError, read_kit_file
 from .design import load as load_design
+from .noise import degeneration, parallel
 from .spec import SpecError
 from .spec import load as load_spec
 
@@ -179,10 +180,8 @@ def drain_noise(device, frequency):
 
 def degenerated(device, ohms, frequency, temp):
     """Output noise of a source over a resistor: the device's part and the resistor's part, in A^2/Hz."""
-    loop = (device["gm"] + device["gmb"] + device["gds"]) * ohms
-    own = drain_noise(device, frequency) / (1 + loop) ** 2
-    resistor = 4 * BOLTZMANN * (temp + KELVIN) / ohms * (loop / (1 + loop)) ** 2
-    return own, resistor
+    own, body = degeneration(device["gm"], device["gmb"], device["gds"], ohms)
+    return drain_noise(device, frequency) * own ** 2, 4 * BOLTZMANN * (temp + KELVIN) / ohms * body ** 2
 
 
 def degenerated_resistance(device, ohms):
@@ -194,10 +193,6 @@ def cascode_resistance(cascode, below, booster_gain):
     """Resistance looking into a boosted cascode over a source resistance."""
     ro = 1 / cascode["gds"]
     return ro + below + (cascode["gm"] + cascode["gmb"]) * ro * below * (1 + booster_gain)
-
-
-def parallel(*values):
-    return 1 / sum(1 / value for value in values)
 
 
 def worst(figures, greatest=True):
@@ -462,12 +457,12 @@ def loop(devices, design, spec, kit):
 
 def gain(devices, spec):
     booster = spec["booster"]
-    below = parallel(1 / devices["input"]["gds"], degenerated_resistance(devices["fold"], devices["ohms"]["fold_res"]),
-                     degenerated_resistance(devices["foldc"], devices["ohms"]["foldc_res"]))
+    below = parallel([1 / devices["input"]["gds"], degenerated_resistance(devices["fold"], devices["ohms"]["fold_res"]),
+                      degenerated_resistance(devices["foldc"], devices["ohms"]["foldc_res"])])
     above = degenerated_resistance(devices["top"], devices["ohms"]["top_res"])
     down = cascode_resistance(devices["ncas"], below, 10 ** (booster["gain_n_db"] / 20))
     up = cascode_resistance(devices["pcas"], above, 10 ** (booster["gain_p_db"] / 20))
-    return 20 * math.log10(devices["input"]["gm"] * parallel(down, up))
+    return 20 * math.log10(devices["input"]["gm"] * parallel([down, up]))
 
 
 def swing(devices, corner):

@@ -5,6 +5,7 @@ import os
 from pathlib import Path
 
 from . import corners, spice
+from .compare import CompareError, signoff_values
 from .design import read_kit_file
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -98,23 +99,17 @@ def read_signoff(path, rows, names):
     path = Path(path)
     if not path.is_file():
         raise StudyError(f"the sign-off's values are not at {path}, run make first")
-    with path.open(newline="") as handle:
-        table = list(csv.DictReader(handle))
+    try:
+        values = signoff_values(path, {row["row"]: row["unit"] for row in rows}, names)
+    except CompareError as err:
+        raise StudyError(str(err)) from None
     found = {}
     for row in rows:
         for name in names:
-            entries = [entry for entry in table if entry.get("row") == row["row"] and entry.get("where") == name
-                       and entry.get("netlist") == "schematic"]
-            if len(entries) != 1:
-                raise StudyError(f"{path} has {len(entries)} schematic rows of {row['row']} at {name}, not one; "
+            if (row["row"], name, "schematic") not in values:
+                raise StudyError(f"{path} has 0 schematic rows of {row['row']} at {name}, not one; "
                                  "run make to refresh it")
-            entry = entries[0]
-            if entry.get("unit") != row["unit"]:
-                raise StudyError(f"{path}: {row['row']} at {name} is in {entry.get('unit')!r}, not {row['unit']!r}")
-            try:
-                found[row["row"], name] = float(entry["value"])
-            except (TypeError, ValueError):
-                raise StudyError(f"{path}: {row['row']} at {name} has an unreadable value {entry['value']!r}") from None
+            found[row["row"], name] = values[row["row"], name, "schematic"]
     return found
 
 
