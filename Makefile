@@ -8,9 +8,9 @@ TEMPLATES := $(wildcard templates/*.j2)
 SOURCES := $(wildcard src/reiterativesizer/*.py src/reiterativesizer/layout/*.py)
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv tables size render netlists layout signoff compare margins plots test clean
+.PHONY: all venv tables size render netlists layout signoff compare wiring margins plots test clean
 
-all: compare
+all: compare wiring
 
 # Create the virtual environment and install the package
 $(BIN)/reiterativesizer: pyproject.toml
@@ -48,6 +48,10 @@ signoff: netlists layout
 # Print the predicted figures beside the sign-off's
 compare: signoff
 	$(BIN)/reiterativesizer compare
+
+# Print the wiring resistance of the extracted input stage
+wiring: signoff
+	$(BIN)/reiterativesizer wiring
 
 # Print the operating-point margins at every corner; a flag does not stop make
 margins: venv

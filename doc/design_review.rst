@@ -2,8 +2,9 @@ Design review findings
 ======================
 
 The plan of the integrator OTA was read for faults before any design work,
-a second reading of the plan followed, and a third reading checked the
-revised plan of the noise closure. This table keeps every finding
+a second reading of the plan followed, a third reading checked the
+revised plan of the noise closure, and a fourth reading the plan of
+Release 2. This table keeps every finding
 with its failing case, the fix that the design carries, and the test or run
 that covers it. A run that belongs to a later build step names that step.
 Figures quoted here name the run that made them.
@@ -337,3 +338,81 @@ voltage.
        branch falls by 15.58 uA, 99.4 % of the cmc device's 15.68 uA, while
        a shared resistor would give 6.05 uA by hand. The CMFB
        transconductance is 79.8 uS per side at the equilibrium.
+
+Findings of the fourth reading
+------------------------------
+
+The fourth reading covered the Release 2 plan: boosters, the clocked
+integrator, the behavioural loop and the layout hierarchy. Its other
+findings are added here as the steps that answer them land.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 8 30 30 30
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 4.7
+     - The input stage was extracted without wiring resistance
+     - high
+     - ``signoff/ota.toml`` extracted ``ota_input`` with capacitance only,
+       the sign-off's default. With ``parasitics = "rc"`` on the drawing of
+       commit 52c11ff the extracted netlist grew from 22 capacitors to
+       7832 resistors and 88 capacitors, and ``tail_cold`` read 94.14 %
+       against 98.12 % with capacitance only (``signoff sim
+       signoff/ota.toml tail --corner ss_hot`` after ``signoff run
+       signoff/ota.toml --only pex`` with each setting). ``reiterativesizer
+       wiring`` on that netlist gave 19.5 Ohm from the ``vdd`` pin to the
+       tail's sources, 17.2 Ohm from the tail's drains to the pair's sources
+       and 7.7 Ohm from the pair's sources to its bodies through the ring,
+       which drop 2.93, 2.57 and 1.16 mV at 150 uA. The feed was one
+       0.3 um met2 track from the left side of the tail's ring, and the
+       common source reached the pair through two 0.3 um met2 drops and the
+       ring's met1.
+     - Every drawn cell is extracted with R and C, from ``parasitics =
+       "rc"`` in ``[library]``. The feed costs the tail its current,
+       because its drop comes off the tail's VSG, about 1.4 % of current a
+       millivolt there. The common-source drop only takes VSD, of which the
+       tail keeps 0.32 V, and the well carries no current. The input stage
+       was redrawn without a change of circuit or current: met2 straps over
+       both halves of the tail's fingers with four vias a stripe, ``vdd``
+       fed from the left edge in a 7 um strap, ``cs`` taken to both pair
+       rows and the ring's middle tap bar by six met3 columns, and met1 on
+       that bar.
+     - CI runs the sign-off with ``parasitics = "rc"``, and
+       ``tests/test_layout.py`` holds the setting. On the redrawn cell
+       (``signoff run signoff/ota.toml --only drc,lvs,pex``, clean, then
+       ``signoff sim signoff/ota.toml tail --corner ss_hot``) ``tail_cold``
+       reads 97.60 %, 98.12 % with capacitance only, and the paths read
+       2.40, 2.55 and 2.17 Ohm, 0.36, 0.38 and 0.33 mV at 150 uA. The feed
+       figure was checked against a second simulation: on the old drawing
+       it predicts 2.754 mV at the simulated 141.22 uA, and the mean drop
+       of the 20 tail sources in the bench's operating point (a copy of the
+       sign-off's run with ``print all``) is 2.753 mV. The common source
+       predicts 2.423 mV, against 2.422 mV. The extraction grew to 10427
+       resistors and 88 capacitors, with 1041 fF of wiring against
+       967 fF. Times on one core (``taskset -c 7``, the sign-off's own
+       figures for pex, the median of seven ngspice runs of the sign-off's
+       tail deck for the bench): pex 1 to 2 s with capacitance only and 7
+       to 9 s with R and C; the tail bench 0.83 s with capacitance only,
+       2.62 s on the old and 2.66 s on the redrawn R and C netlist, of
+       which the operating point took 35, 613 and 484 ms. With ``[spice]
+       options = "klu"`` the operating point took 16, 102 and 106 ms, the
+       bench 0.87, 2.04 and 2.12 s, and every figure was unchanged to the
+       printed digit; most of the rest is the reading of the resistors.
+       The clocked ``cmfb`` bench on the schematic took 93.6 s with the
+       default solver and 97.4 s with KLU. A 5 us transient of the tail
+       bench's circuit, with a 1.42 MHz square of +/-10 mV on the inputs
+       (a copy of the sign-off's tail deck, run outside the repository),
+       took 6.8 s on the capacitance-only netlist, 219 s on the old and
+       181 s on the redrawn R and C netlist, and 7.2, 38.9 and 54.2 s with
+       KLU. R and C make a transient of this cell alone 26 to 32 times
+       slower and KLU wins back 3.3 to 5.6 times, so the clocked benches
+       on the whole extracted OTA are to be timed with KLU before the CI
+       budget of the layout step is planned. KLU is not set in
+       ``signoff/ota.toml`` yet, because the only bench on an extracted
+       netlist today is the tail's operating point.

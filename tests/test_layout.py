@@ -1,6 +1,8 @@
 """Layout generator for ota_input"""
 
+import re
 import subprocess
+import tomllib
 import sys
 from pathlib import Path
 
@@ -105,3 +107,37 @@ def test_command_reports_refusal(tmp_path):
     print(result.stderr.strip())
     assert result.returncode != 0
     assert "no [device.tail] section" in result.stderr
+
+
+def test_every_drawn_cell_is_extracted_with_r_and_c():
+    config = tomllib.loads((ROOT / "signoff" / "ota.toml").read_text())
+    library = config["library"].get("parasitics")
+    print(f"[library] parasitics = {library!r}")
+    assert library == "rc"
+    for cell in config.get("cell", []):
+        print(f"[[cell]] {cell['name']}: parasitics = {cell.get('parasitics', library)!r}")
+        assert cell.get("parasitics", library) == "rc"
+
+
+def narrow_tail(tmp_path, w):
+    text = (CASES / "layout_small.toml").read_text()
+    narrow = re.sub(r"(\[device\.tail\][^\[]*?\nw = )[0-9.]+", rf"\g<1>{w}", text)
+    assert narrow != text
+    path = tmp_path / "narrow_tail.toml"
+    path.write_text(narrow)
+    return path
+
+
+def test_a_tail_too_narrow_for_two_straps_is_refused(tmp_path):
+    # At w = 1.045 um the straps would be under one met2 track wide; 1.05 um is the narrowest that fits
+    with pytest.raises(DesignError) as error:
+        build(narrow_tail(tmp_path, 1.045), tmp_path)
+    print(f"refused: {error.value}")
+    assert "too narrow for two straps" in str(error.value)
+    assert not (tmp_path / "ota_input.gds").exists()
+
+
+def test_the_narrowest_tail_with_two_straps_builds(tmp_path):
+    path, (width, height) = build(narrow_tail(tmp_path, 1.05), tmp_path)
+    print(f"cell is {width / 1000} um x {height / 1000} um")
+    assert read_top(path).name == "ota_input"

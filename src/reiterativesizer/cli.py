@@ -103,6 +103,15 @@ def _compare(args):
         return 1
 
 
+def _wiring(args):
+    from .wiring import WiringError, report
+    try:
+        report(args.netlist, args.design)
+    except WiringError as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="reiterativesizer")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -165,6 +174,11 @@ def main(argv=None):
     compare.add_argument("--values", default="build/signoff/ota/spec/values.csv")
     compare.add_argument("--pending", default="signoff/pending")
     compare.set_defaults(func=_compare)
+
+    wiring = sub.add_parser("wiring", help="wiring resistance of the extracted input stage's supply, common-source and well paths")
+    wiring.add_argument("--netlist", default="build/signoff/ota/netlists/ota_input.spice", help="the sign-off's extracted netlist")
+    wiring.add_argument("--design", default="design/ota.toml", help="the design file, for the tail current")
+    wiring.set_defaults(func=_wiring)
 
     args = parser.parse_args(argv)
     try:

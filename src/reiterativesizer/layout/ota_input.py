@@ -4,8 +4,8 @@ import laygo2.object.database
 
 from reiterativesizer import tech
 from reiterativesizer.layout.sizes import DesignError
-from reiterativesizer.layout.templates import MosGeometry, load_templates, pin, rect
-from reiterativesizer.tech import PITCHES, RULES
+from reiterativesizer.layout.templates import MosGeometry, contact_line, load_templates, pin, rect
+from reiterativesizer.tech import PITCHES, RULES, contact_row
 
 CELL = "ota_input"
 PORTS = ("inp", "inn", "fp", "fn", "vbp", "vdd", "vss")
@@ -14,6 +14,14 @@ GATE = {"A": "inp", "B": "inn"}
 
 # Room between neighbouring wires beside the transistor rows, in nm
 CLEARANCE = 400
+
+# met3 columns that drop cs from the tail to the pair: count (even), width and pitch of the vias side by side
+COLUMN_COUNT = 6
+COLUMN_WIDTH = 1000
+VIA2_STEP = 400
+
+# Vias from each tail stripe to its strap
+VIAS_PER_STRIPE = 4
 
 
 class Builder:
@@ -56,6 +64,62 @@ def track_offsets(width, count, section):
     if width // (count + 1) < PITCHES.track2:
         raise DesignError(f"{section} w = {width / 1000} um is too narrow for {count} met2 tracks over the fingers")
     return [tech.snap(width * (index + 1) / (count + 1)) for index in range(count)]
+
+
+def tail_straps(mos, y0):
+    """(bottom, top) of the drain and source straps over a tail row whose diffusion starts at y0"""
+    margin = RULES.met1_enclose_via_end + RULES.via_size // 2
+    low, high = y0 + mos.sd_met1[0] + margin, y0 + mos.sd_met1[1] - margin
+    middle = tech.snap((low + high) // 2)
+    gap = PITCHES.track2 - PITCHES.wire2
+    cs = (low - margin, middle - gap // 2)
+    vdd = (middle + gap // 2, high + margin)
+    if min(cs[1] - cs[0], vdd[1] - vdd[0]) < PITCHES.wire2:
+        raise DesignError(f"[device.tail] w = {mos.w / 1000} um is too narrow for two straps over its fingers")
+    return cs, vdd
+
+
+def spread(low, high, count):
+    """Centers of count equal parts of a span, on the grid"""
+    return [tech.snap(low + (high - low) * (2 * index + 1) / (2 * count)) for index in range(count)]
+
+
+def stripe_vias(builder, x, strap):
+    """Vias from a met1 stripe to the met2 strap across it"""
+    margin = RULES.met1_enclose_via_end + RULES.via_size // 2
+    count = min(VIAS_PER_STRIPE, (strap[1] - strap[0] - 2 * margin) // (RULES.via_size + RULES.via_space) + 1)
+    for y in spread(strap[0] + margin, strap[1] - margin, count):
+        builder.place("via_m1_m2", {}, x, y)
+
+
+def ring_vias(builder, x, strap):
+    """Vias at their least pitch from a met1 ring side to the met2 strap across it"""
+    size = RULES.via_size
+    for bottom in contact_row(strap[0], strap[1], size, RULES.via_space, RULES.met1_enclose_via_end):
+        builder.place("via_m1_m2", {}, x, bottom + size // 2)
+
+
+def strap_via2(builder, x, strap):
+    """Two columns of via2 at their least pitch from the met2 strap up to a met3 column"""
+    size = RULES.via2_size
+    for bottom in contact_row(strap[0], strap[1], size, RULES.via2_space, RULES.met2_enclose_via2_end):
+        for offset in (-VIA2_STEP // 2, VIA2_STEP // 2):
+            builder.place("via_m2_m3", {}, x + offset, bottom + size // 2)
+
+
+def column_centers(x0):
+    """x of the met3 columns: the middles of equal shares of a pair row that spans x0 to -x0, mirrored exactly"""
+    right = spread(0, -x0, COLUMN_COUNT // 2)
+    return [-x for x in reversed(right)] + right
+
+
+def bar_metal(builder, x0):
+    """met1 over the middle tap bar of the pair's ring, between the rows' ends"""
+    half = PITCHES.wire2 // 2
+    margin = RULES.met1_enclose_mcon_end
+    for cut in contact_line(0, x0, -x0, RULES.mcon_size, RULES.mcon_space, margin):
+        builder.shape("mcon", *cut)
+    builder.shape("met1", x0, -half, -x0, half)
 
 
 def mos_row(builder, kind, geometry, pattern, unit, x0, y0, transform, tie):
@@ -122,7 +186,6 @@ def build_design(pair, tail):
     ring_height = 2 * (top_row["outer"] + track + tap)
     builder.place("ntap_ring", {"width": -2 * ring_left, "height": ring_height, "bars": (ring_height // 2,)}, ring_left, -ring_height // 2)
     ring_x = ring_left + ring_metal
-    ring_top = ring_height // 2 - ring_metal
     well = RULES.nwell_enclose_ntap
     pair_well = (ring_left - well, -ring_height // 2 - well, -ring_left + well, ring_height // 2 + well)
     builder.shape("nwell", *pair_well)
@@ -179,7 +242,6 @@ def build_design(pair, tail):
     builder.place(tail.kind, dict(tail_params, nf=1, tie="left"), tail_x0, tail_y0)
     builder.place(tail.kind, dict(tail_params, nf=tail.nf), tail_x0 + tail_mos.pitch, tail_y0)
     builder.place(tail.kind, dict(tail_params, nf=1, tie="right"), tail_x0 + (tail.nf + 1) * tail_mos.pitch, tail_y0)
-    tail_cs, tail_vdd = (tail_y0 + offset for offset in track_offsets(tail_mos.w, 2, "[device.tail]"))
     tail_stripes = [tail_x0 + index * tail_mos.pitch for index in range(tail.nf + 3)]
     vdd_stripes = [tail_stripes[0]] + tail_stripes[1:-1:2] + [tail_stripes[-1]]
     cs_stripes = tail_stripes[2:-1:2]
@@ -194,26 +256,35 @@ def build_design(pair, tail):
     tail_well = (tail_ring_left - well, tail_well_bottom, -tail_ring_left + well, tail_ring_bottom + tail_ring_height + well)
     builder.shape("nwell", *tail_well)
 
-    # Route the tail's sources, drains and gate
+    # Strap the drains over the lower half of the tail and the sources over the upper half
+    cs_strap, vdd_strap = tail_straps(tail_mos, tail_y0)
     for x in vdd_stripes:
-        builder.via(x, tail_vdd)
-    builder.wire((tail_ring_x, tail_vdd), (-tail_ring_x, tail_vdd), vias=(True, True))
+        stripe_vias(builder, x, vdd_strap)
     for x in cs_stripes:
-        builder.via(x, tail_cs)
-    builder.wire((cs_stripes[0], tail_cs), (cs_stripes[-1], tail_cs))
+        stripe_vias(builder, x, cs_strap)
     builder.wire((0, tail_y0 + tail_mos.bar_center), (0, vbp_y), vias=(False, True))
     exits["vbp"] = (vbp_y, 0, -1)
 
-    # Drop cs onto the pair ring in met2, across the tail ring and substrate bar.
-    # A rotated copy of each drop on the lower ring side keeps inp and inn loaded alike.
-    reach = [x for x in cs_stripes if abs(x) <= -ring_x - CLEARANCE]
-    if not reach:
-        raise DesignError("[device.tail] has no drain stripe above the pair's ring")
-    for x in (reach[0], reach[-1]):
-        builder.via(x, ring_top)
-        builder.shape("met2", x - half_track, ring_top - half_track, x + half_track, tail_cs)
-        builder.via(-x, -ring_top)
-        builder.shape("met2", -x - half_track, -(ptap_bar + tap), -x + half_track, -ring_top + half_track)
+    # Feed vdd from the left edge in one wide strap that also ties the tail's ring on both sides
+    for x in (tail_ring_x, -tail_ring_x):
+        ring_vias(builder, x, vdd_strap)
+
+    # Drop cs to both pair rows and the middle tap bar in met3 columns, symmetric under a half turn
+    columns = column_centers(x0)
+    strap_half = max(max(columns) + COLUMN_WIDTH // 2, max(cs_stripes) + PITCHES.wire1 // 2)
+    builder.shape("met2", -strap_half, cs_strap[0], strap_half, cs_strap[1])
+    bar_metal(builder, x0)
+    for x in columns:
+        builder.shape("met3", x - COLUMN_WIDTH // 2, -ring_height // 2, x + COLUMN_WIDTH // 2, cs_strap[1])
+        strap_via2(builder, x, cs_strap)
+        for row in rows:
+            for offset in (-VIA2_STEP // 2, VIA2_STEP // 2):
+                builder.place("via_m2_m3", {}, x + offset, row["tracks"]["cs"], "R90")
+        pad = VIA2_STEP // 2 + RULES.via2_size // 2 + RULES.met2_enclose_via2_end
+        builder.shape("met2", x - pad, -PITCHES.wire2 // 2, x + pad, PITCHES.wire2 // 2)
+        for offset in (-VIA2_STEP // 2, VIA2_STEP // 2):
+            builder.place("via_m1_m2", {}, x + offset, 0, "R90")
+            builder.place("via_m2_m3", {}, x + offset, 0, "R90")
 
     # Place the substrate ring around both wells
     outer_left = min(pair_well[0], tail_well[0]) - PITCHES.tap_space_well - tap
@@ -238,6 +309,7 @@ def build_design(pair, tail):
         x_pin = x_edge if side < 0 else x_edge - pin_length
         builder.port("met2", x_pin, y - half_track, x_pin + pin_length, y + half_track, net)
     builder.port("met1", outer_left + ring_metal - half_track, 0, outer_left + ring_metal + half_track, pin_length, "vss")
-    tail_middle = tail_ring_bottom + tail_ring_height // 2
-    builder.port("met1", tail_ring_x - half_track, tail_middle, tail_ring_x + half_track, tail_middle + pin_length, "vdd")
+    via_pad = RULES.via_size // 2 + RULES.met2_enclose_via_end
+    builder.shape("met2", edge, vdd_strap[0], -tail_ring_x + max(PITCHES.wire2 // 2, via_pad), vdd_strap[1])
+    builder.port("met2", edge, vdd_strap[0], edge + pin_length, vdd_strap[1], "vdd")
     return builder.design, (-2 * edge, outer_top - outer_bottom + 2 * margin)

@@ -10,10 +10,10 @@ Two commands do all the set-up and work:
 
 | command | what it does |
 |---|---|
-| `make` | creates `.venv` and installs the package, sweeps the device tables into `build/tables/` when they are missing, sizes the amplifier from `spec/ota.toml` into `design/ota.toml`, renders the netlists into `netlist/` and a fresh copy into `build/netlist/`, draws `build/gds/ota_input.gds`, runs `signoff run signoff/ota.toml`, and prints the predicted figures beside the simulated ones |
+| `make` | creates `.venv` and installs the package, sweeps the device tables into `build/tables/` when they are missing, sizes the amplifier from `spec/ota.toml` into `design/ota.toml`, renders the netlists into `netlist/` and a fresh copy into `build/netlist/`, draws `build/gds/ota_input.gds`, runs `signoff run signoff/ota.toml`, prints the predicted figures beside the simulated ones, and prints the wiring resistance of the extracted input stage |
 | `make test` | creates `.venv` and the device tables if needed and runs the unit tests with pytest |
 
-`make` prints the sizing steps, the render and layout steps, then the sign-off report, one line per check group with its items, and the verdict, and ends with the comparison. The sign-off writes `build/signoff/ota/report.json` with every figure, the logs of each tool, and `spec/table.md` and `spec/values.csv` with the specification table.
+`make` prints the sizing steps, the render and layout steps, then the sign-off report, one line per check group with its items, and the verdict, and ends with the comparison and the wiring report (see Layout). The sign-off writes `build/signoff/ota/report.json` with every figure, the logs of each tool, and `spec/table.md` and `spec/values.csv` with the specification table.
 
 ## Sizing
 
@@ -121,6 +121,7 @@ Each gain booster is a folded cascode of its own. Booster N holds its output com
 | `reiterativesizer bench BENCH --corner NAME [--temp C] [--vdd V] [--declared-tc] [--netlist DIR] [--out DIR]` | runs `benches/BENCH.sp` at a corner or crossing as the sign-off does and prints every figure that the deck prints |
 | `reiterativesizer study-tc [--netlist DIR] [--signoff DIR]` | runs supply and noise with and without the declared temperature coefficient of res_xhigh_po and writes `build/study/resistor_tc.csv` |
 | `reiterativesizer noise --corner NAME [--netlist DIR] [--out DIR]` | runs the noise bench's network with ngspice's per-device noise and prints every device's share of the input-referred noise at 100 kHz and 10 Hz |
+| `reiterativesizer wiring [--netlist FILE] [--design FILE]` | prints the wiring resistance of the extracted input stage's supply feed, common source and well tie, and each one's drop at the tail's design current, see Layout |
 
 `make margins` runs it at the three corners of the specification. The capacitance of `fp` is the sum of the BSIM4 operating-point capacitances of the devices on it (drain cdd + capbd, source css + capbs, gate cgg). These leave out the gate overlap capacitance, so the figure reads about 15 % low: at tt it gives 1214 fF where AC runs of the same five devices at their bias gave 1429 fF. The op command flags every stack device with less than 50 mV of margin and a tail that carries less than 95 % of the current that its mirror sets. It exits with 1 when it flags anything, and writes its deck, log and report to `build/op/CORNER/`. The corners are read from `signoff/ota.limits.toml`, and `--temp` and `--vdd` move one corner to a crossing, for example:
 
@@ -267,7 +268,27 @@ Interpolation is linear in log L, VDS, VSB and VGS, and in the logarithm of ever
 
 `python -m reiterativesizer.layout design/ota.toml build/gds` draws cell `ota_input`, the input pair with its tail. The pair is a common-centroid array (ABBA over BAAB) of four-finger units that share their source diffusion, with a dummy finger at each row end, inside an n-tap guard ring on the common source. The tail sits in its own n-well on `vdd`, and a p-tap ring on `vss` surrounds both. Every port is labelled on metal.
 
-The templates, grids, placement, routing and vias are laygo2's, on the project's own SKY130 layers, rules and grids in `src/reiterativesizer/tech.py`. laygo2's GDS exporters need gdspy and drop text labels, so a small exporter in `src/reiterativesizer/layout/export.py` writes the GDS with gdstk instead. The generator refuses an input finger count that is not a multiple of 8 and an odd tail finger count. DRC, LVS and extraction are the sign-off's.
+The supply and the common source carry the tail's whole current, so they are drawn wide. The tail's sources and drains are strapped in met2 over the upper and lower halves of its fingers, with four vias on every stripe. `vdd` enters at the left edge of the cell in the upper strap, which is about 7 µm wide on the sized design, also ties the tail's n-tap ring on both sides, and carries the `vdd` label at that edge. The lower strap drops `cs` into both pair rows and into the middle tap bar of the pair's ring through six met3 columns, one at the middle of each sixth of the rows, with two via2 at every crossing. The columns sit in pairs at ±x, so the routing stays symmetric under the half turn that swaps `inp` and `inn`. The middle tap bar is strapped in met1 between the row ends.
+
+The templates, grids, placement, routing and vias are laygo2's, on the project's own SKY130 layers, rules and grids in `src/reiterativesizer/tech.py`. laygo2's GDS exporters need gdspy and drop text labels, so a small exporter in `src/reiterativesizer/layout/export.py` writes the GDS with gdstk instead. The generator refuses an input finger count that is not a multiple of 8, an odd tail finger count and a tail finger too narrow for two straps. DRC, LVS and extraction are the sign-off's.
+
+The sign-off extracts every drawn cell with wiring resistance and capacitance, because `parasitics = "rc"` is set in `[library]` of `signoff/ota.toml`. The sign-off's default extracts capacitance only, which hid a 2.9 mV drop in the tail's supply feed that cost the tail 4 % of its current at ss, -40 °C and 1.62 V (`doc/design_review.rst`, finding 4.7). Note that a `[[cell]]` entry must not set `parasitics = "c"`, and a test holds this.
+
+`reiterativesizer wiring` reads the sign-off's extracted netlist of `ota_input` and prints three paths. For each, 1 A enters evenly at the terminals where the path starts (one share a finger) and leaves evenly at the terminals where it ends. The figure is the mean voltage of the start terminals less that of the end terminals, which is the drop that the fingers see on average when they share the current equally. The command prints it with its drop at the tail's design current from `design/ota.toml`.
+
+| path | net | from | to |
+|---|---|---|---|
+| feed | `vdd` | the `vdd` port | the tail's sources |
+| common source | `cs` | the tail's drains | the input pair's sources |
+| well and ring | `cs` | the input pair's sources | the input pair's bodies |
+
+The feed is the path that costs the tail current, because a drop there comes off the tail's VSG. A drop in the common source only takes VSD from the tail, which has about 0.3 V of it at ss, -40 °C and 1.62 V. The bodies carry only junction leakage, so the third figure is the resistance of the well tie rather than a drop that occurs. A netlist without wire resistance on a path's net, a path with no resistive connection, a line that cannot be read and a missing file are errors. The figures of the sized design, from `make` on the redrawn cell (the run of `doc/design_review.rst`, finding 4.7), are:
+
+| path | R | drop at 150 µA |
+|---|---|---|
+| feed | 2.40 Ω | 0.36 mV |
+| common source | 2.55 Ω | 0.38 mV |
+| well and ring | 2.17 Ω | 0.33 mV |
 
 ## Packages
 
