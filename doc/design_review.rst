@@ -388,7 +388,9 @@ findings are added here as the steps that answer them land.
        (``signoff run signoff/ota.toml --only drc,lvs,pex``, clean, then
        ``signoff sim signoff/ota.toml tail --corner ss_hot``) ``tail_cold``
        reads 97.60 %, 98.12 % with capacitance only, and the paths read
-       2.40, 2.55 and 2.17 Ohm, 0.36, 0.38 and 0.33 mV at 150 uA. The feed
+       2.40, 2.55 and 2.17 Ohm, 0.36, 0.38 and 0.33 mV at 150 uA. The
+       ``.ci/run`` of commit 69fe993 on a clean clone on two cores gave the
+       same row and paths. The feed
        figure was checked against a second simulation: on the old drawing
        it predicts 2.754 mV at the simulated 141.22 uA, and the mean drop
        of the 20 tail sources in the bench's operating point (a copy of the

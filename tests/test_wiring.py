@@ -3,8 +3,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
+from reiterativesizer import wiring
 from reiterativesizer.wiring import WiringError, effective_resistance, measure, read_extracted, report
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -107,6 +109,15 @@ def test_broken_netlists_fail(tmp_path, old, new, message):
         measure(read_extracted(path))
     print(f"refused: {error.value}")
     assert message in str(error.value)
+
+
+@pytest.mark.parametrize("answer", [np.nan, 0.0])
+def test_a_solve_that_does_not_hold_fails(monkeypatch, answer):
+    monkeypatch.setattr(wiring, "spsolve", lambda matrix, vector: np.full(vector.shape, answer))
+    with pytest.raises(WiringError) as error:
+        measure(read_extracted(LADDER))
+    print(f"refused: {error.value}")
+    assert "nodal solve" in str(error.value)
 
 
 def test_a_netlist_without_wire_resistance_fails(tmp_path):

@@ -187,9 +187,11 @@ def effective_resistance(extracted, net, sources, sinks):
     reduced = conductance[keep][:, keep]
     voltage = np.zeros(size)
     voltage[keep] = spsolve(reduced.tocsc(), current[keep])
+    # Judge the residual against the largest branch current, because the net holds milliohms beside gigaohms
     residual = np.abs(conductance @ voltage - current).max()
-    if not np.all(np.isfinite(voltage)) or residual > 1e-6:
-        raise WiringError(f"{extracted.name}: the nodal solve of net {net} did not converge (residual {residual:.3g} A)")
+    scale = max(1.0, float((abs(conductance) @ np.abs(voltage)).max()))
+    if not np.all(np.isfinite(voltage)) or residual > 1e-9 * scale:
+        raise WiringError(f"{extracted.name}: the nodal solve of net {net} failed (residual {residual:.3g} A)")
     return float(np.mean([voltage[index[node]] for node in sources]) - np.mean([voltage[index[node]] for node in sinks]))
 
 

@@ -282,7 +282,7 @@ The sign-off extracts every drawn cell with wiring resistance and capacitance, b
 | common source | `cs` | the tail's drains | the input pair's sources |
 | well and ring | `cs` | the input pair's sources | the input pair's bodies |
 
-The feed is the path that costs the tail current, because a drop there comes off the tail's VSG. A drop in the common source only takes VSD from the tail, which has about 0.3 V of it at ss, -40 °C and 1.62 V. The bodies carry only junction leakage, so the third figure is the resistance of the well tie rather than a drop that occurs. A netlist without wire resistance on a path's net, a path with no resistive connection, a line that cannot be read and a missing file are errors. The figures of the sized design, from `make` on the redrawn cell (the run of `doc/design_review.rst`, finding 4.7), are:
+The feed is the path that costs the tail current, because a drop there comes off the tail's VSG. A drop in the common source only takes VSD from the tail, which has about 0.3 V of it at ss, -40 °C and 1.62 V. The bodies carry only junction leakage, so the third figure is the resistance of the well tie rather than a drop that occurs. A netlist without wire resistance on a path's net, a path with no resistive connection, a line that cannot be read and a missing file are errors. The figures of the sized design, printed by `make` in `.ci/run` on a clean clone of commit 69fe993, are:
 
 | path | R | drop at 150 µA |
 |---|---|---|
