@@ -9,7 +9,6 @@ from scipy.sparse.linalg import spsolve
 
 from .design import load
 
-NETLIST = "build/signoff/ota/netlists/ota_input.spice"
 MAKE_HINT = "run make, whose sign-off extracts it with R and C"
 
 
@@ -223,7 +222,7 @@ def tail_current(design_file):
     return float(tail["current_ua"]) * 1e-6
 
 
-def report(netlist=NETLIST, design_file="design/ota.toml"):
+def report(netlist, design_file):
     """Print the resistance of every path and its drop at the tail current"""
     extracted = read_extracted(netlist)
     amps = tail_current(design_file)
