@@ -356,6 +356,42 @@ findings are added here as the steps that answer them land.
      - Failing case
      - Fix
      - Test or run
+   * - 4.1
+     - The boosters would be sized against a current budget that is
+       already spent
+     - high
+     - With the declared temperature coefficient of res_xhigh_po the sized
+       design drew 729.5 uA at ss_hot against 600 uA, and 557.7 uA as
+       ngspice simulates it (``reiterativesizer study-tc``). Scaling every
+       current to meet 600 uA declared would have put the noise at ss_hot
+       near 12.0 nV/rtHz, and the boosters need current of their own.
+       ngspice drops the coefficient of res_xhigh_po alone among the kit's
+       resistors that were measured, so the reference current at ss_hot
+       read 1.112 of tt as simulated and 1.458 declared.
+     - The reference resistor is res_xhigh_po in series with a partner
+       whose coefficient ngspice applies, in the share that makes the
+       pair's declared resistance equal at -40 and 125 C, computed from the
+       two model cards read from the kit. The sizer sizes a whole design
+       with each partner, holds supply and noise at every corner in both
+       readings, and keeps res_high_po_1p41 (18.2 % res_xhigh_po, 569.8 uA
+       predicted at ss_hot declared) over res_generic_nd (38.0 %, 623 uA,
+       refused). The degeneration and the vqref resistor moved to
+       res_high_po, whose coefficient and noise ngspice simulates. The
+       noise margin went from 0.10 to 0.08, because with both readings
+       0.10 left no design under the 570 uA target. The sizer prints the
+       current left for the boosters at every corner and reading, 115.1 uA
+       at ss_hot declared.
+     - ``reiterativesizer study-tc`` after ``make`` on this design: supply
+       502.0, 539.2 and 508.3 uA as simulated and 502.4, 562.3 and 493.2 uA
+       declared at tt, ss_hot and ff_cold, noise 9.28, 11.18 and 7.39
+       nV/rtHz as simulated and 9.28, 10.93 and 7.51 declared, so the
+       locked row ``study:resistor_tc`` is removed from
+       ``signoff/pending``. ``tests/test_resistors.py`` holds the pair
+       against the cards by hand and in ngspice at -40, 27 and 125 C at tt
+       within 1 %, the share against a hand computation, the reference
+       current at ss_hot in both readings against the balance by hand
+       within 1 %, a card without the coefficient and a partner missing
+       from the kit, and the printed budget against a hand sum at tt.
    * - 4.7
      - The input stage was extracted without wiring resistance
      - high

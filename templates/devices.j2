@@ -5,7 +5,7 @@
 {%- for unit in range(dev.units) %}
 {%- if not loop.first %}
 {% endif -%}
-{{ name }}{{ "_%d" % unit if dev.units > 1 else "" }} {{ nets }} sky130_fd_pr__{{ dev.model }} l={{ dev.l | num }} mult=1
+{{ name }}{{ "_%d" % unit if dev.units > 1 else "" }} {{ nets }} sky130_fd_pr__{{ dev.model }}{{ " w=%s" % (dev.w | num) if dev.w is defined else "" }} l={{ dev.l | num }} mult=1
 {%- endfor %}
 {%- endmacro -%}
 {%- macro cap(name, nets, dev) -%}

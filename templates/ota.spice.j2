@@ -87,7 +87,13 @@
 * constant-gm reference, weak inversion, so its current follows T/R
 {{ x.fet("XM1", "vbr vbr vss vss", d.ref_unit) }}
 {{ x.fet("XM2", "vbp vbr sr vss", d.ref_wide) }}
+{%- if "ref_partner" in d %}
+* its resistor: res_xhigh_po in series with a partner of positive coefficient, whose declared coefficients cancel
+{{ x.res("XR", "sr rm vss", d.ref) }}
+{{ x.res("XRT", "rm vss vss", d.ref_partner) }}
+{%- else %}
 {{ x.res("XR", "sr vss vss", d.ref) }}
+{%- endif %}
 {{ x.fet("XMP", "vbp vbp vdd vdd", d.pb_diode) }}
 {{ x.fet("XMM", "vbr vbp vdd vdd", d.pb_diode) }}
 * start-up, which pulls vbp down until the reference carries current

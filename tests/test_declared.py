@@ -131,6 +131,7 @@ def fake_kit(tmp_path, edit):
     folder.mkdir(parents=True)
     text = (KIT_RESISTORS / "parameters_res_high.spice").read_text()
     (folder / "parameters_res_high.spice").write_text(edit(text))
+    (folder / "models_resistors.spice").symlink_to(KIT_RESISTORS / "models_resistors.spice")
     return tmp_path
 
 
@@ -149,7 +150,9 @@ def test_the_emulated_file_changes_only_the_sheet_line(tmp_path):
     changed = [(old, new) for old, new in zip(kit, written[1:]) if old != new]
     assert len(changed) == 1 and corners.SHEET_NAME in changed[0][0]
     print(f"  {changed[0][1]}")
-    assert scale_in(path) == pytest.approx(corners.sheet_scale(2300.0, 125.0), rel=1e-12)
+    # The card's coefficient by hand at the high sheet resistance, 100 K over its nominal 25 C
+    hand = 1 + (-1.47e-3 - 5e-7 * 2300.0) * 100 + 2.7e-6 * 100 ** 2
+    assert scale_in(path) == pytest.approx(hand, rel=1e-12)
 
 
 def test_the_header_takes_the_emulated_file_in_place_of_the_kits(tmp_path):

@@ -504,7 +504,7 @@ def test_the_signal_path_is_found_by_name_and_its_degeneration_by_net():
     (SIGNAL.replace("stn vdd sky130_fd_pr__pfet_01v8 ", "stn vdd sky130_fd_pr__pfet_g5v0d10v5 "), UNITS,
      "xdut.xmtn is sky130_fd_pr__pfet_g5v0d10v5, which the device tables do not hold"),
     (SIGNAL.replace("xrfcp scp vss vss", "xrfcp scp fp vss"), UNITS,
-     "xdut.xmfcp has no res_xhigh_po between its source scp and its body vss"),
+     "xdut.xmfcp has no kit resistor between its source scp and its body vss"),
     (SIGNAL, [unit for unit in UNITS if unit != "xdut.xrfp_1"], "xdut.xrfp_1 has no noise companion"),
     (SIGNAL.replace("xmfp fp vbnf sfp vss sky130", "xmfp fp vbnf sfp sky130"), UNITS,
      "xdut.xmfp has 3 terminals"),

@@ -48,7 +48,7 @@ def test_every_device_is_a_kit_device_or_an_own_cell(tmp_path):
         assert model.startswith("sky130_fd_pr__") or model in OWN_CELLS, line
     kit = [line for line in lines if "sky130_fd_pr__" in line]
     print(f"{len(kit)} kit devices, {len(lines) - len(kit)} own instances")
-    assert all(re.search(r"sky130_fd_pr__(nfet_01v8|pfet_01v8|nfet_01v8_lvt|pfet_01v8_lvt|res_xhigh_po_\dp\d+|cap_mim_m3_1) ", line) for line in kit)
+    assert all(re.search(r"sky130_fd_pr__(nfet_01v8|pfet_01v8|nfet_01v8_lvt|pfet_01v8_lvt|res_(x?high_po)_\dp\d+|cap_mim_m3_1) ", line) for line in kit)
 
 
 def test_labelled_nets_are_in_the_top_cell(tmp_path):

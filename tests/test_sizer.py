@@ -40,11 +40,17 @@ def edited(tmp_path, old, new, name="spec.toml"):
 # Kit passives against the kit's formulas by hand
 
 
+def head_factor(temp):
+    """The declared coefficient of the res_xhigh_po heads, which ngspice applies."""
+    return 1 - 4.3e-4 * (temp - 25) - 1.3e-5 * (temp - 25) ** 2
+
+
 def test_the_resistor_follows_the_kit_expression_at_tt_and_ss_hot():
     for name, sheet, head in (("tt", 2000.0, 1.0), ("ss_hot", 2300.0, 1.125)):
-        kit = sizer.passives(corners.get(name))
+        corner = corners.get(name)
+        kit = sizer.passives(corner)
         body = 5.73 - 0.056
-        hand = 2 * 188.2 / (body + 1.41) * head + sheet * (15.5 - 0.0592) / body
+        hand = 2 * 188.2 / (body + 1.41) * head * head_factor(corner["temp"]) + sheet * (15.5 - 0.0592) / body
         found = sizer.resistance(kit, 15.5)
         print(f"{name}: res_xhigh_po_5p73 l = 15.5 um, {found:.2f} ohm, by hand {hand:.2f} ohm")
         assert found == pytest.approx(hand, rel=1e-6)
@@ -55,7 +61,7 @@ def test_the_declared_coefficient_scales_the_body_only():
     kit = sizer.passives(corners.get("ss_hot"))
     body = 5.73 - 0.056
     scale = 1 + (-1.47e-3 - 5e-7 * 2300) * 100 + 2.7e-6 * 100 ** 2
-    hand = 2 * 188.2 / (body + 1.41) * 1.125 + 2300 * scale * (15.5 - 0.0592) / body
+    hand = 2 * 188.2 / (body + 1.41) * 1.125 * head_factor(125) + 2300 * scale * (15.5 - 0.0592) / body
     found = sizer.resistance(kit, 15.5, declared=True)
     print(f"ss_hot with the declared coefficient: {found:.2f} ohm, by hand {hand:.2f} ohm (scale {scale:.5f})")
     assert found == pytest.approx(hand, rel=1e-6)
@@ -162,7 +168,7 @@ def test_the_crossover_target_comes_from_the_settling_row(spec):
     hand = math.log(1000) / (2 * math.pi * 0.4 * 250e-9) / 1e6
     print(f"crossover target {found['ugf_mhz']:.3f} MHz, by hand {hand:.3f} MHz; noise target {found['noise_nv']:.2f}")
     assert found["ugf_mhz"] == pytest.approx(hand)
-    assert found["noise_nv"] == pytest.approx(12 * 0.9) and found["idd_ua"] == pytest.approx(600 * 0.95)
+    assert found["noise_nv"] == pytest.approx(12 * 0.92) and found["idd_ua"] == pytest.approx(600 * 0.95)
 
 
 def test_the_branch_counts_round_the_folding_margin_up_once(spec):
@@ -258,20 +264,20 @@ def test_the_committed_design_is_what_the_specification_sizes(tmp_path, capsys):
 
 
 def test_an_unreachable_noise_target_names_the_binding_equation_and_writes_nothing(tmp_path, capsys):
-    path = edited(tmp_path, "noise = 0.10", "noise = 0.35")
+    path = edited(tmp_path, "noise = 0.08", "noise = 0.35")
     print("sizing for 7.8 nV/rtHz")
     status = main(["size", str(path), "--design", str(tmp_path / "ota.toml"),
                    "--predicted", str(tmp_path / "predicted.csv")])
     err = capsys.readouterr().err
     print(err)
     assert status == 1
-    assert re.search(r"the noise target of 7\.80 nV/rtHz needs (about )?[\d.]+ uA in each input device at \w+, which "
-                     r"puts the supply current at \w+ at (about )?\d+ uA against 570 uA", err)
+    assert re.search(r"the noise target of 7\.80 nV/rtHz needs (about )?[\d.]+ uA in each input device at [\w ]+, "
+                     r"which puts the supply current at [\w ]+ at (about )?\d+ uA against 570 uA", err)
     assert not (tmp_path / "ota.toml").exists() and not (tmp_path / "predicted.csv").exists()
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("noise = 0.10", "noise = 0.10\nspare = 1", "margin.spare: unknown key"),
+    ("noise = 0.08", "noise = 0.10\nspare = 1", "margin.spare: unknown key"),
     ("[clock]\n", "[clocks]\n", "clocks: unknown key"),
     ("vicm = 0.15\n", "", "conditions.vicm: missing key"),
     ("[input]\ngm_id = 16.0", "[input]\ngm_id = 45.0", "input.gm_id: 45.0 is out of range"),

@@ -2,6 +2,7 @@
 import re
 from pathlib import Path
 
+from . import resistors
 from .design import read_kit_file
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -23,11 +24,9 @@ CROSSINGS = {
     "ff_low_hot": {"process": "ff", "vdd": 1.98, "temp": 125.0, "res": "low", "cap": "low"},
 }
 
-# Declared coefficient of the res_xhigh_po body
+# Sheet resistance of the res_xhigh_po body, which the declared coefficient scales
 SHEET_NAME = "sw_sky130_fd_pr__res_xhigh_po_rs"
 SHEET_LINE = re.compile(rf"^\.param\s+{SHEET_NAME}\s*=\s*\{{\s*([0-9.eE+-]+)\s*\+\s*corner_factor\s*\*\s*([0-9.eE+-]+)\s*\}}(.*)$")
-TC2 = 2.7e-6
-TNOM = 25.0
 
 
 class CornerError(Exception):
@@ -72,11 +71,13 @@ def case(name, limits=LIMITS):
                       f"nor a crossing ({', '.join(CROSSINGS)})")
 
 
-def sheet_scale(sheet, temp):
-    """The card's resistance factor of the res_xhigh_po body at temp against its 25 C value."""
-    tc1 = -1.47e-3 - 5e-7 * sheet
-    delta = temp - TNOM
-    return 1 + tc1 * delta + TC2 * delta * delta
+def sheet_scale(sheet, temp, pdk_root=None):
+    """The card's resistance factor of the res_xhigh_po body at temp against its nominal temperature, with the
+    coefficient that the kit's card declares at this sheet resistance."""
+    try:
+        return resistors.factor(resistors.body_coefficient(resistors.XHIGH, sheet, pdk_root), temp)
+    except resistors.ResistorError as err:
+        raise CornerError(str(err)) from None
 
 
 def _models(pdk_root):
@@ -110,7 +111,7 @@ def declared_resistors(corner, pdk_root, folder):
     except ValueError:
         raise CornerError(unrecognised) from None
     sheet = base + step
-    scale = sheet_scale(sheet, corner["temp"])
+    scale = sheet_scale(sheet, corner["temp"], pdk_root)
 
     # Scale the whole line, the Monte Carlo term included
     rest = found[3].strip()

@@ -4,7 +4,10 @@ from pathlib import Path
 
 KIT = "sky130"
 FET_MODELS = {"nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"}
-RESISTOR_MODELS = {f"res_xhigh_po_{w}" for w in ("0p35", "0p69", "1p41", "2p85", "5p73")}
+RESISTOR_MODELS = ({f"res_{family}_{w}" for family in ("xhigh_po", "high_po")
+                    for w in ("0p35", "0p69", "1p41", "2p85", "5p73")} | {"res_generic_nd"})
+# Resistors whose kit cell takes any width, which the element then gives as w
+FREE_WIDTH_RESISTORS = {"res_generic_nd"}
 CAPACITOR_MODELS = {"cap_mim_m3_1"}
 
 
@@ -75,6 +78,8 @@ def load(path):
             elements[name] = _element(section, name, entry, models, keys)
             elements[name]["kind"] = section
             if section == "resistor":
+                if elements[name]["model"] in FREE_WIDTH_RESISTORS:
+                    elements[name]["w"] = _positive(f"{section}.{name}", entry, "w")
                 # Parallel units of one drawn resistor
                 units = entry.get("units", 1)
                 elements[name]["units"] = _positive(f"{section}.{name}", {"units": units}, "units", int)

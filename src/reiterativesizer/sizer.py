@@ -2,14 +2,13 @@
 import csv
 import math
 import os
-import re
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
 
-from . import corners, tables
-from .design import KIT, DesignError, read_kit_file
+from . import corners, resistors, tables
+from .design import FREE_WIDTH_RESISTORS, KIT, DesignError, read_kit_file
 from .design import load as load_design
 from .noise import degeneration, parallel
 from .spec import SpecError
@@ -23,6 +22,7 @@ COLUMNS = ("corner", "gain_db", "ugf_mhz", "vn_100k_nv", "vn_10_nv", "idd_ua", "
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 FINGER = tables.WIDTH
+# The model that the resistance helpers take when none is named
 RESISTOR = "res_xhigh_po_5p73"
 RESISTOR_WIDTH = 5.73
 CAPACITOR = "cap_mim_m3_1"
@@ -39,18 +39,18 @@ VBP_BRANCHES = (("pb_diode", 2), ("tail", 1), ("ref_feed", 1), ("fold_feed", 1),
 VBN_BRANCHES = (("top_feed", 1), ("qref_sink", 1), ("vbpc_sink", 1), ("bn_fold", 2), ("bn_cm_tail", 2),
                 ("bp_tail", 1), ("bp_load", 2), ("bp_cm_tail", 2))
 
-# The resistor's body is the kit's own expression
-HEAD_OHM_UM = 188.2
-HEAD_WIDTH_UM = 1.41
-LENGTH_LOSS_UM = 0.0592
-WIDTH_LOSS_UM = 0.056
-PARAMETER_LINE = re.compile(r"^\.param\s+(\w+)\s*=\s*\{\s*([0-9.eE+-]+)\s*\+\s*corner_factor\s*\*\s*([0-9.eE+-]+)\s*\}")
-
 # Roles that the sizer writes, in the design file's order
 SIZED = ("input", "tail", "top", "top_res", "pcas", "ncas", "fold", "fold_res", "foldc", "foldc_res", "out_comp",
-         "ref_unit", "ref_wide", "ref", "pb_diode", "ref_feed", "ref_diode", "fold_feed", "fold_diode", "fold_bias_res",
-         "top_feed", "top_diode", "top_bias_res", "vbc_src", "vbc_diode", "vbc_res", "qref")
-QREF_MODEL, QREF_WIDTH = "res_xhigh_po_0p69", 0.69
+         "ref_unit", "ref_wide", "ref", "ref_partner", "pb_diode", "ref_feed", "ref_diode", "fold_feed", "fold_diode",
+         "fold_bias_res", "top_feed", "top_diode", "top_bias_res", "vbc_src", "vbc_diode", "vbc_res", "qref")
+QREF_MODEL, QREF_WIDTH = "res_high_po_0p35", 0.35
+
+# The reference resistor: res_xhigh_po units in parallel, in series with a partner
+REFERENCE_PAIR = ("ref", "ref_partner")
+READINGS = (("simulated", False), ("declared", True))
+# Branches of the boosters and their references, by role and count, which the printed budget holds apart
+BOOSTER_BRANCHES = (("vbnc_src", 1), ("qref_sink", 1), ("vbpc_sink", 1), ("bn_fold", 2), ("bn_cm_tail", 2),
+                    ("bp_tail", 1), ("bp_load", 2), ("bp_cm_tail", 2))
 
 # Least degeneration drop that the sizer accepts, under which the resistor would buy no noise
 DROP_MIN = 0.02
@@ -69,21 +69,6 @@ class Infeasible(SizeError):
 # Kit passives
 
 
-def _parameters(path, names):
-    """Parameters of a kit file at corner_factor = 1, as every model header sets it."""
-    if not path.is_file():
-        raise SizeError(f"model file missing: {path}")
-    found = {}
-    for line in path.read_text().splitlines():
-        match = PARAMETER_LINE.match(line.strip())
-        if match and match[1] in names:
-            found[match[1]] = float(match[2]) + float(match[3])
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise SizeError(f"{path} has no readable line of {missing[0]}")
-    return found
-
-
 def passives(corner, pdk_root=None):
     """Sheet and head resistance of res_xhigh_po and the MIM capacitance of a corner, from the kit's parameter files."""
     pdk_root = pdk_root or os.environ.get("PDK_ROOT")
@@ -92,34 +77,38 @@ def passives(corner, pdk_root=None):
     folder = Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "continuous"
     res = {"typical": "nom"}.get(corner["res"], corner["res"])
     cap = {"typical": "nom"}.get(corner["cap"], corner["cap"])
-    found = _parameters(folder / f"parameters_res_{res}.spice", ("sw_sky130_fd_pr__res_xhigh_po_rs", "sw_poly_head_res"))
-    found |= _parameters(folder / f"parameters_cap_{cap}.spice", ("sw_cap_mim_ca", "sw_cap_mim_dw"))
-    found |= _parameters(folder / f"parameters_fet_{corner['process']}.spice", ("sw_polycd",))
+    try:
+        found = resistors.parameters(folder / f"parameters_res_{res}.spice",
+                                     ("sw_sky130_fd_pr__res_xhigh_po_rs", "sw_poly_head_res"))
+        found |= resistors.parameters(folder / f"parameters_cap_{cap}.spice", ("sw_cap_mim_ca", "sw_cap_mim_dw"))
+        found |= resistors.parameters(folder / f"parameters_fet_{corner['process']}.spice", ("sw_polycd",))
+        cards = {family: resistors.read_card(family, corner, pdk_root) for family in resistors.FAMILIES}
+    except resistors.ResistorError as err:
+        raise SizeError(str(err)) from None
     return {"sheet": found["sw_sky130_fd_pr__res_xhigh_po_rs"], "head": found["sw_poly_head_res"],
             "polycd": found["sw_polycd"], "cap_area": found["sw_cap_mim_ca"],
-            "cap_dw": found["sw_cap_mim_dw"] * 1e6, "temp": corner["temp"]}
+            "cap_dw": found["sw_cap_mim_dw"] * 1e6, "temp": corner["temp"], "cards": cards}
 
 
-def _body_width(kit, width):
-    # The kit adds sw_polycd, given in metres, to a width in micrometres, and so does this
-    effective = width - WIDTH_LOSS_UM + 2 * kit["polycd"]
-    return effective - 0.0672 * max(0.69 - width, 0)
+def card_for(kit, model):
+    try:
+        return kit["cards"][resistors.family_of(model)[0]]
+    except resistors.ResistorError as err:
+        raise SizeError(str(err)) from None
 
 
-def resistance(kit, length, width=RESISTOR_WIDTH, declared=False):
-    """Ohms of one res_xhigh_po; declared applies the model card's temperature coefficient, which ngspice drops."""
-    body = _body_width(kit, width)
-    sheet = kit["sheet"] * (corners.sheet_scale(kit["sheet"], kit["temp"]) if declared else 1.0)
-    return 2 * HEAD_OHM_UM / (body + HEAD_WIDTH_UM) * kit["head"] + sheet * (length - LENGTH_LOSS_UM) / body
+def resistance(kit, length, width=RESISTOR_WIDTH, declared=False, model=RESISTOR):
+    """Ohms of one kit resistor; declared applies the model card's temperature coefficient, which ngspice drops
+    for res_xhigh_po."""
+    return resistors.resistance(card_for(kit, model), length, width, declared)
 
 
-def length_for(kit, ohms, width=RESISTOR_WIDTH):
-    """Length in um of one res_xhigh_po of a value, as ngspice simulates it."""
-    body = _body_width(kit, width)
-    heads = 2 * HEAD_OHM_UM / (body + HEAD_WIDTH_UM) * kit["head"]
-    if ohms <= heads:
-        raise SizeError(f"{ohms:.0f} ohm is less than the heads of one {RESISTOR} ({heads:.0f} ohm)")
-    return (ohms - heads) * body / kit["sheet"] + LENGTH_LOSS_UM
+def length_for(kit, ohms, width=RESISTOR_WIDTH, model=RESISTOR, declared=False):
+    """Length in um of one kit resistor of a value, as ngspice simulates it unless declared."""
+    try:
+        return resistors.length_for(card_for(kit, model), ohms, width, declared)
+    except resistors.ResistorError as err:
+        raise SizeError(str(err)) from None
 
 
 def capacitance(kit, w, l):
@@ -195,6 +184,11 @@ def cascode_resistance(cascode, below, booster_gain):
     return ro + below + (cascode["gm"] + cascode["gmb"]) * ro * below * (1 + booster_gain)
 
 
+def label(corner, reading):
+    """A corner's name, with the reading after it unless it is the simulated one."""
+    return corner if reading == "simulated" else f"{corner} {reading}"
+
+
 def worst(figures, greatest=True):
     """The corner and figure of the greatest (or least) of figures by corner."""
     if not figures:
@@ -245,9 +239,9 @@ def targets(spec, limit):
 def reference_current(design, corner, tables_by_device, kit, declared=False):
     """Current of the constant-gm reference: VGS of the unit diode equals VGS of the wide device plus I*R."""
     elements = design["elements"]
-    unit, wide, resistor, diode = (elements[name] for name in ("ref_unit", "ref_wide", "ref", "pb_diode"))
+    unit, wide, diode = (elements[name] for name in ("ref_unit", "ref_wide", "pb_diode"))
     nfet, pfet = tables_by_device["nfet_01v8"], tables_by_device["pfet_01v8"]
-    ohms = resistance(kit, resistor["l"], _resistor_width(resistor), declared) / resistor["units"]
+    ohms = pair_ohms(design, kit, declared)
     unit_width, wide_width = unit["w"] * unit["nf"], wide["w"] * wide["nf"]
 
     def balance(current):
@@ -292,9 +286,39 @@ def reference_ohms(current, spec, tables_by_device):
     return ohms
 
 
-def _resistor_width(element):
-    found = re.match(r"res_xhigh_po_(\d)p(\d+)$", element["model"])
-    return float(f"{found[1]}.{found[2]}")
+def pair_ohms(design, kit, declared=False):
+    """Ohms of the reference resistor, the res_xhigh_po units and their partner in series."""
+    e = design["elements"]
+    return sum(resistance_of(design, name, kit, declared) for name in REFERENCE_PAIR if name in e)
+
+
+def reference_pair(spec, kit, ohms, partner, cold, hot):
+    """res_xhigh_po units and a partner in series, of ohms at the kit's corner as simulated, in the share that
+    makes the pair's declared resistance equal at the cold and the hot temperature."""
+    r = spec["reference"]
+    xhigh = card_for(kit, r["xhigh"])
+    other = card_for(kit, partner)
+    xwidth = resistors.family_of(r["xhigh"])[1]
+    pwidth = resistors.family_of(partner)[1] or r["partner_w"]
+    share = 0.2
+    for _ in range(8):
+        # Parallel units, so that each res_xhigh_po body is at least one square long
+        units = 1
+        while length_for(kit, share * ohms * units, xwidth, r["xhigh"]) < xwidth:
+            units += 1
+        xlength = length_for(kit, share * ohms * units, xwidth, r["xhigh"])
+        plength = length_for(kit, (1 - share) * ohms, pwidth, partner)
+        rise_x = resistors.chord(xhigh, xwidth, xlength, cold, hot)
+        rise_p = resistors.chord(other, pwidth, plength, cold, hot)
+        if rise_p <= 0 or rise_x >= 0:
+            raise Infeasible(f"reference: {partner} changes by {rise_p * 100:+.1f} % and {r['xhigh']} by "
+                             f"{rise_x * 100:+.1f} % from {cold:g} to {hot:g} C, which cannot cancel")
+        share = rise_p / (rise_p - rise_x)
+    pair = {"ref": {"model": r["xhigh"], "l": round(xlength, 2), "units": units, "kind": "resistor"},
+            "ref_partner": {"model": partner, "l": round(plength, 2), "units": 1, "kind": "resistor"}}
+    if partner in FREE_WIDTH_RESISTORS:
+        pair["ref_partner"]["w"] = pwidth
+    return pair, share
 
 
 # Currents of a design
@@ -333,8 +357,10 @@ def currents(design, reference):
         raise SizeError(f"the cmc-steered source would carry {steered * 1e6:.1f} uA, because the folding source "
                         f"({fold * 1e6:.1f} uA) takes more than the top source and the input branch")
     supply = sum(branch[name] * count for name, count in VBP_BRANCHES + VBN_BRANCHES) + 2 * top
+    boosters = sum(branch[name] * count for name, count in BOOSTER_BRANCHES)
     return {"reference": reference, "tail": tail, "input": tail / 2, "fold": fold, "foldc": steered, "top": top,
-            "cascode": top, "supply": supply, "vbnc_src": branch["vbnc_src"], "qref_sink": branch["qref_sink"]}
+            "cascode": top, "supply": supply, "vbnc_src": branch["vbnc_src"], "qref_sink": branch["qref_sink"],
+            "boosters": boosters}
 
 
 # Predicted figures of a design
@@ -342,7 +368,10 @@ def currents(design, reference):
 
 def resistance_of(design, name, kit, declared=False):
     element = design["elements"][name]
-    return resistance(kit, element["l"], _resistor_width(element), declared) / element["units"]
+    try:
+        return resistors.element_ohms(card_for(kit, element["model"]), element, declared)
+    except resistors.ResistorError as err:
+        raise SizeError(f"{name}: {err}") from None
 
 
 def budget_levels(design, spec, tables_by_device, current, drop, width, vdd):
@@ -372,8 +401,7 @@ def drawn_levels(design, corner, tables_by_device, kit, current, width, vcm, dec
         vgs = gate_voltage(nfet, current["cascode"], width["ncas"], e["ncas"]["l"], max(vcm - node, 0.05),
                            min(max(node, 0.0), 0.6))
         node = vbnc - vgs
-    qref = e["qref"]
-    upper = corner["vdd"] - current["qref_sink"] * resistance(kit, qref["l"], _resistor_width(qref), declared) / qref["units"]
+    upper = corner["vdd"] - current["qref_sink"] * resistance_of(design, "qref", kit, declared)
     return node, upper
 
 
@@ -513,6 +541,7 @@ class Context:
         except corners.CornerError as err:
             raise SizeError(str(err)) from None
         self.limits = limits(limits_path)
+        self.pdk_root = pdk_root
         self.tables, self.kit = {}, {}
         for name, corner in self.corners.items():
             try:
@@ -525,6 +554,13 @@ class Context:
     def predict(self, design, spec, declared=False, levels="drawn"):
         return {name: predict_corner(design, spec, corner, self.tables[name], self.kit[name], declared, levels)
                 for name, corner in self.corners.items()}
+
+    def predict_both(self, design, spec, levels="drawn"):
+        """Predictions at every corner in both readings, the declared ones named "CORNER declared"."""
+        found = {}
+        for reading, declared in READINGS:
+            found |= {label(name, reading): value for name, value in self.predict(design, spec, declared, levels).items()}
+        return found
 
 
 def noise_bound(predictions, label="100k"):
@@ -549,8 +585,8 @@ def _device(model, nf, l, w=FINGER):
     return {"model": model, "w": w, "l": l, "nf": nf, "kind": "device"}
 
 
-def _resistor(l, units=1):
-    return {"model": RESISTOR, "l": round(l, 2), "units": units, "kind": "resistor"}
+def _resistor(model, l, units=1):
+    return {"model": model, "l": round(l, 2), "units": units, "kind": "resistor"}
 
 
 def counts(spec):
@@ -571,8 +607,9 @@ def check_fixed(spec):
         raise SpecError(f"{spec['path']}: fixed: {clash[0]} is a role that the sizer sizes")
 
 
-def build(spec, context, reference, rounded=True):
+def build(spec, context, reference, rounded=True, partner=None):
     """A design from a reference current at tt; widths in whole fingers when rounded."""
+    partner = partner or spec["reference"]["partners"][0]
     check_fixed(spec)
     tt = context.corners["tt"] if "tt" in context.corners else next(iter(context.corners.values()))
     typical = context.tables[tt["name"]]
@@ -624,18 +661,24 @@ def build(spec, context, reference, rounded=True):
                        ("foldc", number["foldc"] * branch)):
         elements[role]["current_ua"] = round(amps * 1e6, 3)
     ohms = reference_ohms(reference, spec, typical)
-    elements["ref"] = _resistor(length_for(context.kit[tt["name"]], ohms))
+    temps = [corner["temp"] for corner in context.corners.values()]
+    kit = context.kit[tt["name"]]
+    pair, _ = reference_pair(spec, kit, ohms, partner, min(temps), max(temps))
+    elements |= pair
     design = {"path": spec["path"], "kit": KIT, "conditions": dict(spec["conditions"]),
               "elements": {**spec["fixed"], **elements}}
 
-    # Trim the resistor until the reference's own solve, with its real drain voltages, gives the current
+    # Trim the pair until the reference's own solve, with its real drain voltages, gives the current
     for _ in range(4):
-        found = reference_current(design, tt, typical, context.kit[tt["name"]])
+        found = reference_current(design, tt, typical, kit)
         ohms *= found / reference
-        elements["ref"]["l"] = round(length_for(context.kit[tt["name"]], ohms), 2)
+        pair, share = reference_pair(spec, kit, ohms, partner, min(temps), max(temps))
+        design["elements"] |= pair
+    design["reference_share"] = share
 
     # Degeneration drops from the headroom that the swing leaves at the corner where it is least
-    placeholder = _resistor(length_for(context.kit[tt["name"]], 0.08 / branch))
+    model = spec["degeneration"]["model"]
+    placeholder = _resistor(model, length_for(kit, 0.08 / branch, resistors.family_of(model)[1], model))
     for name, units in (("fold_res", number["fold"]), ("foldc_res", number["foldc"]), ("top_res", number["top"])):
         design["elements"][name] = dict(placeholder, units=units)
     for name in ("fold_bias_res", "vbc_res", "top_bias_res"):
@@ -662,12 +705,15 @@ def headroom_drops(design, spec, context):
     """Resistor lengths that give each degenerated source the drop that the swing target leaves it."""
     limit = context.limits
     swing_target = limit["swing"] * (1 + spec["margin"]["swing"])
+    model = spec["degeneration"]["model"]
+    width = resistors.family_of(model)[1]
     found = {}
-    for name, corner in context.corners.items():
+    for (name, corner), (reading, declared) in ((item, reading) for item in context.corners.items()
+                                                for reading in READINGS):
         kit, tabled = context.kit[name], context.tables[name]
-        reference = reference_current(design, corner, tabled, kit)
+        reference = reference_current(design, corner, tabled, kit, declared)
         current = currents(design, reference)
-        devices = stack(design, spec, corner, tabled, kit, current, levels="budget")
+        devices = stack(design, spec, corner, tabled, kit, current, declared, levels="budget")
         vcm = devices["vcm"]
         margins = {role: spec[role]["stack_margin_mv"] * 1e-3 for role in ("fold", "top", "ncas", "pcas")}
         bottom = vcm - swing_target / 4
@@ -675,18 +721,21 @@ def headroom_drops(design, spec, context):
         fold_drop = bottom - (devices["fold"]["vdsat"] + margins["fold"]) - (devices["ncas"]["vdsat"] + margins["ncas"])
         top_drop = roof - (devices["top"]["vdsat"] + margins["top"]) - (devices["pcas"]["vdsat"] + margins["pcas"])
         branch = BRANCH_UNITS * reference
-        found[name] = {"fold_drop": fold_drop, "top_drop": top_drop, "branch": branch}
-    fold_corner, fold_drop = worst({name: entry["fold_drop"] for name, entry in found.items()}, greatest=False)
-    top_corner, top_drop = worst({name: entry["top_drop"] for name, entry in found.items()}, greatest=False)
-    for role, corner, drop in (("fold", fold_corner, fold_drop), ("top", top_corner, top_drop)):
-        if drop < DROP_MIN:
-            raise Infeasible(f"headroom: the swing target of {swing_target:.3f} Vpp leaves the {role} source's "
-                             f"resistor {drop * 1e3:.0f} mV at {corner}, under {DROP_MIN * 1e3:.0f} mV")
-    return {
-        "fold_drop": fold_drop, "fold_corner": fold_corner, "top_drop": top_drop, "top_corner": top_corner,
-        "fold_length": length_for(context.kit[fold_corner], fold_drop / found[fold_corner]["branch"]),
-        "top_length": length_for(context.kit[top_corner], top_drop / found[top_corner]["branch"]),
-    }
+        entry = {"fold_drop": fold_drop, "top_drop": top_drop}
+        for role, drop in (("fold", fold_drop), ("top", top_drop)):
+            if drop < DROP_MIN:
+                raise Infeasible(f"headroom: the swing target of {swing_target:.3f} Vpp leaves the {role} source's "
+                                 f"resistor {drop * 1e3:.0f} mV at {label(name, reading)}, under "
+                                 f"{DROP_MIN * 1e3:.0f} mV")
+            entry[f"{role}_length"] = length_for(kit, drop / branch, width, model, declared)
+        found[label(name, reading)] = entry
+
+    # The shortest resistor that any corner and reading asks for
+    result = {}
+    for role in ("fold", "top"):
+        corner, length = worst({name: entry[f"{role}_length"] for name, entry in found.items()}, greatest=False)
+        result |= {f"{role}_length": length, f"{role}_corner": corner, f"{role}_drop": found[corner][f"{role}_drop"]}
+    return result
 
 
 def qref_length(design, spec, context):
@@ -694,10 +743,12 @@ def qref_length(design, spec, context):
     lengths = {}
     for name, corner in context.corners.items():
         kit, tabled = context.kit[name], context.tables[name]
-        current = currents(design, reference_current(design, corner, tabled, kit))
-        devices = stack(design, spec, corner, tabled, kit, current, levels="budget")
-        needed = corner["vdd"] - devices["upper"]
-        lengths[name] = length_for(kit, needed / current["qref_sink"], QREF_WIDTH)
+        for reading, declared in READINGS:
+            current = currents(design, reference_current(design, corner, tabled, kit, declared))
+            devices = stack(design, spec, corner, tabled, kit, current, declared, levels="budget")
+            needed = corner["vdd"] - devices["upper"]
+            lengths[label(name, reading)] = length_for(kit, needed / current["qref_sink"], QREF_WIDTH, QREF_MODEL,
+                                                       declared)
     return worst(lengths)[1]
 
 
@@ -714,26 +765,65 @@ def compensation(design, spec, context):
 
 
 def size(spec, context, report=print):
-    """Size the main amplifier and its bias; the design and its predictions at every corner."""
-    limit = context.limits
-    goal = targets(spec, limit)
+    """Size the main amplifier and its bias with each partner of the reference resistor; the design that holds every
+    target with the least supply current in either reading, and its predictions at every corner as simulated."""
+    goal = targets(spec, context.limits)
     report(f"targets: noise {goal['noise_nv']:.2f} nV/rtHz at 100 kHz, supply {goal['idd_ua']:.0f} uA, "
            f"swing {goal['swing_vpp']:.3f} Vpp, gain {goal['gain_db']:.0f} dB, transfer crossover "
            f"{goal['ugf_mhz']:.1f} MHz (settling in {spec['settling']['linear_share'] * goal['settle_window_ns']:.0f} ns "
-           f"to {spec['settling']['accuracy']:g})")
+           f"to {spec['settling']['accuracy']:g}); supply and noise in both readings of the resistors' coefficient")
     number = counts(spec)
     report(f"branches: tail {number['tail']} reference units, input {number['input']}, folding {number['folding']} "
            f"({number['fold']} from vbnf, {number['foldc']} from cmc), top {number['top']} bias branches of "
            f"{BRANCH_UNITS} units")
 
+    # Every resistor model that the design may use must be in the kit
+    reference = spec["reference"]
+    for model in dict.fromkeys([reference["xhigh"], *reference["partners"], spec["degeneration"]["model"], QREF_MODEL]):
+        try:
+            resistors.check_model(model, context.pdk_root)
+        except resistors.ResistorError as err:
+            raise SizeError(str(err)) from None
+    sized, refused = {}, {}
+    for partner in spec["reference"]["partners"]:
+        try:
+            sized[partner] = size_with(spec, context, goal, partner)
+        except Infeasible as err:
+            refused[partner] = str(err)
+    for partner, reason in refused.items():
+        report(f"reference with {partner} refused: {reason}")
+    if not sized:
+        if len(refused) == 1:
+            raise Infeasible(next(iter(refused.values())))
+        raise Infeasible("; ".join(f"with {partner}, {reason}" for partner, reason in refused.items()))
+    report(format_partners(sized, goal))
+
+    chosen = choose_partner(sized)
+    found = sized[chosen]
+    report(f"chosen partner: {chosen}, whose design draws {found['supply'][1]:.1f} uA at {found['supply'][0]}")
+    _report_steps(found["design"], spec, context, found, goal, report)
+    return found["design"], found["predictions"]
+
+
+def choose_partner(sized):
+    """The partner whose design draws the least supply current at its worst corner and reading."""
+    corner, _ = worst({partner: found["supply"][1] for partner, found in sized.items()}, greatest=False)
+    return corner
+
+
+def size_with(spec, context, goal, partner):
+    """The design with one partner in the reference resistor, sized so that supply and noise hold their targets at
+    every corner in both readings."""
+    number = counts(spec)
+
     def bound(reference):
-        design = build(spec, context, reference, rounded=False)
-        return noise_bound(context.predict(design, spec, levels="budget"))[0]
+        design = build(spec, context, reference, rounded=False, partner=partner)
+        return noise_bound(context.predict_both(design, spec, levels="budget"))[0]
 
     # Search the reference current up to where the supply would reach twice its target
     nominal = 7.5e-6
-    supply_corner, supply = worst({name: found["idd_ua"] for name, found in
-                                   context.predict(build(spec, context, nominal, rounded=False), spec, levels="budget").items()})
+    supply_corner, supply = worst({name: found["idd_ua"] for name, found in context.predict_both(
+        build(spec, context, nominal, rounded=False, partner=partner), spec, levels="budget").items()})
     low, high = nominal / 8, nominal * 2 * goal["idd_ua"] / supply
     try:
         at_high = bound(high)
@@ -746,7 +836,7 @@ def size(spec, context, report=print):
                          f"each input device at tt, which puts the supply current at {supply_corner} at about "
                          f"{supply * needed / nominal:.0f} uA against {goal['idd_ua']:.0f} uA")
 
-    # Reference current that meets the noise target with every term at its worst corner
+    # Reference current that meets the noise target with every term at its worst corner and reading
     reference = brentq(lambda value: bound(value) - goal["noise_nv"], low, high, xtol=1e-10) \
         if bound(low) > goal["noise_nv"] else low
 
@@ -754,32 +844,76 @@ def size(spec, context, report=print):
     reference = math.ceil(reference / REFERENCE_STEP - 1e-6) * REFERENCE_STEP
 
     # Refuse the supply before the drawn booster references are tried, since they may not fit so large a design
-    solved = context.predict(build(spec, context, reference, rounded=False), spec, levels="budget")
+    solved = context.predict_both(build(spec, context, reference, rounded=False, partner=partner), spec,
+                                  levels="budget")
     check_supply(solved, goal, noise_bound(solved)[1])
 
     # Whole fingers and the output capacitor, stepping the reference up until the rounded design holds the target
     for _ in range(STEPS_MAX):
-        design = build(spec, context, reference)
+        design = build(spec, context, reference, partner=partner)
         try:
             corner, side = compensation(design, spec, context)
         except SizeError as err:
             raise Infeasible(f"stack: the drawn booster references do not fit the sized stack ({err})") from None
         design["elements"]["out_comp"] = {"model": CAPACITOR, "w": round(side, 2), "l": round(side, 2), "kind": "capacitor"}
-        predictions = context.predict(design, spec)
-        noise, noise_at = noise_bound(predictions)
+        try:
+            both = context.predict_both(design, spec)
+        except SizeError as err:
+            raise Infeasible(f"stack: the drawn booster references do not fit the sized stack ({err})") from None
+        noise, noise_at = noise_bound(both)
         if noise <= goal["noise_nv"] * (1 + 1e-9):
             break
         reference += REFERENCE_STEP
     else:
         raise Infeasible(f"noise: whole fingers keep the noise at {noise:.2f} nV/rtHz over {goal['noise_nv']:.2f}")
     design["compensation_corner"] = corner
+    predictions = {name: both[name] for name in context.corners}
+    check(design, spec, context, both, goal, noise_at)
+    return {"design": design, "predictions": predictions, "both": both, "noise": noise, "noise_at": noise_at,
+            "supply": worst({name: found["idd_ua"] for name, found in both.items()}),
+            "noise_worst": worst({name: found["vn_100k_nv"] for name, found in both.items()})}
 
-    _report_steps(design, spec, context, predictions, goal, noise, noise_at, report)
-    check(design, spec, context, predictions, goal, noise_at)
-    return design, predictions
+
+def format_partners(sized, goal):
+    """The candidates of the reference's partner side by side, in both readings."""
+    lines = [f"reference partners compared (supply target {goal['idd_ua']:.0f} uA, noise target "
+             f"{goal['noise_nv']:.2f} nV/rtHz):",
+             f"  {'partner':<18} {'xhigh share':>11} {'ref tt uA':>9} {'ss_hot sim/decl':>15} {'ff_cold sim/decl':>16} "
+             f"{'worst supply uA':>22} {'worst noise nV':>22}"]
+    for partner, found in sized.items():
+        both, e = found["both"], found["design"]["elements"]
+        tt = next(iter(found["predictions"]))
+        base = both[tt]["reference_ua"]
+
+        def ratios(corner):
+            return (f"{both[corner]['reference_ua'] / base:.3f}/"
+                    f"{both[label(corner, 'declared')]['reference_ua'] / base:.3f}") if corner in both else "-"
+
+        supply_at, supply = found["supply"]
+        noise_at, noise = found["noise_worst"]
+        lines.append(f"  {partner:<18} {found['design']['reference_share'] * 100:10.1f}% {base:9.2f} "
+                     f"{ratios('ss_hot'):>15} {ratios('ff_cold'):>16} {supply:7.1f} {supply_at:>14} "
+                     f"{noise:6.2f} {noise_at:>15}")
+        lines.append(f"  {'':<18} {e['ref']['units']} x {e['ref']['model']} l = {e['ref']['l']:g} um in series with "
+                     f"{e['ref_partner']['model']} l = {e['ref_partner']['l']:g} um"
+                     + (f" w = {e['ref_partner']['w']:g} um" if "w" in e["ref_partner"] else ""))
+    return "\n".join(lines)
 
 
-def _report_steps(design, spec, context, predictions, goal, noise, noise_at, report):
+def budget_lines(both, goal):
+    """Reference, supply and the current left for the boosters at every corner and reading."""
+    lines = [f"current budget against the supply target of {goal['idd_ua']:.0f} uA (boosters: both boosters and "
+             "their references, as now drawn):"]
+    for name, found in both.items():
+        boosters = found["currents"]["boosters"] * 1e6
+        rest = found["idd_ua"] - boosters
+        lines.append(f"  {name:<18} reference {found['reference_ua']:6.2f} uA, supply {found['idd_ua']:6.1f} uA, "
+                     f"of which boosters {boosters:5.1f} uA; left for the boosters {goal['idd_ua'] - rest:6.1f} uA")
+    return lines
+
+
+def _report_steps(design, spec, context, found, goal, report):
+    predictions, both, noise, noise_at = found["predictions"], found["both"], found["noise"], found["noise_at"]
     e = design["elements"]
     tt = next(iter(predictions))
     first = predictions[tt]
@@ -789,7 +923,7 @@ def _report_steps(design, spec, context, predictions, goal, noise, noise_at, rep
         report(f"{role}: gm/ID {device['gm'] / amps:.1f}, L {element['l']:g} um, {element['nf']} fingers of "
                f"{element['w']:g} um, {amps * 1e6:.1f} uA at {tt}")
 
-    report(f"noise bound: {noise:.2f} nV/rtHz with each term at its worst corner "
+    report(f"noise bound: {noise:.2f} nV/rtHz with each term at its worst corner and reading "
            f"({', '.join(sorted(set(noise_at.values())))})")
     line("input pair", e["input"], devices["input"], current["input"])
     report(f"tail: {e['tail']['nf']} fingers of {e['tail']['w']:g}/{e['tail']['l']:g} um, {current['tail'] * 1e6:.1f} uA")
@@ -801,16 +935,16 @@ def _report_steps(design, spec, context, predictions, goal, noise, noise_at, rep
     headroom = design["headroom"]
     for role, name in (("fold", "fold_res"), ("top", "top_res")):
         report(f"{role} degeneration: {headroom[role + '_drop'] * 1e3:.0f} mV at {headroom[role + '_corner']}, "
-               f"{e[name]['units']} units of {RESISTOR} l = {e[name]['l']:g} um, "
+               f"{e[name]['units']} units of {e[name]['model']} l = {e[name]['l']:g} um, "
                f"{devices['ohms'][name]:.0f} ohm at {tt}")
-    report(f"reference: {first['reference_ua']:.2f} uA at {tt}, {RESISTOR} l = {e['ref']['l']:g} um, ratio "
-           f"{spec['reference']['ratio']}")
-    declared = context.predict(design, spec, declared=True)
-    for name, found in predictions.items():
-        report(f"  {name}: reference {found['reference_ua']:.2f} uA ({found['reference_ua'] / first['reference_ua']:.3f}), "
-               f"declared coefficient {declared[name]['reference_ua']:.2f} uA "
-               f"({declared[name]['reference_ua'] / first['reference_ua']:.3f}); supply {found['idd_ua']:.0f} uA, "
-               f"declared {declared[name]['idd_ua']:.0f} uA")
+    ref, partner = e["ref"], e["ref_partner"]
+    report(f"reference: {first['reference_ua']:.2f} uA at {tt}, ratio {spec['reference']['ratio']}, "
+           f"{ref['units']} x {ref['model']} l = {ref['l']:g} um ({design['reference_share'] * 100:.1f} % of the pair) "
+           f"in series with {partner['model']} l = {partner['l']:g} um"
+           + (f" w = {partner['w']:g} um" if "w" in partner else "")
+           + f", {pair_ohms(design, context.kit[tt]):.0f} ohm at {tt}")
+    for line_text in budget_lines(both, goal):
+        report(line_text)
     report("stack levels from the drawn booster references (booster N: vbnc, booster P: vqref): " + ", ".join(
         f"{name} folding net {found['devices']['node']:.3f} V ({_over(found, 'fold') * 1e3:.0f} mV over VDSAT), "
         f"pfet cascode sources {found['devices']['upper']:.3f} V ({_over(found, 'top') * 1e3:.0f} mV)"
@@ -837,14 +971,18 @@ def check_supply(predictions, goal, noise_at):
                          f"{supply:.0f} uA against {goal['idd_ua']:.0f} uA")
 
 
-def check(design, spec, context, predictions, goal, noise_at):
-    """Refuse a design whose predictions miss a target, naming the equation and its figures."""
-    check_supply(predictions, goal, noise_at)
+def check(design, spec, context, both, goal, noise_at):
+    """Refuse a design whose predictions miss a target, naming the equation and its figures.
+
+    Supply, noise and the stack levels are held in both readings; gain, crossover and swing as simulated, which is
+    how the sign-off's benches read them."""
+    check_supply(both, goal, noise_at)
     for role, reference in (("fold", "booster N's reference vbnc"), ("top", "booster P's reference vqref")):
-        corner, least = worst({name: _over(found, role) for name, found in predictions.items()}, greatest=False)
+        corner, least = worst({name: _over(found, role) for name, found in both.items()}, greatest=False)
         if least < 0:
             raise Infeasible(f"stack: {reference} leaves the {role} source {least * 1e3:.0f} mV under its saturation "
                              f"voltage at {corner}")
+    predictions = {name: found for name, found in both.items() if not name.endswith(" declared")}
     gain_corner, least_gain = worst({name: found["gain_db"] for name, found in predictions.items()}, greatest=False)
     if least_gain < goal["gain_db"]:
         raise Infeasible(f"gain: {least_gain:.1f} dB at {gain_corner} against {goal['gain_db']:.0f} dB, with boosters "
@@ -876,6 +1014,8 @@ def design_text(design, spec_path):
             if "current_ua" in element:
                 lines.append(f"current_ua = {_number(element['current_ua'])}")
         elif element["kind"] == "resistor":
+            if element["model"] in FREE_WIDTH_RESISTORS:
+                lines.append(f"w = {_number(element['w'])}")
             lines.append(f"l = {_number(element['l'])}")
             if element.get("units", 1) != 1:
                 lines.append(f"units = {int(element['units'])}")

@@ -2,11 +2,16 @@
 import math
 from pathlib import Path
 
-from .design import CAPACITOR_MODELS, FET_MODELS, RESISTOR_MODELS, DesignError, _element, read_kit_file
+from .design import CAPACITOR_MODELS, FET_MODELS, FREE_WIDTH_RESISTORS, RESISTOR_MODELS, DesignError, _element, read_kit_file
 
 
 class SpecError(Exception):
     pass
+
+
+XHIGH_MODELS = {model for model in RESISTOR_MODELS if model.startswith("res_xhigh_po_")}
+# Partners of the reference's res_xhigh_po: resistors whose coefficient ngspice simulates
+PARTNER_MODELS = RESISTOR_MODELS - XHIGH_MODELS
 
 
 # Every key of the specification file: kind, least and greatest value
@@ -46,6 +51,12 @@ SCHEMA = {
         "pfet_unit_l": (float, 0.15, 8.0),
         "nfet_unit_w": (float, 0.42, 100.0),
         "nfet_unit_l": (float, 0.15, 8.0),
+        "xhigh": ("model", XHIGH_MODELS, None),
+        "partners": ("models", PARTNER_MODELS, None),
+        "partner_w": (float, 0.42, 20.0),
+    },
+    "degeneration": {
+        "model": ("model", RESISTOR_MODELS - FREE_WIDTH_RESISTORS, None),
     },
     "input": {
         "gm_id": (float, 3.0, 30.0),
@@ -88,7 +99,21 @@ FIXED = {
 }
 
 
+def _model(where, raw, allowed):
+    if not isinstance(raw, str) or raw not in allowed:
+        raise SpecError(f"{where}: {raw!r} is not one of {', '.join(sorted(allowed))}")
+    return raw
+
+
 def _value(where, raw, kind, low, high):
+    if kind == "model":
+        return _model(where, raw, low)
+    if kind == "models":
+        if not isinstance(raw, list) or not raw:
+            raise SpecError(f"{where}: expected a list of model names, got {raw!r}")
+        if len(set(map(str, raw))) != len(raw):
+            raise SpecError(f"{where}: a model is named twice in {raw!r}")
+        return [_model(where, entry, low) for entry in raw]
     if isinstance(raw, bool) or not isinstance(raw, (int, float)):
         raise SpecError(f"{where}: expected a number, got {raw!r}")
     if kind is int and raw != int(raw):
@@ -112,7 +137,7 @@ def _fixed(raw):
         for name, entry in entries.items():
             if name in elements:
                 raise SpecError(f"fixed.{section}.{name}: name used twice")
-            allowed = {"model", *(key for key, _ in keys)} | ({"units"} if section == "resistor" else set())
+            allowed = {"model", *(key for key, _ in keys)} | ({"units", "w"} if section == "resistor" else set())
             unknown = sorted(set(entry) - allowed) if isinstance(entry, dict) else []
             if unknown:
                 raise SpecError(f"fixed.{section}.{name}.{unknown[0]}: unknown key")
@@ -121,6 +146,8 @@ def _fixed(raw):
             except DesignError as err:
                 raise SpecError(str(err)) from None
             if section == "resistor":
+                if elements[name]["model"] in FREE_WIDTH_RESISTORS:
+                    elements[name]["w"] = _value(f"fixed.{section}.{name}.w", entry.get("w"), float, 0.42, 100.0)
                 units = entry.get("units", 1)
                 elements[name]["units"] = _value(f"fixed.{section}.{name}.units", units, int, 1, 1000)
     return elements

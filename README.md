@@ -30,11 +30,15 @@ The specification file holds the designer's choices. The limits come from `signo
 | `conditions` | `vicm`, `vcm_ratio` | input common mode, and the output common mode as a fraction of VDD |
 | `booster` | `gain_n_db`, `gain_p_db` | gain of each booster, an input until the boosters are sized |
 | `reference` | `ratio`, `unit_fingers`, `l`, `pfet_unit_w`, `pfet_unit_l`, `nfet_unit_w`, `nfet_unit_l` | the constant-gm reference (wide over unit device, fingers and L of the unit device) and the pfet and nfet mirror units that every bias current is copied from |
+| `reference` | `xhigh`, `partners`, `partner_w` | the reference resistor: the res_xhigh_po model, the partner models in series with it that the sizer tries (res_high_po_W or res_generic_nd), and the width of a partner whose kit cell takes any width |
+| `degeneration` | `model` | the resistor of the folding and top sources and of their bias diodes, a res_high_po_W or res_xhigh_po_W |
 | `input`, `fold`, `top`, `ncas`, `pcas` | `gm_id`, `l`, and `stack_margin_mv` for the stack devices | gm/ID at tt and L of each role, and the margin over VDSAT that the headroom budget gives each stack device at the swing edge |
 | `tail` | `units` | tail current in reference units, a multiple of 4 |
 | `fold` | `margin_over_tail`, `cmc_units` | folding current over the tail current, and the share of it that `cmc` steers, in bias branches |
 | `compensation` | `fold_pole_ratio` | folding pole over the hold-phase crossover |
 | `fixed.device.NAME`, `fixed.resistor.NAME`, `fixed.capacitor.NAME` | as in the design file | the devices that the sizer copies unchanged: start-up, booster references, boosters and CMFB |
+
+The margins are `noise = 0.08` and `supply_current = 0.05`, which make targets of 11.04 nV/√Hz and 570 µA. The sizer holds both targets at every corner in both readings of the resistors' temperature coefficient, as ngspice simulates the kit and with the coefficient that the cards declare (see Resistors). Once the declared reading joined, the 0.10 margin that the noise had before left no design under 570 µA: the noise binds at ss_hot as simulated and the supply at ss_hot declared, where the reference carries 4 % more current. The noise margin of 0.08 still covers the sizer's noise prediction, which came out 1.4 to 2.5 % under the noise bench at the three corners in the `make` run of this design. The supply margin stays at 0.05, so that the printed budget shows the boosters, which are sized next, how much current they may take.
 
 An unknown, missing or out-of-range key, a tail that is not a multiple of 4 reference units and another kit are errors that name the key. The file `design/ota_hand.toml` is the hand-sized design that the specification started from. It is kept as a reference, and the tests of the layout generator and of the margin report read it.
 
@@ -43,28 +47,35 @@ The sizer works in bias branches of two reference units (15 µA at 7.5 µA of re
 | step | equation |
 |---|---|
 | widths | ID/W at each role's gm/ID and L at tt, in fingers of 5 µm, the tables' own finger width. The input pair is rounded up to a multiple of 8 fingers for the layout |
-| degeneration | each source's resistor drop is the headroom that the swing target leaves at the corner where it is least, after the saturation voltages and stack margins of the source and its cascode, read at each corner's own bias |
-| vqref | the resistor that sets booster P's input level leaves the top source its saturation voltage plus margin at every corner |
-| reference | the reference current that the noise needs is rounded up to 0.1 µA. The resistor of the constant-gm reference balances the unit device's VGS against the wide device's VGS plus I·R on the tables, trimmed with the reference's own drain voltages. The reference current at each corner follows from the same balance with the corner's resistor, both as ngspice simulates it and with the declared temperature coefficient |
-| noise | the input-referred density is 2·(S_in + S_fold + S_foldc + S_top)/gm1², with each device's thermal and flicker density from the tables at its bias, a degenerated source passing its own noise by 1/(1 + G·Rs)² and its resistor's 4kT/Rs by (G·Rs/(1 + G·Rs))², G = gm + gmb + gds. The reference current is solved so that the sum of every term at the corner where that term is largest meets the target |
+| degeneration | each source's resistor drop is the headroom that the swing target leaves, after the saturation voltages and stack margins of the source and its cascode, read at each corner's own bias in both readings. The resistor is the shortest that any corner and reading asks for |
+| vqref | the res_high_po_0p35 resistor that sets booster P's input level leaves the top source its saturation voltage plus margin at every corner and reading |
+| reference | the reference current that the noise needs is rounded up to 0.1 µA. The resistor of the constant-gm reference balances the unit device's VGS against the wide device's VGS plus I·R on the tables, trimmed with the reference's own drain voltages. It is a pair: res_xhigh_po units in parallel, each at least one square long, in series with a partner, in the share that makes the pair's declared resistance equal at the coldest and the hottest corner (-40 and 125 °C). The share comes from the two model cards, read from the kit, with the res_xhigh_po coefficient at the typical sheet resistance. The reference current at each corner follows from the same balance with the corner's pair, in both readings |
+| partner | the sizer sizes a whole design with each model of `reference.partners` and keeps the one that draws the least supply current at its worst corner and reading. It prints the candidates side by side |
+| noise | the input-referred density is 2·(S_in + S_fold + S_foldc + S_top)/gm1², with each device's thermal and flicker density from the tables at its bias, a degenerated source passing its own noise by 1/(1 + G·Rs)² and its resistor's 4kT/Rs by (G·Rs/(1 + G·Rs))², G = gm + gmb + gds. The reference current is solved so that the sum of every term at the corner and reading where that term is largest meets the target |
 | output capacitor | the square MIM capacitor that puts the hold-phase crossover, β·gm1/(2π·C), at the folding pole over `fold_pole_ratio` at every corner |
 | gain | gm1 times the two boosted cascode resistances in parallel, each ro + rs + (gm + gmb)·ro·rs·(1 + A), over the degenerated sources and, below, the input device |
 | crossover | β·gm1/(2π·C) in the transfer phase, with β = C1/(C1 + C2 + Cgg of the input device) and C the load, the output capacitor, the cascodes' drains, the CMFB's sense and switched capacitors and C1 in series with C2 + Cgg |
 | swing | 4 times the lesser distance from the output common mode to either stack's edge, with every stack device at VDSAT |
 | supply | the reference current times the mirror ratios of every branch from vdd, and the start-up load |
+| budget | at every corner and reading, the supply current, the part of it that the boosters and their references draw as now drawn, and the current left for the boosters: the supply target less every other branch |
+
+Supply, noise and the stack levels are held in both readings. Gain, crossover and swing are held as simulated, which is how the sign-off's benches read them.
 
 In the predictions, the folding net and the pfet cascode sources sit where the drawn booster references put them (`vbnc` less the nfet cascode's VGS, and `vqref`). The pfet cascode is pfet_01v8_lvt and comes from its own table.
 
-The size step prints its targets, one line per step with the figure it fixed, the reference current and supply current at each corner as simulated and with the declared coefficient, the levels of the stacks, and the table of predicted figures. For example:
+The size step prints its targets, the candidates for the reference's partner side by side, one line per step with the figure it fixed, the current budget at each corner in both readings, the levels of the stacks, and the table of predicted figures. For example, in the `make` run of this design:
 
 ```
+reference with res_generic_nd refused: supply: the noise target of 11.04 nV/rtHz needs 84.1 uA in each input device at ss_hot, which puts the supply current at ss_hot declared at 623 uA against 570 uA
 input pair: gm/ID 16.0, L 1 um, 88 fingers of 5 um, 75.0 uA at tt
+reference: 7.50 uA at tt, ratio 4, 2 x res_xhigh_po_5p73 l = 6.49 um (18.2 % of the pair) in series with res_high_po_1p41 l = 21.47 um, 6383 ohm at tt
+  ss_hot declared    reference   8.41 uA, supply  569.8 uA, of which boosters 115.0 uA; left for the boosters  115.1 uA
 ```
 
-When a target cannot be met, the sizer names the binding equation and its figures, writes nothing and exits with 1. With `margin.noise = 0.35`, for example, it prints:
+When a target cannot be met with any partner, the sizer names the binding equation and its figures for each, writes nothing and exits with 1. With `margin.noise = 0.35`, for example, it prints:
 
 ```
-error: supply: the noise target of 7.80 nV/rtHz needs 158.6 uA in each input device at ss_hot, which puts the supply current at ss_hot at 1074 uA against 570 uA
+error: with res_high_po_1p41, supply: the noise target of 7.80 nV/rtHz needs 160.1 uA in each input device at ss_hot, which puts the supply current at ss_hot declared at 1129 uA against 570 uA; with res_generic_nd, supply: the noise target of 7.80 nV/rtHz needs about 156 uA in each input device at tt, which puts the supply current at ss_hot declared at about 1251 uA against 570 uA
 ```
 
 `build/ota/predicted.csv` holds one row per corner with `gain_db`, `ugf_mhz` (the transfer-phase crossover that the stretch row `ugf` prints), `vn_100k_nv`, `vn_10_nv`, `idd_ua` and `swing_vpp`. `reiterativesizer compare` prints these beside `build/signoff/ota/spec/values.csv` of the last `make`, with the tolerances below, and marks each miss. It exits with 1 on a miss unless `signoff/pending` holds the row `sizer:compare` and its reason names the row and corner of every miss (for example `dc_gain at tt`) with the figures, so that a new miss still fails. A missing `values.csv`, or a figure missing from it, is an error that names `make`.
@@ -90,7 +101,7 @@ This sizes the design again and writes `netlist/ota.spice` and `netlist/ota_inpu
 
 Every transistor is netlisted with `m` and `mult` both equal to its finger count. ngspice multiplies the device by `m`, but the kit's mismatch term divides by sqrt(l·w·mult) and never reads `m`, so with `m` alone every device had the mismatch of one finger. On the sized design the offset bench gave a sigma of 4.51 mV at tt that way and 0.53 mV with `mult` (`signoff sim signoff/ota.toml offset --schematic --corner tt` on a render of each), with the nominal supply current and gain unchanged to every printed digit. Netgen's setup for the kit deletes `mult` before it compares, so LVS does not see it.
 
-The folding sources and the top sources are degenerated by res_xhigh_po_5p73 resistors, so that their noise current approaches 4kT/R rather than the channel noise of an undegenerated device at the same headroom, and their flicker noise is divided by (1 + gm·R)². Every degenerated source is mirrored from a bias diode of the same unit device over one unit resistor, so the mirror ratios hold at every corner. The cmc-steered part of each folding source has a resistor of its own, which keeps the full range of the common-mode loop. All currents come from a constant-gm reference in weak inversion, whose current follows T/R. It therefore draws its highest current at ss_hot, where the noise row binds, and a start-up branch pulls its pfet gate down until the reference carries current. The outputs carry a MIM capacitor each, which places the crossover of the hold phase below the folding pole.
+The folding sources and the top sources are degenerated by res_high_po_1p41 resistors, so that their noise current approaches 4kT/R rather than the channel noise of an undegenerated device at the same headroom, and their flicker noise is divided by (1 + gm·R)². Every degenerated source is mirrored from a bias diode of the same unit device over one unit resistor, so the mirror ratios hold at every corner. The cmc-steered part of each folding source has a resistor of its own, which keeps the full range of the common-mode loop. All currents come from a constant-gm reference in weak inversion, whose current follows T/R. Its resistor is res_xhigh_po in series with res_high_po, whose declared coefficients cancel (see Resistors). It therefore draws its highest current at ss_hot, where the noise row binds, and a start-up branch pulls its pfet gate down until the reference carries current. The outputs carry a MIM capacitor each, which places the crossover of the hold phase below the folding pole.
 
 The design currents at tt, from `design/ota.toml`, are:
 
@@ -102,9 +113,41 @@ The design currents at tt, from `design/ota.toml`, are:
 | tail current | 150 µA, 20 fingers of the reference's pfet unit |
 | folding source current | 165 µA per side, 150 µA from `vbnf` and 15 µA from `cmc` |
 | top source current | 90 µA per side |
-| degeneration drop | 88 mV (folding) and 107 mV (top) at 27 °C, rising with T because I·R of a constant-gm reference is proportional to T |
+| degeneration drop | 83 mV (folding) and 101 mV (top) at 27 °C, rising with T because I·R of a constant-gm reference is proportional to T and res_high_po rises by 0.05 % per kelvin |
 
 The input common mode is 0.15 V rather than 0.3 V, because at ss, -40 °C and 1.62 V a 0.3 V input common mode leaves the tail only 0.145 V (`reiterativesizer op --corner ss_hot --temp -40 --vdd 1.62 --vicm 0.3`, see `doc/design_review.rst`).
+
+### Resistors
+
+The kit's model cards declare a temperature coefficient for every resistor, and ngspice 45 applies it, and gives the body its thermal noise, for every kit resistor that was measured except res_xhigh_po (and res_iso_pw), whose body is an expression of node voltages. The project therefore reads every resistor twice: as simulated, which is what the sign-off's benches see, and declared, with the card's coefficient of res_xhigh_po emulated (see `--declared-tc` under Commands). `src/reiterativesizer/resistors.py` reads the cards from the kit: sheet and head resistance from the corner's parameter files, and tc1, tc2 and the nominal temperature from `models_resistors.spice`. A card without tc1, an expression that names an unknown parameter and a model that the kit's library does not define are errors that name it.
+
+res_xhigh_po stays in the reference, where its high sheet resistance keeps the resistor small, but as 18.2 % of a pair whose other 81.8 % is res_high_po_1p41: two res_xhigh_po_5p73 of l = 6.49 µm in parallel, in series with one res_high_po_1p41 of l = 21.47 µm. The share is the one that gives the pair equal declared resistance at -40 and 125 °C. At tt, ngspice reads the pair at 6239.1, 6382.5 and 6685.3 Ω at -40, 27 and 125 °C, which the two cards give by hand to 0.01 %, while the declared pair is 6434.1, 6376.9 and 6436.0 Ω by hand (`tests/test_resistors.py`, in the `make test` run of this design). The two readings of the reference current then differ only by the 18 % of res_xhigh_po: at ss_hot 8.042 µA as simulated and 8.387 µA declared, which the balance VGS1 = VGS2 + I·R gives by hand to 0.01 % from the run's gate voltages and the hand pair, and the sizer's tables to 0.3 %.
+
+Two partners were compared, each in a whole sizing at the same targets (`make`, then `reiterativesizer size` on copies of `spec/ota.toml` for the last two lines):
+
+| reference | degeneration | supply at the 11.04 nV/√Hz noise target, worst corner and reading |
+|---|---|---|
+| 18.2 % res_xhigh_po, res_high_po_1p41 | res_high_po_1p41 | 569.8 µA at ss_hot declared, chosen |
+| 38.0 % res_xhigh_po, res_generic_nd of 1 µm | res_high_po_1p41 | 623 µA at ss_hot declared, refused |
+| 18.2 % res_xhigh_po, res_high_po_1p41 | res_xhigh_po_5p73 | 600 µA at ss_hot declared, refused |
+| 38.0 % res_xhigh_po, res_generic_nd of 1 µm | res_xhigh_po_5p73 | 616 µA at ss_hot declared, refused |
+
+The n-diffusion partner has the larger coefficient, so it needs twice the share of res_xhigh_po, and the readings of the reference current at ss_hot spread twice as far. The degeneration moved from res_xhigh_po_5p73 to res_high_po_1p41 for the noise row: with res_xhigh_po the declared coefficient lowers the degeneration's body at ss_hot to 0.77 of its simulated value and raises the resistors' noise there, so the same noise target needs 600 µA instead of 569.8 µA. res_high_po's coefficient and noise are simulated, so the noise bench reads them as they are, and no noise companion or clamp diode is needed for it. The vqref resistor of booster P is res_high_po_0p35 for the same reason: as res_xhigh_po its declared drop at ss_hot was 20 % under the simulated one, and the length that served both readings left the pfet cascodes too little headroom at the swing's upper edge: the swing row read 1.584 Vpp at ss_hot against 1.6 Vpp, and `gain_edge` 77.06 dB, in a `make` run of that design.
+
+`reiterativesizer study-tc` on this design, in the `make` run of it (supply in µA, noise in nV/√Hz at 100 kHz; the current left for the boosters is the sizer's prediction, 570 µA less every branch but the boosters and their references):
+
+| corner | reference, simulated / declared | supply, simulated / declared | noise, simulated / declared | left for the boosters, simulated / declared |
+|---|---|---|---|---|
+| tt | 7.50 / 7.50 µA | 502.0 / 502.4 | 9.284 / 9.279 | 164.2 / 163.9 µA |
+| ss_hot | 8.06 / 8.41 µA | 539.2 / 562.3 | 11.181 / 10.925 | 133.8 / 115.1 µA |
+| ff_cold | 7.55 / 7.32 µA | 508.3 / 493.2 | 7.391 / 7.512 | 160.7 / 172.9 µA |
+| ff_low_hot (crossing) | | 757.0 / 784.4 | 9.943 / 9.759 | |
+
+The reference currents are the sizer's. Supply and noise hold their limits at the three corners in both readings. The crossing ff, low R and C, 125 °C and 1.98 V stays over 600 µA, because a flat resistor leaves the constant-gm current proportional to absolute temperature. It belongs to the crossing study, which is still open.
+
+The layout step will need a poly resistor template for res_high_po, drawn like the one for res_xhigh_po (polysilicon body with licon heads, p+ implant and the poly resistor marker) but with the RPM layer (86/20) in place of URPM (79/20), in the widths 1.41 µm (reference partner and degeneration) and 0.35 µm (vqref). The res_xhigh_po template is needed in 5.73 µm for the reference's two units, which should sit beside their partner so that they see the same temperature.
+
+### Boosters
 
 Each gain booster is a folded cascode of its own. Booster N holds its output common mode at `vbnc`, which sets the folding nets. Booster P holds its own inputs, the sources of the pfet cascodes, at `vqref`, a fixed drop below `vdd`, because its outputs sit too low for a differential pair to sense them at 1.62 V. A MIM capacitor on each booster output keeps the crossover of the booster's common-mode loop below the pole of its sense diode.
 
@@ -139,11 +182,11 @@ The bench command builds its deck as the sign-off does, with the model header of
 | `ff_hot_1v62` | ff | 1.62 V | 125 °C | low |
 | `ff_low_hot` | ff | 1.98 V | 125 °C | low |
 
-ngspice drops the declared temperature coefficient of sky130_fd_pr__res_xhigh_po, because the body resistance is an expression of node voltages. `--declared-tc` emulates it with a copy of the corner's resistor parameter file, written into the run folder, whose res_xhigh_po sheet resistance Rs is scaled by 1 + tc1·(T − 25) + tc2·(T − 25)², with tc1 = -1.47e-3 - 5e-7·Rs and tc2 = 2.7e-6. The folder then ends in `_declared`.
+ngspice drops the declared temperature coefficient of sky130_fd_pr__res_xhigh_po, because the body resistance is an expression of node voltages. `--declared-tc` emulates it with a copy of the corner's resistor parameter file, written into the run folder, whose res_xhigh_po sheet resistance Rs is scaled by 1 + tc1·(T − 25) + tc2·(T − 25)², with tc1, tc2 and the nominal 25 °C read from the kit's card of the body (tc1 = -1.47e-3 - 5e-7·Rs and tc2 = 2.7e-6 in this kit). The folder then ends in `_declared`.
 
 The study-tc command runs supply and noise at every corner and at `ff_low_hot`, where the bias current is highest, both as ngspice simulates the kit and with the declared coefficient, three runs at a time in `build/study/runs/`. It prints them beside the sign-off's figures from `build/signoff/ota/spec/values.csv`, which `make` writes, and marks every figure past its limit in `signoff/ota.limits.toml` with `miss`. It exits with 0 when every run finished, misses included.
 
-The noise command shows you where the input-referred noise of the noise bench comes from. It runs the network of `benches/noise.sp` at one corner of the specification with `netlist/ota.spice` (or `DIR/ota.spice`) and the bench's generated resistor companions and clamp diodes, and asks ngspice for the spectrum of every device. Each device is named by its instance path, for example `xdut.xmfp`, so the two heads of a kit resistor count as one device and a plain resistor or a diode counts under its own name. A kit resistor has two rows under its own path (for example `xdut.xrfp_3`), which are kept apart so that you can compare them. The `resistor head` row is the noise that ngspice gives for the kit cell, and the `resistor body` row is the noise of its companion `xnoise_xdut_xrfp_3` in `netlist/ota_resnoise.spice`. A contribution is referred to the input by the bench's gain at that frequency, which is the output noise over the input-referred noise. Generators whose names end in `1overf` are flicker noise, and all others are thermal noise. The command prints the devices largest first by their share at 100 kHz, with the total and the bench's own figure, and writes `breakdown.csv`, `noise.raw`, the deck and its log to `build/noise/CORNER/`:
+The noise command shows you where the input-referred noise of the noise bench comes from. It runs the network of `benches/noise.sp` at one corner of the specification with `netlist/ota.spice` (or `DIR/ota.spice`) and the bench's generated resistor companions and clamp diodes, and asks ngspice for the spectrum of every device. Each device is named by its instance path, for example `xdut.xmfp`, so the two heads of a kit resistor count as one device and a plain resistor or a diode counts under its own name. A res_xhigh_po has two rows under its own path (for example `xdut.xbias.xr_0`), which are kept apart so that you can compare them. The `resistor head` row is the noise that ngspice gives for the kit cell, and the `resistor body` row is the noise of its companion `xnoise_xdut_xbias_xr_0` in `netlist/ota_resnoise.spice`. Any other kit resistor, such as the degeneration's res_high_po, has one `resistor` row, because ngspice gives its body noise itself. A contribution is referred to the input by the bench's gain at that frequency, which is the output noise over the input-referred noise. Generators whose names end in `1overf` are flicker noise, and all others are thermal noise. The command prints the devices largest first by their share at 100 kHz, with the total and the bench's own figure, and writes `breakdown.csv`, `noise.raw`, the deck and its log to `build/noise/CORNER/`:
 
 | column | meaning |
 |---|---|
@@ -153,15 +196,15 @@ The noise command shows you where the input-referred noise of the noise bench co
 | `vn_100k_nv` | the device's own input-referred density at 100 kHz in nV/√Hz |
 | `share_10`, `thermal_10`, `flicker_10`, `vn_10_nv` | the same at 10 Hz |
 
-After the table the command prints the shares summed by role, largest first at 100 kHz, with the number of rows in each role. A role is the device path without a parallel unit's number (`_0`, `_1`, ...) and without a final side letter `p` or `n` when the same path with the other letter is also a row. For example `xdut.xmfp` and `xdut.xmfn` are summed as `xdut.xmf`, and the 20 units of `xdut.xrfp_N` and `xdut.xrfn_N` with their heads and bodies as `xdut.xrf`, while `xdut.xbias.xmp` keeps its name. Note that pairs whose names carry no side letter are not summed, so the input pair stays as `xdut.xin.xma` and `xdut.xin.xmb` and the booster pairs as `xdut.xbp.xm1` and `xdut.xbp.xm2`, and the two inverter devices `xi1n` and `xi1p` of the CMFB are summed as one role although they are not two sides. The role summary is printed only and not written to a file.
+After the table the command prints the shares summed by role, largest first at 100 kHz, with the number of rows in each role. A role is the device path without a parallel unit's number (`_0`, `_1`, ...) and without a final side letter `p` or `n` when the same path with the other letter is also a row. For example `xdut.xmfp` and `xdut.xmfn` are summed as `xdut.xmf`, and the 20 units of `xdut.xrfp_N` and `xdut.xrfn_N` as `xdut.xrf`, while `xdut.xbias.xmp` keeps its name. Note that pairs whose names carry no side letter are not summed, so the input pair stays as `xdut.xin.xma` and `xdut.xin.xmb` and the booster pairs as `xdut.xbp.xm1` and `xdut.xbp.xm2`, and the two inverter devices `xi1n` and `xi1p` of the CMFB are summed as one role although they are not two sides. The role summary is printed only and not written to a file.
 
 The shares must sum to the bench's input-referred noise power within 1 %. The command exits with 1 when they do not, when ngspice is missing or fails, and when the raw file, one of its vectors or one of the two frequencies is missing or unreadable. It also exits with 1 on a noise vector that it cannot name, which is a vector of a device kind other than mosfet, resistor and diode, an unknown generator, a device that is not in the netlist, and a companion whose name gives no res_xhigh_po of the netlist or more than one.
 
-Beside the breakdown, the command works out the noise of the signal path by hand. The same run first takes the operating point of the network and writes gm, gds, gmbs, id, vgs, vds, vbs, w, l and m of every device of the signal path, and the value of the plain resistor `Rn` of every companion, to `op.raw`. The signal path is the input pair (`xdut.xin.xma`, `xdut.xin.xmb`), the folding sources `xdut.xmfp` and `xdut.xmfn`, the cmc-steered sources `xdut.xmfcp` and `xdut.xmfcn`, and the top sources `xdut.xmtp` and `xdut.xmtn`. A source's degeneration is every res_xhigh_po between its source and body nets, in parallel.
+Beside the breakdown, the command works out the noise of the signal path by hand. The same run first takes the operating point of the network and writes gm, gds, gmbs, id, vgs, vds, vbs, w, l and m of every device of the signal path, and the resistance of every degeneration unit, to `op.raw`. A res_xhigh_po is read from the plain resistor `Rn` of its companion, and any other kit resistor as the drop from its source to its body over the unit's own current, because ngspice's `[resistance]` is the value at the nominal temperature. The signal path is the input pair (`xdut.xin.xma`, `xdut.xin.xmb`), the folding sources `xdut.xmfp` and `xdut.xmfn`, the cmc-steered sources `xdut.xmfcp` and `xdut.xmfcn`, and the top sources `xdut.xmtp` and `xdut.xmtn`. A source's degeneration is every kit resistor between its source and body nets, in parallel, all of one family.
 
 A device's drain noise is 4kT·γ·gm plus a flicker term. Here gm is the operating-point value, and γ = S_thermal/(4kT·gm) comes from the tables at the device's L, VGS, VDS and VSB at the corner. The flicker term is the tables' density at 1 Hz times the device's whole width, divided by f raised to the tables' flicker exponent. A resistor adds 4kT/R. The boosted cascode holds each drain at AC ground, so a source degenerated by Rs passes i_d/(1 + G·Rs) of its own noise current and G·Rs/(1 + G·Rs) of its resistor's, with G = gm + gmb + gds. The input-referred density is vn² = (S_p + S_n)/gm1², where S_p and S_n are the summed output noise currents of the two sides and gm1 is the mean operating-point gm of the input pair.
 
-The hand formula leaves out the cascodes, the boosters, the kit's own head noise of the signal path's resistors, and every other device (the tail, the bias, the CMFB and the clamp diodes). The command prints their shares of the bench's noise power from the breakdown. In the runs of `tests/test_noise.py` on the hand-sized design these came to at most 2.5 % at 100 kHz: boosters 1.25 % to 2.17 %, heads 0.25 % to 0.31 %, and cascodes under 0.01 %.
+The hand formula leaves out the cascodes, the boosters, the kit's own head noise of a res_xhigh_po in the signal path, and every other device (the tail, the bias, the CMFB and the clamp diodes). The command prints their shares of the bench's noise power from the breakdown. In the runs of `tests/test_noise.py` on the hand-sized design these came to at most 2.5 % at 100 kHz: boosters 1.25 % to 2.17 %, heads 0.25 % to 0.31 %, and cascodes under 0.01 %.
 
 The command prints the hand total, the bench's figure, their ratio and the sizer's prediction at 100 kHz and 10 Hz, then the hand terms by role beside the bench's figures for the same devices, followed by the groups left out. The prediction is the corner's row of `build/ota/predicted.csv`. When that file is missing, the command says so and carries on, and it stops before its run when the file is garbled or holds no row or two rows for the corner. It writes `hand.csv`, with one row for each device and each resistor group and a last row `total`:
 
