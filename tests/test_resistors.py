@@ -329,3 +329,24 @@ def test_an_n_diffusion_resistor_without_its_width_is_refused(tmp_path):
     print(err.value)
     path.write_text(text.replace(old, '[resistor.ref_partner]\nmodel = "res_generic_nd"\nw = 1.0\n'))
     assert load_design(path)["elements"]["ref_partner"]["w"] == 1.0
+
+
+def test_the_comparison_prints_each_candidate_with_its_ratios_and_status():
+    def fake(share, ratios, supply, status):
+        both = {"tt": {"reference_ua": 7.5}, "tt declared": {"reference_ua": 7.5}}
+        for corner, (simulated, declared) in ratios.items():
+            both |= {corner: {"reference_ua": 7.5 * simulated}, f"{corner} declared": {"reference_ua": 7.5 * declared}}
+        elements = {"ref": {"units": 2, "model": "res_xhigh_po_5p73", "l": 6.5},
+                    "ref_partner": {"model": "res_high_po_1p41", "l": 21.5}}
+        return {"design": {"elements": elements, "reference_share": share}, "both": both, "status": status,
+                "predictions": {"tt": both["tt"]}, "supply": ("ss_hot declared", supply),
+                "noise_worst": ("ss_hot", 11.0)}
+
+    compared = {"res_high_po_1p41": fake(0.182, {"ss_hot": (1.076, 1.122), "ff_cold": (1.007, 0.977)}, 569.8, "sized"),
+                "res_generic_nd": fake(0.38, {"ss_hot": (1.078, 1.18), "ff_cold": (0.991, 0.931)}, 623.5, "refused")}
+    text = sizer.format_partners(compared, {"idd_ua": 570.0, "noise_nv": 11.04}, "res_high_po_1p41")
+    print(text)
+    lines = text.splitlines()
+    assert "1.076/1.122" in lines[2] and "1.007/0.977" in lines[2] and "569.8" in lines[2]
+    assert lines[3].endswith("; chosen") and lines[5].endswith("; refused")
+    assert "1.078/1.180" in lines[4] and "623.5" in lines[4]

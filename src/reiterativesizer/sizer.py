@@ -63,7 +63,11 @@ class SizeError(Exception):
 
 
 class Infeasible(SizeError):
-    pass
+    """A target that the design cannot meet; candidate holds the refused design's figures where it has them."""
+
+    def __init__(self, message, candidate=None):
+        super().__init__(message)
+        self.candidate = candidate
 
 
 # Kit passives
@@ -784,21 +788,23 @@ def size(spec, context, report=print):
             resistors.check_model(model, context.pdk_root)
         except resistors.ResistorError as err:
             raise SizeError(str(err)) from None
-    sized, refused = {}, {}
+    sized, refused, compared = {}, {}, {}
     for partner in spec["reference"]["partners"]:
         try:
-            sized[partner] = size_with(spec, context, goal, partner)
+            sized[partner] = compared[partner] = size_with(spec, context, goal, partner)
         except Infeasible as err:
             refused[partner] = str(err)
+            if err.candidate:
+                compared[partner] = err.candidate
     for partner, reason in refused.items():
         report(f"reference with {partner} refused: {reason}")
+    chosen = choose_partner(sized) if sized else None
+    if compared:
+        report(format_partners(compared, goal, chosen))
     if not sized:
         if len(refused) == 1:
             raise Infeasible(next(iter(refused.values())))
         raise Infeasible("; ".join(f"with {partner}, {reason}" for partner, reason in refused.items()))
-    report(format_partners(sized, goal))
-
-    chosen = choose_partner(sized)
     found = sized[chosen]
     report(f"chosen partner: {chosen}, whose design draws {found['supply'][1]:.1f} uA at {found['supply'][0]}")
     _report_steps(found["design"], spec, context, found, goal, report)
@@ -844,9 +850,12 @@ def size_with(spec, context, goal, partner):
     reference = math.ceil(reference / REFERENCE_STEP - 1e-6) * REFERENCE_STEP
 
     # Refuse the supply before the drawn booster references are tried, since they may not fit so large a design
-    solved = context.predict_both(build(spec, context, reference, rounded=False, partner=partner), spec,
-                                  levels="budget")
-    check_supply(solved, goal, noise_bound(solved)[1])
+    unrounded = build(spec, context, reference, rounded=False, partner=partner)
+    solved = context.predict_both(unrounded, spec, levels="budget")
+    try:
+        check_supply(solved, goal, noise_bound(solved)[1])
+    except Infeasible as err:
+        raise Infeasible(str(err), candidate(unrounded, solved, "refused, before whole fingers and at the budget's stack levels")) from None
 
     # Whole fingers and the output capacitor, stepping the reference up until the rounded design holds the target
     for _ in range(STEPS_MAX):
@@ -867,20 +876,25 @@ def size_with(spec, context, goal, partner):
     else:
         raise Infeasible(f"noise: whole fingers keep the noise at {noise:.2f} nV/rtHz over {goal['noise_nv']:.2f}")
     design["compensation_corner"] = corner
-    predictions = {name: both[name] for name in context.corners}
     check(design, spec, context, both, goal, noise_at)
-    return {"design": design, "predictions": predictions, "both": both, "noise": noise, "noise_at": noise_at,
+    return candidate(design, both, "sized") | {"noise": noise, "noise_at": noise_at}
+
+
+def candidate(design, both, status):
+    """A design's figures for the comparison of partners: its predictions and its worst supply and noise."""
+    return {"design": design, "both": both, "status": status,
+            "predictions": {name: found for name, found in both.items() if not name.endswith(" declared")},
             "supply": worst({name: found["idd_ua"] for name, found in both.items()}),
             "noise_worst": worst({name: found["vn_100k_nv"] for name, found in both.items()})}
 
 
-def format_partners(sized, goal):
-    """The candidates of the reference's partner side by side, in both readings."""
+def format_partners(compared, goal, chosen=None):
+    """The candidates of the reference's partner side by side, in both readings, each with its status."""
     lines = [f"reference partners compared (supply target {goal['idd_ua']:.0f} uA, noise target "
-             f"{goal['noise_nv']:.2f} nV/rtHz):",
+             f"{goal['noise_nv']:.2f} nV/rtHz; reference current against tt as simulated):",
              f"  {'partner':<18} {'xhigh share':>11} {'ref tt uA':>9} {'ss_hot sim/decl':>15} {'ff_cold sim/decl':>16} "
              f"{'worst supply uA':>22} {'worst noise nV':>22}"]
-    for partner, found in sized.items():
+    for partner, found in compared.items():
         both, e = found["both"], found["design"]["elements"]
         tt = next(iter(found["predictions"]))
         base = both[tt]["reference_ua"]
@@ -894,9 +908,10 @@ def format_partners(sized, goal):
         lines.append(f"  {partner:<18} {found['design']['reference_share'] * 100:10.1f}% {base:9.2f} "
                      f"{ratios('ss_hot'):>15} {ratios('ff_cold'):>16} {supply:7.1f} {supply_at:>14} "
                      f"{noise:6.2f} {noise_at:>15}")
+        status = "chosen" if partner == chosen else found["status"]
         lines.append(f"  {'':<18} {e['ref']['units']} x {e['ref']['model']} l = {e['ref']['l']:g} um in series with "
                      f"{e['ref_partner']['model']} l = {e['ref_partner']['l']:g} um"
-                     + (f" w = {e['ref_partner']['w']:g} um" if "w" in e["ref_partner"] else ""))
+                     + (f" w = {e['ref_partner']['w']:g} um" if "w" in e["ref_partner"] else "") + f"; {status}")
     return "\n".join(lines)
 
 

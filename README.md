@@ -38,7 +38,7 @@ The specification file holds the designer's choices. The limits come from `signo
 | `compensation` | `fold_pole_ratio` | folding pole over the hold-phase crossover |
 | `fixed.device.NAME`, `fixed.resistor.NAME`, `fixed.capacitor.NAME` | as in the design file | the devices that the sizer copies unchanged: start-up, booster references, boosters and CMFB |
 
-The margins are `noise = 0.08` and `supply_current = 0.05`, which make targets of 11.04 nV/√Hz and 570 µA. The sizer holds both targets at every corner in both readings of the resistors' temperature coefficient, as ngspice simulates the kit and with the coefficient that the cards declare (see Resistors). Once the declared reading joined, the 0.10 margin that the noise had before left no design under 570 µA: the noise binds at ss_hot as simulated and the supply at ss_hot declared, where the reference carries 4 % more current. The noise margin of 0.08 still covers the sizer's noise prediction, which came out 1.4 to 2.5 % under the noise bench at the three corners in the `make` run of this design. The supply margin stays at 0.05, so that the printed budget shows the boosters, which are sized next, how much current they may take.
+The margins are `noise = 0.08` and `supply_current = 0.05`, which make targets of 11.04 nV/√Hz and 570 µA. The sizer holds both targets at every corner in both readings of the resistors' temperature coefficient, as ngspice simulates the kit and with the coefficient that the cards declare (see Resistors). Once the declared reading joined, the 0.10 margin that the noise had before left no design under 570 µA: the noise binds at ss_hot as simulated and the supply at ss_hot declared, where the reference carries 4 % more current. The noise margin of 0.08 still covers the sizer's noise prediction, which came out 1.4 to 2.5 % under the noise bench at the three corners in the `.ci/run` of commit d8195af on a clean clone. The supply margin stays at 0.05, so that the printed budget shows the boosters, which are sized next, how much current they may take.
 
 An unknown, missing or out-of-range key, a tail that is not a multiple of 4 reference units and another kit are errors that name the key. The file `design/ota_hand.toml` is the hand-sized design that the specification started from. It is kept as a reference, and the tests of the layout generator and of the margin report read it.
 
@@ -63,7 +63,7 @@ Supply, noise and the stack levels are held in both readings. Gain, crossover an
 
 In the predictions, the folding net and the pfet cascode sources sit where the drawn booster references put them (`vbnc` less the nfet cascode's VGS, and `vqref`). The pfet cascode is pfet_01v8_lvt and comes from its own table.
 
-The size step prints its targets, the candidates for the reference's partner side by side, one line per step with the figure it fixed, the current budget at each corner in both readings, the levels of the stacks, and the table of predicted figures. For example, in the `make` run of this design:
+The size step prints its targets, the candidates for the reference's partner side by side, one line per step with the figure it fixed, the current budget at each corner in both readings, the levels of the stacks, and the table of predicted figures. For example, for the design of commit d8195af:
 
 ```
 reference with res_generic_nd refused: supply: the noise target of 11.04 nV/rtHz needs 84.1 uA in each input device at ss_hot, which puts the supply current at ss_hot declared at 623 uA against 570 uA
@@ -121,20 +121,22 @@ The input common mode is 0.15 V rather than 0.3 V, because at ss, -40 °C and 1.
 
 The kit's model cards declare a temperature coefficient for every resistor, and ngspice 45 applies it, and gives the body its thermal noise, for every kit resistor that was measured except res_xhigh_po (and res_iso_pw), whose body is an expression of node voltages. The project therefore reads every resistor twice: as simulated, which is what the sign-off's benches see, and declared, with the card's coefficient of res_xhigh_po emulated (see `--declared-tc` under Commands). `src/reiterativesizer/resistors.py` reads the cards from the kit: sheet and head resistance from the corner's parameter files, and tc1, tc2 and the nominal temperature from `models_resistors.spice`. A card without tc1, an expression that names an unknown parameter and a model that the kit's library does not define are errors that name it.
 
-res_xhigh_po stays in the reference, where its high sheet resistance keeps the resistor small, but as 18.2 % of a pair whose other 81.8 % is res_high_po_1p41: two res_xhigh_po_5p73 of l = 6.49 µm in parallel, in series with one res_high_po_1p41 of l = 21.47 µm. The share is the one that gives the pair equal declared resistance at -40 and 125 °C. At tt, ngspice reads the pair at 6239.1, 6382.5 and 6685.3 Ω at -40, 27 and 125 °C, which the two cards give by hand to 0.01 %, while the declared pair is 6434.1, 6376.9 and 6436.0 Ω by hand (`tests/test_resistors.py`, in the `make test` run of this design). The two readings of the reference current then differ only by the 18 % of res_xhigh_po: at ss_hot 8.042 µA as simulated and 8.387 µA declared, which the balance VGS1 = VGS2 + I·R gives by hand to 0.01 % from the run's gate voltages and the hand pair, and the sizer's tables to 0.3 %.
+res_xhigh_po stays in the reference, where its high sheet resistance keeps the resistor small, but as 18.2 % of a pair whose other 81.8 % is res_high_po_1p41: two res_xhigh_po_5p73 of l = 6.49 µm in parallel, in series with one res_high_po_1p41 of l = 21.47 µm. The share is the one that gives the pair equal declared resistance at -40 and 125 °C. At tt, ngspice reads the pair at 6239.1, 6382.5 and 6685.3 Ω at -40, 27 and 125 °C, which the two cards give by hand to 0.01 %, while the declared pair is 6434.1, 6376.9 and 6436.0 Ω by hand (`pytest -s tests/test_resistors.py` on the design of commit d8195af, whose tests hold the pair and the balance within 1 % in `.ci/run`). The two readings of the reference current then differ only by the 18 % of res_xhigh_po: at ss_hot 8.042 µA as simulated and 8.387 µA declared, which the balance VGS1 = VGS2 + I·R gives by hand to 0.01 % from the run's gate voltages and the hand pair, and the sizer's tables to 0.3 %.
 
 Two partners were compared, each in a whole sizing at the same targets (`make`, then `reiterativesizer size` on copies of `spec/ota.toml` for the last two lines):
 
-| reference | degeneration | supply at the 11.04 nV/√Hz noise target, worst corner and reading |
-|---|---|---|
-| 18.2 % res_xhigh_po, res_high_po_1p41 | res_high_po_1p41 | 569.8 µA at ss_hot declared, chosen |
-| 38.0 % res_xhigh_po, res_generic_nd of 1 µm | res_high_po_1p41 | 623 µA at ss_hot declared, refused |
-| 18.2 % res_xhigh_po, res_high_po_1p41 | res_xhigh_po_5p73 | 600 µA at ss_hot declared, refused |
-| 38.0 % res_xhigh_po, res_generic_nd of 1 µm | res_xhigh_po_5p73 | 616 µA at ss_hot declared, refused |
+| reference | degeneration | reference current at ss_hot over tt, simulated / declared | at ff_cold | supply at the 11.04 nV/√Hz noise target, worst corner and reading |
+|---|---|---|---|---|
+| 18.2 % res_xhigh_po, res_high_po_1p41 | res_high_po_1p41 | 1.076 / 1.122 | 1.007 / 0.977 | 569.8 µA at ss_hot declared, chosen |
+| 38.0 % res_xhigh_po, res_generic_nd of 1 µm | res_high_po_1p41 | 1.078 / 1.180 | 0.991 / 0.931 | 623 µA at ss_hot declared, refused |
+| 18.2 % res_xhigh_po, res_high_po_1p41 | res_xhigh_po_5p73 | | | 600 µA at ss_hot declared, refused |
+| 38.0 % res_xhigh_po, res_generic_nd of 1 µm | res_xhigh_po_5p73 | | | 616 µA at ss_hot declared, refused |
 
-The n-diffusion partner has the larger coefficient, so it needs twice the share of res_xhigh_po, and the readings of the reference current at ss_hot spread twice as far. The degeneration moved from res_xhigh_po_5p73 to res_high_po_1p41 for the noise row: with res_xhigh_po the declared coefficient lowers the degeneration's body at ss_hot to 0.77 of its simulated value and raises the resistors' noise there, so the same noise target needs 600 µA instead of 569.8 µA. res_high_po's coefficient and noise are simulated, so the noise bench reads them as they are, and no noise companion or clamp diode is needed for it. The vqref resistor of booster P is res_high_po_0p35 for the same reason: as res_xhigh_po its declared drop at ss_hot was 20 % under the simulated one, and the length that served both readings left the pfet cascodes too little headroom at the swing's upper edge: the swing row read 1.584 Vpp at ss_hot against 1.6 Vpp, and `gain_edge` 77.06 dB, in a `make` run of that design.
+The sizer prints the first two lines itself; a refused candidate's figures are those of its design at the noise target before whole fingers, with the stacks at their budgeted levels.
 
-`reiterativesizer study-tc` on this design, in the `make` run of it (supply in µA, noise in nV/√Hz at 100 kHz; the current left for the boosters is the sizer's prediction, 570 µA less every branch but the boosters and their references):
+The n-diffusion partner has the larger coefficient, so it needs twice the share of res_xhigh_po, and the readings of the reference current at ss_hot spread twice as far. The degeneration moved from res_xhigh_po_5p73 to res_high_po_1p41 for the noise row: with res_xhigh_po the declared coefficient lowers the degeneration's body at ss_hot to 0.77 of its simulated value and raises the resistors' noise there, so the same noise target needs 600 µA instead of 569.8 µA. res_high_po's coefficient and noise are simulated, so the noise bench reads them as they are, and no noise companion or clamp diode is needed for it. The vqref resistor of booster P is res_high_po_0p35 for the same reason: as res_xhigh_po its declared drop at ss_hot was 20 % under the simulated one, and the length that served both readings left the pfet cascodes too little headroom at the swing's upper edge: the swing row read 1.584 Vpp at ss_hot against 1.6 Vpp, and `gain_edge` 77.06 dB, in a `make` run of that design, which was not committed.
+
+`reiterativesizer study-tc` after `make` on the design of commit d8195af (supply in µA, noise in nV/√Hz at 100 kHz; the current left for the boosters is the sizer's prediction, 570 µA less every branch but the boosters and their references):
 
 | corner | reference, simulated / declared | supply, simulated / declared | noise, simulated / declared | left for the boosters, simulated / declared |
 |---|---|---|---|---|
