@@ -200,29 +200,35 @@ def coefficient(pairs, names, where, tnom):
     return tc1, tc2, nominal
 
 
-def body_coefficient(family, sheet, pdk_root=None):
-    """tc1, tc2 and the nominal temperature that a family's card declares for its body at a sheet resistance."""
+def _model_statements(pdk_root):
+    """The path and the statements of the kit's resistor models."""
     path = _library(pdk_root) / MODELS
     if not path.is_file():
         raise ResistorError(f"model file missing: {path}")
-    statements = _statements(path.read_text())
+    return path, _statements(path.read_text())
+
+
+def _body(family, sheet, path, statements):
     names = _constants(statements) | {SHEET[family]: sheet}
     return coefficient(_model(statements, BODY[family], CELL[family], path), names,
                        f"{path}: model {BODY[family]} of {CELL[family]}", SIMULATOR_TNOM)
+
+
+def body_coefficient(family, sheet, pdk_root=None):
+    """tc1, tc2 and the nominal temperature that a family's card declares for its body at a sheet resistance."""
+    return _body(family, sheet, *_model_statements(pdk_root))
 
 
 def read_card(family, corner, pdk_root=None):
     """A family's card at a corner: sheet and head resistance, width corrections and both coefficients."""
     if family not in FAMILIES:
         raise ResistorError(f"no card for resistor family {family!r}")
-    library = _library(pdk_root)
+    folder = _library(pdk_root) / "continuous"
     res = {"typical": "nom"}.get(corner["res"], corner["res"])
-    folder = library / "continuous"
     found = parameters(folder / f"parameters_res_{res}.spice", (SHEET[family], HEAD_FACTOR))
     found |= parameters(folder / f"parameters_fet_{corner['process']}.spice", ("sw_polycd", "sw_activecd"))
-    body = body_coefficient(family, found[SHEET[family]], pdk_root)
-    path = library / MODELS
-    statements = _statements(path.read_text())
+    path, statements = _model_statements(pdk_root)
+    body = _body(family, found[SHEET[family]], path, statements)
     names = _constants(statements)
     head = None
     if HEAD[family]:

@@ -74,24 +74,19 @@ class Infeasible(SizeError):
 
 
 def passives(corner, pdk_root=None):
-    """Sheet and head resistance of res_xhigh_po and the MIM capacitance of a corner, from the kit's parameter files."""
+    """The MIM capacitance and the resistor cards of a corner, from the kit's parameter and model files."""
     pdk_root = pdk_root or os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise SizeError("PDK_ROOT is not set")
     folder = Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "continuous"
-    res = {"typical": "nom"}.get(corner["res"], corner["res"])
     cap = {"typical": "nom"}.get(corner["cap"], corner["cap"])
     try:
-        found = resistors.parameters(folder / f"parameters_res_{res}.spice",
-                                     ("sw_sky130_fd_pr__res_xhigh_po_rs", "sw_poly_head_res"))
-        found |= resistors.parameters(folder / f"parameters_cap_{cap}.spice", ("sw_cap_mim_ca", "sw_cap_mim_dw"))
-        found |= resistors.parameters(folder / f"parameters_fet_{corner['process']}.spice", ("sw_polycd",))
+        found = resistors.parameters(folder / f"parameters_cap_{cap}.spice", ("sw_cap_mim_ca", "sw_cap_mim_dw"))
         cards = {family: resistors.read_card(family, corner, pdk_root) for family in resistors.FAMILIES}
     except resistors.ResistorError as err:
         raise SizeError(str(err)) from None
-    return {"sheet": found["sw_sky130_fd_pr__res_xhigh_po_rs"], "head": found["sw_poly_head_res"],
-            "polycd": found["sw_polycd"], "cap_area": found["sw_cap_mim_ca"],
-            "cap_dw": found["sw_cap_mim_dw"] * 1e6, "temp": corner["temp"], "cards": cards}
+    return {"cap_area": found["sw_cap_mim_ca"], "cap_dw": found["sw_cap_mim_dw"] * 1e6, "temp": corner["temp"],
+            "cards": cards}
 
 
 def card_for(kit, model):
