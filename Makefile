@@ -5,7 +5,7 @@ BIN := $(VENV)/bin
 SPEC := spec/ota.toml
 DESIGN := design/ota.toml
 TEMPLATES := $(wildcard templates/*.j2)
-SOURCES := $(wildcard src/reiterativesizer/*.py src/reiterativesizer/layout/*.py)
+SOURCES := $(wildcard src/reiterativesizer/*.py src/reiterativesizer/sizer/*.py src/reiterativesizer/layout/*.py)
 export OMP_NUM_THREADS := 1
 
 .PHONY: all venv tables size render netlists layout signoff compare wiring margins plots test clean

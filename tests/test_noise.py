@@ -11,9 +11,9 @@ import pytest
 from reiterativesizer import corners, spice
 from reiterativesizer.cli import main
 from reiterativesizer import noise
-from reiterativesizer.noise import (NoiseError, agreement, breakdown, control, degeneration, drain_noise,
-                                    format_hand, format_roles, format_table, gamma, hand_figures, hierarchy,
-                                    op_name, parallel, read, read_op, read_prediction, roles, run_noise, signal_path)
+from reiterativesizer.noise import (NoiseError, agreement, breakdown, control, drain_noise, format_hand, format_roles,
+                                    format_table, gamma, hand_figures, hierarchy, op_name, read, read_op,
+                                    read_prediction, roles, run_noise, signal_path)
 from reiterativesizer.tables import load
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -515,21 +515,6 @@ def test_a_signal_path_that_does_not_fit_fails(text, units, message):
         signal_path(signal(text, units))
 
 
-def test_the_degenerated_source_refers_its_noise_by_hand():
-    # Folding source of 2.6 mS, 0.6 mS and 26 uS over 550 ohm: G·Rs = 3.226e-3 · 550 = 1.7743
-    device, resistor = degeneration(2.6e-3, 6.0e-4, 2.6e-5, 550.0)
-    print(f"device gain {device:.6f}, resistor gain {resistor:.6f}")
-    assert device == pytest.approx(1 / 2.7743, rel=1e-4)
-    assert resistor == pytest.approx(1.7743 / 2.7743, rel=1e-4)
-
-    # Without degeneration all of the device's noise reaches the drain, and a large resistor passes its own
-    assert degeneration(2.6e-3, 6.0e-4, 2.6e-5, 0.0) == (1.0, 0.0)
-    assert degeneration(2.6e-3, 6.0e-4, 2.6e-5, 1e12)[1] == pytest.approx(1.0, rel=1e-6)
-    assert parallel([1100.0, 1100.0]) == pytest.approx(550.0)
-    with pytest.raises(NoiseError, match="no parallel value"):
-        parallel([1100.0, 0.0])
-
-
 def test_thermal_and_flicker_noise_of_one_device_by_hand():
     table = Stub(NFET)
     bias = {"l": 4.0, "vgs": 0.64, "vds": 0.21, "vsb": 0.08, "width": 600.0, "gm": 2.6e-3}
@@ -655,6 +640,13 @@ def test_a_missing_or_unreadable_op_figure_fails(tmp_path):
     # A conductance that is not above zero stops the formula
     op = op_figures() | {"op_xdut_xmfn_gds": 0.0}
     with pytest.raises(NoiseError, match="xdut.xmfn has gds = 0"):
+        hand_figures(op, terms, {"name": "tt", "temp": 27.0}, bench_rows(), BENCH_TOTALS,
+                     table_of={"nfet_01v8": Stub(NFET), "pfet_01v8": Stub(PFET)}.__getitem__)
+
+    # So does a degeneration unit of no resistance, which has no parallel value with the others
+    op = op_figures() | {"op_xdut_xrfp_1_r": 0.0}
+    print("operating point with op_xdut_xrfp_1_r = 0")
+    with pytest.raises(NoiseError, match=r"resistor values \[1100.0, 0.0\] have no parallel value"):
         hand_figures(op, terms, {"name": "tt", "temp": 27.0}, bench_rows(), BENCH_TOTALS,
                      table_of={"nfet_01v8": Stub(NFET), "pfet_01v8": Stub(PFET)}.__getitem__)
 

@@ -119,11 +119,6 @@ def test_a_degenerated_source_passes_its_own_noise_and_its_resistor_by_hand():
     hand_body = 4 * BOLTZMANN * 300.15 / 500 * (loop / (1 + loop)) ** 2
     print(f"G*Rs = {loop}, device {own:.4e} against {hand_own:.4e}, resistor {body:.4e} against {hand_body:.4e} A^2/Hz")
     assert own == pytest.approx(hand_own, rel=1e-12) and body == pytest.approx(hand_body, rel=1e-12)
-    resistance = sizer.degenerated_resistance(device, ohms)
-    assert resistance == pytest.approx((1 + 2.4e-3 * 500) / 1e-4 + 500)
-    cascode = {"gm": 1e-3, "gmb": 2e-4, "gds": 1e-5}
-    hand = 1e5 + 2e4 + 1.2e-3 * 1e5 * 2e4 * (1 + 100)
-    assert sizer.cascode_resistance(cascode, 2e4, 100) == pytest.approx(hand)
 
 
 def test_the_noise_terms_are_referred_to_the_input_by_hand():
@@ -152,6 +147,26 @@ def test_the_crossover_follows_the_feedback_factor_and_load_by_hand(spec):
     print(f"transfer crossover {found['ugf_transfer'] / 1e6:.3f} MHz, by hand {hand / 1e6:.3f} MHz")
     assert found["ugf_transfer"] == pytest.approx(hand, rel=1e-9)
     assert found["fold_pole"] == pytest.approx(1e-3 / (2 * math.pi * 7e-13), rel=1e-9)
+
+
+def test_the_gain_is_the_input_gm_into_both_boosted_cascodes_by_hand(spec):
+    flat = {"gm": 1e-3, "gmb": 0.0, "gds": 1e-5}
+    devices = {role: dict(flat) for role in ("input", "fold", "foldc", "top", "ncas", "pcas")}
+    devices["ohms"] = {"fold_res": 500.0, "foldc_res": 500.0, "top_res": 500.0}
+    boost_n, boost_p = (10 ** (spec["booster"][key] / 20) for key in ("gain_n_db", "gain_p_db"))
+    # Each source over 500 ohm gives (1 + 0.5) / 10 uS + 500 = 150.5 kohm, and the input pair 100 kohm
+    below = 1 / (1e-5 + 2 / 150500)
+    down = 1e5 + below + 1e-3 * 1e5 * below * (1 + boost_n)
+    up = 1e5 + 150500 + 1e-3 * 1e5 * 150500 * (1 + boost_p)
+    hand = 20 * math.log10(1e-3 * down * up / (down + up))
+    found = sizer.gain(devices, spec)
+    print(f"gain {found:.2f} dB, by hand {hand:.2f} dB")
+    assert found == pytest.approx(hand, rel=1e-12)
+
+    # A conductance under zero has no parallel value, which the sizer reports as its own error
+    devices["input"]["gds"] = -1e-5
+    with pytest.raises(sizer.SizeError, match="no parallel value"):
+        sizer.gain(devices, spec)
 
 
 def test_the_swing_is_set_by_the_nearer_stack():

@@ -83,13 +83,12 @@ def _study_tc(args):
 
 def _size(args):
     from .corners import CornerError
-    from .noise import NoiseError
     from .sizer import SizeError, run_size
     from .spec import SpecError
     from .tables import TableError
     try:
         run_size(args.spec, args.design, args.predicted)
-    except (SizeError, SpecError, CornerError, TableError, NoiseError) as err:
+    except (SizeError, SpecError, CornerError, TableError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 1
 

@@ -9,6 +9,7 @@ import numpy as np
 
 from . import corners, spice
 from .compare import CompareError, read_predicted
+from .smallsignal import SmallSignalError, degeneration, parallel
 from .tables import DEVICES, TABLES, TableError, load, read_raw
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -532,22 +533,6 @@ def drain_noise(table, bias, kelvin, frequency, path=""):
     return thermal, flicker
 
 
-def degeneration(gm, gmb, gds, resistance):
-    """Current gains into a drain held at AC ground, of the device's own noise current and of its source resistor's.
-
-    With the drain at AC ground the source node gives i = i_d - (gm + gmb + gds)·v_s and v_s = (i - i_r)·Rs, so
-    i = (i_d + G·Rs·i_r)/(1 + G·Rs) with G = gm + gmb + gds.
-    """
-    loop = (gm + gmb + gds) * resistance
-    return 1 / (1 + loop), loop / (1 + loop)
-
-
-def parallel(values):
-    if not values or min(values) <= 0:
-        raise NoiseError(f"resistor values {values} have no parallel value")
-    return 1 / sum(1 / value for value in values)
-
-
 def _table_loader(corner, root, limits):
     def table_of(device):
         try:
@@ -591,7 +576,10 @@ def hand_figures(op, terms, corner, rows, totals, points=POINTS, table_of=None, 
                  "gamma": gamma(table, bias, kelvin, path), "gain": 1.0, "bench": [(path, "mosfet")]}
         resistor = None
         if term["units"]:
-            resistance = parallel([op[op_name(unit, "r")] for unit in term["units"]])
+            try:
+                resistance = parallel([op[op_name(unit, "r")] for unit in term["units"]])
+            except SmallSignalError as err:
+                raise NoiseError(str(err)) from None
             entry["gain"], resistor_gain = degeneration(bias["gm"], bias["gmb"], bias["gds"], resistance)
             entry["r_ohm"] = resistance
             stems = sorted({UNIT.sub("", unit) for unit in term["units"]})
