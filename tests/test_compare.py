@@ -160,6 +160,33 @@ def test_bad_predicted_figures_fail(case, reason):
     print(caught.value)
 
 
+def test_a_corner_twice_in_the_predicted_figures_fails(tmp_path):
+    lines = (CASES / "compare_predicted.csv").read_text().splitlines(keepends=True)
+    assert lines[2].startswith("ss_hot,")
+    path = tmp_path / "predicted.csv"
+    path.write_text("".join(lines))
+    assert read_predicted(path) == PREDICTED
+    path.write_text("".join(lines[:3] + [lines[2]] + lines[3:]))
+    with pytest.raises(CompareError, match=r"predicted.csv line 4: corner ss_hot appears twice") as caught:
+        read_predicted(path)
+    print(caught.value)
+
+
+def test_a_figure_twice_for_one_row_corner_and_netlist_fails(tmp_path):
+    text = (CASES / "compare_values.csv").read_text()
+    again = "ugf,ss_hot,22.80328,MHz,schematic\n"
+    assert text.count(again) == 1 and text.endswith("\n")
+    number = len(text.splitlines()) + 1
+    path = tmp_path / "values.csv"
+    path.write_text(text + again.replace("schematic", "extracted"))
+    assert read_values(path) == VALUES | {("ugf", "ss_hot", "extracted"): 22.80328}
+    path.write_text(text + again)
+    with pytest.raises(CompareError, match=rf"values.csv line {number}, ugf at ss_hot repeats the schematic figure") \
+            as caught:
+        read_values(path)
+    print(caught.value)
+
+
 def test_a_missing_values_file_fails_before_the_table(capsys):
     with pytest.raises(CompareError, match="run `make` first"):
         run_compare(CASES / "compare_predicted.csv", CASES / "absent.csv", CASES / "compare_pending_with_row")
