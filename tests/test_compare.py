@@ -5,8 +5,8 @@ from pathlib import Path
 import pytest
 
 from reiterativesizer import corners
-from reiterativesizer.compare import (FIGURES, CompareError, compare, format_table, read_pending, read_predicted,
-                                      read_values, run_compare)
+from reiterativesizer.compare import (FIGURES, PREDICTED_COLUMNS, PREDICTED_ONLY, CompareError, compare, format_table,
+                                      read_pending, read_predicted, read_values, run_compare)
 
 CASES = Path(__file__).resolve().parent / "cases"
 VALUES = read_values(CASES / "compare_values.csv")
@@ -33,6 +33,26 @@ def test_the_cases_read_and_hold_every_corner():
     assert list(PREDICTED) == NAMES
     assert len(VALUES) == len(FIGURES) * len(NAMES)
     assert VALUES["ugf", "ss_hot", "schematic"] == 22.80328 and PREDICTED["ff_cold"]["vn_10_nv"] == 260.0
+    assert VALUES["gain_edge", "ss_hot", "schematic"] == 98.4471 and PREDICTED["ss_hot"]["gain_edge_db"] == 100.1
+
+
+def test_the_predicted_columns_run_from_the_corner_through_the_figures_to_the_predicted_only_ones():
+    print(f"predicted columns {PREDICTED_COLUMNS}")
+    assert PREDICTED_COLUMNS == ("corner",) + tuple(COLUMNS.values()) + PREDICTED_ONLY
+    assert len(set(PREDICTED_COLUMNS)) == len(PREDICTED_COLUMNS)
+    assert PREDICTED_ONLY == ("gain_pos_db", "gain_neg_db", "bn_gain_db", "bn_ugf_mhz", "bp_gain_db", "bp_ugf_mhz",
+                              "fold_net_v", "pcas_source_v")
+    assert COLUMNS["gain_edge"] == "gain_edge_db"
+
+
+def test_the_predicted_only_columns_are_read_and_never_compared():
+    for name, figures in PREDICTED.items():
+        print(f"{name}: " + ", ".join(f"{column} {figures[column]:g}" for column in PREDICTED_ONLY))
+        assert list(figures) == list(PREDICTED_COLUMNS[1:])
+    assert PREDICTED["tt"]["bn_gain_db"] == 65.2 and PREDICTED["ff_cold"]["pcas_source_v"] == 1.74
+    assert PREDICTED["ss_hot"]["fold_net_v"] == 0.262
+    compared = {row["column"] for row in compare(PREDICTED, VALUES)}
+    assert compared == set(COLUMNS.values()) and not compared & set(PREDICTED_ONLY)
 
 
 def test_the_inside_case_has_one_line_per_corner_and_figure_and_no_miss():
@@ -41,7 +61,7 @@ def test_the_inside_case_has_one_line_per_corner_and_figure_and_no_miss():
     print(table)
     assert len(rows) == len(FIGURES) * len(NAMES) and not any(row["miss"] for row in rows)
     assert len(table.splitlines()) == 1 + len(rows) + 2
-    assert table.splitlines()[-1] == "misses: 0 of 12 figures with a tolerance"
+    assert table.splitlines()[-1] == "misses: 0 of 15 figures with a tolerance"
 
 
 def test_supply_and_swing_are_printed_and_never_miss():
@@ -52,10 +72,11 @@ def test_supply_and_swing_are_printed_and_never_miss():
 
 # Tolerances
 
+@pytest.mark.parametrize("row", ["dc_gain", "gain_edge"])
 @pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
 @pytest.mark.parametrize("offset, miss", [(2.99, False), (-2.99, False), (3.01, True), (-3.01, True)])
-def test_gain_just_inside_and_just_past_three_db(corner, offset, miss):
-    found = one_figure("dc_gain", corner, VALUES["dc_gain", corner, "schematic"] + offset)
+def test_gain_just_inside_and_just_past_three_db(row, corner, offset, miss):
+    found = one_figure(row, corner, VALUES[row, corner, "schematic"] + offset)
     assert found["difference"] == pytest.approx(offset)
     assert found["miss"] is miss
 
@@ -72,6 +93,8 @@ def test_relative_figures_just_inside_and_just_past_twenty_percent(row, percent,
 @pytest.mark.parametrize("row, corner, guess", [
     ("dc_gain", "tt", 118.4046),
     ("dc_gain", "ss_hot", 109.9684),
+    ("gain_edge", "tt", 104.8236),
+    ("gain_edge", "ff_cold", 100.2905),
     # These two come out a few 1e-15 past 20 % in floating point
     ("noise", "tt", 11.09694814584),
     ("ugf", "ss_hot", 18.242624),
@@ -98,7 +121,7 @@ def test_the_extracted_and_schematic_figures_get_a_line_each():
     ("compare_predicted_miss.csv", "compare_pending_names_miss", 0, "1 miss listed under the pending row sizer:compare"),
     ("compare_predicted_miss.csv", "compare_pending_with_row", 1, "sizer:compare does not name dc_gain at ss_hot"),
     ("compare_predicted_miss.csv", "compare_pending_without_row", 1, "1 miss, and .* has no row sizer:compare"),
-    ("compare_predicted.csv", "compare_pending_without_row", 0, "misses: 0 of 12"),
+    ("compare_predicted.csv", "compare_pending_without_row", 0, "misses: 0 of 15"),
     ("compare_predicted.csv", "compare_pending_with_row", 0, "sizer:compare can be removed"),
 ])
 def test_misses_gate_on_the_pending_row(capsys, predicted, pending, status, message):
@@ -133,6 +156,7 @@ def test_the_pending_rows_are_read():
 @pytest.mark.parametrize("case, reason", [
     ("absent.csv", r"not found, run `make` first"),
     ("compare_values_no_ugf.csv", r"no schematic figure of ugf at ss_hot, run `make` first"),
+    ("compare_values_no_gain_edge.csv", r"no schematic figure of gain_edge at ss_hot, run `make` first"),
     ("compare_values_garbled.csv", r"noise at ss_hot has an unreadable value '11.O4315022'"),
     ("compare_values_nan.csv", r"flicker_10hz at ff_cold is 'nan', not a finite number"),
     ("compare_values_short_line.csv", r"line 12 has 4 fields, not 5"),
@@ -152,12 +176,25 @@ def test_bad_signoff_values_fail(case, reason):
     ("compare_predicted_garbled.csv", r"line 4, ugf_mhz has an unreadable value '37.9MHz'"),
     ("compare_predicted_inf.csv", r"line 2, vn_100k_nv is 'inf', not a finite number"),
     ("compare_predicted_no_swing.csv", r"no column swing_vpp"),
+    ("compare_predicted_no_gain_edge.csv", r"no column gain_edge_db, run"),
+    ("compare_predicted_garbled_booster.csv", r"line 3, bn_gain_db has an unreadable value '63.8dB'"),
     ("compare_values.csv", r"no column corner, gain_db"),
 ])
 def test_bad_predicted_figures_fail(case, reason):
     with pytest.raises(CompareError, match=reason) as caught:
         read_predicted(CASES / case)
     print(caught.value)
+
+
+@pytest.mark.parametrize("column", PREDICTED_ONLY)
+def test_a_predicted_file_without_a_predicted_only_column_fails(tmp_path, column):
+    lines = [line.split(",") for line in (CASES / "compare_predicted.csv").read_text().splitlines()]
+    index = lines[0].index(column)
+    path = tmp_path / "predicted.csv"
+    path.write_text("".join(",".join(line[:index] + line[index + 1:]) + "\n" for line in lines))
+    print(f"predicted.csv without {column}")
+    with pytest.raises(CompareError, match=rf"no column {column}, run `reiterativesizer size spec/ota.toml` first"):
+        read_predicted(path)
 
 
 def test_a_corner_twice_in_the_predicted_figures_fails(tmp_path):

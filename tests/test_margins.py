@@ -7,8 +7,9 @@ import pytest
 
 from reiterativesizer import corners
 from reiterativesizer.design import load
-from reiterativesizer.margins import (FOLDING, MARGIN_MIN, STACK, MarginError, devices, evaluate, folding_capacitance,
-                                      format_report, parse, parse_file, worst)
+from reiterativesizer.margins import (FOLDING, LEVEL_LIMIT, LEVELS, MARGIN_MIN, STACK, MarginError, check_levels,
+                                      devices, evaluate, folding_capacitance, format_levels, format_report, parse,
+                                      parse_file, parse_levels, predicted_levels, worst)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -17,6 +18,8 @@ DESIGN = load(DESIGN_PATH)
 MARGIN_DEVICES = [path for path, _ in STACK] + ["xin.xmt", "xbias.xmp"]
 EXPECTED = [device["path"] for device in devices(DESIGN)]
 LOG = (CASES / "op_tt.txt").read_text()
+PREDICTED_CASE = CASES / "op_predicted.csv"
+SIZE_COMMAND = "reiterativesizer size spec/ota.toml"
 FOLDING_TOLERANCE = 0.30
 
 
@@ -189,7 +192,8 @@ def live_tt(tmp_path_factory):
     from reiterativesizer.render import render
     folder = tmp_path_factory.mktemp("op")
     render(DESIGN_PATH, folder / "netlist")
-    status = run_report("tt", DESIGN_PATH, folder / "netlist" / "ota.spice", folder / "op")
+    status = run_report("tt", DESIGN_PATH, folder / "netlist" / "ota.spice", folder / "op",
+                        predicted=PREDICTED_CASE)
     log = (folder / "op" / "tt" / "op.log").read_text()
     print(f"op at tt exited {status}")
 
@@ -301,3 +305,157 @@ def test_the_folding_net_at_tt_agrees_with_a_hand_sum_from_the_tables(live_tt):
     report = float(printed[1]) * 1e-15
     print(f"folding net fp at tt: report {report * 1e15:.1f} fF, hand {hand * 1e15:.1f} fF, ratio {report / hand:.3f}")
     assert abs(report / hand - 1) < FOLDING_TOLERANCE
+
+
+# Predicted levels at vod = 0
+
+def set_node(text, net, value, point="0.0"):
+    """Replace one printed node voltage at one point of the captured log."""
+    head, _, rest = text.partition(f"point {point}\n")
+    block, marker, tail = rest.partition("\npoint ")
+    block, count = re.subn(rf"(?m)^(v\(xdut\.{net}\) = )\S+$", rf"\g<1>{value!r}", block)
+    assert count == 1
+    return head + f"point {point}\n" + block + marker + tail
+
+
+def test_the_captured_levels_are_read_at_vod_zero():
+    voltages = parse_levels(LOG)
+    print(voltages)
+    assert voltages == {"fp": 2.9102823134e-01, "fn": 2.9102823134e-01, "qp": 1.5529334445e+00, "qn": 1.5529334445e+00}
+    assert parse_levels(LOG, 0.8)["fn"] == 2.9025433764e-01
+
+
+def test_the_captured_tt_levels_are_within_the_limit_of_the_case_prediction():
+    prediction = predicted_levels(PREDICTED_CASE, "tt")
+    rows, flags = check_levels(parse_levels(LOG), prediction)
+    table = format_levels(rows, flags)
+    print(table)
+    assert prediction == {"fold_net_v": 0.2935, "pcas_source_v": 1.548}
+    assert flags == [] and not any(row["flag"] for row in rows)
+    assert [line.split()[0] for line in table.splitlines()[3:7]] == ["fp", "fn", "qp", "qn"]
+    assert table.splitlines()[-1] == "every level within 10 mV of its prediction"
+
+
+@pytest.mark.parametrize("column, net", [("fold_net_v", "fp"), ("pcas_source_v", "qp")])
+@pytest.mark.parametrize("offset, flagged", [(0.0105, True), (-0.0105, True), (0.0095, False), (-0.0095, False)])
+def test_a_level_just_past_ten_millivolts_either_way_is_flagged(column, net, offset, flagged):
+    voltages = parse_levels(LOG)
+    prediction = predicted_levels(PREDICTED_CASE, "tt") | {column: voltages[net] - offset}
+    rows, flags = check_levels(voltages, prediction)
+    row = next(row for row in rows if row["column"] == column)
+    print(f"{column} {offset * 1e3:+.1f} mV from the simulated level: {flags}")
+    assert row["difference"] == pytest.approx(offset, abs=1e-12)
+    assert row["flag"] is flagged
+    assert len(flags) == flagged
+    assert LEVEL_LIMIT == 0.010
+    if flagged:
+        assert flags[0].startswith(f"{row['level']} at vod=0: ") and f"{offset * 1e3:+.1f} mV" in flags[0]
+        assert re.search(r"(?m)^\S+ .* FAR$", format_levels(rows, flags))
+
+
+@pytest.mark.parametrize("column, first, second", [("fold_net_v", "fp", "fn"), ("fold_net_v", "fn", "fp"),
+                                                   ("pcas_source_v", "qp", "qn"), ("pcas_source_v", "qn", "qp")])
+@pytest.mark.parametrize("far, near, flagged", [(0.0105, 0.0095, True), (-0.0105, 0.0095, True),
+                                                (0.0095, -0.0050, False)])
+def test_the_worse_net_of_a_pair_decides_in_either_order(column, first, second, far, near, flagged):
+    prediction = predicted_levels(PREDICTED_CASE, "tt")
+    text = set_node(LOG, first, prediction[column] + far)
+    text = set_node(text, second, prediction[column] + near)
+    rows, flags = check_levels(parse_levels(text), prediction)
+    row = next(row for row in rows if row["column"] == column)
+    print(f"{first} {far * 1e3:+.1f} mV, {second} {near * 1e3:+.1f} mV: worst {row['worst']}, {flags}")
+    assert row["worst"] == first and row["difference"] == pytest.approx(far, abs=1e-12)
+    assert row["flag"] is flagged and len(flags) == flagged
+    if flagged:
+        assert f": {first} at " in flags[0]
+
+
+def test_both_levels_can_flag_at_once():
+    voltages = parse_levels(LOG)
+    prediction = {"fold_net_v": voltages["fn"] + 0.020, "pcas_source_v": voltages["qn"] - 0.030}
+    rows, flags = check_levels(voltages, prediction)
+    print(format_levels(rows, flags))
+    assert [flag.split(" at vod=0")[0] for flag in flags] == [name for _, name, _ in LEVELS]
+
+
+@pytest.mark.parametrize("damage, words", [
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("v(xdut.fn)")) + "\n",
+     "no node voltage of xdut.fn"),
+    (lambda text: text.replace("v(xdut.qp) = 1.5529334445e+00", "", 1), "no node voltage of xdut.qp"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("v(")) + "\n",
+     "no node voltage of xdut.fp, xdut.fn, xdut.qp, xdut.qn"),
+    (lambda text: text.replace("v(xdut.fp) = 2.9102823134e-01", "v(xdut.fp) = x.9102823134e-01", 1), "not a number"),
+    (lambda text: text.replace("v(xdut.qn) = 1.5529334445e+00", "v(xdut.qn) : 1.5529334445e+00", 1), "cannot read"),
+    (lambda text: "v(xdut.fp) = 2.9e-01\n" + text, "line 1: cannot read"),
+    (lambda text: "", "no node voltage"),
+])
+def test_a_log_without_a_readable_level_fails(damage, words):
+    with pytest.raises(MarginError) as err:
+        parse_levels(damage(LOG))
+    print(err.value)
+    assert words in str(err.value)
+
+
+def test_a_damaged_node_line_at_another_point_fails_too():
+    with pytest.raises(MarginError, match="not a number"):
+        parse_levels(LOG.replace("v(xdut.fn) = 2.9025433764e-01", "v(xdut.fn) = nan?", 1))
+
+
+@pytest.mark.parametrize("name, change, words", [
+    ("absent", None, "not found, run"),
+    ("empty", lambda text: "", "is empty"),
+    ("garbled level", lambda text: text.replace("0.2935", "0.29x5"), "fold_net_v has an unreadable value '0.29x5'"),
+    ("garbled booster", lambda text: text.replace("65.0", "sixty-five"), "bn_gain_db has an unreadable value"),
+    ("no level columns", lambda text: "\n".join(",".join(line.split(",")[:-2]) for line in text.splitlines()) + "\n",
+     "no column fold_net_v, pcas_source_v"),
+    ("no tt row", lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("tt,")) + "\n",
+     "no row for tt"),
+    ("foreign corner", lambda text: text.replace("ss_hot,", "ss_cold,"), "corner 'ss_cold' is not in the specification"),
+])
+def test_a_missing_or_garbled_prediction_fails_and_names_the_sizer(tmp_path, name, change, words):
+    path = tmp_path / "predicted.csv"
+    if change:
+        path.write_text(change(PREDICTED_CASE.read_text()))
+    with pytest.raises(MarginError) as err:
+        predicted_levels(path, "tt")
+    print(f"{name}: {err.value}")
+    assert words in str(err.value) and f"`{SIZE_COMMAND}`" in str(err.value)
+
+
+def test_the_op_command_fails_on_a_missing_prediction_before_its_run(tmp_path, capsys):
+    from reiterativesizer.cli import main
+    status = main(["op", "--corner", "tt", "--design", str(DESIGN_PATH),
+                   "--netlist", str(ROOT / "netlist" / "ota.spice"), "--out", str(tmp_path / "op"),
+                   "--predicted", str(tmp_path / "absent.csv")])
+    error = capsys.readouterr().err
+    print(f"exit {status}: {error.strip()}")
+    assert status == 1 and SIZE_COMMAND in error and "absent.csv" in error
+    assert not (tmp_path / "op").exists()
+
+
+def test_the_live_level_table_gives_the_logged_nodes(live_tt):
+    voltages = parse_levels(live_tt["log"])
+    report = live_tt["report"]
+    print(report[report.index("levels at vod=0"):])
+    for net, value in voltages.items():
+        found = re.search(rf"(?m)^{net} +.* V +(\S+) V +\S+ mV", report)
+        assert found and float(found[1]) == pytest.approx(value, abs=5e-5)
+    flagged = bool(check_levels(voltages, predicted_levels(PREDICTED_CASE, "tt"))[1])
+    assert ("FLAG" in report.split("levels at vod=0")[1]) is flagged
+
+
+@pytest.mark.parametrize("moved, folder", [({"temp": 40.0}, "tt_temp40"), ({"vdd": 1.7}, "tt_vdd1.7"),
+                                           ({"vicm": 0.2}, "tt_vicm0.2")])
+def test_a_moved_corner_skips_only_the_level_table(tmp_path, moved, folder):
+    from reiterativesizer.margins import run_report
+    from reiterativesizer.render import render
+    render(DESIGN_PATH, tmp_path / "netlist")
+    (name, value), = moved.items()
+    print(f"op at tt with {name}={value:g} and no prediction file")
+    run_report("tt", DESIGN_PATH, tmp_path / "netlist" / "ota.spice", tmp_path / "op",
+               predicted=tmp_path / "absent.csv", **moved)
+    report = (tmp_path / "op" / folder / "margins.txt").read_text()
+    print(report)
+    assert f"level table skipped: the sizer predicts the levels at tt itself, not with {name}={value:g}" in report
+    assert "levels at vod=0" not in report
+    assert "least margin:" in report and "folding net fp:" in report

@@ -10,6 +10,7 @@ import pytest
 
 from reiterativesizer import corners, spice
 from reiterativesizer.cli import main
+from reiterativesizer.compare import PREDICTED_COLUMNS
 from reiterativesizer import noise
 from reiterativesizer.noise import (NoiseError, agreement, breakdown, control, drain_noise, format_hand, format_roles,
                                     format_table, gamma, hand_figures, hierarchy, op_name, read, read_op,
@@ -306,7 +307,8 @@ def test_the_command_fails_on_a_wrong_corner_and_without_ngspice(tmp_path, monke
     assert "nokit" in capsys.readouterr().err
 
     monkeypatch.setenv("PATH", str(tmp_path))
-    assert main(["noise", "--corner", "tt", "--netlist", str(ROOT / "netlist"), "--out", str(tmp_path)]) == 1
+    assert main(["noise", "--corner", "tt", "--netlist", str(ROOT / "netlist"), "--out", str(tmp_path),
+                 "--predicted", str(CASES / "noise_predicted.csv")]) == 1
     error = capsys.readouterr().err
     print(error.strip())
     assert "ngspice is not on PATH" in error
@@ -678,11 +680,11 @@ def test_the_prediction_is_read_by_corner(tmp_path):
 @pytest.mark.parametrize("name, change, message", [
     ("empty", lambda text: "", "is empty"),
     ("header", lambda text: text.replace("vn_10_nv", "vn_10"), "no column vn_10_nv"),
-    ("short line", lambda text: text.replace("ss_hot,97.2,", "ss_hot,"), "line 3 has 6 fields"),
+    ("short line", lambda text: text.replace("ss_hot,97.2,", "ss_hot,"), f"line 3 has {len(PREDICTED_COLUMNS) - 1} fields"),
     ("word", lambda text: text.replace("11.2", "eleven"), "vn_100k_nv has an unreadable value 'eleven'"),
     ("negative", lambda text: text.replace("340.0", "-340.0"), "vn_10_nv at ss_hot is -340.0"),
     ("no row", lambda text: text.replace("ss_hot", "ss_cold"), "corner 'ss_cold' is not in the specification"),
-    ("two rows", lambda text: text + "ss_hot,97.2,33.5,11.2,340.0,455.0,1.64\n", "corner ss_hot appears twice"),
+    ("two rows", lambda text: text + text.splitlines()[2] + "\n", "corner ss_hot appears twice"),
 ])
 def test_a_garbled_prediction_fails(tmp_path, name, change, message):
     path = tmp_path / "predicted.csv"
@@ -754,7 +756,8 @@ def test_the_command_fails_when_the_hand_total_misses(tmp_path, monkeypatch, cap
     # Narrow the tolerance so that the tt run misses it
     monkeypatch.setattr(noise, "AGREEMENT", 1e-6)
     print("noise command at tt with a tolerance of 1e-4 %")
-    assert main(["noise", "--corner", "tt", "--netlist", str(ROOT / "netlist"), "--out", str(tmp_path)]) == 1
+    assert main(["noise", "--corner", "tt", "--netlist", str(ROOT / "netlist"), "--out", str(tmp_path),
+                 "--predicted", str(CASES / "noise_predicted.csv")]) == 1
     error = capsys.readouterr().err
     print(error.strip())
     assert "more than 0.0001 %" in error

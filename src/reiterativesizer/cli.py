@@ -16,7 +16,7 @@ def _op(args):
     from .margins import MarginError, run_report
     try:
         return run_report(args.corner, args.design, args.netlist, args.out,
-                          temp=args.temp, vdd=args.vdd, vicm=args.vicm)
+                          temp=args.temp, vdd=args.vdd, vicm=args.vicm, predicted=args.predicted)
     except (MarginError, CornerError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 1
@@ -49,7 +49,7 @@ def _noise(args):
     from .noise import NoiseError, run_breakdown
     from .spice import SpiceError
     try:
-        run_breakdown(args.corner, args.netlist, args.out)
+        run_breakdown(args.corner, args.netlist, args.out, predicted=args.predicted)
     except (NoiseError, CornerError, SpiceError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 1
@@ -128,6 +128,8 @@ def main(argv=None):
     op.add_argument("--temp", type=float, help="temperature in C in place of the corner's")
     op.add_argument("--vdd", type=float, help="supply in V in place of the corner's")
     op.add_argument("--vicm", type=float, help="input common mode in V in place of the design file's")
+    op.add_argument("--predicted", default="build/ota/predicted.csv",
+                    help="the sizer's predictions, for the folding-net and pfet cascode source levels")
     op.set_defaults(func=_op)
 
     tables = sub.add_parser("tables", help="device tables at every corner of the specification")
@@ -145,6 +147,7 @@ def main(argv=None):
     noise.add_argument("--corner", required=True)
     noise.add_argument("--netlist", default="netlist", help="the folder of ota.spice")
     noise.add_argument("--out", default="build/noise")
+    noise.add_argument("--predicted", default="build/ota/predicted.csv", help="the sizer's predictions, if any")
     noise.set_defaults(func=_noise)
 
     bench = sub.add_parser("bench", help="one bench at a corner or crossing, as the sign-off runs it")

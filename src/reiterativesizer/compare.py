@@ -21,8 +21,16 @@ FIGURES = (
     ("vn_10_nv", "flicker_10hz", "nV/rtHz", "relative", 20.0),
     ("idd_ua", "supply_current", "uA", "relative", None),
     ("swing_vpp", "swing", "Vpp", "relative", None),
+    ("gain_edge_db", "gain_edge", "dB", "absolute", 3.0),
 )
-COLUMNS = ("corner",) + tuple(figure[0] for figure in FIGURES)
+
+# Predicted columns that no sign-off row holds yet, read but not compared
+PREDICTED_ONLY = (
+    "gain_pos_db", "gain_neg_db",
+    "bn_gain_db", "bn_ugf_mhz", "bp_gain_db", "bp_ugf_mhz",
+    "fold_net_v", "pcas_source_v",
+)
+PREDICTED_COLUMNS = ("corner",) + tuple(figure[0] for figure in FIGURES) + PREDICTED_ONLY
 UNITS = {figure[1]: figure[2] for figure in FIGURES}
 
 # Rounding allowance, so that a figure exactly at its tolerance in decimal stays inside
@@ -67,7 +75,7 @@ def _records(path, header, missing_hint):
     found = [name.strip() for name in table[0]]
     lacking = [name for name in header if name not in found]
     if lacking:
-        raise CompareError(f"{path} has no column {', '.join(lacking)}")
+        raise CompareError(f"{path} has no column {', '.join(lacking)}, {missing_hint}")
     if len(set(found)) != len(found):
         raise CompareError(f"{path} repeats a column in its header")
 
@@ -87,7 +95,7 @@ def read_predicted(path=PREDICTED, limits=corners.LIMITS):
     path = Path(path)
     names = _spec_corners(limits)
     predicted = {}
-    for number, record in _records(path, COLUMNS, f"run `{SIZE_COMMAND}` first"):
+    for number, record in _records(path, PREDICTED_COLUMNS, f"run `{SIZE_COMMAND}` first"):
         corner = record["corner"]
         if corner not in names:
             raise CompareError(f"{path} line {number}: corner {corner!r} is not in the specification, "
@@ -95,7 +103,7 @@ def read_predicted(path=PREDICTED, limits=corners.LIMITS):
         if corner in predicted:
             raise CompareError(f"{path} line {number}: corner {corner} appears twice")
         predicted[corner] = {column: _number(record[column], f"{path} line {number}, {column}")
-                             for column in COLUMNS[1:]}
+                             for column in PREDICTED_COLUMNS[1:]}
 
     missing = [name for name in names if name not in predicted]
     if missing:

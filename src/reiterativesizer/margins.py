@@ -3,13 +3,20 @@ import os
 import re
 from pathlib import Path
 
-from . import corners, spice
+from . import compare, corners, spice
 from .design import load as load_design
 from .render import environment
 
 MARGIN_MIN = 0.050
 TAIL_FRACTION_MIN = 0.95
 POINTS = (0.0, 0.8, -0.8)
+LEVEL_LIMIT = 0.010
+
+# Predicted column, level, nets of the pair at vod = 0
+LEVELS = (
+    ("fold_net_v", "folding net", ("fp", "fn")),
+    ("pcas_source_v", "pfet cascode source", ("qp", "qn")),
+)
 
 # Instance path inside the top cell, design role
 STACK = (
@@ -34,6 +41,7 @@ CAPACITANCES = ("cdd", "capbd", "css", "capbs", "cgg")
 QUANTITIES = ("vds", "vdsat", "id", "gm", "vgs", "vbs") + CAPACITANCES
 LINE = re.compile(r"^@m\.xdut\.([\w.]+)\.msky130_fd_pr__\w+\[(\w+)\]\s*=\s*(\S+)\s*$")
 POINT = re.compile(r"^point\s+(\S+)\s*$")
+NODE = re.compile(r"^v\(([\w.]+)\)\s*=\s*(\S+)\s*$")
 
 
 class MarginError(Exception):
@@ -85,6 +93,83 @@ def parse(text, expected):
             if missing:
                 raise MarginError(f"point {point:g}: no {', '.join(missing)} for {path}")
     return points
+
+
+def parse_levels(text, point=0.0):
+    """Voltages of the level nets at one point of an ngspice log, by net."""
+    found, current = {}, None
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        match = POINT.match(line)
+        if match:
+            try:
+                current = float(match[1])
+            except ValueError:
+                raise MarginError(f"line {number}: unreadable point '{line}'") from None
+            continue
+        if not line.startswith("v("):
+            continue
+        match = NODE.match(line)
+        if match is None or current is None:
+            raise MarginError(f"line {number}: cannot read '{line}'")
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise MarginError(f"line {number}: '{match[2]}' is not a number") from None
+        if current == point:
+            found[match[1]] = value
+
+    # Require every net of every level
+    nets = [net for _, _, pair in LEVELS for net in pair]
+    missing = [net for net in nets if f"xdut.{net}" not in found]
+    if missing:
+        raise MarginError(f"point {point:g}: no node voltage of {', '.join(f'xdut.{net}' for net in missing)}")
+    return {net: found[f"xdut.{net}"] for net in nets}
+
+
+def predicted_levels(path, corner_name, limits=corners.LIMITS):
+    """The sizer's predicted levels at a corner, by predicted column."""
+    try:
+        predicted = compare.read_predicted(path, limits)
+    except compare.CompareError as err:
+        message = str(err)
+        if compare.SIZE_COMMAND not in message:
+            message += f", run `{compare.SIZE_COMMAND}` again"
+        raise MarginError(message) from None
+    if corner_name not in predicted:
+        raise MarginError(f"{path} has no row for {corner_name}, run `{compare.SIZE_COMMAND}` again")
+    return {column: predicted[corner_name][column] for column, _, _ in LEVELS}
+
+
+def check_levels(voltages, prediction):
+    """One row per level with its nets and the net furthest from the prediction, and the list of flags."""
+    rows, flags = [], []
+    for column, name, pair in LEVELS:
+        predicted = prediction[column]
+        nets = {net: voltages[net] for net in pair}
+        worst_net = max(pair, key=lambda net: abs(nets[net] - predicted))
+        difference = nets[worst_net] - predicted
+        flagged = abs(difference) > LEVEL_LIMIT
+        rows.append({"column": column, "level": name, "predicted": predicted, "nets": nets, "worst": worst_net,
+                     "difference": difference, "flag": flagged})
+        if flagged:
+            flags.append(f"{name} at vod=0: {worst_net} at {nets[worst_net]:.4f} V is {difference * 1e3:+.1f} mV "
+                         f"from the predicted {predicted:.4f} V, more than {LEVEL_LIMIT * 1e3:.0f} mV")
+    return rows, flags
+
+
+def format_levels(rows, flags):
+    lines = ["levels at vod=0 against the sizer's prediction", "",
+             f"{'net':<4} {'level':<20} {'predicted':>10} {'simulated':>10} {'difference':>11}  note"]
+    for row in rows:
+        for net, simulated in row["nets"].items():
+            difference = simulated - row["predicted"]
+            note = "FAR" if abs(difference) > LEVEL_LIMIT else ""
+            lines.append(f"{net:<4} {row['level']:<20} {row['predicted']:8.4f} V {simulated:8.4f} V "
+                         f"{difference * 1e3:+8.1f} mV  {note}".rstrip())
+    lines.append("")
+    lines += [f"FLAG {flag}" for flag in flags] or [f"every level within {LEVEL_LIMIT * 1e3:.0f} mV of its prediction"]
+    return "\n".join(lines) + "\n"
 
 
 def mirror_ratio(design):
@@ -185,7 +270,8 @@ def format_report(corner, rows, flags, folding):
     return "\n".join(lines) + "\n"
 
 
-def run_report(corner_name, design_path, netlist, out_dir, limits=corners.LIMITS, temp=None, vdd=None, vicm=None):
+def run_report(corner_name, design_path, netlist, out_dir, limits=corners.LIMITS, temp=None, vdd=None, vicm=None,
+               predicted=compare.PREDICTED):
     corner = dict(corners.get(corner_name, limits))
     design = load_design(design_path)
     label = corner_name
@@ -203,6 +289,11 @@ def run_report(corner_name, design_path, netlist, out_dir, limits=corners.LIMITS
     netlist = Path(netlist).resolve()
     if not netlist.is_file():
         raise MarginError(f"netlist not found: {netlist}, run reiterativesizer render first")
+
+    # Read the prediction before the run, so that a bad file fails early
+    moved = [f"{name}={value:g}" for name, value in (("temp", temp), ("vdd", vdd), ("vicm", vicm)) if value is not None]
+    prediction = None if moved else predicted_levels(predicted, corner_name, limits)
+
     folder = Path(out_dir) / label.replace(" ", "_").replace("=", "")
     folder.mkdir(parents=True, exist_ok=True)
     found = devices(design)
@@ -217,8 +308,19 @@ def run_report(corner_name, design_path, netlist, out_dir, limits=corners.LIMITS
         raise MarginError(str(err)) from None
     log = folder / "op.log"
     points = parse_file(log, [d["path"] for d in found])
+    voltages = parse_levels(log.read_text(errors="replace"))
     rows, flags = evaluate(points, design)
     report = format_report(label, rows, flags, folding_capacitance(points))
+
+    # Compare the levels only at the corner that the sizer predicted
+    if prediction is None:
+        level_flags = []
+        report += (f"\nlevel table skipped: the sizer predicts the levels at {corner_name} itself, "
+                   f"not with {', '.join(moved)}\n")
+    else:
+        level_rows, level_flags = check_levels(voltages, prediction)
+        report += "\n" + format_levels(level_rows, level_flags)
+
     (folder / "margins.txt").write_text(report)
     print(report, end="")
-    return 1 if flags else 0
+    return 1 if flags or level_flags else 0

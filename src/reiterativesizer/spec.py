@@ -14,6 +14,21 @@ XHIGH_MODELS = {model for model in RESISTOR_MODELS if model.startswith("res_xhig
 PARTNER_MODELS = RESISTOR_MODELS - XHIGH_MODELS
 
 
+# Roles of a booster: gm/ID and L of its input pair, folding cascode, load cascode, common-mode sense pair and
+# common-mode diode
+BOOSTER = {
+    "input_gm_id": (float, 3.0, 30.0),
+    "input_l": (float, 0.15, 8.0),
+    "cascode_gm_id": (float, 3.0, 30.0),
+    "cascode_l": (float, 0.15, 8.0),
+    "load_cascode_gm_id": (float, 3.0, 30.0),
+    "load_cascode_l": (float, 0.35, 8.0),
+    "sense_gm_id": (float, 3.0, 30.0),
+    "sense_l": (float, 0.15, 8.0),
+    "diode_gm_id": (float, 3.0, 30.0),
+    "diode_l": (float, 0.35, 8.0),
+}
+
 # Every key of the specification file: kind, least and greatest value
 SCHEMA = {
     "margin": {
@@ -39,10 +54,19 @@ SCHEMA = {
         "vicm": (float, 0.0, 1.0),
         "vcm_ratio": (float, 0.2, 0.8),
     },
-    "booster": {
-        "gain_n_db": (float, 0.0, 80.0),
-        "gain_p_db": (float, 0.0, 80.0),
+    "edge": {
+        "vod": (float, 0.1, 2.0),
+        "gain_db": (float, 40.0, 160.0),
+        "margin_db": (float, 0.0, 20.0),
     },
+    "booster": {
+        "ugf_over_hold": (float, 0.05, 2.0),
+        "ugf_under_pole": (float, 0.05, 1.0),
+        "steered_share": (float, 0.05, 2.0),
+        "comp_min_um": (float, 2.0, 100.0),
+    },
+    "booster_n": BOOSTER,
+    "booster_p": BOOSTER,
     "reference": {
         "ratio": (int, 2, 64),
         "unit_fingers": (int, 1, 200),
@@ -71,6 +95,7 @@ SCHEMA = {
         "margin_over_tail": (float, 0.0, 1.0),
         "cmc_units": (int, 1, 20),
         "stack_margin_mv": (float, 0.0, 300.0),
+        "level_margin_mv": (float, 0.0, 300.0),
     },
     "top": {
         "gm_id": (float, 3.0, 30.0),

@@ -30,7 +30,7 @@ WIDTH = 5.0
 LENGTHS = (0.15, 0.164, 0.18, 0.201, 0.224, 0.25, 0.287, 0.33, 0.379, 0.435, 0.5, 0.574, 0.66, 0.758, 0.871, 1, 1.15, 1.32, 1.52, 1.74, 2, 2.3, 2.64, 3.03, 3.48, 4, 4.59, 5.28, 6.06, 6.96, 8)
 # pfet_01v8_lvt has no bin under 0.35 um, and a bin edge at 1.5 um
 LVT_LENGTHS = (0.35,) + tuple(1.5 if length == 1.52 else length for length in LENGTHS if length > 0.35)
-VDS = (0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2, 1.5)
+VDS = (0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2, 1.5)
 VSB = (0.0, 0.2, 0.4, 0.6)
 VGS_STEP = 0.01
 NOISE_VGS_START = 0.1
@@ -43,8 +43,8 @@ FLICKER_LOW, FLICKER_HIGH = 10.0, 1e5
 
 # ngspice names of the saved quantities, and the table's names for them
 QUANTITIES = {"id": "id", "gm": "gm", "gds": "gds", "gmbs": "gmb", "cgg": "cgg", "cgs": "cgs", "cgd": "cgd",
-              "cdd": "cdd", "vth": "vth", "vdsat": "vdsat"}
-PER_UM = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd")
+              "cdd": "cdd", "gbd": "gbd", "vth": "vth", "vdsat": "vdsat"}
+PER_UM = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "gbd")
 DC_COLUMNS = ["l", "vds", "vsb", "vgs"] + [f"{name}_per_um" for name in PER_UM] + ["vth", "vdsat"]
 NOISE_COLUMNS = ["l", "vds", "vsb", "vgs", "sid_thermal_per_um", "sid_flicker_1hz_per_um", "flicker_slope"]
 

@@ -3,6 +3,7 @@ import math
 
 from .. import resistors, tables
 from .common import SizeError
+from .devices import strength
 from .kit import card_for
 
 # Every bias diode branch carries two reference units, because each feed is two pfet units
@@ -20,11 +21,45 @@ BOOSTER_BRANCHES = (("vbnc_src", 1), ("qref_sink", 1), ("vbpc_sink", 1), ("bn_fo
                     ("bp_tail", 1), ("bp_load", 2), ("bp_cm_tail", 2))
 
 
+# Each booster is a folded cascode with cascoded loads, sized by the same code for either input polarity. Levels
+# are taken as distances from the booster's folding rail (vss for booster N, vdd for booster P) or from its input
+# rail. A current source copies the pfet reference diode (vbp) or the booster bias diode (vbn).
+BOOSTERS = {
+    "n": {"name": "booster N", "prefix": "bn", "drives": "ncas", "folds_to": "vss",
+          "tables": {"in": "pfet_01v8", "cas": "nfet_01v8", "lcas": "pfet_01v8", "cm_in": "nfet_01v8",
+                     "cm_diode": "pfet_01v8"},
+          "units": {"tail": "vbp", "fold": "vbn", "load": "vbp", "cm_tail": "vbn"},
+          "cascode_gate": "vbnc", "load_cascode_gate": "vbpc"},
+    "p": {"name": "booster P", "prefix": "bp", "drives": "pcas", "folds_to": "vdd",
+          "tables": {"in": "nfet_01v8", "cas": "pfet_01v8", "lcas": "nfet_01v8", "cm_in": "nfet_01v8",
+                     "cm_diode": "pfet_01v8_lvt"},
+          "units": {"tail": "vbn", "fold": "vbp", "load": "vbn", "cm_tail": "vbn"},
+          "cascode_gate": "vbpc", "load_cascode_gate": "vbnc"},
+}
+
+
+def booster_currents(design, per_strength, key):
+    """Currents of one side of a booster, from the current of each bias diode per unit of W/L."""
+    kind = BOOSTERS[key]
+    e = design["elements"]
+    amps = {role: per_strength[source] * strength(e[f"{kind['prefix']}_{role}"])
+            for role, source in kind["units"].items()}
+    inputs = amps["tail"] / 2
+
+    # The common-mode loop steers the rest: beside the loads in booster N, beside the folding sources in booster P
+    if key == "n":
+        steered = amps["fold"] - inputs - amps["load"]
+        cascode = amps["fold"] - inputs
+    else:
+        steered = inputs + amps["load"] - amps["fold"]
+        cascode = amps["load"]
+    if steered <= 0:
+        raise SizeError(f"{kind['name']}: its common-mode loop would have to steer {steered * 1e6:.2f} uA")
+    return {"tail": amps["tail"], "input": inputs, "fold": amps["fold"], "load": amps["load"], "steered": steered,
+            "cascode": cascode, "cm_tail": amps["cm_tail"]}
+
+
 # Currents of a design
-
-
-def _strength(element):
-    return element["nf"] * element["w"] / element["l"]
 
 
 def _copy_ratio(device, diode, resistor, diode_resistor, role):
@@ -37,14 +72,21 @@ def _copy_ratio(device, diode, resistor, diode_resistor, role):
     return ratio
 
 
+def unit_currents(design, reference):
+    """Current of the pfet reference diode (vbp) and of the booster bias diode (vbn) per unit of W/L."""
+    e = design["elements"]
+    unit = strength(e["pb_diode"])
+    feed = reference * strength(e["ref_feed"]) / unit
+    return {"vbp": reference / unit, "vbn": feed / strength(e["ref_diode"])}
+
+
 def currents(design, reference):
     """Branch currents in A from a reference current, through the mirror ratios of the design."""
     e = design["elements"]
-    unit = _strength(e["pb_diode"])
-    feed = reference * _strength(e["ref_feed"]) / unit
-    vbn_unit = feed / _strength(e["ref_diode"])
-    branch = {name: reference * _strength(e[name]) / unit for name, _ in VBP_BRANCHES}
-    branch |= {name: vbn_unit * _strength(e[name]) for name, _ in VBN_BRANCHES}
+    unit = strength(e["pb_diode"])
+    vbn_unit = unit_currents(design, reference)["vbn"]
+    branch = {name: reference * strength(e[name]) / unit for name, _ in VBP_BRANCHES}
+    branch |= {name: vbn_unit * strength(e[name]) for name, _ in VBN_BRANCHES}
     tail = branch["tail"]
     fold = branch["fold_feed"] * _copy_ratio(e["fold"], e["fold_diode"], e["fold_res"], e["fold_bias_res"], "fold")
     top = branch["top_feed"] * _copy_ratio(e["top"], e["top_diode"], e["top_res"], e["top_bias_res"], "top")
@@ -57,9 +99,11 @@ def currents(design, reference):
                         f"({fold * 1e6:.1f} uA) takes more than the top source and the input branch")
     supply = sum(branch[name] * count for name, count in VBP_BRANCHES + VBN_BRANCHES) + 2 * top
     boosters = sum(branch[name] * count for name, count in BOOSTER_BRANCHES)
+    per = unit_currents(design, reference)
     return {"reference": reference, "tail": tail, "input": tail / 2, "fold": fold, "foldc": steered, "top": top,
             "cascode": top, "supply": supply, "vbnc_src": branch["vbnc_src"], "qref_sink": branch["qref_sink"],
-            "boosters": boosters}
+            "vbpc_sink": branch["vbpc_sink"], "boosters": boosters,
+            "booster_n": booster_currents(design, per, "n"), "booster_p": booster_currents(design, per, "p")}
 
 
 def resistance_of(design, name, kit, declared=False):

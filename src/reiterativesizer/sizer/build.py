@@ -6,19 +6,24 @@ from scipy.optimize import brentq
 from .. import resistors
 from ..design import KIT
 from ..spec import SpecError
-from .bias import BRANCH_UNITS, NFET_DIODE_FINGERS, currents
+from .bias import BOOSTERS, BRANCH_UNITS, NFET_DIODE_FINGERS, currents, unit_currents
+from .boosters import SIZED as BOOSTER_ROLES
+from .boosters import least_headroom, place, place_references, size_boosters, size_vbnc, size_vbpc
 from .common import READINGS, Infeasible, SizeError, label, targets, worst
 from .foldcascode import MAIN_TABLES, _device, _resistor, counts, densities, widths
 from .kit import CAPACITOR, length_for, side_for
 from .predict import noise_bound
 from .reference import reference_current, reference_ohms, reference_pair
 from .report import _over, _report_steps, candidate, format_partners
-from .stack import stack
+from .stack import sink_current, stack
 
 # Roles that the sizer writes, in the design file's order
 SIZED = ("input", "tail", "top", "top_res", "pcas", "ncas", "fold", "fold_res", "foldc", "foldc_res", "out_comp",
          "ref_unit", "ref_wide", "ref", "ref_partner", "pb_diode", "ref_feed", "ref_diode", "fold_feed", "fold_diode",
-         "fold_bias_res", "top_feed", "top_diode", "top_bias_res", "vbc_src", "vbc_diode", "vbc_res", "qref")
+         "fold_bias_res", "top_feed", "top_diode", "top_bias_res", "vbc_src", "vbc_diode", "vbc_res", "qref",
+         "qref_sink") + BOOSTER_ROLES
+# Tail of each booster, in units, before the boosters are sized
+PROVISIONAL_TAIL = 2
 QREF_MODEL, QREF_WIDTH = "res_high_po_0p35", 0.35
 
 # Least degeneration drop that the sizer accepts, under which the resistor would buy no noise
@@ -33,8 +38,9 @@ def check_fixed(spec):
         raise SpecError(f"{spec['path']}: fixed: {clash[0]} is a role that the sizer sizes")
 
 
-def build(spec, context, reference, rounded=True, partner=None):
-    """A design from a reference current at tt; widths in whole fingers when rounded."""
+def build(spec, context, reference, rounded=True, partner=None, levels=True):
+    """A design from a reference current at tt; widths in whole fingers when rounded. The boosters take a provisional
+    tail, and the vbnc diode is sized when levels is set."""
     partner = partner or spec["reference"]["partners"][0]
     check_fixed(spec)
     tt = context.corners["tt"] if "tt" in context.corners else next(iter(context.corners.values()))
@@ -80,6 +86,14 @@ def build(spec, context, reference, rounded=True, partner=None):
         design["elements"] |= pair
     design["reference_share"] = share
 
+    # Boosters at a provisional tail, and the references of their levels
+    units = {"vbp": pfet_unit, "vbn": nfet_unit}
+    per_strength = unit_currents(design, reference)
+    place_references(design, spec, units)
+    for key in BOOSTERS:
+        place(design, spec, typical, per_strength, units, key, PROVISIONAL_TAIL)
+    design["units"] = units
+
     # Degeneration drops from the headroom that the swing leaves at the corner where it is least
     branch = BRANCH_UNITS * reference
     model = spec["degeneration"]["model"]
@@ -99,6 +113,13 @@ def build(spec, context, reference, rounded=True, partner=None):
     # Booster P holds the pfet cascode sources at vqref, so its drop below vdd gives the top source its budget
     design["elements"]["qref"] = {"model": QREF_MODEL, "l": 10.0, "units": 1, "kind": "resistor"}
     design["elements"]["qref"]["l"] = round(qref_length(design, spec, context), 2)
+
+    # Booster N holds the nfet cascodes' gates at vbnc, whose diode puts the folding net on its budget
+    if levels:
+        lift = (spec["fold"]["level_margin_mv"] - spec["fold"]["stack_margin_mv"]) * 1e-3
+        budget = {name: found["devices"]["node"] + lift
+                  for name, found in context.predict_both(design, spec, levels="budget").items()}
+        design["vbnc"] = size_vbnc(design, spec, context, budget)
 
     # Main amplifier and bias first, in the order of the hand-sized file, then the fixed devices
     order = [name for name in SIZED if name in design["elements"]]
@@ -152,8 +173,8 @@ def qref_length(design, spec, context):
             current = currents(design, reference_current(design, corner, tabled, kit, declared))
             devices = stack(design, spec, corner, tabled, kit, current, declared, levels="budget")
             needed = corner["vdd"] - devices["upper"]
-            lengths[label(name, reading)] = length_for(kit, needed / current["qref_sink"], QREF_WIDTH, QREF_MODEL,
-                                                       declared)
+            amps = sink_current(design, tabled, current, devices["upper"])
+            lengths[label(name, reading)] = length_for(kit, needed / amps, QREF_WIDTH, QREF_MODEL, declared)
     return worst(lengths)[1]
 
 
@@ -224,13 +245,13 @@ def size_with(spec, context, goal, partner):
     number = counts(spec)
 
     def bound(reference):
-        design = build(spec, context, reference, rounded=False, partner=partner)
+        design = build(spec, context, reference, rounded=False, partner=partner, levels=False)
         return noise_bound(context.predict_both(design, spec, levels="budget"))[0]
 
     # Search the reference current up to where the supply would reach twice its target
     nominal = 7.5e-6
     supply_corner, supply = worst({name: found["idd_ua"] for name, found in context.predict_both(
-        build(spec, context, nominal, rounded=False, partner=partner), spec, levels="budget").items()})
+        build(spec, context, nominal, rounded=False, partner=partner, levels=False), spec, levels="budget").items()})
     low, high = nominal / 8, nominal * 2 * goal["idd_ua"] / supply
     try:
         at_high = bound(high)
@@ -252,6 +273,14 @@ def size_with(spec, context, goal, partner):
 
     # Refuse the supply before the drawn booster references are tried, since they may not fit so large a design
     unrounded = build(spec, context, reference, rounded=False, partner=partner)
+    try:
+        _, side = compensation(unrounded, spec, context)
+        unrounded["elements"]["out_comp"] = {"model": CAPACITOR, "w": side, "l": side, "kind": "capacitor"}
+        size_boosters(unrounded, spec, context, unit_currents(unrounded, reference), unrounded["units"])
+    except Infeasible:
+        raise
+    except SizeError as err:
+        raise Infeasible(f"boosters: {err}") from None
     solved = context.predict_both(unrounded, spec, levels="budget")
     try:
         check_supply(solved, goal, noise_bound(solved)[1])
@@ -266,6 +295,14 @@ def size_with(spec, context, goal, partner):
         except SizeError as err:
             raise Infeasible(f"stack: the drawn booster references do not fit the sized stack ({err})") from None
         design["elements"]["out_comp"] = {"model": CAPACITOR, "w": round(side, 2), "l": round(side, 2), "kind": "capacitor"}
+
+        # Boosters against the output capacitor's crossover, then vbpc for the devices it stacks
+        design["booster_tails"] = size_boosters(design, spec, context, unit_currents(design, reference),
+                                                design["units"])
+        typical = context.corners[context.typical]
+        amps = currents(design, reference_current(design, typical, context.tables[context.typical],
+                                                  context.kit[context.typical]))
+        design["vbpc"] = size_vbpc(design, spec, context, amps)
         try:
             both = context.predict_both(design, spec)
         except SizeError as err:
@@ -305,8 +342,21 @@ def check(design, spec, context, both, goal, noise_at):
     predictions = {name: found for name, found in both.items() if not name.endswith(" declared")}
     gain_corner, least_gain = worst({name: found["gain_db"] for name, found in predictions.items()}, greatest=False)
     if least_gain < goal["gain_db"]:
+        found = predictions[gain_corner]
         raise Infeasible(f"gain: {least_gain:.1f} dB at {gain_corner} against {goal['gain_db']:.0f} dB, with boosters "
-                         f"of {spec['booster']['gain_n_db']:g} and {spec['booster']['gain_p_db']:g} dB")
+                         f"of {found['bn_gain_db']:.1f} and {found['bp_gain_db']:.1f} dB")
+    edge = spec["edge"]
+    edge_corner, least_edge = worst({name: found["gain_edge_db"] for name, found in predictions.items()},
+                                    greatest=False)
+    if least_edge < edge["gain_db"] + edge["margin_db"]:
+        found = predictions[edge_corner]
+        raise Infeasible(f"gain at the swing edge: {least_edge:.1f} dB at {edge_corner} at +/-{edge['vod']:g} V "
+                         f"against {edge['gain_db']:g} dB and {edge['margin_db']:g} dB of margin, with booster N at "
+                         f"{found['bn_gain_db']:.1f} dB and booster P at {found['bp_gain_db']:.1f} dB")
+    corner, device, least = least_headroom(both, [(key, role) for key in BOOSTERS
+                                                  for role in ("in", "tail", "fold", "cas", "lcas", "load")])
+    if least < 0:
+        raise Infeasible(f"boosters: {device} sits {-least * 1e3:.0f} mV under its saturation voltage at {corner}")
     ugf_corner, least_ugf = worst({name: found["ugf_mhz"] for name, found in predictions.items()}, greatest=False)
     if least_ugf < goal["ugf_mhz"]:
         raise Infeasible(f"loop crossover: {least_ugf:.1f} MHz at {ugf_corner} in the transfer phase against "

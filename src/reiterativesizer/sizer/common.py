@@ -3,12 +3,13 @@ import math
 from pathlib import Path
 
 from .. import corners, tables
+from ..compare import PREDICTED_COLUMNS
 from ..design import read_kit_file
 
 ROOT = Path(__file__).resolve().parents[3]
 DESIGN = ROOT / "design" / "ota.toml"
 PREDICTED = ROOT / "build" / "ota" / "predicted.csv"
-COLUMNS = ("corner", "gain_db", "ugf_mhz", "vn_100k_nv", "vn_10_nv", "idd_ua", "swing_vpp")
+COLUMNS = PREDICTED_COLUMNS
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15

@@ -8,6 +8,11 @@ from ..smallsignal import degeneration
 from .common import BOLTZMANN, KELVIN, SizeError
 
 
+def strength(element):
+    """W/L of a device over all its fingers."""
+    return element["nf"] * element["w"] / element["l"]
+
+
 def gate_voltage(table, current, width, l, vds, vsb=0.0):
     """VGS of a device of a total width carrying a current."""
     if current <= 0 or width <= 0:
@@ -30,7 +35,7 @@ def operating(table, current, width, l, vds, vsb=0.0):
     try:
         figures = {name[:-len("_per_um")]: table.at(name, l, vgs, vds, vsb) * width
                    for name in ("gm_per_um", "gds_per_um", "gmb_per_um", "cgg_per_um", "cgs_per_um", "cdd_per_um",
-                                "sid_thermal_per_um", "sid_flicker_1hz_per_um")}
+                                "gbd_per_um", "sid_thermal_per_um", "sid_flicker_1hz_per_um")}
         figures |= {"vdsat": table.at("vdsat", l, vgs, vds, vsb), "slope": table.at("flicker_slope", l, vgs, vds, vsb)}
     except tables.TableError as err:
         raise SizeError(str(err)) from None

@@ -2,14 +2,17 @@
 import math
 from pathlib import Path
 
+import numpy as np
+
 from .. import corners, tables
-from ..smallsignal import SmallSignalError, cascode_resistance, degenerated_resistance, parallel
-from .bias import currents, startup_leak
+from ..smallsignal import SmallSignalError, degenerated_resistance, parallel
+from .bias import BOOSTERS, currents, startup_leak
 from .common import READINGS, SizeError, label, limits, worst
-from .devices import degenerated, drain_noise
+from .boosters import VDS_HIGH, VDS_LOW, cascode_gate_level, predict_booster, window
+from .devices import degenerated, drain_noise, operating
 from .kit import capacitance, passives
 from .reference import reference_current
-from .stack import stack
+from .stack import reference_levels, stack
 
 NOISE_POINTS = (("100k", 1e5), ("10", 10.0))
 
@@ -56,18 +59,107 @@ def loop(devices, design, spec, kit):
             "pm_estimate": 90 - math.degrees(math.atan(hold / fold_pole))}
 
 
-def gain(devices, spec):
-    booster = spec["booster"]
+def sides(devices):
+    """Resistances under the nfet cascode and over the pfet cascode of one side."""
+    below = parallel([1 / devices["input"]["gds"], degenerated_resistance(devices["fold"], devices["ohms"]["fold_res"]),
+                      degenerated_resistance(devices["foldc"], devices["ohms"]["foldc_res"])])
+    return below, degenerated_resistance(devices["top"], devices["ohms"]["top_res"])
+
+
+def network_gain(devices, sides, boosters):
+    """Incremental differential gain of the two output branches, each with its own cascodes (sides["p"] and
+    sides["n"] hold the nfet and pfet cascode of one output), solved as one linear network.
+
+    Each booster drives its two cascode gates apart in proportion to the difference of the nodes it senses and holds
+    their common mode; booster P's common-mode loop holds the pfet cascode sources' common mode, and the CMFB holds
+    the outputs' common mode with a current into both folding nets. The drain junctions of both cascodes load each
+    output. With the two sides alike this is the input gm into both boosted cascodes in parallel; with them apart,
+    the common-mode loops turn part of the signal back into a difference."""
+    below, above = (1 / value for value in sides_of(devices))
+    gain_n, gain_p = boosters["n"]["gain"], boosters["p"]["gain"]
+    unknowns = ("vp", "vn", "fp", "fn", "qp", "qn", "gnp", "gnn", "gpp", "gpn", "ic")
+    at = {name: index for index, name in enumerate(unknowns)}
+    matrix = np.zeros((len(unknowns), len(unknowns)))
+    drive = np.zeros(len(unknowns))
+    gm1 = devices["input"]["gm"]
+    for row, side, sign in ((0, "p", 1), (1, "n", -1)):
+        ncas, pcas = sides[side]
+        out, fold, source, ngate, pgate = (at[f"{name}{side}"] for name in ("v", "f", "q", "gn", "gp"))
+
+        # Folding net: the nfet cascode's current in, the input's signal and the CMFB's current in, the sources out
+        equation = 2 + row
+        matrix[equation, ngate] += ncas["gm"]
+        matrix[equation, fold] -= ncas["gm"] + ncas["gmb"] + ncas["gds"] + below
+        matrix[equation, out] += ncas["gds"]
+        matrix[equation, at["ic"]] += 1
+        drive[equation] = -sign * gm1 / 2
+
+        # Output: the pfet cascode's current in, the nfet cascode's current and both drain junctions out
+        equation = row
+        matrix[equation, source] += pcas["gm"] + pcas["gmb"] + pcas["gds"]
+        matrix[equation, pgate] -= pcas["gm"]
+        matrix[equation, out] -= pcas["gds"] + ncas["gds"] + ncas["gbd"] + pcas["gbd"]
+        matrix[equation, ngate] -= ncas["gm"]
+        matrix[equation, fold] += ncas["gm"] + ncas["gmb"] + ncas["gds"]
+
+        # Pfet cascode source: the top source's conductance and the pfet cascode's current out
+        equation = 4 + row
+        matrix[equation, source] -= above + pcas["gm"] + pcas["gmb"] + pcas["gds"]
+        matrix[equation, pgate] += pcas["gm"]
+        matrix[equation, out] += pcas["gds"]
+
+    # Boosters apart and their common modes, and the CMFB
+    matrix[6, at["gnp"]], matrix[6, at["gnn"]], matrix[6, at["fp"]], matrix[6, at["fn"]] = 1, -1, gain_n, -gain_n
+    matrix[7, at["gnp"]], matrix[7, at["gnn"]] = 1, 1
+    matrix[8, at["gpp"]], matrix[8, at["gpn"]], matrix[8, at["qp"]], matrix[8, at["qn"]] = 1, -1, gain_p, -gain_p
+    matrix[9, at["qp"]], matrix[9, at["qn"]] = 1, 1
+    matrix[10, at["vp"]], matrix[10, at["vn"]] = 1, 1
     try:
-        below = parallel([1 / devices["input"]["gds"],
-                          degenerated_resistance(devices["fold"], devices["ohms"]["fold_res"]),
-                          degenerated_resistance(devices["foldc"], devices["ohms"]["foldc_res"])])
-        above = degenerated_resistance(devices["top"], devices["ohms"]["top_res"])
-        down = cascode_resistance(devices["ncas"], below, 10 ** (booster["gain_n_db"] / 20))
-        up = cascode_resistance(devices["pcas"], above, 10 ** (booster["gain_p_db"] / 20))
-        return 20 * math.log10(devices["input"]["gm"] * parallel([down, up]))
+        found = np.linalg.solve(matrix, drive)
+    except np.linalg.LinAlgError as err:
+        raise SizeError(f"the output network has no solution: {err}") from None
+    return 20 * math.log10(abs(found[at["vp"]] - found[at["vn"]]))
+
+
+def sides_of(devices):
+    """Resistances under the nfet cascode and over the pfet cascode of one side."""
+    try:
+        return sides(devices)
     except SmallSignalError as err:
         raise SizeError(str(err)) from None
+
+
+def gain(devices, boosters):
+    """DC differential gain with both outputs at the common mode."""
+    both = (devices["ncas"], devices["pcas"])
+    return network_gain(devices, {"p": both, "n": both}, boosters)
+
+
+def edge_gain(design, corner, tables_by_device, current, devices, boosters, vod):
+    """Incremental differential gain at a differential output of vod, each cascode at its own output's level.
+
+    The boosters hold the folding nets and the pfet cascode sources, so only the cascodes move. The circuit is
+    symmetric, so the gain at -vod equals the gain at +vod."""
+    e = design["elements"]
+    vdd = corner["vdd"]
+    node, upper = devices["node"], devices["upper"]
+    found = {}
+    for side, sign in (("p", 1), ("n", -1)):
+        level = devices["vcm"] + sign * vod / 2
+        ncas = operating(tables_by_device[e["ncas"]["model"]], current["cascode"], e["ncas"]["w"] * e["ncas"]["nf"],
+                         e["ncas"]["l"], min(max(level - node, VDS_LOW), VDS_HIGH), node)
+        pcas = operating(tables_by_device[e["pcas"]["model"]], current["cascode"], e["pcas"]["w"] * e["pcas"]["nf"],
+                         e["pcas"]["l"], min(max(upper - level, VDS_LOW), VDS_HIGH), vdd - upper)
+        found[side] = (ncas, pcas)
+    return network_gain(devices, found, boosters)
+
+
+def booster_levels(design, corner, tables_by_device, kit, current, devices, levels, declared=False):
+    """vbnc and vbpc: from their diodes, or vbnc where the stack budget wants the folding net ("budget")."""
+    found = reference_levels(design, corner, tables_by_device, current, kit, declared)
+    if levels == "budget":
+        found["vbnc"] = cascode_gate_level("n", devices, tables_by_device, corner)
+    return found
 
 
 def swing(devices, corner):
@@ -83,13 +175,31 @@ def predict_corner(design, spec, corner, tables_by_device, kit, declared=False, 
     devices = stack(design, spec, corner, tables_by_device, kit, current, declared, levels)
     terms = noise_terms(devices, corner)
     speed = loop(devices, design, spec, kit)
+    levels_found = booster_levels(design, corner, tables_by_device, kit, current, devices, levels, declared)
+    boosters = {key: predict_booster(key, design, corner, tables_by_device, kit, current, devices, levels_found)
+                for key in BOOSTERS}
+    for key, found in boosters.items():
+        found["window"] = window(spec, key, devices, speed, found)
+    vod = spec["edge"]["vod"]
+    edge = edge_gain(design, corner, tables_by_device, current, devices, boosters, vod)
     return {
         "reference_ua": reference * 1e6,
         "currents": current,
         "devices": devices,
         "terms": terms,
         "loop": speed,
-        "gain_db": gain(devices, spec),
+        "levels": levels_found,
+        "boosters": boosters,
+        "gain_db": gain(devices, boosters),
+        "gain_pos_db": edge,
+        "gain_neg_db": edge,
+        "gain_edge_db": edge,
+        "bn_gain_db": boosters["n"]["gain_db"],
+        "bn_ugf_mhz": boosters["n"]["ugf"] / 1e6,
+        "bp_gain_db": boosters["p"]["gain_db"],
+        "bp_ugf_mhz": boosters["p"]["ugf"] / 1e6,
+        "fold_net_v": devices["node"],
+        "pcas_source_v": devices["upper"],
         "ugf_mhz": speed["ugf_transfer"] / 1e6,
         "vn_100k_nv": math.sqrt(sum(terms["100k"].values())) * 1e9,
         "vn_10_nv": math.sqrt(sum(terms["10"].values())) * 1e9,
@@ -116,6 +226,11 @@ class Context:
             except tables.TableError as err:
                 raise SizeError(str(err)) from None
             self.kit[name] = passives(corner, pdk_root)
+
+    @property
+    def typical(self):
+        """The typical corner's name, or the first corner's where none is named tt."""
+        return "tt" if "tt" in self.corners else next(iter(self.corners))
 
     def predict(self, design, spec, declared=False, levels="drawn"):
         return {name: predict_corner(design, spec, corner, self.tables[name], self.kit[name], declared, levels)

@@ -1,4 +1,5 @@
 """Printed steps and figures of the sizer"""
+from .bias import BOOSTERS
 from .common import label, worst
 from .reference import pair_ohms
 
@@ -92,6 +93,41 @@ def _report_steps(design, spec, context, found, goal, report):
            f"{spec['compensation']['fold_pole_ratio']:g} of the folding pole at {design['compensation_corner']}; "
            + ", ".join(f"{name} {value['ugf_hold'] / 1e6:.1f}/{value['fold_pole'] / 1e6:.0f} MHz, "
                        f"about {value['pm_estimate']:.0f} deg" for name, value in speed.items()))
+    for text in booster_lines(design, spec, predictions):
+        report(text)
+
+
+def booster_lines(design, spec, predictions):
+    """Each booster's devices, its gain and window at every corner, its references and the edge gain."""
+    e = design["elements"]
+    tt = next(iter(predictions))
+    lines = []
+    for key, kind in BOOSTERS.items():
+        prefix = kind["prefix"]
+        amps = predictions[tt]["currents"][f"booster_{key}"]
+        devices = predictions[tt]["boosters"][key]["devices"]
+        parts = ", ".join(f"{role} {e[f'{prefix}_{role}']['nf']} x {e[f'{prefix}_{role}']['w']:g}/"
+                          f"{e[f'{prefix}_{role}']['l']:g} (gm/ID {devices[role]['gm'] / devices[role]['id']:.1f})"
+                          for role in ("in", "cas", "lcas"))
+        lines.append(f"{kind['name']}: tail {e[f'{prefix}_tail']['nf']} units, {amps['input'] * 1e6:.2f} uA in each "
+                     f"input and {amps['cascode'] * 1e6:.2f} uA in each cascode at {tt} ({amps['steered'] * 1e6:.2f} uA "
+                     f"steered by its common-mode loop); {parts}")
+        lines.append(f"  {kind['name']} gain and unity-gain frequency in its window: " + ", ".join(
+            f"{name} {found['boosters'][key]['gain_db']:.1f} dB, {found['boosters'][key]['ugf'] / 1e6:.1f} MHz in "
+            f"{found['boosters'][key]['window'][0] / 1e6:.1f} to {found['boosters'][key]['window'][1] / 1e6:.1f} MHz"
+            for name, found in predictions.items()))
+    length, corner, height = design["vbnc"]
+    lines.append(f"vbnc: {e['vbnc_diode']['nf']} x {e['vbnc_diode']['w']:g}/{e['vbnc_diode']['l']:g} um "
+                 f"{e['vbnc_diode']['model']} over {e['vbnc_res']['model']} l = {length:g} um, which puts the folding "
+                 f"net on its budget where it sits lowest and {height * 1e3:.1f} mV over it at {corner}")
+    length, (corner, device, least) = design["vbpc"]
+    lines.append(f"vbpc: {e['vbpc_diode']['nf']} x {e['vbpc_diode']['w']:g}/{e['vbpc_diode']['l']:g} um "
+                 f"{e['vbpc_diode']['model']} under {e['vbpc_res']['model']} l = {length:g} um, least headroom "
+                 f"{least * 1e3:.0f} mV over VDSAT ({device} at {corner})")
+    edge = spec["edge"]
+    lines.append(f"gain at +/-{edge['vod']:g} V against {edge['gain_db']:g} dB and {edge['margin_db']:g} dB of margin: "
+                 + ", ".join(f"{name} {found['gain_edge_db']:.1f} dB" for name, found in predictions.items()))
+    return lines
 
 
 def _over(found, role):
@@ -100,9 +136,12 @@ def _over(found, role):
 
 
 def format_predictions(predictions):
-    header = f"  {'corner':<8} {'gain dB':>8} {'ugf MHz':>8} {'vn 100k':>8} {'vn 10':>8} {'idd uA':>8} {'swing':>7}"
-    lines = ["predicted figures (noise in nV/rtHz, swing in Vpp)", header]
+    header = (f"  {'corner':<8} {'gain dB':>8} {'edge dB':>8} {'ugf MHz':>8} {'vn 100k':>8} {'vn 10':>8} "
+              f"{'idd uA':>8} {'swing':>7} {'bn dB':>6} {'bn MHz':>7} {'bp dB':>6} {'bp MHz':>7}")
+    lines = ["predicted figures (noise in nV/rtHz, swing in Vpp, boosters' DC gain and unity-gain frequency)", header]
     for name, found in predictions.items():
-        lines.append(f"  {name:<8} {found['gain_db']:8.1f} {found['ugf_mhz']:8.2f} {found['vn_100k_nv']:8.2f} "
-                     f"{found['vn_10_nv']:8.1f} {found['idd_ua']:8.1f} {found['swing_vpp']:7.3f}")
+        lines.append(f"  {name:<8} {found['gain_db']:8.1f} {found['gain_edge_db']:8.1f} {found['ugf_mhz']:8.2f} "
+                     f"{found['vn_100k_nv']:8.2f} {found['vn_10_nv']:8.1f} {found['idd_ua']:8.1f} "
+                     f"{found['swing_vpp']:7.3f} {found['bn_gain_db']:6.1f} {found['bn_ugf_mhz']:7.1f} "
+                     f"{found['bp_gain_db']:6.1f} {found['bp_ugf_mhz']:7.1f}")
     return "\n".join(lines) + "\n"

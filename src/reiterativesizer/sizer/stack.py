@@ -1,4 +1,5 @@
 """Operating points of one side of the main amplifier"""
+from ..tables import TableError
 from .bias import resistance_of
 from .common import SizeError
 from .devices import gate_voltage, operating
@@ -17,6 +18,24 @@ def budget_levels(design, spec, tables_by_device, current, drop, width, vdd):
     return levels["fold"], levels["top"]
 
 
+def reference_levels(design, corner, tables_by_device, current, kit, declared=False):
+    """vbnc and vbpc where their diodes put them, in volts from vss. Each diode stands on a resistor whose drop is
+    the level of the sources under the cascodes that it biases, so that its gate follows their VGS."""
+    e = design["elements"]
+    nfet_diode, pfet_diode = e["vbnc_diode"], e["vbpc_diode"]
+    table = tables_by_device[nfet_diode["model"]]
+    lift = current["vbnc_src"] * resistance_of(design, "vbnc_res", kit, declared) if "vbnc_res" in e else 0.0
+    width = nfet_diode["w"] * nfet_diode["nf"]
+    vgs = gate_voltage(table, current["vbnc_src"], width, nfet_diode["l"], 0.6, min(lift, 0.6))
+    vgs = gate_voltage(table, current["vbnc_src"], width, nfet_diode["l"], min(max(vgs, 0.05), 1.5), min(lift, 0.6))
+    table = tables_by_device[pfet_diode["model"]]
+    drop = current["vbpc_sink"] * resistance_of(design, "vbpc_res", kit, declared) if "vbpc_res" in e else 0.0
+    width = pfet_diode["w"] * pfet_diode["nf"]
+    vsg = gate_voltage(table, current["vbpc_sink"], width, pfet_diode["l"], 0.6, min(drop, 0.6))
+    vsg = gate_voltage(table, current["vbpc_sink"], width, pfet_diode["l"], min(max(vsg, 0.05), 1.5), min(drop, 0.6))
+    return {"vbnc": lift + vgs, "vbpc": corner["vdd"] - drop - vsg}
+
+
 def drawn_levels(design, corner, tables_by_device, kit, current, width, vcm, declared):
     """Folding net and pfet cascode sources where the drawn booster references put them.
 
@@ -24,15 +43,34 @@ def drawn_levels(design, corner, tables_by_device, kit, current, width, vcm, dec
     """
     e = design["elements"]
     nfet = tables_by_device["nfet_01v8"]
-    vbnc = gate_voltage(nfet, current["vbnc_src"], e["vbnc_diode"]["w"] * e["vbnc_diode"]["nf"], e["vbnc_diode"]["l"],
-                        0.6, 0.0)
+    vbnc = reference_levels(design, corner, tables_by_device, current, kit, declared)["vbnc"]
     node = 0.25
     for _ in range(4):
         vgs = gate_voltage(nfet, current["cascode"], width["ncas"], e["ncas"]["l"], max(vcm - node, 0.05),
                            min(max(node, 0.0), 0.6))
         node = vbnc - vgs
-    upper = corner["vdd"] - current["qref_sink"] * resistance_of(design, "qref", kit, declared)
+    ohms = resistance_of(design, "qref", kit, declared)
+    upper = corner["vdd"] - current["qref_sink"] * ohms
+    for _ in range(3):
+        upper = corner["vdd"] - sink_current(design, tables_by_device, current, upper) * ohms
     return node, upper
+
+
+def sink_current(design, tables_by_device, current, vds):
+    """The vqref sink's current at its own drain voltage, which differs from its diode's by the unit's output
+    conductance: the diode's VDS is its VGS, the sink's is vqref."""
+    e = design["elements"]
+    diode, sink = e["ref_diode"], e["qref_sink"]
+    table = tables_by_device[diode["model"]]
+    amps = current["qref_sink"] / sink["nf"]
+    vgs = gate_voltage(table, amps, diode["w"], diode["l"], 0.6)
+    vgs = gate_voltage(table, amps, diode["w"], diode["l"], min(max(vgs, 0.05), 1.5))
+    try:
+        ratio = (table.at("id_per_um", diode["l"], vgs, min(max(vds, 0.05), 1.5))
+                 / table.at("id_per_um", diode["l"], vgs, min(max(vgs, 0.05), 1.5)))
+    except TableError as err:
+        raise SizeError(str(err)) from None
+    return current["qref_sink"] * ratio
 
 
 def stack(design, spec, corner, tables_by_device, kit, current, declared=False, levels="drawn"):

@@ -78,7 +78,7 @@ When a target cannot be met with any partner, the sizer names the binding equati
 error: with res_high_po_1p41, supply: the noise target of 7.80 nV/rtHz needs 160.1 uA in each input device at ss_hot, which puts the supply current at ss_hot declared at 1129 uA against 570 uA; with res_generic_nd, supply: the noise target of 7.80 nV/rtHz needs about 156 uA in each input device at tt, which puts the supply current at ss_hot declared at about 1251 uA against 570 uA
 ```
 
-`build/ota/predicted.csv` holds one row per corner with `gain_db`, `ugf_mhz` (the transfer-phase crossover that the stretch row `ugf` prints), `vn_100k_nv`, `vn_10_nv`, `idd_ua` and `swing_vpp`. `reiterativesizer compare` prints these beside `build/signoff/ota/spec/values.csv` of the last `make`, with the tolerances below, and marks each miss. It exits with 1 on a miss unless `signoff/pending` holds the row `sizer:compare` and its reason names the row and corner of every miss (for example `dc_gain at tt`) with the figures, so that a new miss still fails. A missing `values.csv`, or a figure missing from it, is an error that names `make`.
+`build/ota/predicted.csv` holds one row per corner with `gain_db`, `ugf_mhz` (the transfer-phase crossover that the stretch row `ugf` prints), `vn_100k_nv`, `vn_10_nv`, `idd_ua`, `swing_vpp` and `gain_edge_db` (the lower of the gains at +0.8 V and -0.8 V differential output). `reiterativesizer compare` prints these beside `build/signoff/ota/spec/values.csv` of the last `make`, with the tolerances below, and marks each miss. It exits with 1 on a miss unless `signoff/pending` holds the row `sizer:compare` and its reason names the row and corner of every miss (for example `dc_gain at tt`) with the figures, so that a new miss still fails. A missing `values.csv`, or a figure missing from it, is an error that names `make`.
 
 | predicted | sign-off row | tolerance |
 |---|---|---|
@@ -88,6 +88,17 @@ error: with res_high_po_1p41, supply: the noise target of 7.80 nV/rtHz needs 160
 | `vn_10_nv` | `flicker_10hz` | 20 % |
 | `idd_ua` | `supply_current` | printed only |
 | `swing_vpp` | `swing` | printed only |
+| `gain_edge_db` | `gain_edge` | 3 dB |
+
+Each row also carries predicted figures that no sign-off row holds yet. They must be finite numbers, and `reiterativesizer compare` reads them but does not compare them. The op command prints the two levels beside its own operating point (see Commands).
+
+| predicted | figure |
+|---|---|
+| `gain_pos_db`, `gain_neg_db` | gain of the main amplifier at +0.8 V and -0.8 V differential output |
+| `bn_gain_db`, `bn_ugf_mhz` | DC gain and unity-gain frequency of booster N |
+| `bp_gain_db`, `bp_ugf_mhz` | DC gain and unity-gain frequency of booster P |
+| `fold_net_v` | level of the folding nets fp and fn at zero differential output |
+| `pcas_source_v` | level of the pfet cascode sources qp and qn at zero differential output |
 
 ## The design file
 
@@ -162,13 +173,13 @@ Each gain booster is a folded cascode of its own. Booster N holds its output com
 | `reiterativesizer render [--design FILE] [--out DIR]` | renders the netlists from a design file |
 | `reiterativesizer tables [--out DIR] [--workers N]` | sweeps the device tables at every corner |
 | `reiterativesizer plots [--tables DIR] [--signoff DIR] [--out DIR]` | draws the table plots, and the loop-gain and swing plots from the benches' run folders |
-| `reiterativesizer op --corner NAME [--temp C] [--vdd V] [--vicm V]` | runs the operating point with the output held at 0 V, +0.8 V and -0.8 V differential, and prints VDS minus VDSAT of every stack device, the tail's VSD and current, and the capacitance of the folding net `fp` |
+| `reiterativesizer op --corner NAME [--temp C] [--vdd V] [--vicm V] [--predicted FILE]` | runs the operating point with the output held at 0 V, +0.8 V and -0.8 V differential, and prints VDS minus VDSAT of every stack device, the tail's VSD and current, the capacitance of the folding net `fp`, and the levels of `fp`, `fn`, `qp` and `qn` beside the sizer's prediction |
 | `reiterativesizer bench BENCH --corner NAME [--temp C] [--vdd V] [--declared-tc] [--netlist DIR] [--out DIR]` | runs `benches/BENCH.sp` at a corner or crossing as the sign-off does and prints every figure that the deck prints |
 | `reiterativesizer study-tc [--netlist DIR] [--signoff DIR]` | runs supply and noise with and without the declared temperature coefficient of res_xhigh_po and writes `build/study/resistor_tc.csv` |
-| `reiterativesizer noise --corner NAME [--netlist DIR] [--out DIR]` | runs the noise bench's network with ngspice's per-device noise and prints every device's share of the input-referred noise at 100 kHz and 10 Hz |
+| `reiterativesizer noise --corner NAME [--netlist DIR] [--out DIR] [--predicted FILE]` | runs the noise bench's network with ngspice's per-device noise and prints every device's share of the input-referred noise at 100 kHz and 10 Hz |
 | `reiterativesizer wiring [--netlist FILE] [--design FILE]` | prints the wiring resistance of the extracted input stage's supply feed, common source and well tie, and each one's drop at the tail's design current, see Layout |
 
-`make margins` runs it at the three corners of the specification. The capacitance of `fp` is the sum of the BSIM4 operating-point capacitances of the devices on it (drain cdd + capbd, source css + capbs, gate cgg). These leave out the gate overlap capacitance, so the figure reads about 15 % low: at tt it gives 1214 fF where AC runs of the same five devices at their bias gave 1429 fF. The op command flags every stack device with less than 50 mV of margin and a tail that carries less than 95 % of the current that its mirror sets. It exits with 1 when it flags anything, and writes its deck, log and report to `build/op/CORNER/`. The corners are read from `signoff/ota.limits.toml`, and `--temp` and `--vdd` move one corner to a crossing, for example:
+`make margins` runs it at the three corners of the specification. The capacitance of `fp` is the sum of the BSIM4 operating-point capacitances of the devices on it (drain cdd + capbd, source css + capbs, gate cgg). These leave out the gate overlap capacitance, so the figure reads about 15 % low: at tt it gives 1214 fF where AC runs of the same five devices at their bias gave 1429 fF. The op command flags every stack device with less than 50 mV of margin and a tail that carries less than 95 % of the current that its mirror sets. At zero differential output it prints the simulated levels of the folding nets `fp` and `fn` and the pfet cascode sources `qp` and `qn` beside `fold_net_v` and `pcas_source_v` of the corner's row in `build/ota/predicted.csv` (or `--predicted FILE`). It flags a level when the further net of its pair is more than 10 mV from the prediction in either direction. A missing or garbled prediction, or a log without the four node voltages, is an error, and the prediction is read before the run. When `--temp`, `--vdd` or `--vicm` moves the corner, the prediction does not apply, so the report says that the level table is skipped and gives the margins alone. It exits with 1 when it flags anything, and writes its deck, log and report to `build/op/CORNER/`. The corners are read from `signoff/ota.limits.toml`, and `--temp` and `--vdd` move one corner to a crossing, for example:
 
 ```
 reiterativesizer op --corner ss_hot --temp -40 --vdd 1.62
@@ -208,7 +219,7 @@ A device's drain noise is 4kT·γ·gm plus a flicker term. Here gm is the operat
 
 The hand formula leaves out the cascodes, the boosters, the kit's own head noise of a res_xhigh_po in the signal path, and every other device (the tail, the bias, the CMFB and the clamp diodes). The command prints their shares of the bench's noise power from the breakdown. In the runs of `tests/test_noise.py` on the hand-sized design these came to at most 2.5 % at 100 kHz: boosters 1.25 % to 2.17 %, heads 0.25 % to 0.31 %, and cascodes under 0.01 %.
 
-The command prints the hand total, the bench's figure, their ratio and the sizer's prediction at 100 kHz and 10 Hz, then the hand terms by role beside the bench's figures for the same devices, followed by the groups left out. The prediction is the corner's row of `build/ota/predicted.csv`. When that file is missing, the command says so and carries on, and it stops before its run when the file is garbled or holds no row or two rows for the corner. It writes `hand.csv`, with one row for each device and each resistor group and a last row `total`:
+The command prints the hand total, the bench's figure, their ratio and the sizer's prediction at 100 kHz and 10 Hz, then the hand terms by role beside the bench's figures for the same devices, followed by the groups left out. The prediction is the corner's row of `build/ota/predicted.csv` (or `--predicted FILE`). When that file is missing, the command says so and carries on, and it stops before its run when the file is garbled or holds no row or two rows for the corner. It writes `hand.csv`, with one row for each device and each resistor group and a last row `total`:
 
 | column | meaning |
 |---|---|
