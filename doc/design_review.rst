@@ -69,16 +69,18 @@ Findings of the first reading
      - high
      - At 80 dB the integrator loses (C2/C1)·V/A per step, so the distance
        from Eq. (2) is about 2.7 mV against a 0.78 mV limit.
-     - The boosters are folded cascodes of their own, which puts the centre
-       gain at 113.0 dB to 116.9 dB over the locked corners on the
-       schematic (``signoff run signoff/ota.toml``). The gain at the swing
-       edges is measured by the swing bench.
+     - The boosters are folded cascodes with cascoded loads, sized by the
+       tool so that the predicted gain at +0.8 V and -0.8 V holds 95 dB
+       plus 3 dB at every corner, which puts the centre gain at 133.0 dB to
+       137.9 dB over the locked corners on the schematic (``make`` on
+       commit 1a26bc3). The gain at the swing edges is measured by the
+       swing bench.
      - The swing bench prints the lower gain at +0.8 V and -0.8 V as
-       ``gain_edge_db``, held by the stretch row ``gain_edge`` to 95 dB. On
-       the schematic it reads 111.9, 83.8 and 111.1 dB at tt, ss_hot and
-       ff_cold (``signoff run signoff/ota.toml``), so ss_hot misses the
-       95 dB target at the edges, where both cascodes are in triode. The behavioural loop
-       test at 80 dB comes with step 7 and the count bench with step 6.
+       ``gain_edge_db``, held by the binding row ``gain_edge`` to 95 dB. On
+       the schematic it reads 128.1, 111.8 and 117.7 dB at tt, ss_hot and
+       ff_cold in the same run, where the hand-sized boosters left 86.4 dB
+       at ss_hot (``make`` on commit b2a8c4d). The behavioural loop test at 80 dB comes with step 7 and
+       the count bench with step 6.
    * - 5
      - Offset and charge injection were multiplied by 32
      - high

@@ -165,7 +165,7 @@ def main(argv=None):
     study_tc.add_argument("--signoff", default="build/signoff/ota", help="the sign-off's output folder")
     study_tc.set_defaults(func=_study_tc)
 
-    size = sub.add_parser("size", help="size the main amplifier and its bias from a specification file")
+    size = sub.add_parser("size", help="size the main amplifier, its boosters and its bias from a specification file")
     size.add_argument("spec", help="the specification file, for example spec/ota.toml")
     size.add_argument("--design", default="design/ota.toml", help="the design file to write")
     size.add_argument("--predicted", default="build/ota/predicted.csv", help="the predicted figures to write")

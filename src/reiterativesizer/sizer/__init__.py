@@ -1,6 +1,7 @@
-"""Equation sizer of the main amplifier"""
+"""Equation sizer of the amplifier and its boosters"""
 # One module for each step: common (constants, errors, targets), kit (passives), devices (lookups on the tables),
-# reference, bias (branches and currents), stack (operating points of one side), predict (figures of a design),
+# reference, bias (branches and currents), stack (operating points of one side), boosters (the boosters and the
+# references of their levels), predict (figures of a design),
 # foldcascode (widths from gm/ID and L), build (sizing), report (printed steps), files (design file and predictions).
 # The small-signal formulas live in reiterativesizer.smallsignal; two of them are named here as before.
 from ..smallsignal import cascode_resistance, degenerated_resistance

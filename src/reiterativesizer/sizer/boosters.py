@@ -5,8 +5,9 @@ from scipy.optimize import brentq
 
 from ..smallsignal import SmallSignalError, cascode_resistance, parallel
 from .bias import BOOSTERS, booster_currents, currents
-from .common import FINGER, READINGS, Infeasible, SizeError, label, worst
-from .devices import density_for, gate_voltage, operating, strength
+from .common import READINGS, Infeasible, SizeError, label, worst
+from .devices import gate_voltage, operating, strength
+from .foldcascode import _device, _fingers, role_devices
 from .kit import CAPACITOR, capacitance, side_for
 from .reference import reference_current
 from .stack import drawn_levels
@@ -41,14 +42,6 @@ def _op(table, current, element, vds, vsb=0.0):
 def _vgs(table, current, element, vds, vsb=0.0):
     vds, vsb = _clamp(vds, vsb)
     return gate_voltage(table, current, element["w"] * element["nf"], element["l"], vds, vsb)
-
-
-def _fingers(width):
-    return max(1, math.ceil(width / FINGER - 1e-9))
-
-
-def _device(model, nf, l):
-    return {"model": model, "w": FINGER, "l": l, "nf": int(nf), "kind": "device"}
 
 
 # Levels
@@ -195,14 +188,14 @@ def place(design, spec, typical, per_strength, units, key, tail):
     for role in kind["units"]:
         e[f"{prefix}_{role}"] = dict(units[kind["units"][role]], nf=number[role])
     amps = booster_currents(design, per_strength, key)
-    for role, current, gm_id, length, vds, vsb in (
-            ("in", amps["input"], "input_gm_id", "input_l", 0.4, 0.0),
-            ("cas", amps["cascode"], "cascode_gm_id", "cascode_l", 0.4, 0.2),
-            ("lcas", amps["cascode"], "load_cascode_gm_id", "load_cascode_l", 0.4, 0.2),
-            ("cm_in", amps["cm_tail"] / 2, "sense_gm_id", "sense_l", 0.6, 0.2),
-            ("cm_diode", amps["cm_tail"], "diode_gm_id", "diode_l", 0.6, 0.0)):
-        density = density_for(typical[kind["tables"][role]], own[gm_id], own[length], vds, vsb)
-        e[f"{prefix}_{role}"] = _device(kind["tables"][role], _fingers(current / density), own[length])
+    roles = {role: (kind["tables"][role], current, own[gm_id], own[length], vds, vsb, 1)
+             for role, current, gm_id, length, vds, vsb in (
+                 ("in", amps["input"], "input_gm_id", "input_l", 0.4, 0.0),
+                 ("cas", amps["cascode"], "cascode_gm_id", "cascode_l", 0.4, 0.2),
+                 ("lcas", amps["cascode"], "load_cascode_gm_id", "load_cascode_l", 0.4, 0.2),
+                 ("cm_in", amps["cm_tail"] / 2, "sense_gm_id", "sense_l", 0.6, 0.2),
+                 ("cm_diode", amps["cm_tail"], "diode_gm_id", "diode_l", 0.6, 0.0))}
+    e |= {f"{prefix}_{role}": device for role, device in role_devices(typical, roles).items()}
 
     # The steered devices copy the common-mode diode in the ratio of their currents, so the loop balances with its
     # sense pairs even

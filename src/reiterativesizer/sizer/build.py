@@ -10,7 +10,7 @@ from .bias import BOOSTERS, BRANCH_UNITS, NFET_DIODE_FINGERS, currents, unit_cur
 from .boosters import SIZED as BOOSTER_ROLES
 from .boosters import least_headroom, place, place_references, size_boosters, size_vbnc, size_vbpc
 from .common import READINGS, Infeasible, SizeError, label, targets, worst
-from .foldcascode import MAIN_TABLES, _device, _resistor, counts, densities, widths
+from .foldcascode import MAIN_TABLES, _device, _resistor, counts, widths
 from .kit import CAPACITOR, length_for, side_for
 from .predict import noise_bound
 from .reference import reference_current, reference_ohms, reference_pair
@@ -53,8 +53,7 @@ def build(spec, context, reference, rounded=True, partner=None, levels=True):
     nfet_unit = {"model": "nfet_01v8", "w": r["nfet_unit_w"], "l": r["nfet_unit_l"], "kind": "device"}
 
     # Widths from ID/W at each role's gm/ID and L, at the typical corner's budgeted bias
-    density = densities(spec, typical, vdd, vcm)
-    elements, unit = widths(spec, number, density, reference, pfet_unit, rounded)
+    elements, unit = widths(spec, number, typical, vdd, vcm, reference, pfet_unit, rounded)
 
     # Reference and bias branches, whose diodes are units of the sources that copy them
     elements |= {

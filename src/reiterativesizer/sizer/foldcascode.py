@@ -36,42 +36,52 @@ def counts(spec):
             "top": folding - inputs}
 
 
-def densities(spec, tables_by_device, vdd, vcm, roles=MAIN_TABLES, polarity="pfet"):
-    """ID/W of each role at its gm/ID and L, at the budgeted bias; polarity is the input pair's, and the voltages
-    are magnitudes from the rail of each device's source."""
-    # Folding net from the folding source's rail, and the output common mode from the same rail
-    node = 0.25
-    span = vcm if polarity == "pfet" else vdd - vcm
+def role_devices(tables_by_device, roles, rounded=True):
+    """Devices of a folded cascode of either input polarity at each role's gm/ID and L, in whole fingers of the
+    tables' width when rounded. roles maps a role to its model, current, gm/ID, L, the VDS and VSB at which its
+    density is read (magnitudes from the rail of its source) and the multiple of fingers it is drawn in."""
+    fingers = _fingers if rounded else (lambda width, multiple=1: width / FINGER)
     found = {}
-    for role, vds, vsb in (("input", 0.9, 0.0), ("fold", 0.2, 0.08), ("top", 0.2, 0.08), ("ncas", span - node, node),
-                           ("pcas", vdd - span - 0.3, 0.3)):
-        found[role] = density_for(tables_by_device[roles[role]], spec[role]["gm_id"], spec[role]["l"], vds, vsb)
+    for role, (model, current, gm_id, length, vds, vsb, multiple) in roles.items():
+        density = density_for(tables_by_device[model], gm_id, length, vds, vsb)
+        found[role] = _device(model, fingers(current / density, multiple), length)
     return found
 
 
-def widths(spec, number, density, reference, tail_unit, rounded=True, roles=MAIN_TABLES):
-    """The devices of the folded cascode from the densities at a reference current, in whole fingers when rounded,
-    and the fingers of one bias branch of the folding and top sources, which their bias diodes copy.
+def widths(spec, number, tables_by_device, vdd, vcm, reference, tail_unit, rounded=True, roles=MAIN_TABLES):
+    """The devices of the main amplifier, whose input pair is pfet, at a reference current, and the fingers of one
+    bias branch of the folding and top sources, which their bias diodes copy.
 
+    The densities are read at the budgeted bias: the folding net near 0.25 V, the output at vcm.
     tail_unit is the unit device that the tail is made of, in reference units."""
-    fingers = _fingers if rounded else (lambda width, multiple=1: width / FINGER)
     branch = BRANCH_UNITS * reference
     input_current = number["input"] * branch
     cascode_current = number["top"] * branch
-    fold_unit = fingers(branch / density["fold"])
-    top_unit = fingers(branch / density["top"])
+    node = 0.25
+
+    def role(name, current, vds, vsb, multiple=1):
+        return roles[name], current, spec[name]["gm_id"], spec[name]["l"], vds, vsb, multiple
+
+    found = role_devices(tables_by_device, {
+        "input": role("input", input_current, 0.9, 0.0, 8),
+        "fold": role("fold", branch, 0.2, 0.08),
+        "top": role("top", branch, 0.2, 0.08),
+        "ncas": role("ncas", cascode_current, vcm - node, node),
+        "pcas": role("pcas", cascode_current, vdd - vcm - 0.3, 0.3),
+    }, rounded)
+    fold_unit, top_unit = found["fold"]["nf"], found["top"]["nf"]
     elements = {
-        "input": _device(roles["input"], fingers(input_current / density["input"], 8), spec["input"]["l"]),
+        "input": found["input"],
         "tail": dict(tail_unit, nf=number["tail"]),
-        "top": _device(roles["top"], top_unit * number["top"], spec["top"]["l"]),
-        "pcas": _device(roles["pcas"], fingers(cascode_current / density["pcas"]), spec["pcas"]["l"]),
-        "ncas": _device(roles["ncas"], fingers(cascode_current / density["ncas"]), spec["ncas"]["l"]),
-        "fold": _device(roles["fold"], fold_unit * number["fold"], spec["fold"]["l"]),
-        "foldc": _device(roles["fold"], fold_unit * number["foldc"], spec["fold"]["l"]),
+        "top": dict(found["top"], nf=top_unit * number["top"]),
+        "pcas": found["pcas"],
+        "ncas": found["ncas"],
+        "fold": dict(found["fold"], nf=fold_unit * number["fold"]),
+        "foldc": dict(found["fold"], nf=fold_unit * number["foldc"]),
     }
     # Design currents at tt, which the margin report holds the tail against
-    for role, amps in (("input", input_current), ("tail", number["tail"] * reference), ("top", cascode_current),
+    for name, amps in (("input", input_current), ("tail", number["tail"] * reference), ("top", cascode_current),
                        ("pcas", cascode_current), ("ncas", cascode_current), ("fold", number["fold"] * branch),
                        ("foldc", number["foldc"] * branch)):
-        elements[role]["current_ua"] = round(amps * 1e6, 3)
+        elements[name]["current_ua"] = round(amps * 1e6, 3)
     return elements, {"fold": fold_unit, "top": top_unit}

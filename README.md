@@ -28,17 +28,19 @@ The specification file holds the designer's choices. The limits come from `signo
 | `clock` | `frequency_mhz`, `nonoverlap_ns` | the clock, whose phase bounds the settling window with the settling row |
 | `settling` | `linear_share`, `accuracy` | share of the settling window given to linear settling, and the error it must reach |
 | `conditions` | `vicm`, `vcm_ratio` | input common mode, and the output common mode as a fraction of VDD |
-| `booster` | `gain_n_db`, `gain_p_db` | gain of each booster, an input until the boosters are sized |
+| `edge` | `vod`, `gain_db`, `margin_db` | the differential output at which the gain at the swing edges is held (0.8 V), the gain it must keep there at every corner (95 dB), and the margin that the sizer adds to it |
+| `booster` | `ugf_over_hold`, `ugf_under_pole`, `steered_share`, `comp_min_um` | the boosters' bandwidth window (unity-gain frequency over a fraction of the hold-phase crossover and under a fraction of the pole of the node that the booster senses), the least share of a load unit that each booster's common-mode loop steers, and the side of the smallest booster output capacitor |
+| `booster_n`, `booster_p` | `input_gm_id`, `input_l`, `cascode_gm_id`, `cascode_l`, `load_cascode_gm_id`, `load_cascode_l`, `sense_gm_id`, `sense_l`, `diode_gm_id`, `diode_l` | gm/ID at tt and L of each booster role: the input pair, the cascode on the folding side, the cascode of the loads, the common-mode sense pairs and the common-mode diode |
 | `reference` | `ratio`, `unit_fingers`, `l`, `pfet_unit_w`, `pfet_unit_l`, `nfet_unit_w`, `nfet_unit_l` | the constant-gm reference (wide over unit device, fingers and L of the unit device) and the pfet and nfet mirror units that every bias current is copied from |
 | `reference` | `xhigh`, `partners`, `partner_w` | the reference resistor: the res_xhigh_po model, the partner models in series with it that the sizer tries (res_high_po_W or res_generic_nd), and the width of a partner whose kit cell takes any width |
 | `degeneration` | `model` | the resistor of the folding and top sources and of their bias diodes, a res_high_po_W or res_xhigh_po_W |
 | `input`, `fold`, `top`, `ncas`, `pcas` | `gm_id`, `l`, and `stack_margin_mv` for the stack devices | gm/ID at tt and L of each role, and the margin over VDSAT that the headroom budget gives each stack device at the swing edge |
 | `tail` | `units` | tail current in reference units, a multiple of 4 |
-| `fold` | `margin_over_tail`, `cmc_units` | folding current over the tail current, and the share of it that `cmc` steers, in bias branches |
+| `fold` | `margin_over_tail`, `cmc_units`, `level_margin_mv` | folding current over the tail current, the share of it that `cmc` steers, in bias branches, and how far over its saturation voltage `vbnc` holds the folding source |
 | `compensation` | `fold_pole_ratio` | folding pole over the hold-phase crossover |
-| `fixed.device.NAME`, `fixed.resistor.NAME`, `fixed.capacitor.NAME` | as in the design file | the devices that the sizer copies unchanged: start-up, booster references, boosters and CMFB |
+| `fixed.device.NAME`, `fixed.resistor.NAME`, `fixed.capacitor.NAME` | as in the design file | the devices that the sizer copies unchanged: start-up and CMFB |
 
-The margins are `noise = 0.08` and `supply_current = 0.05`, which make targets of 11.04 nV/√Hz and 570 µA. The sizer holds both targets at every corner in both readings of the resistors' temperature coefficient, as ngspice simulates the kit and with the coefficient that the cards declare (see Resistors). Once the declared reading joined, the 0.10 margin that the noise had before left no design under 570 µA: the noise binds at ss_hot as simulated and the supply at ss_hot declared, where the reference carries 4 % more current. The noise margin of 0.08 still covers the sizer's noise prediction, which came out 1.4 to 2.5 % under the noise bench at the three corners in the `.ci/run` of commit d8195af on a clean clone. The supply margin stays at 0.05, so that the printed budget shows the boosters, which are sized next, how much current they may take.
+The margins are `noise = 0.08` and `supply_current = 0.05`, which make targets of 11.04 nV/√Hz and 570 µA. The sizer holds both targets at every corner in both readings of the resistors' temperature coefficient, as ngspice simulates the kit and with the coefficient that the cards declare (see Resistors). Once the declared reading joined, the 0.10 margin that the noise had before left no design under 570 µA: the noise binds at ss_hot as simulated and the supply at ss_hot declared, where the reference carries 4 % more current. The noise margin of 0.08 still covers the sizer's noise prediction, which came out 1.4 to 2.5 % under the noise bench at the three corners in the `.ci/run` of commit d8195af on a clean clone. The supply margin stays at 0.05. With the boosters sized, the design draws 553.0 µA at ss_hot declared (predicted), so the supply target leaves 17 µA to spare.
 
 An unknown, missing or out-of-range key, a tail that is not a multiple of 4 reference units and another kit are errors that name the key. The file `design/ota_hand.toml` is the hand-sized design that the specification started from. It is kept as a reference, and the tests of the layout generator and of the margin report read it.
 
@@ -48,28 +50,35 @@ The sizer works in bias branches of two reference units (15 µA at 7.5 µA of re
 |---|---|
 | widths | ID/W at each role's gm/ID and L at tt, in fingers of 5 µm, the tables' own finger width. The input pair is rounded up to a multiple of 8 fingers for the layout |
 | degeneration | each source's resistor drop is the headroom that the swing target leaves, after the saturation voltages and stack margins of the source and its cascode, read at each corner's own bias in both readings. The resistor is the shortest that any corner and reading asks for |
-| vqref | the res_high_po_0p35 resistor that sets booster P's input level leaves the top source its saturation voltage plus margin at every corner and reading |
+| vqref | the res_high_po_0p35 resistor that sets booster P's input level leaves the top source its saturation voltage plus margin at every corner and reading. Its sink's current is read at the sink's own drain voltage, which is vqref, rather than at its diode's |
+| vbnc | a copy of the nfet cascode at its current density over a res_high_po_0p35 resistor, so that vbnc is the folding net's level plus the cascode's VGS. The resistor puts the folding net `fold.level_margin_mv` over the folding source's VDSAT where it sits lowest over the corners and readings |
+| boosters | each booster is sized by the same folded-cascode code: the input pair and both cascodes at their gm/ID and L, the current sources as unit copies of vbp and vbn, one load unit, and folding units that leave the common-mode loop `steered_share` of a load unit. The common-mode tails are chosen so that the steered current stands to them in a ratio of small whole numbers, which the steered devices and the common-mode diode copy exactly. The tail takes the fewest units whose unity-gain frequency, gm_in/(2π·C) with C the gate of the cascode it drives, its own capacitor and its cascodes' drains, clears `ugf_over_hold` of the hold-phase crossover at every corner. The output capacitor then grows until the unity-gain frequency sits under the geometric centre of the window, whose upper edge is `ugf_under_pole` of the pole of the sensed node |
+| vbpc | a copy of the boosters' pfet cascodes under a res_high_po_0p35 resistor. The resistor length gives the devices that vbpc stacks (booster P's folding side and cascodes, booster N's loads and load cascodes) the greatest least headroom over the corners and readings |
 | reference | the reference current that the noise needs is rounded up to 0.1 µA. The resistor of the constant-gm reference balances the unit device's VGS against the wide device's VGS plus I·R on the tables, trimmed with the reference's own drain voltages. It is a pair: res_xhigh_po units in parallel, each at least one square long, in series with a partner, in the share that makes the pair's declared resistance equal at the coldest and the hottest corner (-40 and 125 °C). The share comes from the two model cards, read from the kit, with the res_xhigh_po coefficient at the typical sheet resistance. The reference current at each corner follows from the same balance with the corner's pair, in both readings |
 | partner | the sizer sizes a whole design with each model of `reference.partners` and keeps the one that draws the least supply current at its worst corner and reading. It prints the candidates side by side |
 | noise | the input-referred density is 2·(S_in + S_fold + S_foldc + S_top)/gm1², with each device's thermal and flicker density from the tables at its bias, a degenerated source passing its own noise by 1/(1 + G·Rs)² and its resistor's 4kT/Rs by (G·Rs/(1 + G·Rs))², G = gm + gmb + gds. The reference current is solved so that the sum of every term at the corner and reading where that term is largest meets the target |
 | output capacitor | the square MIM capacitor that puts the hold-phase crossover, β·gm1/(2π·C), at the folding pole over `fold_pole_ratio` at every corner |
-| gain | gm1 times the two boosted cascode resistances in parallel, each ro + rs + (gm + gmb)·ro·rs·(1 + A), over the degenerated sources and, below, the input device |
+| booster gain | gm_in times the booster's two cascoded sides in parallel, each ro + rs + (gm + gmb)·ro·rs, at the booster's own bias on the tables |
+| gain | the two outputs solved as one linear network: each cascode with its gm, gmb and gds, its source on the degenerated sources (and the input device) or the top source, each booster driving its two cascode gates apart by its DC gain times the difference of the nodes it senses, booster N holding its outputs' common mode, booster P's common-mode loop holding the pfet cascode sources' common mode, the CMFB holding the outputs' common mode with a current into both folding nets, and the drain junction conductance of both cascodes on each output. With the two sides alike this is gm1 times the two boosted cascode resistances in parallel |
+| edge gain | the same network with each cascode at its own output's level, vcm ± `edge.vod`/2. By symmetry the gains at +vod and -vod are equal. The sizer refuses a design whose edge gain falls under `edge.gain_db` plus `edge.margin_db` at a corner |
 | crossover | β·gm1/(2π·C) in the transfer phase, with β = C1/(C1 + C2 + Cgg of the input device) and C the load, the output capacitor, the cascodes' drains, the CMFB's sense and switched capacitors and C1 in series with C2 + Cgg |
 | swing | 4 times the lesser distance from the output common mode to either stack's edge, with every stack device at VDSAT |
 | supply | the reference current times the mirror ratios of every branch from vdd, and the start-up load |
-| budget | at every corner and reading, the supply current, the part of it that the boosters and their references draw as now drawn, and the current left for the boosters: the supply target less every other branch |
+| budget | at every corner and reading, the supply current, the part of it that the boosters and their references draw, and the current left for the boosters: the supply target less every other branch |
 
 Supply, noise and the stack levels are held in both readings. Gain, crossover and swing are held as simulated, which is how the sign-off's benches read them.
 
-In the predictions, the folding net and the pfet cascode sources sit where the drawn booster references put them (`vbnc` less the nfet cascode's VGS, and `vqref`). The pfet cascode is pfet_01v8_lvt and comes from its own table.
+In the predictions, the folding net and the pfet cascode sources sit where the drawn booster references put them (`vbnc` less the nfet cascode's VGS, and `vqref`). The pfet cascode is pfet_01v8_lvt and comes from its own table. The levels that the gain equation takes came within 10 mV of the operating point at every corner (`reiterativesizer op` after `make` on commit 1a26bc3: the folding net 4.5, 7.8 and 2.8 mV under the prediction at tt, ss_hot and ff_cold, the pfet cascode sources 6.2, 4.3 and 9.2 mV under it).
 
-The size step prints its targets, the candidates for the reference's partner side by side, one line per step with the figure it fixed, the current budget at each corner in both readings, the levels of the stacks, and the table of predicted figures. For example, for the design of commit d8195af:
+The size step prints its targets, the candidates for the reference's partner side by side, one line per step with the figure it fixed, the current budget at each corner in both readings, the levels of the stacks, each booster with its gain and window at every corner, its references, the edge gain, and the table of predicted figures. For example, for the design of commit 1a26bc3:
 
 ```
-reference with res_generic_nd refused: supply: the noise target of 11.04 nV/rtHz needs 84.1 uA in each input device at ss_hot, which puts the supply current at ss_hot declared at 623 uA against 570 uA
+reference with res_generic_nd refused: supply: the noise target of 11.04 nV/rtHz needs 84.1 uA in each input device at ss_hot, which puts the supply current at ss_hot declared at 605 uA against 570 uA
 input pair: gm/ID 16.0, L 1 um, 88 fingers of 5 um, 75.0 uA at tt
-reference: 7.50 uA at tt, ratio 4, 2 x res_xhigh_po_5p73 l = 6.49 um (18.2 % of the pair) in series with res_high_po_1p41 l = 21.47 um, 6383 ohm at tt
-  ss_hot declared    reference   8.41 uA, supply  569.8 uA, of which boosters 115.0 uA; left for the boosters  115.1 uA
+  ss_hot declared    reference   8.41 uA, supply  553.0 uA, of which boosters  98.1 uA; left for the boosters  115.1 uA
+booster N: tail 1 units, 3.75 uA in each input and 11.24 uA in each cascode at tt (3.75 uA steered by its common-mode loop); in 3 x 5/0.5 (gm/ID 16.5), cas 8 x 5/0.5 (gm/ID 22.2), lcas 6 x 5/1 (gm/ID 14.2)
+vbnc: 2 x 5/0.5 um nfet_01v8 over res_high_po_0p35 l = 40.99 um, which puts the folding net on its budget where it sits lowest and 40.7 mV over it at ss_hot declared
+gain at +/-0.8 V against 95 dB and 3 dB of margin: tt 133.8 dB, ss_hot 108.2 dB, ff_cold 136.4 dB
 ```
 
 When a target cannot be met with any partner, the sizer names the binding equation and its figures for each, writes nothing and exits with 1. With `margin.noise = 0.35`, for example, it prints:
@@ -124,7 +133,9 @@ The design currents at tt, from `design/ota.toml`, are:
 | tail current | 150 µA, 20 fingers of the reference's pfet unit |
 | folding source current | 165 µA per side, 150 µA from `vbnf` and 15 µA from `cmc` |
 | top source current | 90 µA per side |
-| degeneration drop | 83 mV (folding) and 101 mV (top) at 27 °C, rising with T because I·R of a constant-gm reference is proportional to T and res_high_po rises by 0.05 % per kelvin |
+| degeneration drop | 84 mV (folding) and 102 mV (top) at 27 °C, rising with T because I·R of a constant-gm reference is proportional to T and res_high_po rises by 0.05 % per kelvin |
+| booster N | 3.75 µA in each input, 11.24 µA in each cascode |
+| booster P | 5.0 µA in each input, 5.0 µA in each cascode |
 
 The input common mode is 0.15 V rather than 0.3 V, because at ss, -40 °C and 1.62 V a 0.3 V input common mode leaves the tail only 0.145 V (`reiterativesizer op --corner ss_hot --temp -40 --vdd 1.62 --vicm 0.3`, see `doc/design_review.rst`).
 
@@ -147,14 +158,16 @@ The sizer prints the first two lines itself; a refused candidate's figures are t
 
 The n-diffusion partner has the larger coefficient, so it needs twice the share of res_xhigh_po, and the readings of the reference current at ss_hot spread twice as far. The degeneration moved from res_xhigh_po_5p73 to res_high_po_1p41 for the noise row: with res_xhigh_po the declared coefficient lowers the degeneration's body at ss_hot to 0.77 of its simulated value and raises the resistors' noise there, so the same noise target needs 600 µA instead of 569.8 µA. res_high_po's coefficient and noise are simulated, so the noise bench reads them as they are, and no noise companion or clamp diode is needed for it. The vqref resistor of booster P is res_high_po_0p35 for the same reason: as res_xhigh_po its declared drop at ss_hot was 20 % under the simulated one, and the length that served both readings left the pfet cascodes too little headroom at the swing's upper edge: the swing row read 1.584 Vpp at ss_hot against 1.6 Vpp, and `gain_edge` 77.06 dB, in a `make` run of that design, which was not committed.
 
-`reiterativesizer study-tc` after `make` on the design of commit d8195af (supply in µA, noise in nV/√Hz at 100 kHz; the current left for the boosters is the sizer's prediction, 570 µA less every branch but the boosters and their references):
+`reiterativesizer study-tc` after `make` on the design of commit 1a26bc3 (supply in µA, noise in nV/√Hz at 100 kHz; the current left for the boosters is the sizer's prediction, 570 µA less every branch but the boosters and their references):
 
 | corner | reference, simulated / declared | supply, simulated / declared | noise, simulated / declared | left for the boosters, simulated / declared |
 |---|---|---|---|---|
-| tt | 7.50 / 7.50 µA | 502.0 / 502.4 | 9.284 / 9.279 | 164.2 / 163.9 µA |
-| ss_hot | 8.06 / 8.41 µA | 539.2 / 562.3 | 11.181 / 10.925 | 133.8 / 115.1 µA |
-| ff_cold | 7.55 / 7.32 µA | 508.3 / 493.2 | 7.391 / 7.512 | 160.7 / 172.9 µA |
-| ff_low_hot (crossing) | | 757.0 / 784.4 | 9.943 / 9.759 | |
+| tt | 7.50 / 7.50 µA | 486.9 / 487.3 | 9.308 / 9.303 | 164.2 / 163.9 µA |
+| ss_hot | 8.06 / 8.41 µA | 523.0 / 545.3 | 11.194 / 10.931 | 133.8 / 115.1 µA |
+| ff_cold | 7.55 / 7.32 µA | 493.1 / 478.4 | 7.418 / 7.545 | 160.7 / 172.9 µA |
+| ff_low_hot (crossing) | | 734.3 / 760.9 | 9.933 / 9.748 | |
+
+The boosters and their references draw 87.5, 94.1 and 88.1 µA at tt, ss_hot and ff_cold as simulated and 98.1 µA at ss_hot declared (predicted), inside the current left for them at every corner and reading.
 
 The reference currents are the sizer's. Supply and noise hold their limits at the three corners in both readings. The crossing ff, low R and C, 125 °C and 1.98 V stays over 600 µA, because a flat resistor leaves the constant-gm current proportional to absolute temperature. It belongs to the crossing study, which is still open.
 
@@ -162,7 +175,21 @@ The layout step will need a poly resistor template for res_high_po, drawn like t
 
 ### Boosters
 
-Each gain booster is a folded cascode of its own. Booster N holds its output common mode at `vbnc`, which sets the folding nets. Booster P holds its own inputs, the sources of the pfet cascodes, at `vqref`, a fixed drop below `vdd`, because its outputs sit too low for a differential pair to sense them at 1.62 V. A MIM capacitor on each booster output keeps the crossover of the booster's common-mode loop below the pole of its sense diode.
+Each gain booster is a folded cascode with cascoded loads, sized by the same code as the main amplifier with its own targets. Booster N has a pfet input on the folding nets, nfet cascodes at `vbnc` and pfet load cascodes at `vbpc`. It holds its output common mode at `vbnc`, which sets the nfet cascodes' gates and so the folding nets. Booster P has an nfet input on the pfet cascode sources, pfet cascodes at `vbpc` and nfet load cascodes at `vbnc`. It holds its own inputs at `vqref`, a fixed drop below `vdd`, because its outputs sit too low for a differential pair to sense them at 1.62 V. Each common-mode loop senses through two differential pairs whose halves both work into a diode, so that both halves see the same drain voltage, and steers part of the load (booster N) or of the folding current (booster P) through a copy of its diode in an exact ratio. A MIM capacitor on each booster output keeps the crossover of the booster's common-mode loop below the pole of its diode, and the sizer grows it where the unity-gain frequency would sit too high in the window.
+
+`vbnc` is a copy of the nfet cascode at its current density over a res_high_po_0p35 resistor, and `vbpc` a copy of the boosters' pfet cascodes under another. Each resistor's drop follows the degeneration's, because both come from the same reference and resistor family. The folding net is held 100 mV over the folding source's VDSAT (`fold.level_margin_mv`), 50 mV more than the swing budget gives it. At the budget alone the folding source sat so close to triode that its drain capacitance rose to 3.4 pF at tt, and the phase margin fell to 56.8° at ff_cold, in a `make` run of a design that was not committed.
+
+The predicted figures of the design of commit 1a26bc3, beside the sign-off's in the same `make` run (boosters as predicted, the bench of the boosters comes next):
+
+| corner | booster N gain, unity-gain frequency, window | booster P gain, unity-gain frequency, window | DC gain, predicted / simulated | gain at ±0.8 V, predicted / simulated |
+|---|---|---|---|---|
+| tt | 72.5 dB, 34.3 MHz, 12.2 to 121.8 MHz | 79.4 dB, 21.8 MHz, 12.2 to 199.0 MHz | 135.1 / 135.9 dB | 133.8 / 128.1 dB |
+| ss_hot | 64.2 dB, 28.2 MHz, 10.2 to 133.3 MHz | 76.0 dB, 16.9 MHz, 10.2 to 205.2 MHz | 131.6 / 133.0 dB | 108.2 / 111.8 dB |
+| ff_cold | 73.7 dB, 44.6 MHz, 15.8 to 126.0 MHz | 80.4 dB, 27.7 MHz, 15.8 to 203.3 MHz | 136.9 / 137.9 dB | 136.4 / 117.7 dB |
+
+The DC gain lies within 1.5 dB of the openloop bench at every corner. The gain at ±0.8 V misses by +5.7, -3.6 and +18.8 dB, which `signoff/pending` lists under `sizer:compare`. At +0.8 V at ff_cold a current into one output sees an impedance 12 times lower in ngspice than in the sizer's network with the simulated device figures and booster gains, and booster P's outputs then move together three times as far as apart. The network treats each booster as a pure differential gain, so it leaves out the boosters' common-mode paths and the unequal bias of their halves at the swing edges. The simulated edge gain is 111.8 dB or more at every corner, against the 95 dB of `gain_edge`.
+
+The window's lower edge is half the hold-phase crossover and its upper edge half the pole of the sensed node. Runs of the loop bench at ff_cold on variants of the design showed that the place of the boosters' unity-gain frequencies in this window moves the phase margin by less than 1°, while the main loop's crossover moves it far more: with `compensation.fold_pole_ratio` at 6 the margin was 62.3° with the window's lower edge at half the crossover and 61.9° with it at the crossover, and at 8 it was 72.7°. Those variants were not committed.
 
 ## Commands
 
@@ -261,7 +288,7 @@ The loop and cmloop benches place the OTA in the integrator network of the paper
 
 The swing bench steps the servo's target outwards from zero in 20 mV steps on each side and takes the gain by AC at 1 Hz at each step, until the gain is under 80 dB and the step is past 0.8 V. It writes every step into `swing.dat`. Each edge of the reported span is interpolated in dB between the last step that holds 80 dB and the first that does not. A step whose operating point misses its target by more than 1 mV ends that side at the step before it. The bench sets `vntol` to 1 nV, because the servo holds the input to microvolts and the default tolerance would leave the gain up to 0.1 dB off.
 
-The stretch row `ugf` prints the transfer-phase crossover of the loop bench, which is the unity-gain frequency that the sizer predicts. The stretch row `gain_edge` prints `gain_edge_db` against the 95 dB that the count row needs over the whole swing.
+The stretch row `ugf` prints the transfer-phase crossover of the loop bench, which is the unity-gain frequency that the sizer predicts. The row `gain_edge` holds `gain_edge_db` at 95 dB or more, the gain that the count row needs over the whole swing. It is binding, so that the fault entries of a damaged booster can catch a loss of a few dB there, which the centre gain of about 130 dB would never show.
 
 `make plots` also draws the loop gains of both phases and the swing curve at every corner into `build/plots/`, from the data that the last `signoff run` or `signoff sim` left in `build/signoff/ota/spec/`. A missing data file stops it with the command that makes it.
 
@@ -287,7 +314,7 @@ Note that the benches take `ota_resnoise.spice` and `ota_clamps*.spice` from `ne
 | axis | values |
 |---|---|
 | L | 31 values from 0.15 µm to 8 µm: the edges of the kit's model bins (0.15, 0.18, 0.25, 0.5, 1, 2, 4 and 8 µm) and geometric steps of at most 1.15 inside each bin. pfet_01v8_lvt has no bin under 0.35 µm and a bin edge at 1.5 µm, so its 23 values run from 0.35 µm with 1.5 µm in place of 1.52 µm |
-| VDS | 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2 and 1.5 V |
+| VDS | 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2 and 1.5 V |
 | VSB | 0, 0.2, 0.4 and 0.6 V |
 | VGS | 0 V to the corner's supply in 10 mV steps |
 | VGS of the noise runs | 0.1 V to the supply in 50 mV steps |
@@ -297,6 +324,7 @@ The pfet axes are magnitudes (VSG, VSD and VBS). Every extensive quantity is sto
 | column | meaning |
 |---|---|
 | `id_per_um`, `gm_per_um`, `gds_per_um`, `gmb_per_um` | drain current and conductances |
+| `gbd_per_um` | the drain junction's conductance, which loads a boosted output at the 10 GΩ level that the cascodes reach |
 | `cgg_per_um`, `cgs_per_um`, `cgd_per_um`, `cdd_per_um` | BSIM4 intrinsic capacitances, as magnitudes; fT = gm/(2π·cgg) |
 | `vth`, `vdsat` | threshold and saturation voltage |
 | `sid_thermal_per_um` | drain noise current density in A²/Hz of all generators but flicker |
