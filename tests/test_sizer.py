@@ -149,24 +149,33 @@ def test_the_crossover_follows_the_feedback_factor_and_load_by_hand(spec):
     assert found["fold_pole"] == pytest.approx(1e-3 / (2 * math.pi * 7e-13), rel=1e-9)
 
 
-def test_the_gain_is_the_input_gm_into_both_boosted_cascodes_by_hand(spec):
-    flat = {"gm": 1e-3, "gmb": 0.0, "gds": 1e-5}
+def test_the_gain_is_the_input_gm_into_both_boosted_cascodes_by_hand():
+    flat = {"gm": 1e-3, "gmb": 0.0, "gds": 1e-5, "gbd": 0.0}
     devices = {role: dict(flat) for role in ("input", "fold", "foldc", "top", "ncas", "pcas")}
     devices["ohms"] = {"fold_res": 500.0, "foldc_res": 500.0, "top_res": 500.0}
-    boost_n, boost_p = (10 ** (spec["booster"][key] / 20) for key in ("gain_n_db", "gain_p_db"))
-    # Each source over 500 ohm gives (1 + 0.5) / 10 uS + 500 = 150.5 kohm, and the input pair 100 kohm
+    for cascode in ("ncas", "pcas"):
+        devices[cascode]["gbd"] = 1e-12
+    boost_n, boost_p = 10 ** (50 / 20), 10 ** (51 / 20)
+    boosters = {"n": {"gain": boost_n}, "p": {"gain": boost_p}}
+    # Each source over 500 ohm gives (1 + 0.5) / 10 uS + 500 = 150.5 kohm, and the input pair 100 kohm; the two drain
+    # junctions of 1 pS load the output beside both cascodes
     below = 1 / (1e-5 + 2 / 150500)
     down = 1e5 + below + 1e-3 * 1e5 * below * (1 + boost_n)
     up = 1e5 + 150500 + 1e-3 * 1e5 * 150500 * (1 + boost_p)
-    hand = 20 * math.log10(1e-3 * down * up / (down + up))
-    found = sizer.gain(devices, spec)
+
+    # Part of the input's current flows into the sources under the folding net, against the boosted cascode's entry
+    # conductance gm (1 + A) + gds
+    entry = 1e-3 * (1 + boost_n) + 1e-5
+    share = entry * below / (1 + entry * below)
+    hand = 20 * math.log10(1e-3 * share / (1 / down + 1 / up + 2e-12))
+    found = sizer.gain(devices, boosters)
     print(f"gain {found:.2f} dB, by hand {hand:.2f} dB")
-    assert found == pytest.approx(hand, rel=1e-12)
+    assert found == pytest.approx(hand, rel=1e-9)
 
     # A conductance under zero has no parallel value, which the sizer reports as its own error
     devices["input"]["gds"] = -1e-5
     with pytest.raises(sizer.SizeError, match="no parallel value"):
-        sizer.gain(devices, spec)
+        sizer.gain(devices, boosters)
 
 
 def test_the_swing_is_set_by_the_nearer_stack():
@@ -239,8 +248,11 @@ def test_the_noise_bound_takes_each_term_at_its_own_worst_corner(order):
 @pytest.mark.parametrize("order", [("tt", "ss_hot"), ("ss_hot", "tt")])
 def test_a_supply_over_its_target_is_refused_at_its_worst_corner(order, spec):
     goal = {"idd_ua": 570.0, "noise_nv": 10.8, "gain_db": 90.0, "ugf_mhz": 11.0, "swing_vpp": 1.648}
-    found = {"idd_ua": 560.0, "gain_db": 100.0, "ugf_mhz": 20.0, "swing_vpp": 2.0,
-             "currents": {"input": 75e-6}, "devices": {role: {"vds": 0.3, "vdsat": 0.1} for role in ("fold", "top")}}
+    headroom = {role: 0.1 for role in ("in", "tail", "fold", "cas", "lcas", "load", "cm_load")}
+    found = {"idd_ua": 560.0, "gain_db": 100.0, "gain_edge_db": 100.0, "bn_gain_db": 50.0, "bp_gain_db": 50.0,
+             "ugf_mhz": 20.0, "swing_vpp": 2.0, "currents": {"input": 75e-6},
+             "boosters": {key: {"headroom": headroom, "window": (10e6, 100e6, 30e6)} for key in ("n", "p")},
+             "devices": {role: {"vds": 0.3, "vdsat": 0.1} for role in ("fold", "top")}}
     predictions = {order[0]: dict(found), order[1]: dict(found, idd_ua=571.0)}
     with pytest.raises(sizer.Infeasible, match=rf"supply current at {order[1]} at 571 uA against 570 uA") as err:
         sizer.check({}, spec, None, predictions, goal, {"input pair": order[0]})

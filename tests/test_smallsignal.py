@@ -42,10 +42,10 @@ def test_the_output_resistance_of_a_degenerated_source_by_hand():
 
 
 def test_the_resistance_into_a_boosted_cascode_by_hand():
-    # ro = 100 kohm over 20 kohm, (gm + gmb)·ro = 120, times a booster of 100 (40 dB) plus one
+    # ro = 100 kohm over 20 kohm: gm·ro = 100 boosted by a booster of 100 (40 dB) plus one, gmb·ro = 20 not
     cascode = {"gm": 1e-3, "gmb": 2e-4, "gds": 1e-5}
     found = cascode_resistance(cascode, 2e4, 100)
-    hand = 1e5 + 2e4 + 120 * 2e4 * 101
+    hand = 1e5 + 2e4 + (100 * 101 + 20) * 2e4
     print(f"boosted cascode {found / 1e6:.2f} Mohm, by hand {hand / 1e6:.2f} Mohm")
     assert found == pytest.approx(hand)
     # Without a booster it is the plain cascode, and over no resistance just ro

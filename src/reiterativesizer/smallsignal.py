@@ -27,6 +27,7 @@ def degenerated_resistance(device, ohms):
 
 
 def cascode_resistance(cascode, below, booster_gain):
-    """Resistance looking into a boosted cascode over a source resistance."""
+    """Resistance looking into a boosted cascode over a source resistance. The booster drives the gate only, so
+    the body's share is not boosted."""
     ro = 1 / cascode["gds"]
-    return ro + below + (cascode["gm"] + cascode["gmb"]) * ro * below * (1 + booster_gain)
+    return ro + below + (cascode["gm"] * (1 + booster_gain) + cascode["gmb"]) * ro * below

@@ -22,6 +22,8 @@ REFERENCE_RESISTOR = "res_high_po_0p35"
 # Bounds of the tables' bias grid
 VDS_LOW, VDS_HIGH = 0.05, 1.5
 VSB_HIGH = 0.6
+# VDS of the common-mode sense pairs, whose gates load the nodes they sense
+SENSE_VDS = 0.45
 # Largest tail, in units, that the search tries, and the lengths that the vbpc resistor is tried at
 TAIL_UNITS_MAX = 24
 # Folding counts and common-mode tails that the search for an exact steering ratio tries, the most fingers of
@@ -47,11 +49,10 @@ def _vgs(table, current, element, vds, vsb=0.0):
 # Levels
 
 
-def cascode_gate_level(key, main, tables_by_device, corner):
+def cascode_gate_level(key, main):
     """Where a booster's output must sit so that the main cascode it drives holds its sensed node, from vss."""
     if key == "n":
-        ncas = main["ncas"]
-        return main["node"] + ncas["vgs"]
+        return main["node"] + main["ncas"]["vgs"]
     return main["upper"] - main["pcas"]["vgs"]
 
 
@@ -78,7 +79,7 @@ def predict_booster(key, design, corner, tables_by_device, kit, current, main, l
     sensed = _from_rail(key, main["node"] if key == "n" else main["upper"], vdd)
     cascode_gate = _from_rail(key, levels[kind["cascode_gate"]], vdd)
     load_gate = _from_rail(key, levels[kind["load_cascode_gate"]], vdd, rail="input")
-    output = _from_rail(key, cascode_gate_level(key, main, tables_by_device, corner), vdd)
+    output = _from_rail(key, cascode_gate_level(key, main), vdd)
 
     # Folding net under the booster's own cascode
     net = cascode_gate - 0.5
@@ -118,21 +119,33 @@ def predict_booster(key, design, corner, tables_by_device, kit, current, main, l
         raise SizeError(f"{kind['name']} at {corner['name']}: {err}") from None
     gain = devices["in"]["gm"] * resistance
 
-    # Its load: the gate of the main cascode it drives, its own capacitor and its output drains
+    # Common-mode sense pairs: on booster N's outputs, on booster P's inputs
+    sensed_level = output if key == "n" else sensed
+    gate = sensed_level if key == "n" else vdd - sensed_level
+    sense_source = gate - _vgs(table["cm_in"], amps["cm_tail"] / 2, element["cm_in"], SENSE_VDS, gate - 0.7)
+    sense = _op(table["cm_in"], amps["cm_tail"] / 2, element["cm_in"], SENSE_VDS, sense_source)
+
+    # Its load: the gate of the main cascode it drives, its own capacitor, its output drains and, in booster N,
+    # the sense pairs' gates
     own = e[f"{kind['prefix']}_comp"]
     comp = capacitance(kit, own["w"], own["l"])
     load = main[kind["drives"]]["cgg"] + comp + devices["cas"]["cdd"] + devices["lcas"]["cdd"]
+    load += sense["cgg"] if key == "n" else 0.0
+    on_sensed = devices["in"]["cgg"] + (sense["cgg"] if key == "p" else 0.0)
     return {"devices": devices, "gain": gain, "gain_db": 20 * math.log10(gain),
-            "ugf": devices["in"]["gm"] / (2 * math.pi * load), "load": load, "net": net,
+            "ugf": devices["in"]["gm"] / (2 * math.pi * load), "load": load, "net": net, "sense": sense,
+            "on_sensed": on_sensed,
             "headroom": {role: device["vds"] - device["vdsat"] for role, device in devices.items()}}
 
 
-def sensed_pole(key, main, speed):
-    """Pole of the node that a booster senses: the folding net for booster N, the pfet cascode sources for P."""
+def sensed_pole(key, main, speed, found):
+    """Pole of the node that a booster senses, with the booster's own gates on it: the folding net for booster N, the
+    pfet cascode sources for P."""
     if key == "n":
-        return speed["fold_pole"]
+        ncas = main["ncas"]
+        return (ncas["gm"] + ncas["gmb"]) / (2 * math.pi * (speed["fold_net"] + found["on_sensed"]))
     pcas, top = main["pcas"], main["top"]
-    return (pcas["gm"] + pcas["gmb"]) / (2 * math.pi * (top["cdd"] + pcas["cgs"]))
+    return (pcas["gm"] + pcas["gmb"]) / (2 * math.pi * (top["cdd"] + pcas["cgs"] + found["on_sensed"]))
 
 
 def window(spec, key, main, speed, found):
@@ -140,7 +153,7 @@ def window(spec, key, main, speed, found):
     crossover and under a fraction of the pole of the node that it senses."""
     booster = spec["booster"]
     low = booster["ugf_over_hold"] * speed["ugf_hold"]
-    high = booster["ugf_under_pole"] * sensed_pole(key, main, speed)
+    high = booster["ugf_under_pole"] * sensed_pole(key, main, speed, found)
     return low, high, found["ugf"]
 
 
@@ -319,8 +332,8 @@ def size_boosters(design, spec, context, per_strength, units):
             if all(found["window"][2] >= found["window"][0] for found, _ in windows.values()):
                 break
         else:
-            corner, (found, _) = next(iter(windows.items()))
-            low, _, ugf = found["window"]
+            corner = min(windows, key=lambda name: windows[name][0]["window"][2] / windows[name][0]["window"][0])
+            low, _, ugf = windows[corner][0]["window"]
             raise Infeasible(f"{kind['name']}: a tail of {TAIL_UNITS_MAX} units gives a unity-gain frequency of "
                              f"{ugf / 1e6:.1f} MHz at {corner}, under {low / 1e6:.1f} MHz, "
                              f"{spec['booster']['ugf_over_hold']:g} of the hold-phase crossover")

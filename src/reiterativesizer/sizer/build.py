@@ -349,13 +349,19 @@ def check(design, spec, context, both, goal, noise_at):
                                     greatest=False)
     if least_edge < edge["gain_db"] + edge["margin_db"]:
         found = predictions[edge_corner]
-        raise Infeasible(f"gain at the swing edge: {least_edge:.1f} dB at {edge_corner} at +/-{edge['vod']:g} V "
+        raise Infeasible(f"gain at the swing edge: {least_edge:.2f} dB at {edge_corner} at +/-{edge['vod']:g} V "
                          f"against {edge['gain_db']:g} dB and {edge['margin_db']:g} dB of margin, with booster N at "
                          f"{found['bn_gain_db']:.1f} dB and booster P at {found['bp_gain_db']:.1f} dB")
     corner, device, least = least_headroom(both, [(key, role) for key in BOOSTERS
-                                                  for role in ("in", "tail", "fold", "cas", "lcas", "load")])
+                                                  for role in ("in", "tail", "fold", "cas", "lcas", "load", "cm_load")])
     if least < 0:
         raise Infeasible(f"boosters: {device} sits {-least * 1e3:.0f} mV under its saturation voltage at {corner}")
+    for key, kind in BOOSTERS.items():
+        for name, found in predictions.items():
+            low, high, ugf = found["boosters"][key]["window"]
+            if not low <= ugf <= high:
+                raise Infeasible(f"{kind['name']}: its unity-gain frequency of {ugf / 1e6:.1f} MHz at {name} lies "
+                                 f"outside its window of {low / 1e6:.1f} to {high / 1e6:.1f} MHz")
     ugf_corner, least_ugf = worst({name: found["ugf_mhz"] for name, found in predictions.items()}, greatest=False)
     if least_ugf < goal["ugf_mhz"]:
         raise Infeasible(f"loop crossover: {least_ugf:.1f} MHz at {ugf_corner} in the transfer phase against "

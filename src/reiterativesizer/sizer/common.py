@@ -40,6 +40,9 @@ def worst(figures, greatest=True):
     """The corner and figure of the greatest (or least) of figures by corner."""
     if not figures:
         raise SizeError("no corner to choose from")
+    broken = [name for name, value in figures.items() if not math.isfinite(value)]
+    if broken:
+        raise SizeError(f"the figure at {broken[0]} is {figures[broken[0]]}, not a number")
     pick = max if greatest else min
     corner = pick(figures, key=lambda name: figures[name])
     return corner, figures[corner]

@@ -158,7 +158,7 @@ def booster_levels(design, corner, tables_by_device, kit, current, devices, leve
     """vbnc and vbpc: from their diodes, or vbnc where the stack budget wants the folding net ("budget")."""
     found = reference_levels(design, corner, tables_by_device, current, kit, declared)
     if levels == "budget":
-        found["vbnc"] = cascode_gate_level("n", devices, tables_by_device, corner)
+        found["vbnc"] = cascode_gate_level("n", devices)
     return found
 
 
