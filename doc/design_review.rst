@@ -73,7 +73,7 @@ Findings of the first reading
        tool so that the predicted gain at +0.8 V and -0.8 V holds 95 dB
        plus 3 dB at every corner, which puts the centre gain at 133.0 dB to
        137.9 dB over the locked corners on the schematic (``make`` on
-       commit 1a26bc3). The gain at the swing edges is measured by the
+       commit 38c51a5). The gain at the swing edges is measured by the
        swing bench.
      - The swing bench prints the lower gain at +0.8 V and -0.8 V as
        ``gain_edge_db``, held by the binding row ``gain_edge`` to 95 dB. On

@@ -16,31 +16,13 @@ from reiterativesizer.sizer.devices import strength
 from reiterativesizer.sizer.stack import stack
 from reiterativesizer.spec import SpecError, load as load_spec
 
+from spec_copies import edited
+
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "spec" / "ota.toml"
 DESIGN = ROOT / "design" / "ota.toml"
 HAND = ROOT / "design" / "ota_hand.toml"
 ROLES = ("in", "tail", "fold", "cas", "lcas", "load")
-
-
-@pytest.fixture(scope="module")
-def context():
-    print("loading the tables of every corner")
-    return sizer.Context()
-
-
-@pytest.fixture(scope="module")
-def spec():
-    return load_spec(SPEC)
-
-
-def edited(tmp_path, old, new, name="spec.toml"):
-    """A copy of the project's specification with one line changed."""
-    text = SPEC.read_text()
-    assert text.count(old) == 1, old
-    target = tmp_path / name
-    target.write_text(text.replace(old, new))
-    return target
 
 
 def without_key(tmp_path, table, key):

@@ -211,11 +211,6 @@ def test_a_bad_resistor_choice_fails_naming_its_key(tmp_path, old, new, message)
 # The printed budget against a hand sum
 
 
-@pytest.fixture(scope="module")
-def context():
-    return sizer.Context()
-
-
 def test_the_printed_budget_is_the_hand_sum_of_the_branches_at_tt(design, context):
     spec = load_spec(SPEC)
     both = context.predict_both(design, spec)

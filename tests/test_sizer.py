@@ -11,30 +11,12 @@ from reiterativesizer.cli import main
 from reiterativesizer.design import load as load_design
 from reiterativesizer.spec import SpecError, load as load_spec
 
+from spec_copies import edited
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 SPEC = ROOT / "spec" / "ota.toml"
 BOLTZMANN = 1.380649e-23
-
-
-@pytest.fixture(scope="module")
-def context():
-    print("loading the tables of every corner")
-    return sizer.Context()
-
-
-@pytest.fixture(scope="module")
-def spec():
-    return load_spec(SPEC)
-
-
-def edited(tmp_path, old, new, name="spec.toml"):
-    """A copy of the project's specification with one line changed."""
-    text = SPEC.read_text()
-    assert text.count(old) == 1, old
-    target = tmp_path / name
-    target.write_text(text.replace(old, new))
-    return target
 
 
 # Kit passives against the kit's formulas by hand

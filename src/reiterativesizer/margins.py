@@ -60,6 +60,14 @@ def devices(design):
     return out
 
 
+def _point(match, line, number):
+    """The differential output of a point line."""
+    try:
+        return float(match[1])
+    except ValueError:
+        raise MarginError(f"line {number}: unreadable point '{line}'") from None
+
+
 def parse(text, expected):
     """Operating-point values by point and device from an ngspice log."""
     points, current = {}, None
@@ -67,10 +75,7 @@ def parse(text, expected):
         line = line.strip()
         found = POINT.match(line)
         if found:
-            try:
-                current = float(found[1])
-            except ValueError:
-                raise MarginError(f"line {number}: unreadable point '{line}'") from None
+            current = _point(found, line, number)
             points[current] = {}
             continue
         if not line.startswith("@m.xdut."):
@@ -102,10 +107,7 @@ def parse_levels(text, point=0.0):
         line = line.strip()
         match = POINT.match(line)
         if match:
-            try:
-                current = float(match[1])
-            except ValueError:
-                raise MarginError(f"line {number}: unreadable point '{line}'") from None
+            current = _point(match, line, number)
             continue
         if not line.startswith("v("):
             continue

@@ -68,9 +68,9 @@ The sizer works in bias branches of two reference units (15 µA at 7.5 µA of re
 
 Supply, noise and the stack levels are held in both readings. Gain, crossover and swing are held as simulated, which is how the sign-off's benches read them.
 
-In the predictions, the folding net and the pfet cascode sources sit where the drawn booster references put them (`vbnc` less the nfet cascode's VGS, and `vqref`). The pfet cascode is pfet_01v8_lvt and comes from its own table. The levels that the gain equation takes came within 10 mV of the operating point at every corner (`reiterativesizer op` after `make` on commit 1a26bc3: the folding net 4.5, 7.8 and 2.8 mV under the prediction at tt, ss_hot and ff_cold, the pfet cascode sources 6.2, 4.3 and 9.2 mV under it).
+In the predictions, the folding net and the pfet cascode sources sit where the drawn booster references put them (`vbnc` less the nfet cascode's VGS, and `vqref`). The pfet cascode is pfet_01v8_lvt and comes from its own table. The levels that the gain equation takes came within 10 mV of the operating point at every corner (`reiterativesizer op` after `make` on commit 38c51a5: the folding net 4.5, 7.8 and 2.8 mV under the prediction at tt, ss_hot and ff_cold, the pfet cascode sources 6.2, 4.3 and 9.2 mV under it).
 
-The size step prints its targets, the candidates for the reference's partner side by side, one line per step with the figure it fixed, the current budget at each corner in both readings, the levels of the stacks, each booster with its gain and window at every corner, its references, the edge gain, and the table of predicted figures. For example, for the design of commit 1a26bc3:
+The size step prints its targets, the candidates for the reference's partner side by side, one line per step with the figure it fixed, the current budget at each corner in both readings, the levels of the stacks, each booster with its gain and window at every corner, its references, the edge gain, and the table of predicted figures. For example, for the design of commit 38c51a5:
 
 ```
 reference with res_generic_nd refused: supply: the noise target of 11.04 nV/rtHz needs 84.1 uA in each input device at ss_hot, which puts the supply current at ss_hot declared at 605 uA against 570 uA
@@ -158,7 +158,7 @@ The sizer prints the first two lines itself; a refused candidate's figures are t
 
 The n-diffusion partner has the larger coefficient, so it needs twice the share of res_xhigh_po, and the readings of the reference current at ss_hot spread twice as far. The degeneration moved from res_xhigh_po_5p73 to res_high_po_1p41 for the noise row: with res_xhigh_po the declared coefficient lowers the degeneration's body at ss_hot to 0.77 of its simulated value and raises the resistors' noise there, so the same noise target needs 600 µA instead of 569.8 µA. res_high_po's coefficient and noise are simulated, so the noise bench reads them as they are, and no noise companion or clamp diode is needed for it. The vqref resistor of booster P is res_high_po_0p35 for the same reason: as res_xhigh_po its declared drop at ss_hot was 20 % under the simulated one, and the length that served both readings left the pfet cascodes too little headroom at the swing's upper edge: the swing row read 1.584 Vpp at ss_hot against 1.6 Vpp, and `gain_edge` 77.06 dB, in a `make` run of that design, which was not committed.
 
-`reiterativesizer study-tc` after `make` on the design of commit 1a26bc3 (supply in µA, noise in nV/√Hz at 100 kHz; the current left for the boosters is the sizer's prediction, 570 µA less every branch but the boosters and their references):
+`reiterativesizer study-tc` after `make` on the design of commit 38c51a5 (supply in µA, noise in nV/√Hz at 100 kHz; the current left for the boosters is the sizer's prediction, 570 µA less every branch but the boosters and their references):
 
 | corner | reference, simulated / declared | supply, simulated / declared | noise, simulated / declared | left for the boosters, simulated / declared |
 |---|---|---|---|---|
@@ -177,19 +177,21 @@ The layout step will need a poly resistor template for res_high_po, drawn like t
 
 Each gain booster is a folded cascode with cascoded loads, sized by the same code as the main amplifier with its own targets. Booster N has a pfet input on the folding nets, nfet cascodes at `vbnc` and pfet load cascodes at `vbpc`. It holds its output common mode at `vbnc`, which sets the nfet cascodes' gates and so the folding nets. Booster P has an nfet input on the pfet cascode sources, pfet cascodes at `vbpc` and nfet load cascodes at `vbnc`. It holds its own inputs at `vqref`, a fixed drop below `vdd`, because its outputs sit too low for a differential pair to sense them at 1.62 V. Each common-mode loop senses through two differential pairs whose halves both work into a diode, so that both halves see the same drain voltage, and steers part of the load (booster N) or of the folding current (booster P) through a copy of its diode in an exact ratio. A MIM capacitor on each booster output keeps the crossover of the booster's common-mode loop below the pole of its diode, and the sizer grows it where the unity-gain frequency would sit too high in the window.
 
-`vbnc` is a copy of the nfet cascode at its current density over a res_high_po_0p35 resistor, and `vbpc` a copy of the boosters' pfet cascodes under another. Each resistor's drop follows the degeneration's, because both come from the same reference and resistor family. The folding net is held 100 mV over the folding source's VDSAT (`fold.level_margin_mv`), 50 mV more than the swing budget gives it. At the budget alone the folding source sat so close to triode that its drain capacitance rose to 3.4 pF at tt, and the phase margin fell to 56.8° at ff_cold, in a `make` run of a design that was not committed.
+`vbnc` is a copy of the nfet cascode at its current density over a res_high_po_0p35 resistor, and `vbpc` a copy of the boosters' pfet cascodes under another. Each resistor's drop follows the degeneration's, because both come from the same reference and resistor family. The folding net is held 100 mV over the folding source's VDSAT (`fold.level_margin_mv`), 50 mV more than the swing budget gives it. With the net at the budget alone, the folding source sat so close to triode that its drain capacitance was 3.35 pF at tt against the 2.7 pF that the tables gave the sizer, and the noise bench read 11.45 nV/√Hz at ss_hot.
 
-The predicted figures of the design of commit 1a26bc3, beside the sign-off's in the same `make` run (boosters as predicted, the bench of the boosters comes next):
+The phase margin is set by the output capacitor. With the hold-phase crossover at a quarter of the folding pole it read 56.8° at ff_cold with the folding net at its budget, and 47.9° with the net 50 mV higher, where the pole rose and the capacitor shrank with it. With `compensation.fold_pole_ratio` at 6 it read 62.3°, and at 8 it reads 74.2°. The place of the boosters' unity-gain frequencies in their window moved it by less than 1° (62.3° with the window's lower edge at half the hold-phase crossover, 61.9° with it at the crossover, both at a ratio of 6). These were `make` runs or loop-bench runs on designs that were not committed.
+
+The predicted figures of the design of commit 38c51a5, beside the sign-off's in the same `make` run (boosters as predicted, the bench of the boosters comes next):
 
 | corner | booster N gain, unity-gain frequency, window | booster P gain, unity-gain frequency, window | DC gain, predicted / simulated | gain at ±0.8 V, predicted / simulated |
 |---|---|---|---|---|
-| tt | 72.5 dB, 34.3 MHz, 12.2 to 121.8 MHz | 79.4 dB, 21.8 MHz, 12.2 to 199.0 MHz | 135.1 / 135.9 dB | 133.8 / 128.1 dB |
-| ss_hot | 64.2 dB, 28.2 MHz, 10.2 to 133.3 MHz | 76.0 dB, 16.9 MHz, 10.2 to 205.2 MHz | 131.6 / 133.0 dB | 108.2 / 111.8 dB |
-| ff_cold | 73.7 dB, 44.6 MHz, 15.8 to 126.0 MHz | 80.4 dB, 27.7 MHz, 15.8 to 203.3 MHz | 136.9 / 137.9 dB | 136.4 / 117.7 dB |
+| tt | 72.5 dB, 25.7 MHz, 12.2 to 118.8 MHz | 79.4 dB, 21.8 MHz, 12.2 to 172.3 MHz | 135.1 / 135.9 dB | 133.8 / 128.1 dB |
+| ss_hot | 64.2 dB, 21.6 MHz, 10.2 to 129.5 MHz | 76.0 dB, 16.9 MHz, 10.2 to 176.4 MHz | 131.6 / 133.0 dB | 108.2 / 111.8 dB |
+| ff_cold | 73.7 dB, 32.8 MHz, 15.8 to 123.1 MHz | 80.4 dB, 27.7 MHz, 15.8 to 177.5 MHz | 136.9 / 137.9 dB | 136.4 / 117.7 dB |
 
 The DC gain lies within 1.5 dB of the openloop bench at every corner. The gain at ±0.8 V misses by +5.7, -3.6 and +18.8 dB, which `signoff/pending` lists under `sizer:compare`. At +0.8 V at ff_cold a current into one output sees an impedance 12 times lower in ngspice than in the sizer's network with the simulated device figures and booster gains, and booster P's outputs then move together three times as far as apart. The network treats each booster as a pure differential gain, so it leaves out the boosters' common-mode paths and the unequal bias of their halves at the swing edges. The simulated edge gain is 111.8 dB or more at every corner, against the 95 dB of `gain_edge`.
 
-The window's lower edge is half the hold-phase crossover and its upper edge half the pole of the sensed node. Runs of the loop bench at ff_cold on variants of the design showed that the place of the boosters' unity-gain frequencies in this window moves the phase margin by less than 1°, while the main loop's crossover moves it far more: with `compensation.fold_pole_ratio` at 6 the margin was 62.3° with the window's lower edge at half the crossover and 61.9° with it at the crossover, and at 8 it was 72.7°. Those variants were not committed.
+The window's lower edge is half the hold-phase crossover and its upper edge half the pole of the sensed node, with the booster's own input and sense gates on that node.
 
 ## Commands
 
