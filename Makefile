@@ -27,7 +27,7 @@ tables: build/tables/index.json
 build/tables/index.json: signoff/ota.limits.toml src/reiterativesizer/tables.py | venv
 	$(BIN)/reiterativesizer tables
 
-# Size the main amplifier from the specification, which rewrites the design file when it changes
+# Size the main amplifier, its boosters and its bias from the specification, which rewrites the design file when it changes
 size: tables
 	$(BIN)/reiterativesizer size $(SPEC)
 
