@@ -138,8 +138,6 @@ def predicted_levels(path, corner_name, limits=corners.LIMITS):
         if compare.SIZE_COMMAND not in message:
             message += f", run `{compare.SIZE_COMMAND}` again"
         raise MarginError(message) from None
-    if corner_name not in predicted:
-        raise MarginError(f"{path} has no row for {corner_name}, run `{compare.SIZE_COMMAND}` again")
     return {column: predicted[corner_name][column] for column, _, _ in LEVELS}
 
 

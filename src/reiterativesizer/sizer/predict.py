@@ -61,21 +61,25 @@ def loop(devices, design, spec, kit):
 
 def sides(devices):
     """Resistances under the nfet cascode and over the pfet cascode of one side."""
-    below = parallel([1 / devices["input"]["gds"], degenerated_resistance(devices["fold"], devices["ohms"]["fold_res"]),
-                      degenerated_resistance(devices["foldc"], devices["ohms"]["foldc_res"])])
+    try:
+        below = parallel([1 / devices["input"]["gds"],
+                          degenerated_resistance(devices["fold"], devices["ohms"]["fold_res"]),
+                          degenerated_resistance(devices["foldc"], devices["ohms"]["foldc_res"])])
+    except SmallSignalError as err:
+        raise SizeError(str(err)) from None
     return below, degenerated_resistance(devices["top"], devices["ohms"]["top_res"])
 
 
-def network_gain(devices, sides, boosters):
-    """Incremental differential gain of the two output branches, each with its own cascodes (sides["p"] and
-    sides["n"] hold the nfet and pfet cascode of one output), solved as one linear network.
+def network_gain(devices, cascodes, boosters):
+    """Incremental differential gain of the two output branches, each with its own cascodes (cascodes["p"] and
+    cascodes["n"] hold the nfet and pfet cascode of one output), solved as one linear network.
 
     Each booster drives its two cascode gates apart in proportion to the difference of the nodes it senses and holds
     their common mode; booster P's common-mode loop holds the pfet cascode sources' common mode, and the CMFB holds
     the outputs' common mode with a current into both folding nets. The drain junctions of both cascodes load each
     output. With the two sides alike this is the input gm into both boosted cascodes in parallel; with them apart,
     the common-mode loops turn part of the signal back into a difference."""
-    below, above = (1 / value for value in sides_of(devices))
+    under, over = (1 / value for value in sides(devices))
     gain_n, gain_p = boosters["n"]["gain"], boosters["p"]["gain"]
     unknowns = ("vp", "vn", "fp", "fn", "qp", "qn", "gnp", "gnn", "gpp", "gpn", "ic")
     at = {name: index for index, name in enumerate(unknowns)}
@@ -83,13 +87,13 @@ def network_gain(devices, sides, boosters):
     drive = np.zeros(len(unknowns))
     gm1 = devices["input"]["gm"]
     for row, side, sign in ((0, "p", 1), (1, "n", -1)):
-        ncas, pcas = sides[side]
+        ncas, pcas = cascodes[side]
         out, fold, source, ngate, pgate = (at[f"{name}{side}"] for name in ("v", "f", "q", "gn", "gp"))
 
         # Folding net: the nfet cascode's current in, the input's signal and the CMFB's current in, the sources out
         equation = 2 + row
         matrix[equation, ngate] += ncas["gm"]
-        matrix[equation, fold] -= ncas["gm"] + ncas["gmb"] + ncas["gds"] + below
+        matrix[equation, fold] -= ncas["gm"] + ncas["gmb"] + ncas["gds"] + under
         matrix[equation, out] += ncas["gds"]
         matrix[equation, at["ic"]] += 1
         drive[equation] = -sign * gm1 / 2
@@ -104,7 +108,7 @@ def network_gain(devices, sides, boosters):
 
         # Pfet cascode source: the top source's conductance and the pfet cascode's current out
         equation = 4 + row
-        matrix[equation, source] -= above + pcas["gm"] + pcas["gmb"] + pcas["gds"]
+        matrix[equation, source] -= over + pcas["gm"] + pcas["gmb"] + pcas["gds"]
         matrix[equation, pgate] += pcas["gm"]
         matrix[equation, out] += pcas["gds"]
 
@@ -119,14 +123,6 @@ def network_gain(devices, sides, boosters):
     except np.linalg.LinAlgError as err:
         raise SizeError(f"the output network has no solution: {err}") from None
     return 20 * math.log10(abs(found[at["vp"]] - found[at["vn"]]))
-
-
-def sides_of(devices):
-    """Resistances under the nfet cascode and over the pfet cascode of one side."""
-    try:
-        return sides(devices)
-    except SmallSignalError as err:
-        raise SizeError(str(err)) from None
 
 
 def gain(devices, boosters):
