@@ -11,6 +11,7 @@ from reiterativesizer.cli import main
 from reiterativesizer.design import load as load_design
 from reiterativesizer.spec import SpecError, load as load_spec
 
+from checked import GOAL, prediction
 from spec_copies import edited
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -252,6 +253,51 @@ def test_a_source_out_of_saturation_is_refused_at_its_corner(order, spec):
                    order[1]: dict(found, devices=dict(saturated, fold={"vds": 0.099, "vdsat": 0.1}))}
     with pytest.raises(sizer.Infeasible, match=rf"fold source -1 mV under its saturation voltage at {order[1]}"):
         sizer.check({}, spec, None, predictions, goal, {})
+
+
+# Refusals of the main amplifier's gain, crossover and swing, each just past and just at its target
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_hot"), ("ss_hot", "tt")])
+def test_a_centre_gain_under_its_target_is_refused_at_its_corner(order, spec):
+    predictions = {order[0]: prediction(gain_db=95.0), order[1]: prediction(gain_db=GOAL["gain_db"] - 0.01)}
+    with pytest.raises(sizer.Infeasible, match=rf"^gain: 90\.0 dB at {order[1]} against 90 dB, with boosters of "
+                                               r"60\.0 and 62\.0 dB$") as err:
+        sizer.check({}, spec, None, predictions, GOAL, {})
+    print(err.value)
+    predictions[order[1]] = prediction(gain_db=GOAL["gain_db"])
+    sizer.check({}, spec, None, predictions, GOAL, {})
+    print(f"{GOAL['gain_db']:g} dB at {order[1]} passes")
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_hot"), ("ss_hot", "tt")])
+def test_a_transfer_crossover_under_what_settling_needs_is_refused_at_its_corner(order, spec):
+    predictions = {order[0]: prediction(ugf_mhz=12.0), order[1]: prediction(ugf_mhz=GOAL["ugf_mhz"] - 0.01)}
+    with pytest.raises(sizer.Infeasible, match=rf"^loop crossover: 11\.0 MHz at {order[1]} in the transfer phase "
+                                               r"against 11\.0 MHz that settling needs$") as err:
+        sizer.check({}, spec, None, predictions, GOAL, {})
+    print(err.value)
+    predictions[order[1]] = prediction(ugf_mhz=GOAL["ugf_mhz"])
+    sizer.check({}, spec, None, predictions, GOAL, {})
+    print(f"{GOAL['ugf_mhz']:g} MHz at {order[1]} passes")
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_hot"), ("ss_hot", "tt")])
+def test_a_swing_under_its_target_is_refused_at_its_corner(order, spec):
+    predictions = {order[0]: prediction(swing_vpp=1.7), order[1]: prediction(swing_vpp=GOAL["swing_vpp"] - 1e-4)}
+    with pytest.raises(sizer.Infeasible, match=rf"^swing: 1\.648 Vpp at {order[1]} against 1\.648 Vpp$") as err:
+        sizer.check({}, spec, None, predictions, GOAL, {})
+    print(err.value)
+    predictions[order[1]] = prediction(swing_vpp=GOAL["swing_vpp"])
+    sizer.check({}, spec, None, predictions, GOAL, {})
+    print(f"{GOAL['swing_vpp']:g} Vpp at {order[1]} passes")
+
+
+@pytest.mark.parametrize("figure, low", [("gain_db", 80.0), ("ugf_mhz", 5.0), ("swing_vpp", 1.0)])
+def test_the_declared_reading_does_not_bind_gain_crossover_or_swing(figure, low, spec):
+    predictions = {"tt": prediction(), "ss_hot": prediction(), "ss_hot declared": prediction(**{figure: low})}
+    sizer.check({}, spec, None, predictions, GOAL, {})
+    print(f"{figure} of {low:g} in the declared reading passes")
 
 
 # Whole runs

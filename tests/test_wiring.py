@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from reiterativesizer import wiring
+from reiterativesizer.cli import main
 from reiterativesizer.wiring import WiringError, effective_resistance, measure, read_extracted, report
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -109,6 +110,41 @@ def test_broken_netlists_fail(tmp_path, old, new, message):
         measure(read_extracted(path))
     print(f"refused: {error.value}")
     assert message in str(error.value)
+
+
+def test_resistors_that_join_two_nets_are_left_out(tmp_path):
+    # Two resistors through vdd__s1 would put a 2 ohm branch beside the 6 ohm one into cs__p1
+    path = variant(tmp_path, "Rw8 vbp vbp__g1 20", "Rw8 vbp vbp__g1 20\nRx0 cs__t1 vdd__s1 1\nRx1 vdd__s1 cs__p1 1")
+    found = by_name(measure(read_extracted(path)))
+    print(f"with two resistors between cs and vdd: {found}")
+    assert found["feed"] == pytest.approx(11.0, rel=1e-9)
+    assert found["common source"] == pytest.approx(3.0, rel=1e-9)
+    assert found["well and ring"] == pytest.approx(5e8, rel=1e-6)
+
+
+def test_a_cell_without_known_paths_is_refused_naming_it(tmp_path, capsys):
+    path = variant(tmp_path, ".subckt ota_input", ".subckt ota_fold")
+    with pytest.raises(WiringError, match="^no wiring paths are known for cell ota_fold$"):
+        measure(read_extracted(path))
+    assert main(["wiring", "--netlist", str(path), "--design", str(HAND)]) == 1
+    captured = capsys.readouterr()
+    print(captured.err.strip())
+    assert "cell ota_fold" in captured.err and captured.out == ""
+
+
+@pytest.mark.parametrize("old, new", [("nf = 20\ncurrent_ua = 150.0\n", "nf = 20\n"),
+                                      ("[device.tail]", "[device.tail_source]")])
+def test_a_design_without_the_tail_current_is_refused_naming_the_key(tmp_path, capsys, old, new):
+    text = HAND.read_text()
+    assert text.count(old) == 1
+    design = tmp_path / "design.toml"
+    design.write_text(text.replace(old, new))
+    with pytest.raises(WiringError, match=r"gives no current_ua in \[device\.tail\]$"):
+        report(LADDER, design)
+    assert main(["wiring", "--netlist", str(LADDER), "--design", str(design)]) == 1
+    captured = capsys.readouterr()
+    print(captured.err.strip())
+    assert "current_ua" in captured.err
 
 
 @pytest.mark.parametrize("answer", [np.nan, 0.0])
