@@ -132,6 +132,46 @@ def test_the_inverse_lookups_return_the_bias_and_width(device):
     assert width == pytest.approx(hand, rel=1e-3)
 
 
+# A third bias: an L on a bin edge, a body bias between grid points, a VGS between the noise grid's points
+BIN_EDGE = {"nfet_01v8": dict(l=0.5, vds=0.33, vsb=0.3, vgs=0.52), "pfet_01v8": dict(l=0.5, vds=0.33, vsb=0.3, vgs=0.62),
+            "pfet_01v8_lvt": dict(l=0.5, vds=0.33, vsb=0.3, vgs=0.42)}
+
+
+@pytest.mark.parametrize("device", list(tables.DEVICES))
+def test_every_figure_at_once_equals_each_figure_alone(device):
+    table = tables.load(device, "ss_hot")
+    for bias in (ON_GRID[device], BETWEEN[device], BIN_EDGE[device]):
+        found = table.figures(**bias)
+        assert set(found) == set(tables.DC_COLUMNS[4:]) | set(tables.NOISE_COLUMNS[4:])
+        for name, value in found.items():
+            alone = table.at(name, **bias)
+            assert value == pytest.approx(alone, rel=1e-12, abs=0.0), name
+        print(f"{device} at {bias}: {len(found)} figures equal, gm {found['gm_per_um']:.6g} S/um")
+
+
+@pytest.mark.parametrize("device", list(tables.DEVICES))
+def test_a_sweep_equals_each_level_alone_and_is_kept(device):
+    table = tables.load(device, "ff_cold")
+    bias = {key: value for key, value in BIN_EDGE[device].items() if key != "vgs"}
+    levels, current = table.sweep("id_per_um", **bias)
+    for index in range(0, len(levels), 20):
+        alone = table.at("id_per_um", vgs=float(levels[index]), **bias)
+        assert current[index] == pytest.approx(alone, rel=1e-12, abs=0.0)
+    again = table.sweep("id_per_um", **bias)[1]
+    print(f"{device}: {len(levels)} levels, the second sweep is the kept one: {again is current}")
+    assert again is current
+    with pytest.raises(ValueError):
+        current[0] = 0.0
+
+
+def test_a_changed_figure_does_not_reach_the_next_lookup():
+    table = tables.load("nfet_01v8", "tt")
+    found = table.figures(**BETWEEN["nfet_01v8"])
+    gm = found["gm_per_um"]
+    found["gm_per_um"] = 0.0
+    assert table.figures(**BETWEEN["nfet_01v8"])["gm_per_um"] == gm
+
+
 @pytest.mark.parametrize("call, words", [
     (lambda table: table.at("gm_per_um", l=10.0, vgs=0.8, vds=0.6), "L = 10"),
     (lambda table: table.at("gm_per_um", l=0.1, vgs=0.8, vds=0.6), "L = 0.1"),
@@ -143,6 +183,10 @@ def test_the_inverse_lookups_return_the_bias_and_width(device):
     (lambda table: table.vgs_for(0.5, l=1.0, vds=0.6), "gm/ID = 0.5"),
     (lambda table: table.at("noise_per_um", l=1.0, vgs=0.8, vds=0.6), "no quantity"),
     (lambda table: table.width_for(0.0, 15.0, l=1.0, vds=0.6), "no width"),
+    (lambda table: table.figures(l=1.0, vgs=1.9, vds=0.6), "VGS = 1.9"),
+    (lambda table: table.figures(l=1.0, vgs=0.8, vds=0.6, vsb=0.7), "VSB = 0.7"),
+    (lambda table: table.sweep("id_per_um", l=10.0, vds=0.6), "L = 10"),
+    (lambda table: table.sweep("sid_thermal_per_um", l=1.0, vds=0.6), "no DC quantity"),
 ])
 def test_a_lookup_off_the_grid_fails(call, words):
     table = tables.load("nfet_01v8", "tt")

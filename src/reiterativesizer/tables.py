@@ -9,6 +9,7 @@ import os
 import re
 import subprocess
 import time
+import zlib
 from pathlib import Path
 
 import numpy as np
@@ -292,10 +293,10 @@ def build(out=TABLES, workers=None, limits=corners.LIMITS, pdk_root=None):
 def _read_csv(path, columns):
     if not path.is_file():
         raise TableError(f"table {path} is missing: run `make tables`")
+    # Decompress in one call and parse the bytes, which is about twice as fast as parsing a text stream
     try:
-        with gzip.open(path, "rt") as handle:
-            frame = pd.read_csv(io.StringIO(handle.read()))
-    except (OSError, EOFError, UnicodeDecodeError, pd.errors.ParserError, pd.errors.EmptyDataError) as err:
+        frame = pd.read_csv(io.BytesIO(gzip.decompress(path.read_bytes())))
+    except (OSError, EOFError, zlib.error, UnicodeDecodeError, pd.errors.ParserError, pd.errors.EmptyDataError) as err:
         raise TableError(f"table {path} cannot be read ({err}): run `make tables` again") from None
     if list(frame.columns) != columns:
         raise TableError(f"table {path} has the columns {list(frame.columns)}, expected {columns}")
@@ -305,6 +306,47 @@ def _read_csv(path, columns):
     frame = numbers
     return frame
 
+
+class Grid:
+    """Every quantity of one table on its grid, interpolated linearly, and in the logarithm of the per-um ones.
+
+    The quantities stand on the last axis of one array, so that one interpolation gives them all at a bias. Each
+    quantity also has an interpolator of its own on a view of that array, and one over L, VDS and VSB alone that
+    gives a whole VGS sweep at once; sweeps are kept for reuse.
+    """
+
+    KEPT = 65536
+
+    def __init__(self, axes, columns):
+        self.names = tuple(columns)
+        self.index = {name: number for number, name in enumerate(self.names)}
+        self.logarithmic = tuple(name.endswith("_per_um") for name in self.names)
+        values = np.stack([np.log(np.maximum(columns[name], 1e-300)) if logarithmic else columns[name]
+                           for name, logarithmic in zip(self.names, self.logarithmic)], axis=-1)
+        self._every = RegularGridInterpolator(axes, values)
+        self._one = {name: RegularGridInterpolator(axes, values[..., number]) for name, number in self.index.items()}
+        self._sweeps = {name: RegularGridInterpolator(axes[:3], values[..., number])
+                        for name, number in self.index.items()}
+        self._kept = functools.lru_cache(maxsize=self.KEPT)(self._sweep)
+
+    def one(self, name, point):
+        value = float(self._one[name]([point])[0])
+        return math.exp(value) if self.logarithmic[self.index[name]] else value
+
+    def every(self, point):
+        values = self._every([point])[0]
+        return {name: math.exp(value) if logarithmic else float(value)
+                for name, value, logarithmic in zip(self.names, values.tolist(), self.logarithmic)}
+
+    def sweep(self, name, point):
+        return self._kept(name, point)
+
+    def _sweep(self, name, point):
+        values = self._sweeps[name]([point])[0]
+        if self.logarithmic[self.index[name]]:
+            values = np.exp(values)
+        values.flags.writeable = False
+        return values
 
 class Table:
     """Lookups in one device's tables at one corner.
@@ -335,6 +377,9 @@ class Table:
         self._dc = self._grid(self.dc, self._dc_axes, folder / "dc.csv.gz")
         self._noise = self._grid(self.noise, self._noise_axes, folder / "noise.csv.gz")
 
+        # The sizer asks for the same bias many times over, so whole biases are kept for reuse
+        self._figures = functools.lru_cache(maxsize=Grid.KEPT)(self._figures_at)
+
     @staticmethod
     def _grid(frame, axes, path):
         shape = tuple(len(axis) for axis in axes)
@@ -346,13 +391,7 @@ class Table:
             expected = np.exp(axis) if column == "l" else axis
             if len(values) != len(expected) or not np.allclose(values, expected, rtol=1e-6, atol=1e-9):
                 raise TableError(f"table {path} does not hold the grid of {column}: run `make tables` again")
-        grids = {}
-        for column in frame.columns[4:]:
-            values = frame[column].to_numpy().reshape(shape)
-            logarithmic = column.endswith("_per_um")
-            grids[column] = (RegularGridInterpolator(axes, np.log(np.maximum(values, 1e-300)) if logarithmic else values),
-                             logarithmic)
-        return grids
+        return Grid(axes, {column: frame[column].to_numpy().reshape(shape) for column in frame.columns[4:]})
 
     def _point(self, axes, l, vds, vsb, vgs):
         point = (math.log(l) if l > 0 else -math.inf, vds, vsb, vgs)
@@ -362,32 +401,35 @@ class Table:
                 shown = (math.exp(low), math.exp(high)) if name == "L" else (low, high)
                 raise TableError(f"{self.device} at {self.corner}: {name} = {math.exp(value) if name == 'L' else value:g} "
                                  f"is outside the table, {shown[0]:g} to {shown[1]:g}")
-        return np.clip(point, [axis[0] for axis in axes], [axis[-1] for axis in axes])
+        return tuple(min(max(value, axis[0]), axis[-1]) for value, axis in zip(point, axes))
+
+    def _grid_of(self, quantity):
+        if quantity in self._dc.index:
+            return self._dc, self._dc_axes
+        if quantity in self._noise.index:
+            return self._noise, self._noise_axes
+        raise TableError(f"no quantity {quantity!r} in the tables")
 
     def at(self, quantity, l, vgs, vds, vsb=0.0):
         """One quantity of the table at a bias; per-um quantities are per um of width."""
-        if quantity in self._dc:
-            grid, axes = self._dc, self._dc_axes
-        elif quantity in self._noise:
-            grid, axes = self._noise, self._noise_axes
-        else:
-            raise TableError(f"no quantity {quantity!r} in the tables")
-        point = self._point(axes, l, vds, vsb, vgs)
-        interpolator, logarithmic = grid[quantity]
-        value = float(interpolator([point])[0])
-        return math.exp(value) if logarithmic else value
+        grid, axes = self._grid_of(quantity)
+        return grid.one(quantity, self._point(axes, l, vds, vsb, vgs))
+
+    def figures(self, l, vgs, vds, vsb=0.0):
+        """Every quantity of both tables at one bias, by name; per-um quantities are per um of width."""
+        return dict(self._figures(l, vgs, vds, vsb))
+
+    def _figures_at(self, l, vgs, vds, vsb):
+        found = self._dc.every(self._point(self._dc_axes, l, vds, vsb, vgs))
+        return found | self._noise.every(self._point(self._noise_axes, l, vds, vsb, vgs))
 
     def sweep(self, quantity, l, vds, vsb=0.0):
         """VGS over the supply and one DC quantity at each level, at one L, VDS and VSB."""
-        if quantity not in self._dc:
+        if quantity not in self._dc.index:
             raise TableError(f"no DC quantity {quantity!r} in the tables")
         levels = self._dc_axes[3]
         first = self._point(self._dc_axes, l, vds, vsb, levels[0])
-        points = np.column_stack([np.full(len(levels), first[0]), np.full(len(levels), first[1]),
-                                  np.full(len(levels), first[2]), levels])
-        interpolator, logarithmic = self._dc[quantity]
-        values = interpolator(points)
-        return levels, np.exp(values) if logarithmic else values
+        return levels, self._dc.sweep(quantity, tuple(first[:3]))
 
     def gm_id_curve(self, l, vds, vsb=0.0):
         """VGS and gm/ID over the supply at one L, VDS and VSB."""

@@ -7,6 +7,10 @@ from .. import tables
 from ..smallsignal import degeneration
 from .common import BOLTZMANN, KELVIN, SizeError
 
+# Table quantities that scale with a device's width
+SCALED = ("gm_per_um", "gds_per_um", "gmb_per_um", "cgg_per_um", "cgs_per_um", "cdd_per_um", "gbd_per_um",
+          "sid_thermal_per_um", "sid_flicker_1hz_per_um")
+
 
 def strength(element):
     """W/L of a device over all its fingers."""
@@ -33,12 +37,11 @@ def operating(table, current, width, l, vds, vsb=0.0):
     """Small-signal figures of a device of a total width carrying a current, all scaled to its width."""
     vgs = gate_voltage(table, current, width, l, vds, vsb)
     try:
-        figures = {name[:-len("_per_um")]: table.at(name, l, vgs, vds, vsb) * width
-                   for name in ("gm_per_um", "gds_per_um", "gmb_per_um", "cgg_per_um", "cgs_per_um", "cdd_per_um",
-                                "gbd_per_um", "sid_thermal_per_um", "sid_flicker_1hz_per_um")}
-        figures |= {"vdsat": table.at("vdsat", l, vgs, vds, vsb), "slope": table.at("flicker_slope", l, vgs, vds, vsb)}
+        found = table.figures(l, vgs, vds, vsb)
     except tables.TableError as err:
         raise SizeError(str(err)) from None
+    figures = {name[:-len("_per_um")]: found[name] * width for name in SCALED}
+    figures |= {"vdsat": found["vdsat"], "slope": found["flicker_slope"]}
     figures |= {"vgs": vgs, "vds": vds, "vsb": vsb, "id": current, "w": width, "l": l}
     return figures
 
