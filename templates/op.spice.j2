@@ -32,7 +32,7 @@ alterparam vod={{ vod }}
 reset
 op
 echo "point {{ vod }}"
-print v(vdd) v(outp) v(outn) v(xdut.qp) v(xdut.qn) v(xdut.fp) v(xdut.fn) v(xdut.xin.cs)
+print v(vdd) v(outp) v(outn) v(xdut.qp) v(xdut.qn) v(xdut.fp) v(xdut.fn) v(xdut.xcore.xin.cs)
 {%- for dev in devices %}
 {%- for quantity in quantities %}
 print @m.xdut.{{ dev.path }}.msky130_fd_pr__{{ dev.model }}[{{ quantity }}]

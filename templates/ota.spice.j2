@@ -170,7 +170,7 @@
 {{ x.fet("XMQ", "vqref vbn vss vss", d.qref_sink) }}
 .ends ota_bias
 
-.subckt ota vdd vss inp inn outp outn cmsp cmsn vcm phi1 phi2
+.subckt ota_core inp inn outp outn fp fn qp qn bn_p bn_n bp_p bp_n vbp vbpt vbnf cmc vdd vss
 * input stage
 xin inp inn fp fn vbp vdd vss ota_input
 * degenerated top sources and pfet cascodes
@@ -191,6 +191,11 @@ xin inp inn fp fn vbp vdd vss ota_input
 {{ x.fet("XMFCN", "fn cmc scn vss", d.foldc) }}
 {{ x.res("XRFCP", "scp vss vss", d.foldc_res) }}
 {{ x.res("XRFCN", "scn vss vss", d.foldc_res) }}
+.ends ota_core
+
+.subckt ota vdd vss inp inn outp outn cmsp cmsn vcm phi1 phi2
+* input stage, folding and top sources with their resistors, and the cascodes
+xcore inp inn outp outn fp fn qp qn bn_p bn_n bp_p bp_n vbp vbpt vbnf cmc vdd vss ota_core
 * load compensation
 {{ x.cap("XCOP", "outp vss", d.out_comp) }}
 {{ x.cap("XCON", "outn vss", d.out_comp) }}

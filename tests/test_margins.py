@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 DESIGN_PATH = ROOT / "design" / "ota_hand.toml"
 DESIGN = load(DESIGN_PATH)
-MARGIN_DEVICES = [path for path, _ in STACK] + ["xin.xmt", "xbias.xmp"]
+MARGIN_DEVICES = [path for path, _ in STACK] + ["xcore.xin.xmt", "xbias.xmp"]
 EXPECTED = [device["path"] for device in devices(DESIGN)]
 LOG = (CASES / "op_tt.txt").read_text()
 PREDICTED_CASE = CASES / "op_predicted.csv"
@@ -55,23 +55,23 @@ def test_the_captured_tt_point_has_no_flag():
 
 
 def test_a_device_one_millivolt_past_its_margin_is_flagged():
-    vds = vdsat_of("xmfp") + MARGIN_MIN - 0.001
-    flags = flags_for(set_value(LOG, "xmfp", "vds", vds))
+    vds = vdsat_of("xcore.xmfp") + MARGIN_MIN - 0.001
+    flags = flags_for(set_value(LOG, "xcore.xmfp", "vds", vds))
     print(flags)
-    assert len(flags) == 1 and flags[0].startswith("xmfp at vod=0")
+    assert len(flags) == 1 and flags[0].startswith("xcore.xmfp at vod=0")
 
 
 def test_a_device_one_millivolt_inside_its_margin_is_not_flagged():
-    vds = vdsat_of("xmfp") + MARGIN_MIN + 0.001
-    assert flags_for(set_value(LOG, "xmfp", "vds", vds)) == []
+    vds = vdsat_of("xcore.xmfp") + MARGIN_MIN + 0.001
+    assert flags_for(set_value(LOG, "xcore.xmfp", "vds", vds)) == []
 
 
 def test_a_reversed_device_is_flagged():
-    flags = flags_for(set_value(LOG, "xmncp", "vds", -0.2))
-    assert any(flag.startswith("xmncp") for flag in flags)
+    flags = flags_for(set_value(LOG, "xcore.xmncp", "vds", -0.2))
+    assert any(flag.startswith("xcore.xmncp") for flag in flags)
 
 
-@pytest.mark.parametrize("first, second", [("xmtp", "xmfn"), ("xmfn", "xmtp")])
+@pytest.mark.parametrize("first, second", [("xcore.xmtp", "xcore.xmfn"), ("xcore.xmfn", "xcore.xmtp")])
 def test_the_worst_of_two_unequal_margins_is_reported_in_either_order(first, second):
     text = set_value(LOG, first, "vds", vdsat_of(first) + 0.060)
     text = set_value(text, second, "vds", vdsat_of(second) + 0.055)
@@ -86,17 +86,17 @@ def test_the_worst_of_two_unequal_margins_is_reported_in_either_order(first, sec
 def test_a_tail_under_95_percent_of_its_mirror_is_flagged_with_ample_headroom():
     values = parse(LOG, EXPECTED)[0.0]
     mirrored = abs(values["xbias.xmp"]["id"]) * DESIGN["elements"]["tail"]["nf"] / DESIGN["elements"]["pb_diode"]["nf"]
-    rows, flags, report = report_of(set_value(LOG, "xin.xmt", "id", 0.949 * mirrored))
+    rows, flags, report = report_of(set_value(LOG, "xcore.xin.xmt", "id", 0.949 * mirrored))
     tail = next(row for row in rows if row["role"] == "tail" and row["point"] == 0.0)
     print(report)
     assert tail["margin"] > 3 * MARGIN_MIN
     assert tail["flag"]
-    assert re.search(r"(?m)^\s+0\.00 xin\.xmt .* LOW ", report)
+    assert re.search(r"(?m)^\s+0\.00 xcore\.xin\.xmt .* LOW ", report)
 
 
 def test_the_flag_gives_the_margin_in_millivolts():
-    vds = vdsat_of("xmfp") + 0.030
-    flags = flags_for(set_value(LOG, "xmfp", "vds", vds))
+    vds = vdsat_of("xcore.xmfp") + 0.030
+    flags = flags_for(set_value(LOG, "xcore.xmfp", "vds", vds))
     print(flags)
     found = re.search(r"VDS - VDSAT = (-?\d+\.\d) mV", flags[0])
     assert found and float(found[1]) == pytest.approx(30.0, abs=0.05)
@@ -113,8 +113,8 @@ def test_a_missing_pdk_root_fails_with_a_clear_message(tmp_path, monkeypatch):
 def test_a_tail_under_95_percent_of_its_mirror_is_flagged_and_one_over_is_not():
     values = parse(LOG, EXPECTED)[0.0]
     mirrored = abs(values["xbias.xmp"]["id"]) * DESIGN["elements"]["tail"]["nf"] / DESIGN["elements"]["pb_diode"]["nf"]
-    low = flags_for(set_value(LOG, "xin.xmt", "id", 0.949 * mirrored))
-    high = flags_for(set_value(LOG, "xin.xmt", "id", 0.951 * mirrored))
+    low = flags_for(set_value(LOG, "xcore.xin.xmt", "id", 0.949 * mirrored))
+    high = flags_for(set_value(LOG, "xcore.xin.xmt", "id", 0.951 * mirrored))
     print(low, high)
     assert len(low) == 1 and low[0].startswith("tail at vod=0")
     assert high == []
@@ -122,8 +122,9 @@ def test_a_tail_under_95_percent_of_its_mirror_is_flagged_and_one_over_is_not():
 
 @pytest.mark.parametrize("damage, words", [
     (lambda text: text.replace("[vdsat] = 1.", "[vdsat] = x.", 1), "not a number"),
-    (lambda text: text.replace("@m.xdut.xmtp.msky130_fd_pr__pfet_01v8[vds] =", "@m.xdut.xmtp.msky130_fd_pr__pfet_01v8[vds] ~", 1), "cannot read"),
-    (lambda text: "\n".join(line for line in text.splitlines() if "xmfcn" not in line) + "\n", "xmfcn"),
+    (lambda text: text.replace("@m.xdut.xcore.xmtp.msky130_fd_pr__pfet_01v8[vds] =",
+                               "@m.xdut.xcore.xmtp.msky130_fd_pr__pfet_01v8[vds] ~", 1), "cannot read"),
+    (lambda text: "\n".join(line for line in text.splitlines() if "xcore.xmfcn" not in line) + "\n", "xcore.xmfcn"),
     (lambda text: text.replace("\nend", "\n"), "did not finish"),
     (lambda text: "", "did not finish"),
     (lambda text: "end\n", "no point"),
@@ -198,7 +199,8 @@ def live_tt(tmp_path_factory):
     print(f"op at tt exited {status}")
 
     # Rerun the deck with the degenerated sources' nodes, which the op deck does not print
-    sources = "print v(xdut.stp) v(xdut.stn) v(xdut.sfp) v(xdut.sfn) v(xdut.scp) v(xdut.scn)"
+    sources = ("print v(xdut.xcore.stp) v(xdut.xcore.stn) v(xdut.xcore.sfp) v(xdut.xcore.sfn) "
+               "v(xdut.xcore.scp) v(xdut.xcore.scn)")
     deck = (folder / "op" / "tt" / "op.sp").read_text()
     deck, count = re.subn(r"(?m)^(print v\(vdd\) .*)$", lambda found: found[1] + "\n" + sources, deck)
     assert count == 3, "the op deck no longer prints its node voltages at three points"
@@ -218,14 +220,14 @@ def test_margins_agree_with_node_voltages_and_a_hand_vdsat(live_tt):
 
     # Terminal voltages of each device from the node voltages
     for point, at in nodes.items():
-        supply, cs = at["vdd"], at["xdut.xin.cs"]
+        supply, cs = at["vdd"], at["xdut.xcore.xin.cs"]
         expected = {
-            "xmtp": at["xdut.stp"] - at["xdut.qp"], "xmtn": at["xdut.stn"] - at["xdut.qn"],
-            "xmpcp": at["xdut.qp"] - at["outp"], "xmpcn": at["xdut.qn"] - at["outn"],
-            "xmncp": at["outp"] - at["xdut.fp"], "xmncn": at["outn"] - at["xdut.fn"],
-            "xmfp": at["xdut.fp"] - at["xdut.sfp"], "xmfn": at["xdut.fn"] - at["xdut.sfn"],
-            "xmfcp": at["xdut.fp"] - at["xdut.scp"], "xmfcn": at["xdut.fn"] - at["xdut.scn"],
-            "xin.xmt": supply - cs,
+            "xcore.xmtp": at["xdut.xcore.stp"] - at["xdut.qp"], "xcore.xmtn": at["xdut.xcore.stn"] - at["xdut.qn"],
+            "xcore.xmpcp": at["xdut.qp"] - at["outp"], "xcore.xmpcn": at["xdut.qn"] - at["outn"],
+            "xcore.xmncp": at["outp"] - at["xdut.fp"], "xcore.xmncn": at["outn"] - at["xdut.fn"],
+            "xcore.xmfp": at["xdut.fp"] - at["xdut.xcore.sfp"], "xcore.xmfn": at["xdut.fn"] - at["xdut.xcore.sfn"],
+            "xcore.xmfcp": at["xdut.fp"] - at["xdut.xcore.scp"], "xcore.xmfcn": at["xdut.fn"] - at["xdut.xcore.scn"],
+            "xcore.xin.xmt": supply - cs,
         }
         for path, vds in expected.items():
             got = values[point][path]["vds"]
@@ -242,8 +244,8 @@ def test_margins_agree_with_node_voltages_and_a_hand_vdsat(live_tt):
 
 
 # Terminal of every device on fp and the op quantities that make its capacitance
-FOLDING_TERMINALS = {"xmfp": ("cdd", "capbd"), "xmfcp": ("cdd", "capbd"), "xin.xmb": ("cdd", "capbd"),
-                     "xmncp": ("css", "capbs"), "xbn.xm1": ("cgg",)}
+FOLDING_TERMINALS = {"xcore.xmfp": ("cdd", "capbd"), "xcore.xmfcp": ("cdd", "capbd"), "xcore.xin.xmb": ("cdd", "capbd"),
+                     "xcore.xmncp": ("css", "capbs"), "xbn.xm1": ("cgg",)}
 
 
 def test_the_report_gives_the_folding_net_at_every_point():
@@ -258,8 +260,8 @@ def test_the_report_gives_the_folding_net_at_every_point():
     assert {path for path, _, _ in FOLDING} == set(FOLDING_TERMINALS)
 
 
-@pytest.mark.parametrize("path, quantity", [("xmfp", "cdd"), ("xin.xmb", "capbd"), ("xmncp", "css"),
-                                            ("xmncp", "capbs"), ("xbn.xm1", "cgg")])
+@pytest.mark.parametrize("path, quantity", [("xcore.xmfp", "cdd"), ("xcore.xin.xmb", "capbd"), ("xcore.xmncp", "css"),
+                                            ("xcore.xmncp", "capbs"), ("xbn.xm1", "cgg")])
 def test_a_missing_capacitance_fails(path, quantity):
     text = "\n".join(line for line in LOG.splitlines()
                      if not re.match(rf"@m\.xdut\.{re.escape(path)}\.\S+\[{quantity}\] =", line)) + "\n"

@@ -359,16 +359,16 @@ SIZE_COMMAND = "reiterativesizer size spec/ota.toml"
 # Roles with the device of side p, which drives outp, and of side n; a source role also names its resistors
 INPUT_ROLE = "input pair"
 SIGNAL_PATH = (
-    (INPUT_ROLE, None, {"p": "xdut.xin.xmb", "n": "xdut.xin.xma"}),
-    ("folding sources", "folding resistors", {"p": "xdut.xmfp", "n": "xdut.xmfn"}),
-    ("cmc-steered sources", "cmc-steered resistors", {"p": "xdut.xmfcp", "n": "xdut.xmfcn"}),
-    ("top sources", "top resistors", {"p": "xdut.xmtp", "n": "xdut.xmtn"}),
+    (INPUT_ROLE, None, {"p": "xdut.xcore.xin.xmb", "n": "xdut.xcore.xin.xma"}),
+    ("folding sources", "folding resistors", {"p": "xdut.xcore.xmfp", "n": "xdut.xcore.xmfn"}),
+    ("cmc-steered sources", "cmc-steered resistors", {"p": "xdut.xcore.xmfcp", "n": "xdut.xcore.xmfcn"}),
+    ("top sources", "top resistors", {"p": "xdut.xcore.xmtp", "n": "xdut.xcore.xmtn"}),
 )
 MOSFET_QUANTITIES = ("gm", "gds", "gmbs", "id", "vgs", "vds", "vbs", "w", "l", "m")
 COMPANION_RESISTOR = "rn"
 
 # Breakdown rows outside the hand formula, by group
-CASCODES = ("xdut.xmncp", "xdut.xmncn", "xdut.xmpcp", "xdut.xmpcn")
+CASCODES = ("xdut.xcore.xmncp", "xdut.xcore.xmncn", "xdut.xcore.xmpcp", "xdut.xcore.xmpcn")
 BOOSTERS = ("xdut.xbn.", "xdut.xbp.")
 LEFT_OUT = ("cascodes", "boosters", "resistor heads", "other devices")
 
