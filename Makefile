@@ -8,7 +8,7 @@ TEMPLATES := $(wildcard templates/*.j2)
 SOURCES := $(wildcard src/reiterativesizer/*.py src/reiterativesizer/sizer/*.py src/reiterativesizer/layout/*.py)
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv tables size render netlists layout signoff compare wiring margins plots test clean
+.PHONY: all venv tables size render rerender netlists layout signoff compare wiring margins plots test clean
 
 all: compare wiring
 
@@ -34,6 +34,11 @@ size: tables
 # Update the committed netlists from the design file
 render: size
 	$(BIN)/reiterativesizer render --design $(DESIGN) --out netlist
+
+# Render the netlists from the design file as it stands, without sizing, which a fault that damages the design
+# file needs; the sources are taken from this tree, because the environment may have been installed from another
+rerender: venv
+	PYTHONPATH=src $(BIN)/python -m reiterativesizer.cli render --design $(DESIGN) --out netlist
 
 # Render a fresh copy for the rebuilt check
 netlists: render

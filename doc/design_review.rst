@@ -394,6 +394,57 @@ findings are added here as the steps that answer them land.
        current at ss_hot in both readings against the balance by hand
        within 1 %, a card without the coefficient and a partner missing
        from the kit, and the printed budget against a hand sum at tt.
+   * - 4.2
+     - The local booster loop has no place to break it
+     - high
+     - Each booster output was one net inside ``ota`` that joins the
+       booster to the cascode gates it drives, and the sign-off drops a
+       deck's own copy of ``ota``, so a bench could not cut that net to
+       inject Tian's probe.
+     - The core of the main amplifier is a subcircuit of its own,
+       ``ota_core``, as the layout will draw it, and ``ota`` holds only the
+       cells and the load capacitors. ``benches/boostloop.sp`` builds the
+       amplifier from the cells (the load capacitors and the boosters with
+       their common-mode loop open come from ``netlist/ota_parts.spice``,
+       rendered from the same design) with each booster's outputs on nets
+       apart from the cascode gates, in the hold-phase network, and breaks
+       one loop in each of two amplifiers. The top cell's wiring is not in
+       that network.
+     - Booster loop figures are filled in below after the run.
+   * - 4.3
+     - The booster-tail fault entries are not shown to catch
+     - high
+     - Once the boosters hold 95 dB at +/-0.8 V, a booster that loses 6 to
+       15 dB leaves the edges at 80 to 89 dB, and the centre gain (near
+       116 dB at ss_hot) passes any loss of this size.
+     - Each booster has a binding row of its own DC gain from
+       ``benches/boost.sp``, at its sized gain less 3 dB where the sizer
+       puts it lowest (``boost_n_gain`` 61.2 dB and ``boost_p_gain``
+       73.0 dB, from 64.2 and 76.0 dB at ss_hot), and ``gain_edge`` is
+       binding at 95 dB. The patches ``tests/faults/booster_n_tail.patch``
+       and ``booster_p_tail.patch`` cut one booster's tail to a tenth of
+       its width in ``design/ota.toml``, and ``make rerender`` renders the
+       damaged netlist. Six entries judge the booster's gain row,
+       ``gain_edge`` and ``dc_gain`` on the schematic.
+     - Hand estimate at ss_hot, written before the entries were run. The
+       tail copies vbp (booster N) or vbn (booster P) at a tenth of the
+       width, so it carries about a tenth of its current. The input pair
+       (gm/ID 16 at tt) then moves toward weak inversion, near gm/ID 24,
+       so its gm falls about 10 x 16/24 = 6.7 times, and the booster loses
+       about 16 dB while its loads stay set by the folding currents:
+       booster N from 66.8 dB simulated to about 50 dB (row 61.2 dB),
+       booster P from 77.2 dB to about 61 dB (row 73.0 dB). The main
+       amplifier's output resistance on the damaged side falls by about
+       6.7 times. With both sides alike the centre gain falls by
+       20 log10((1 + 6.7)/2) = 11.7 dB, between 6 dB and 15 dB for sides
+       far apart, from 133.0 dB to about 118 to 127 dB, far above 80 dB,
+       so the ``dc_gain`` entries are expected to catch nothing. At
+       +/-0.8 V the edge gain of 111.8 dB falls by the same 6 to 16 dB,
+       to about 96 to 106 dB, so the ``gain_edge`` entries catch only
+       where the damaged side sets the lower edge. A tail so short of
+       current that the booster's common-mode loop cannot steer the
+       difference would rail the booster's outputs, which the centre gain
+       would then show.
    * - 4.7
      - The input stage was extracted without wiring resistance
      - high

@@ -1,4 +1,5 @@
 """Bench decks against stand-ins with hand figures"""
+import math
 import os
 import re
 import shutil
@@ -46,16 +47,17 @@ def run_deck(bench, standin, folder):
     folder.mkdir(parents=True)
     body = (BENCHES / f"{bench}.sp").read_text().split("\n", 1)[1]
     header = corners.model_header(corners.get("tt"), os.environ["PDK_ROOT"])
-    deck = f"* {bench} on {standin}\n{header}.include {CASES / standin}\n{body}"
+    deck = f"* {bench} on {Path(standin).name}\n{header}.include {CASES / standin}\n{body}"
     (folder / "deck.sp").write_text(deck)
     shutil.copy(BENCHES / "integrator.inc", folder)
 
-    # Lay every clamp file that the bench includes, empty, because a stand-in has no kit resistor to clamp
-    for name in re.findall(r"(?mi)^\.include\s+\.\./netlist/(ota_clamps\w*\.spice)\s*$", body):
-        clamps = folder.parent / "netlist" / name
-        clamps.parent.mkdir(exist_ok=True)
-        clamps.write_text(f"* {name} for a stand-in, which has no kit resistor\n")
-        print(f"laid an empty {clamps}")
+    # Lay every netlist file that the bench includes, empty: a stand-in has no kit resistor to clamp, and it holds
+    # the bench parts itself
+    for name in re.findall(r"(?mi)^\.include\s+\.\./netlist/(ota_\w+\.spice)\s*$", body):
+        laid = folder.parent / "netlist" / name
+        laid.parent.mkdir(exist_ok=True)
+        laid.write_text(f"* {name} for a stand-in, which holds its own parts and no kit resistor\n")
+        print(f"laid an empty {laid}")
 
     (folder / ".spiceinit").write_text(SPICEINIT)
 
@@ -333,3 +335,85 @@ def test_a_missing_ngspice_fails_the_run(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
     with pytest.raises(pytest.fail.Exception, match="ngspice is not on the path"):
         run_deck("loop", "standin_hold_lower.spice", tmp_path / "loop")
+
+
+# Booster benches on stand-in cells with one-pole boosters, one-pole followers for the cascodes and two-pole
+# common-mode loops
+
+BOOST_FIGURES = ["gain_n_db", "gain_p_db", "ugf_n_mhz", "ugf_p_mhz", "cm_ugf_n_mhz", "cm_ugf_p_mhz", "cm_pm_n_deg",
+                 "cm_pm_p_deg"]
+BOOSTLOOP_FIGURES = ["ugf_n_mhz", "ugf_p_mhz", "pm_n_deg", "pm_p_deg", "pm_deg", "lower_in_p"]
+BOOST_STANDIN = "standin_boost.spice"
+
+
+def boost_values(path):
+    """The .param values of the booster stand-in."""
+    text = re.sub(r"\n\+", " ", path.read_text())
+    return {name.lower(): float(value) for line in text.splitlines() if line.lower().startswith(".param")
+            for name, value in re.findall(r"(\w+)=([-+.\deE]+)", line)}
+
+
+def one_pole_crossover(gain, pole):
+    return pole * math.sqrt(gain ** 2 - 1)
+
+
+def two_pole_margin(gain, first, second):
+    """Crossover in Hz and phase margin in degrees of gain/((1 + jf/first)(1 + jf/second))."""
+    def magnitude(frequency):
+        return gain / math.hypot(1, frequency / first) / math.hypot(1, frequency / second) - 1
+    crossover = brentq(magnitude, first, 1e12)
+    return crossover, 180 - math.degrees(math.atan(crossover / first) + math.atan(crossover / second))
+
+
+def boost_standin(tmp_path, **changed):
+    """The booster stand-in with some of its parameters changed."""
+    text = (CASES / BOOST_STANDIN).read_text()
+    for name, value in changed.items():
+        text, count = re.subn(rf"\b{name}=[-+.\deE]+", f"{name}={value:g}", text)
+        assert count == 1, name
+    path = tmp_path / "standin.spice"
+    path.write_text(text)
+    return path
+
+
+def test_the_boost_bench_reads_the_hand_gains_crossovers_and_common_mode_margins(tmp_path):
+    values = boost_values(CASES / BOOST_STANDIN)
+    status, log = run_deck("boost", BOOST_STANDIN, tmp_path / "boost")
+    assert status == 0, log[-2000:]
+    clean(log)
+    found = required(log, BOOST_FIGURES)
+    hand = {"gain_n_db": 20 * math.log10(values["an"]), "gain_p_db": 20 * math.log10(values["ap"]),
+            "ugf_n_mhz": one_pole_crossover(values["an"], values["pan"]) / 1e6,
+            "ugf_p_mhz": one_pole_crossover(values["ap"], values["pap"]) / 1e6}
+    for side in ("n", "p"):
+        crossover, margin = two_pole_margin(values[f"t{side}"], values[f"p{side}1"], values[f"p{side}2"])
+        hand |= {f"cm_ugf_{side}_mhz": crossover / 1e6, f"cm_pm_{side}_deg": margin}
+    for name in BOOST_FIGURES:
+        print(f"{name}: bench {found[name]:.4f}, hand {hand[name]:.4f}")
+    for name in ("gain_n_db", "gain_p_db"):
+        assert found[name] == pytest.approx(hand[name], abs=GAIN_TOLERANCE)
+    for name in ("ugf_n_mhz", "ugf_p_mhz", "cm_ugf_n_mhz", "cm_ugf_p_mhz"):
+        assert found[name] == pytest.approx(hand[name], rel=UGF_TOLERANCE)
+    for name in ("cm_pm_n_deg", "cm_pm_p_deg"):
+        assert found[name] == pytest.approx(hand[name], abs=PM_TOLERANCE)
+
+
+@pytest.mark.parametrize("poles, lower", [({"fcn": 30e6, "fcp": 50e6}, "n"), ({"fcn": 100e6, "fcp": 10e6}, "p")])
+def test_the_boostloop_bench_reads_the_hand_margins_and_picks_the_lower(tmp_path, poles, lower):
+    standin = boost_standin(tmp_path, **poles)
+    values = boost_values(standin)
+    status, log = run_deck("boostloop", standin, tmp_path / "boostloop")
+    assert status == 0, log[-2000:]
+    clean(log)
+    found = required(log, BOOSTLOOP_FIGURES)
+    hand = {}
+    for side, gain, pole, follower in (("n", "an", "pan", "fcn"), ("p", "ap", "pap", "fcp")):
+        crossover, margin = two_pole_margin(values[gain], values[pole], values[follower])
+        hand |= {f"ugf_{side}_mhz": crossover / 1e6, f"pm_{side}_deg": margin}
+    for name in ("ugf_n_mhz", "ugf_p_mhz", "pm_n_deg", "pm_p_deg"):
+        print(f"{name}: bench {found[name]:.4f}, hand {hand[name]:.4f}")
+        tolerance = {"rel": UGF_TOLERANCE} if name.startswith("ugf") else {"abs": PM_TOLERANCE}
+        assert found[name] == pytest.approx(hand[name], **tolerance)
+    assert found["pm_deg"] == min(found["pm_n_deg"], found["pm_p_deg"])
+    assert found["lower_in_p"] == (1.0 if lower == "p" else 0.0)
+    assert f"lower margin in booster {lower.upper()}'s loop" in log

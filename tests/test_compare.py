@@ -36,13 +36,15 @@ def test_the_cases_read_and_hold_every_corner():
     assert VALUES["gain_edge", "ss_hot", "schematic"] == 98.4471 and PREDICTED["ss_hot"]["gain_edge_db"] == 100.1
 
 
-def test_the_predicted_columns_run_from_the_corner_through_the_figures_to_the_predicted_only_ones():
+def test_the_predicted_columns_keep_their_order_and_hold_the_compared_and_the_predicted_only_ones():
     print(f"predicted columns {PREDICTED_COLUMNS}")
-    assert PREDICTED_COLUMNS == ("corner",) + tuple(COLUMNS.values()) + PREDICTED_ONLY
+    assert PREDICTED_COLUMNS == ("corner", "gain_db", "ugf_mhz", "vn_100k_nv", "vn_10_nv", "idd_ua", "swing_vpp",
+                                 "gain_edge_db", "gain_pos_db", "gain_neg_db", "bn_gain_db", "bn_ugf_mhz", "bp_gain_db",
+                                 "bp_ugf_mhz", "fold_net_v", "pcas_source_v")
+    assert set(PREDICTED_COLUMNS) == {"corner"} | set(COLUMNS.values()) | set(PREDICTED_ONLY)
     assert len(set(PREDICTED_COLUMNS)) == len(PREDICTED_COLUMNS)
-    assert PREDICTED_ONLY == ("gain_pos_db", "gain_neg_db", "bn_gain_db", "bn_ugf_mhz", "bp_gain_db", "bp_ugf_mhz",
-                              "fold_net_v", "pcas_source_v")
-    assert COLUMNS["gain_edge"] == "gain_edge_db"
+    assert PREDICTED_ONLY == ("gain_pos_db", "gain_neg_db", "fold_net_v", "pcas_source_v")
+    assert COLUMNS["gain_edge"] == "gain_edge_db" and COLUMNS["boost_p_ugf"] == "bp_ugf_mhz"
 
 
 def test_the_predicted_only_columns_are_read_and_never_compared():
@@ -61,7 +63,7 @@ def test_the_inside_case_has_one_line_per_corner_and_figure_and_no_miss():
     print(table)
     assert len(rows) == len(FIGURES) * len(NAMES) and not any(row["miss"] for row in rows)
     assert len(table.splitlines()) == 1 + len(rows) + 2
-    assert table.splitlines()[-1] == "misses: 0 of 15 figures with a tolerance"
+    assert table.splitlines()[-1] == "misses: 0 of 27 figures with a tolerance"
 
 
 def test_supply_and_swing_are_printed_and_never_miss():
@@ -72,7 +74,7 @@ def test_supply_and_swing_are_printed_and_never_miss():
 
 # Tolerances
 
-@pytest.mark.parametrize("row", ["dc_gain", "gain_edge"])
+@pytest.mark.parametrize("row", ["dc_gain", "gain_edge", "boost_n_gain", "boost_p_gain"])
 @pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
 @pytest.mark.parametrize("offset, miss", [(2.99, False), (-2.99, False), (3.01, True), (-3.01, True)])
 def test_gain_just_inside_and_just_past_three_db(row, corner, offset, miss):
@@ -81,7 +83,7 @@ def test_gain_just_inside_and_just_past_three_db(row, corner, offset, miss):
     assert found["miss"] is miss
 
 
-@pytest.mark.parametrize("row", ["ugf", "noise", "flicker_10hz"])
+@pytest.mark.parametrize("row", ["ugf", "noise", "flicker_10hz", "boost_n_ugf", "boost_p_ugf"])
 @pytest.mark.parametrize("percent, miss", [(19.9, False), (-19.9, False), (20.1, True), (-20.1, True)])
 def test_relative_figures_just_inside_and_just_past_twenty_percent(row, percent, miss):
     simulated = VALUES[row, "ss_hot", "schematic"]
@@ -121,7 +123,7 @@ def test_the_extracted_and_schematic_figures_get_a_line_each():
     ("compare_predicted_miss.csv", "compare_pending_names_miss", 0, "1 miss listed under the pending row sizer:compare"),
     ("compare_predicted_miss.csv", "compare_pending_with_row", 1, "sizer:compare does not name dc_gain at ss_hot"),
     ("compare_predicted_miss.csv", "compare_pending_without_row", 1, "1 miss, and .* has no row sizer:compare"),
-    ("compare_predicted.csv", "compare_pending_without_row", 0, "misses: 0 of 15"),
+    ("compare_predicted.csv", "compare_pending_without_row", 0, "misses: 0 of 27"),
     ("compare_predicted.csv", "compare_pending_with_row", 0, "sizer:compare can be removed"),
 ])
 def test_misses_gate_on_the_pending_row(capsys, predicted, pending, status, message):

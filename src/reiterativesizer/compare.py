@@ -22,15 +22,18 @@ FIGURES = (
     ("idd_ua", "supply_current", "uA", "relative", None),
     ("swing_vpp", "swing", "Vpp", "relative", None),
     ("gain_edge_db", "gain_edge", "dB", "absolute", 3.0),
+    ("bn_gain_db", "boost_n_gain", "dB", "absolute", 3.0),
+    ("bn_ugf_mhz", "boost_n_ugf", "MHz", "relative", 20.0),
+    ("bp_gain_db", "boost_p_gain", "dB", "absolute", 3.0),
+    ("bp_ugf_mhz", "boost_p_ugf", "MHz", "relative", 20.0),
 )
 
-# Predicted columns that no sign-off row holds yet, read but not compared
-PREDICTED_ONLY = (
-    "gain_pos_db", "gain_neg_db",
-    "bn_gain_db", "bn_ugf_mhz", "bp_gain_db", "bp_ugf_mhz",
-    "fold_net_v", "pcas_source_v",
-)
-PREDICTED_COLUMNS = ("corner",) + tuple(figure[0] for figure in FIGURES) + PREDICTED_ONLY
+# Predicted columns that no sign-off row holds, read but not compared
+PREDICTED_ONLY = ("gain_pos_db", "gain_neg_db", "fold_net_v", "pcas_source_v")
+# Columns of the predictions in their order
+PREDICTED_COLUMNS = ("corner", "gain_db", "ugf_mhz", "vn_100k_nv", "vn_10_nv", "idd_ua", "swing_vpp", "gain_edge_db",
+                     "gain_pos_db", "gain_neg_db", "bn_gain_db", "bn_ugf_mhz", "bp_gain_db", "bp_ugf_mhz",
+                     "fold_net_v", "pcas_source_v")
 UNITS = {figure[1]: figure[2] for figure in FIGURES}
 
 # Rounding allowance, so that a figure exactly at its tolerance in decimal stays inside

@@ -10,12 +10,15 @@ from .design import DesignError, load
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATES = ROOT / "templates"
 CELLS = ("ota", "ota_input")
+# Bench parts rendered from the same design: the load capacitors and the boosters with their common-mode loop open
+PARTS = "ota_parts"
 RESNOISE = "ota_resnoise"
 SUPPLIES = ("vdd", "vss")
 # Benches by the OTA's instance paths: xdut alone, or xt.xdut and xh.xdut in the integrator networks
 # Ends of the body inside the kit's res_xhigh_po cells, between the heads and the voltage-dependent body
 KIT_BODY_NODES = ("x0.t1", "x0.t2")
-CLAMPS = {"ota_clamps": ("xdut",), "ota_clamps_loop": ("xt.xdut", "xh.xdut")}
+CLAMPS = {"ota_clamps": ("xdut",), "ota_clamps_loop": ("xt.xdut", "xh.xdut"), "ota_clamps_boost": ("xa", "xb", "xc"),
+          "ota_clamps_boostloop": ("xn", "xp")}
 
 
 class _Elements(dict):
@@ -162,4 +165,7 @@ def render(design_path, out_dir, templates=TEMPLATES):
                 target = out_dir / f"{name}.spice"
                 target.write_text(body)
                 written.append(target)
+    target = out_dir / f"{PARTS}.spice"
+    target.write_text(render_cell(design, PARTS, templates))
+    written.append(target)
     return written
