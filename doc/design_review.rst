@@ -410,7 +410,15 @@ findings are added here as the steps that answer them land.
        apart from the cascode gates, in the hold-phase network, and breaks
        one loop in each of two amplifiers. The top cell's wiring is not in
        that network.
-     - Booster loop figures are filled in below after the run.
+     - ``benches/boostloop.sp`` at the three corners in the sign-off
+       (``make`` on the commit that added this entry): booster N's loop
+       crosses at 30.8, 23.7 and 40.6 MHz with 68.9, 75.1 and 63.2 degrees,
+       booster P's at 19.9, 17.1 and 24.0 MHz with 77.6, 79.0 and 76.6
+       degrees (tt, ss_hot, ff_cold), so ``boost_loop_margin`` reads 63.2
+       degrees at its worst against 60. ``tests/test_benches.py`` runs the
+       bench on stand-in cells whose loops have a second pole of their own
+       and reads the hand margins within 2 degrees (60.1 and 73.9 degrees
+       by hand), and picks the lower loop with either booster lower.
    * - 4.3
      - The booster-tail fault entries are not shown to catch
      - high
@@ -445,6 +453,32 @@ findings are added here as the steps that answer them land.
        current that the booster's common-mode loop cannot steer the
        difference would rail the booster's outputs, which the centre gain
        would then show.
+
+       The entries as run (the sign-off's fault runs of that ``make``, each
+       on a copy with the patch, figures at tt, ss_hot and ff_cold):
+
+       ============================ =========================== ==============
+       entry                        simulated                   caught
+       ============================ =========================== ==============
+       booster N gain               55.6, 52.5, 57.3 dB         yes, all three
+       main gain with booster N     109.8, 26.1, 115.6 dB       yes, at ss_hot
+       edge gain with booster N     103.0 dB, none, 103.7 dB    yes, at ss_hot
+       booster P gain               -12.0, -13.2, -10.9 dB      yes, all three
+       main gain with booster P     5.1, 17.3, 1.2 dB           yes, all three
+       edge gain with booster P     74.2 dB, none, 89.0 dB      yes
+       ============================ =========================== ==============
+
+       Booster N lost 14.3 to 17.7 dB, as estimated. Booster P stopped
+       working: its common-mode loop cannot steer the current that the
+       input pair no longer takes, its outputs rail and the main amplifier
+       loses its pfet cascodes, which is the case that the estimate named
+       last. Booster N's loss also took booster P and the main amplifier
+       down at ss_hot, so the ``dc_gain`` entries, expected to catch
+       nothing, caught at ss_hot (booster N) and everywhere (booster P).
+       Where the swing bench found no step at 80 dB (span 0) it printed no
+       edge gain, and the sign-off counts that run as the catch. At tt and
+       ff_cold booster N's damage left the edge gain at 103 dB, which alone
+       would not fail the 95 dB row.
    * - 4.7
      - The input stage was extracted without wiring resistance
      - high

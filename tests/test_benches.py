@@ -340,8 +340,8 @@ def test_a_missing_ngspice_fails_the_run(tmp_path, monkeypatch):
 # Booster benches on stand-in cells with one-pole boosters, one-pole followers for the cascodes and two-pole
 # common-mode loops
 
-BOOST_FIGURES = ["gain_n_db", "gain_p_db", "ugf_n_mhz", "ugf_p_mhz", "cm_ugf_n_mhz", "cm_ugf_p_mhz", "cm_pm_n_deg",
-                 "cm_pm_p_deg"]
+BOOST_FIGURES = ["gain_n_db", "gain_p_db", "ugf_n_mhz", "ugf_p_mhz"]
+BOOSTCM_FIGURES = ["cm_ugf_n_mhz", "cm_ugf_p_mhz", "cm_pm_n_deg", "cm_pm_p_deg"]
 BOOSTLOOP_FIGURES = ["ugf_n_mhz", "ugf_p_mhz", "pm_n_deg", "pm_p_deg", "pm_deg", "lower_in_p"]
 BOOST_STANDIN = "standin_boost.spice"
 
@@ -376,19 +376,21 @@ def boost_standin(tmp_path, **changed):
     return path
 
 
-def test_the_boost_bench_reads_the_hand_gains_crossovers_and_common_mode_margins(tmp_path):
+def test_the_boost_benches_read_the_hand_gains_crossovers_and_common_mode_margins(tmp_path):
     values = boost_values(CASES / BOOST_STANDIN)
-    status, log = run_deck("boost", BOOST_STANDIN, tmp_path / "boost")
-    assert status == 0, log[-2000:]
-    clean(log)
-    found = required(log, BOOST_FIGURES)
+    found = {}
+    for bench, names in (("boost", BOOST_FIGURES), ("boostcm", BOOSTCM_FIGURES)):
+        status, log = run_deck(bench, BOOST_STANDIN, tmp_path / bench)
+        assert status == 0, log[-2000:]
+        clean(log)
+        found |= required(log, names)
     hand = {"gain_n_db": 20 * math.log10(values["an"]), "gain_p_db": 20 * math.log10(values["ap"]),
             "ugf_n_mhz": one_pole_crossover(values["an"], values["pan"]) / 1e6,
             "ugf_p_mhz": one_pole_crossover(values["ap"], values["pap"]) / 1e6}
     for side in ("n", "p"):
         crossover, margin = two_pole_margin(values[f"t{side}"], values[f"p{side}1"], values[f"p{side}2"])
         hand |= {f"cm_ugf_{side}_mhz": crossover / 1e6, f"cm_pm_{side}_deg": margin}
-    for name in BOOST_FIGURES:
+    for name in BOOST_FIGURES + BOOSTCM_FIGURES:
         print(f"{name}: bench {found[name]:.4f}, hand {hand[name]:.4f}")
     for name in ("gain_n_db", "gain_p_db"):
         assert found[name] == pytest.approx(hand[name], abs=GAIN_TOLERANCE)
@@ -417,3 +419,14 @@ def test_the_boostloop_bench_reads_the_hand_margins_and_picks_the_lower(tmp_path
     assert found["pm_deg"] == min(found["pm_n_deg"], found["pm_p_deg"])
     assert found["lower_in_p"] == (1.0 if lower == "p" else 0.0)
     assert f"lower margin in booster {lower.upper()}'s loop" in log
+
+
+def test_a_booster_that_never_reaches_its_crossover_leaves_only_that_figure_out(tmp_path):
+    standin = boost_standin(tmp_path, an=0.5)
+    status, log = run_deck("boost", standin, tmp_path / "boost")
+    assert status == 0, log[-2000:]
+    found = figures(log)
+    print({name: found.get(name) for name in BOOST_FIGURES})
+    assert found["gain_n_db"] == pytest.approx(20 * math.log10(0.5), abs=GAIN_TOLERANCE)
+    assert "ugf_n_mhz" not in found
+    assert set(BOOST_FIGURES) - set(found) == {"ugf_n_mhz"}

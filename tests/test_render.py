@@ -8,7 +8,7 @@ import pytest
 
 from reiterativesizer import corners, spice
 from reiterativesizer.design import DesignError, load
-from reiterativesizer.render import CELLS, CLAMPS, KIT_BODY_NODES, RESNOISE, render
+from reiterativesizer.render import CELLS, CLAMPS, KIT_BODY_NODES, PARTS, RESNOISE, render
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -30,7 +30,7 @@ def device_lines(text):
 
 def test_render_writes_every_cell_with_a_generated_title(tmp_path):
     written = render(DESIGN, tmp_path)
-    names = [*CELLS, RESNOISE, *CLAMPS]
+    names = [*CELLS, RESNOISE, *CLAMPS, PARTS]
     assert sorted(path.name for path in written) == sorted(f"{name}.spice" for name in names)
     for path in written:
         first = path.read_text().splitlines()[0]

@@ -17,8 +17,8 @@ SUPPLIES = ("vdd", "vss")
 # Benches by the OTA's instance paths: xdut alone, or xt.xdut and xh.xdut in the integrator networks
 # Ends of the body inside the kit's res_xhigh_po cells, between the heads and the voltage-dependent body
 KIT_BODY_NODES = ("x0.t1", "x0.t2")
-CLAMPS = {"ota_clamps": ("xdut",), "ota_clamps_loop": ("xt.xdut", "xh.xdut"), "ota_clamps_boost": ("xa", "xb", "xc"),
-          "ota_clamps_boostloop": ("xn", "xp")}
+CLAMPS = {"ota_clamps": ("xdut",), "ota_clamps_loop": ("xt.xdut", "xh.xdut"), "ota_clamps_boost": ("xa",),
+          "ota_clamps_boostcm": ("xb", "xc"), "ota_clamps_boostloop": ("xn", "xp")}
 
 
 class _Elements(dict):

@@ -17,7 +17,7 @@ Two commands do all the set-up and work:
 
 ## Sizing
 
-To resize the amplifier, edit `spec/ota.toml` and run `make`. The sizer writes `design/ota.toml` and `build/ota/predicted.csv`, and `make` goes on to render, draw, sign off and compare. Commit the changed `design/ota.toml` and `netlist/` with the specification, because CI fails when `make` changes them.
+To resize the amplifier, edit `spec/ota.toml` and run `make`. The sizer writes `design/ota.toml` and `build/ota/predicted.csv`, and `make` goes on to render, draw, sign off and compare. The size step takes about 25 s on one core, of which about 11 s go to reading the device tables: the median of three runs of `reiterativesizer size spec/ota.toml`, each pinned to one core with `taskset`, was 25.3 s on commit 968418d and 105.3 s on commit bb5f3a7, before a lookup took every column of a bias in one interpolation and kept its VGS sweeps. Commit the changed `design/ota.toml` and `netlist/` with the specification, because CI fails when `make` changes them.
 
 The specification file holds the designer's choices. The limits come from `signoff/ota.limits.toml` and are never repeated there.
 
@@ -118,6 +118,17 @@ make render
 ```
 
 This sizes the design again and writes `netlist/ota.spice` and `netlist/ota_input.spice`, and three files that only the benches use (see Benches), whose first lines name their generator. The sign-off's rebuilt check fails when the committed netlists differ from a fresh render.
+
+`netlist/ota.spice` follows the layout's hierarchy, one subcircuit for each cell:
+
+| subcircuit | instance in `ota` | holds |
+|---|---|---|
+| `ota_core` | `xcore` | the input stage `ota_input` (`xin`), the folding sources with their cmc-steered part, the top sources, all their degeneration resistors, and the nfet and pfet cascodes |
+| `ota_boostn`, `ota_boostp` | `xbn`, `xbp` | each booster with its output capacitors |
+| `ota_cmfb` | `xcm` | the switched-capacitor CMFB and its clock inverters |
+| `ota_bias` | `xbias` | the reference, the bias diodes and the booster references |
+
+`ota` itself holds only these instances and the two load-compensation capacitors. Its nets `fp`, `fn`, `qp`, `qn`, `bn_p`, `bn_n`, `bp_p`, `bp_n`, `cmc` and the bias lines join the cells, so a bench that builds the amplifier from the cells can break any of them (see Benches). Inside the core a device's path carries `xcore`, for example `xdut.xcore.xmfp`.
 
 Every transistor is netlisted with `m` and `mult` both equal to its finger count. ngspice multiplies the device by `m`, but the kit's mismatch term divides by sqrt(l·w·mult) and never reads `m`, so with `m` alone every device had the mismatch of one finger. On the sized design the offset bench gave a sigma of 4.51 mV at tt that way and 0.53 mV with `mult` (`signoff sim signoff/ota.toml offset --schematic --corner tt` on a render of each), with the nominal supply current and gain unchanged to every printed digit. Netgen's setup for the kit deletes `mult` before it compares, so LVS does not see it.
 
@@ -228,7 +239,7 @@ ngspice drops the declared temperature coefficient of sky130_fd_pr__res_xhigh_po
 
 The study-tc command runs supply and noise at every corner and at `ff_low_hot`, where the bias current is highest, both as ngspice simulates the kit and with the declared coefficient, three runs at a time in `build/study/runs/`. It prints them beside the sign-off's figures from `build/signoff/ota/spec/values.csv`, which `make` writes, and marks every figure past its limit in `signoff/ota.limits.toml` with `miss`. It exits with 0 when every run finished, misses included.
 
-The noise command shows you where the input-referred noise of the noise bench comes from. It runs the network of `benches/noise.sp` at one corner of the specification with `netlist/ota.spice` (or `DIR/ota.spice`) and the bench's generated resistor companions and clamp diodes, and asks ngspice for the spectrum of every device. Each device is named by its instance path, for example `xdut.xmfp`, so the two heads of a kit resistor count as one device and a plain resistor or a diode counts under its own name. A res_xhigh_po has two rows under its own path (for example `xdut.xbias.xr_0`), which are kept apart so that you can compare them. The `resistor head` row is the noise that ngspice gives for the kit cell, and the `resistor body` row is the noise of its companion `xnoise_xdut_xbias_xr_0` in `netlist/ota_resnoise.spice`. Any other kit resistor, such as the degeneration's res_high_po, has one `resistor` row, because ngspice gives its body noise itself. A contribution is referred to the input by the bench's gain at that frequency, which is the output noise over the input-referred noise. Generators whose names end in `1overf` are flicker noise, and all others are thermal noise. The command prints the devices largest first by their share at 100 kHz, with the total and the bench's own figure, and writes `breakdown.csv`, `noise.raw`, the deck and its log to `build/noise/CORNER/`:
+The noise command shows you where the input-referred noise of the noise bench comes from. It runs the network of `benches/noise.sp` at one corner of the specification with `netlist/ota.spice` (or `DIR/ota.spice`) and the bench's generated resistor companions and clamp diodes, and asks ngspice for the spectrum of every device. Each device is named by its instance path, for example `xdut.xcore.xmfp`, so the two heads of a kit resistor count as one device and a plain resistor or a diode counts under its own name. A res_xhigh_po has two rows under its own path (for example `xdut.xbias.xr_0`), which are kept apart so that you can compare them. The `resistor head` row is the noise that ngspice gives for the kit cell, and the `resistor body` row is the noise of its companion `xnoise_xdut_xbias_xr_0` in `netlist/ota_resnoise.spice`. Any other kit resistor, such as the degeneration's res_high_po, has one `resistor` row, because ngspice gives its body noise itself. A contribution is referred to the input by the bench's gain at that frequency, which is the output noise over the input-referred noise. Generators whose names end in `1overf` are flicker noise, and all others are thermal noise. The command prints the devices largest first by their share at 100 kHz, with the total and the bench's own figure, and writes `breakdown.csv`, `noise.raw`, the deck and its log to `build/noise/CORNER/`:
 
 | column | meaning |
 |---|---|
@@ -238,11 +249,11 @@ The noise command shows you where the input-referred noise of the noise bench co
 | `vn_100k_nv` | the device's own input-referred density at 100 kHz in nV/√Hz |
 | `share_10`, `thermal_10`, `flicker_10`, `vn_10_nv` | the same at 10 Hz |
 
-After the table the command prints the shares summed by role, largest first at 100 kHz, with the number of rows in each role. A role is the device path without a parallel unit's number (`_0`, `_1`, ...) and without a final side letter `p` or `n` when the same path with the other letter is also a row. For example `xdut.xmfp` and `xdut.xmfn` are summed as `xdut.xmf`, and the 20 units of `xdut.xrfp_N` and `xdut.xrfn_N` as `xdut.xrf`, while `xdut.xbias.xmp` keeps its name. Note that pairs whose names carry no side letter are not summed, so the input pair stays as `xdut.xin.xma` and `xdut.xin.xmb` and the booster pairs as `xdut.xbp.xm1` and `xdut.xbp.xm2`, and the two inverter devices `xi1n` and `xi1p` of the CMFB are summed as one role although they are not two sides. The role summary is printed only and not written to a file.
+After the table the command prints the shares summed by role, largest first at 100 kHz, with the number of rows in each role. A role is the device path without a parallel unit's number (`_0`, `_1`, ...) and without a final side letter `p` or `n` when the same path with the other letter is also a row. For example `xdut.xcore.xmfp` and `xdut.xcore.xmfn` are summed as `xdut.xcore.xmf`, and the 20 units of `xdut.xcore.xrfp_N` and `xdut.xcore.xrfn_N` as `xdut.xcore.xrf`, while `xdut.xbias.xmp` keeps its name. Note that pairs whose names carry no side letter are not summed, so the input pair stays as `xdut.xcore.xin.xma` and `xdut.xcore.xin.xmb` and the booster pairs as `xdut.xbp.xm1` and `xdut.xbp.xm2`, and the two inverter devices `xi1n` and `xi1p` of the CMFB are summed as one role although they are not two sides. The role summary is printed only and not written to a file.
 
 The shares must sum to the bench's input-referred noise power within 1 %. The command exits with 1 when they do not, when ngspice is missing or fails, and when the raw file, one of its vectors or one of the two frequencies is missing or unreadable. It also exits with 1 on a noise vector that it cannot name, which is a vector of a device kind other than mosfet, resistor and diode, an unknown generator, a device that is not in the netlist, and a companion whose name gives no res_xhigh_po of the netlist or more than one.
 
-Beside the breakdown, the command works out the noise of the signal path by hand. The same run first takes the operating point of the network and writes gm, gds, gmbs, id, vgs, vds, vbs, w, l and m of every device of the signal path, and the resistance of every degeneration unit, to `op.raw`. A res_xhigh_po is read from the plain resistor `Rn` of its companion, and any other kit resistor as the drop from its source to its body over the unit's own current, because ngspice's `[resistance]` is the value at the nominal temperature. The signal path is the input pair (`xdut.xin.xma`, `xdut.xin.xmb`), the folding sources `xdut.xmfp` and `xdut.xmfn`, the cmc-steered sources `xdut.xmfcp` and `xdut.xmfcn`, and the top sources `xdut.xmtp` and `xdut.xmtn`. A source's degeneration is every kit resistor between its source and body nets, in parallel, all of one family.
+Beside the breakdown, the command works out the noise of the signal path by hand. The same run first takes the operating point of the network and writes gm, gds, gmbs, id, vgs, vds, vbs, w, l and m of every device of the signal path, and the resistance of every degeneration unit, to `op.raw`. A res_xhigh_po is read from the plain resistor `Rn` of its companion, and any other kit resistor as the drop from its source to its body over the unit's own current, because ngspice's `[resistance]` is the value at the nominal temperature. The signal path is the input pair (`xdut.xcore.xin.xma`, `xdut.xcore.xin.xmb`), the folding sources `xdut.xcore.xmfp` and `xdut.xcore.xmfn`, the cmc-steered sources `xdut.xcore.xmfcp` and `xdut.xcore.xmfcn`, and the top sources `xdut.xcore.xmtp` and `xdut.xcore.xmtn`. A source's degeneration is every kit resistor between its source and body nets, in parallel, all of one family.
 
 A device's drain noise is 4kT·γ·gm plus a flicker term. Here gm is the operating-point value, and γ = S_thermal/(4kT·gm) comes from the tables at the device's L, VGS, VDS and VSB at the corner. The flicker term is the tables' density at 1 Hz times the device's whole width, divided by f raised to the tables' flicker exponent. A resistor adds 4kT/R. The boosted cascode holds each drain at AC ground, so a source degenerated by Rs passes i_d/(1 + G·Rs) of its own noise current and G·Rs/(1 + G·Rs) of its resistor's, with G = gm + gmb + gds. The input-referred density is vn² = (S_p + S_n)/gm1², where S_p and S_n are the summed output noise currents of the two sides and gm1 is the mean operating-point gm of the input pair.
 
@@ -280,6 +291,9 @@ The benches in `benches/` are plain ngspice decks that the sign-off runs at the 
 | `loop.sp` | `pm_deg`, the lower phase margin of the transfer and hold phases, with `pm_transfer_deg`, `pm_hold_deg`, `ugf_transfer_mhz`, `ugf_hold_mhz` and `lower_in_hold` (1 when the hold phase has the lower margin) |
 | `cmloop.sp` | the same figures for the common-mode loop through the switched-capacitor CMFB |
 | `swing.sp` | `swing_vpp`, the span of differential output around zero over which the incremental gain stays at or above 80 dB, and `gain_edge_db`, the lower of the gains at +0.8 V and -0.8 V |
+| `boost.sp` | `gain_n_db`, `gain_p_db`, `ugf_n_mhz` and `ugf_p_mhz`, each booster's open-loop gain at 1 Hz and crossover into the cascode gates that it drives |
+| `boostcm.sp` | `cm_pm_n_deg`, `cm_pm_p_deg` with `cm_ugf_n_mhz`, `cm_ugf_p_mhz`, the margin and crossover of each booster's own common-mode loop |
+| `boostloop.sp` | `pm_deg`, the lower margin of the two local loops (booster, cascode gate, cascode source, booster input) in the hold phase, with `pm_n_deg`, `pm_p_deg`, `ugf_n_mhz`, `ugf_p_mhz` and `lower_in_p` (1 when booster P's loop has the lower margin) |
 
 Two kit hazards are handled by files that `reiterativesizer render` writes beside the netlist from the rendered resistors, so they follow every design change.
 
@@ -289,6 +303,16 @@ Two kit hazards are handled by files that `reiterativesizer render` writes besid
 The loop and cmloop benches place the OTA in the integrator network of the paper's Fig. 1 as static capacitors, once in each phase. In the transfer phase (`phi2` high) C2 = 1 pF runs from each virtual ground to ground and C1 = 2 pF, two unit cells of C2, from each output to the opposite input. In the hold phase (`phi1` high) C2 is switched out. Each output carries 0.5 pF. The loop gain is found by Tian's double injection, a voltage source in series and a current source into the OTA side, in two AC runs whose results are combined as T = (2(AD - BC) - A + D)/(2(BC - AD) + A - D + 1). The loop bench injects in differential mode at the outputs, and the cmloop bench in common mode between the outputs and the sense inputs `cmsp`, `cmsn`. Both hold the OTA's operating point through `benches/integrator.inc`, and write the loop gain of each phase with `wrdata` into their run folders.
 
 The swing bench steps the servo's target outwards from zero in 20 mV steps on each side and takes the gain by AC at 1 Hz at each step, until the gain is under 80 dB and the step is past 0.8 V. It writes every step into `swing.dat`. Each edge of the reported span is interpolated in dB between the last step that holds 80 dB and the first that does not. A step whose operating point misses its target by more than 1 mV ends that side at the step before it. The bench sets `vntol` to 1 nV, because the servo holds the input to microvolts and the default tolerance would leave the gain up to 0.1 dB off.
+
+The booster benches build the amplifier from its cells (`ota_core`, `ota_boostn`, `ota_boostp`, `ota_bias`, and `ota_cmfb` in boostloop), because a net inside `ota` cannot be cut and the sign-off drops a deck's own copy of `ota`. The load capacitors of `ota` and a copy of each booster whose common-mode loop is open between its diode (`cmb`) and the gates of its steered devices (`cmg`) come from `netlist/ota_parts.spice`, which `reiterativesizer render` writes from the same design. Both benches hold the amplifier's operating point as the loop benches do, with a servo on the differential input and `cmc` at the CMFB's equilibrium through 1 GH. The top cell's wiring is not in these networks.
+
+- The boost bench holds each booster's inputs at the nodes that it senses through 1 GH and drives them through 1 F, so the booster works at its own operating point with its local loop open at every frequency of the sweep.
+- The boostcm bench keeps the boosters in place in two amplifiers and breaks one booster's common-mode loop in each with Tian's probe between `cmb` and `cmg`. It is a deck of its own, because with a damaged booster the three amplifiers together found no operating point at tt where each alone did.
+- The boostloop bench places two amplifiers in the hold-phase network of the loop bench (C1 alone in feedback and 0.5 pF on each output, `phi1` high) and breaks one local loop in each with Tian's probe in differential mode, the voltage in series towards the cascode gates and the current into the booster's outputs.
+
+The boostcm and boostloop benches take the phase at the crossover wrapped into one turn, because the 1 GH holds resonate with the gates far below the crossover and throw an unwrapped phase by 360 degrees. The rows `boost_n_gain` and `boost_p_gain` hold each booster's gain at its sized gain less 3 dB where the sizer puts it lowest (61.2 dB and 73.0 dB, from the predictions of 64.2 and 76.0 dB at ss_hot), so that a booster that loses its tail fails there. Set them again after a resize that moves those predictions. `boost_loop_margin` holds the lower local-loop margin at 60 degrees. The crossovers and the common-mode margins are stretch rows. A crossover that a damaged booster never reaches leaves only that figure unprinted (`may_fail` in `signoff/ota.toml`).
+
+The booster-tail fault is planted by `tests/faults/booster_n_tail.patch` and `tests/faults/booster_p_tail.patch`, which cut one booster's tail device to a tenth of its width in `design/ota.toml`, and `make rerender` renders the damaged netlist without sizing. Six `[[fault]]` entries in `signoff/ota.toml` judge, for each booster, its own gain row, `gain_edge` and `dc_gain` on the schematic. `doc/design_review.rst` (finding 4.3) puts their figures beside the hand estimate.
 
 The stretch row `ugf` prints the transfer-phase crossover of the loop bench, which is the unity-gain frequency that the sizer predicts. The row `gain_edge` holds `gain_edge_db` at 95 dB or more, the gain that the count row needs over the whole swing. It is binding, so that the fault entries of a damaged booster can catch a loss of a few dB there, which the centre gain of about 130 dB would never show.
 
@@ -307,7 +331,7 @@ reiterativesizer render --design build/review/cc_half.toml --out build/review/cc
 signoff sim signoff/ota.toml cmloop --schematic --corner tt -D netlist=build/review/cc_half
 ```
 
-Note that the benches take `ota_resnoise.spice` and `ota_clamps*.spice` from `netlist/`, whatever `-D netlist=` says, because the sign-off substitutes `[vars]` only in its own paths. A variant whose resistors differ from the committed design must therefore be rendered into `netlist/` for the sign-off's runs. The project's own commands (`bench`, `study-tc`, `noise`) take those files from their `--netlist` folder.
+Note that the benches take `ota_resnoise.spice`, `ota_parts.spice` and `ota_clamps*.spice` from `netlist/`, whatever `-D netlist=` says, because the sign-off substitutes `[vars]` only in its own paths. A variant whose resistors differ from the committed design must therefore be rendered into `netlist/` for the sign-off's runs. The project's own commands (`bench`, `study-tc`, `noise`) take those files from their `--netlist` folder.
 
 ## Device tables
 
@@ -341,12 +365,13 @@ One ngspice process with one thread sweeps one device at one corner over a block
 | method | returns |
 |---|---|
 | `at(quantity, l, vgs, vds, vsb=0)` | one column at one bias |
+| `figures(l, vgs, vds, vsb=0)` | every column of both tables at one bias, by name |
 | `sweep(quantity, l, vds, vsb=0)` | one DC column over VGS |
 | `vgs_for(gm_id, l, vds, vsb=0)` | the VGS that gives a gm/ID, above the weak-inversion peak |
 | `at_gm_id(quantity, gm_id, l, vds, vsb=0)` | one column at the VGS of a gm/ID |
 | `width_for(current, gm_id, l, vds, vsb=0)` | the width in µm that carries a current at a gm/ID |
 
-Interpolation is linear in log L, VDS, VSB and VGS, and in the logarithm of every positive quantity. A bias outside the grid, a gm/ID that the curve does not reach, a missing or damaged table, a table of other conditions, a corner outside the specification and another kit all raise `TableError`. Between grid points the model bins make L the least smooth axis. A one-off ngspice scan of 161 lengths at tt, made outside the repository while the grid was chosen (VGS = 0.7 V for nfet_01v8 and 0.8 V for pfet_01v8, VDS = 0.75 V), set against interpolation on the grid, found errors of ID, gm or gds of up to 10.7 % for nfet_01v8 between 0.15 µm and 0.25 µm, 5.9 % between 0.5 µm and 0.574 µm, 2.8 % between 0.25 µm and 0.5 µm and 0.8 % above 0.574 µm, and at most 3.5 % for pfet_01v8. Choose L on the grid where it is short.
+Interpolation is linear in log L, VDS, VSB and VGS, and in the logarithm of every positive quantity. The columns of a table stand on the last axis of one array, so `figures` takes every column in one interpolation, and `sweep` interpolates a whole VGS column over L, VDS and VSB at once. Both keep what they computed, because the sizer asks for the same bias many times over. `figures` gives exactly what `at` gives column by column, and the tests hold the two within 1e-12 at three biases. A bias outside the grid, a gm/ID that the curve does not reach, a missing or damaged table, a table of other conditions, a corner outside the specification and another kit all raise `TableError`. Between grid points the model bins make L the least smooth axis. A one-off ngspice scan of 161 lengths at tt, made outside the repository while the grid was chosen (VGS = 0.7 V for nfet_01v8 and 0.8 V for pfet_01v8, VDS = 0.75 V), set against interpolation on the grid, found errors of ID, gm or gds of up to 10.7 % for nfet_01v8 between 0.15 µm and 0.25 µm, 5.9 % between 0.5 µm and 0.574 µm, 2.8 % between 0.25 µm and 0.5 µm and 0.8 % above 0.574 µm, and at most 3.5 % for pfet_01v8. Choose L on the grid where it is short.
 
 `make plots` draws gm/ID against ID/W, gm/gds and fT against gm/ID, and the flicker noise at the gate at 100 kHz against gate area (at gm/ID = 12), for each device and corner, as `build/plots/tables_CORNER_DEVICE.png`.
 
