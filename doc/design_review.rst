@@ -411,7 +411,7 @@ findings are added here as the steps that answer them land.
        one loop in each of two amplifiers. The top cell's wiring is not in
        that network.
      - ``benches/boostloop.sp`` at the three corners in the sign-off
-       (``make`` on the commit that added this entry): booster N's loop
+       (``make`` on commit 3be85e2): booster N's loop
        crosses at 30.8, 23.7 and 40.6 MHz with 68.9, 75.1 and 63.2 degrees,
        booster P's at 19.9, 17.1 and 24.0 MHz with 77.6, 79.0 and 76.6
        degrees (tt, ss_hot, ff_cold), so ``boost_loop_margin`` reads 63.2
