@@ -64,7 +64,7 @@ margins: venv
 	-$(BIN)/reiterativesizer op --corner ss_hot
 	-$(BIN)/reiterativesizer op --corner ff_cold
 
-# Draw the table plots, and the loop gains and swing curves of the last sign-off or bench run
+# Draw the table plots, and the loop gains, swing curves and settling steps of the last sign-off or bench run
 plots: tables
 	$(BIN)/reiterativesizer plots
 

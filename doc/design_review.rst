@@ -79,8 +79,13 @@ Findings of the first reading
        ``gain_edge_db``, held by the binding row ``gain_edge`` to 95 dB. On
        the schematic it reads 128.1, 111.8 and 117.7 dB at tt, ss_hot and
        ff_cold in the same run, where the hand-sized boosters left 86.4 dB
-       at ss_hot (``make`` on commit b2a8c4d). The behavioural loop test at 80 dB comes with step 7 and
-       the count bench with step 6.
+       at ss_hot (``make`` on commit b2a8c4d). The count bench on a stand-in
+       amplifier of 80 dB (``tests/test_clocked.py``) reads 2.558 mV, where
+       a leaking integrator of the same gain on the bench's own decisions
+       gives 2.525 mV. On the OTA's schematic the count error reads 0.057,
+       0.094 and 0.427 mV at tt, ss_hot and ff_cold (``signoff sim`` of the
+       count bench on the working tree of the commit that added it). The
+       behavioural loop test at 80 dB comes with step 8.
    * - 5
      - Offset and charge injection were multiplied by 32
      - high
@@ -89,15 +94,22 @@ Findings of the first reading
      - The count figure subtracts the zero-input distance, and the clocked
        benches use advanced phases for bottom-plate sampling.
      - The offset bench runs now, on the schematic with mismatch. The
-       extracted 10 uV check comes after the whole layout (step 8), the
-       ideal-amplifier count run with step 6.
+       extracted 10 uV check comes after the whole layout (step 9). The
+       count bench on a near-ideal stand-in (140 dB, one pole) reads
+       0.028 mV against the 0.1 mV that the plan asks
+       (``tests/test_clocked.py``), with the bottom plate's switches wide
+       and the top plate's small. With 2 and 4 um switches everywhere it
+       read 0.26 mV, because the charge that the top plate's switch
+       injects as it opens depended on which reference the bottom plate
+       took.
    * - 6
      - Separate capacitor squares shifted the 2:1 ratio
      - medium
      - The MIM perimeter term shifts C1:C2 by 0.25 % to 0.4 %, which is
        2 mV to 3 mV of V_count.
      - C1 is drawn as two unit cells of C2 in every bench.
-     - The ideal-amplifier count run (step 6).
+     - The near-ideal count run of finding 5 (0.028 mV), which a ratio
+       error of 0.25 % would have put near 2 mV.
    * - 7
      - The cmloop probe could not break the CMFB loop
      - high
@@ -158,8 +170,15 @@ Findings of the first reading
        15 uA from ``cmc``) against the 150 uA tail, which is 10 % of margin
        rather than 20 %, because the supply row at ss_hot limits the current
        that the noise row needs in the input pair.
-     - The settle bench at ss_hot prints the folding nets and booster
-       outputs through the step (step 6).
+     - The settle bench writes the folding nets and booster outputs
+       through both steps into ``settle.dat``, and ``make plots`` draws
+       them. On the schematic it settles in 74.4, 88.3 and 59.1 ns at tt,
+       ss_hot and ff_cold, up and down within 0.02 ns of each other, so
+       neither folding source runs out of current for a 0.5 V step. The
+       booster outputs ring for about 100 ns after each step at tt, which
+       the low common-mode margin of booster N (``boost_n_cm_margin``,
+       15.8 degrees at tt) would explain; that reading has not been
+       checked by a run that changes the margin.
    * - 10
      - The highest-current case was not a corner
      - medium

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from reiterativesizer import corners
-from reiterativesizer.plots import PlotError, loop_gain, plot_benches, read_columns, swing_curve
+from reiterativesizer.plots import PlotError, loop_gain, plot_benches, read_columns, settle_trace, swing_curve
 
 CASES = Path(__file__).resolve().parent / "cases" / "plots"
 
@@ -22,6 +22,10 @@ def lay_out(root, skip=()):
         folder = root / "spec" / "swing" / corner
         folder.mkdir(parents=True)
         shutil.copy(CASES / "swing.dat", folder / "swing.dat")
+        folder = root / "spec" / "settle" / corner
+        folder.mkdir(parents=True)
+        if ("settle", corner) not in skip:
+            shutil.copy(CASES / "settle.dat", folder / "settle.dat")
     return root
 
 
@@ -29,7 +33,7 @@ def test_every_corner_gets_its_plots(tmp_path):
     written = plot_benches(lay_out(tmp_path / "signoff"), tmp_path / "plots")
     names = sorted(path.name for path in written)
     print(names)
-    assert len(names) == 3 * len(corners.load())
+    assert len(names) == 4 * len(corners.load())
     for path in written:
         assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
@@ -105,3 +109,27 @@ def test_table_plots_without_tables_name_make_tables(tmp_path):
     from reiterativesizer.tables import TableError
     with pytest.raises(TableError, match="run `make tables`"):
         plot_tables(tmp_path / "none", tmp_path / "plots")
+
+
+def test_the_settle_trace_reads_the_output_and_six_nets_against_time():
+    data = settle_trace(CASES)
+    print(data[:2])
+    assert data.shape[1] == 8
+    assert list(data[:, 0]) == sorted(data[:, 0]) and data[-1, 0] == pytest.approx(5.0, abs=0.05)
+    assert data[:, 1].min() < -0.2 and data[:, 1].max() > 0.2
+
+
+def test_a_missing_settle_file_names_the_bench_to_run(tmp_path):
+    root = lay_out(tmp_path / "signoff", skip={("settle", "ff_cold")})
+    with pytest.raises(PlotError) as err:
+        plot_benches(root, tmp_path / "plots")
+    print(err.value)
+    assert "settle bench" in str(err.value) and "signoff sim signoff/ota.toml settle" in str(err.value)
+
+
+def test_settle_data_whose_time_columns_disagree_fail(tmp_path):
+    rows = [line.split() for line in (CASES / "settle.dat").read_text().splitlines()]
+    rows[5][2] = str(float(rows[5][2]) + 1e-9)
+    (tmp_path / "settle.dat").write_text("\n".join(" ".join(row) for row in rows) + "\n")
+    with pytest.raises(PlotError, match="time columns disagree"):
+        settle_trace(tmp_path)

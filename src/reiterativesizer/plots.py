@@ -61,6 +61,14 @@ def swing_curve(folder):
     return data[order][:, 1:]
 
 
+def settle_trace(folder):
+    """Time in us, the differential output, the folding nets and the four booster outputs of the settle bench."""
+    data = read_columns(Path(folder) / "settle.dat", "settle", 14)
+    if not all(np.array_equal(data[:, 0], data[:, column]) for column in range(2, 14, 2)):
+        raise PlotError(f"{folder}/settle.dat: the time columns disagree")
+    return np.column_stack([data[:, 0] * 1e6, data[:, 1::2]])
+
+
 def _figure():
     import matplotlib
     matplotlib.use("Agg")
@@ -99,6 +107,24 @@ def draw_swing(data, title, target):
     axes.set_ylabel("incremental gain (dB)")
     axes.set_title(title)
     axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target, dpi=100)
+    plt.close(figure)
+
+
+def draw_settle(data, title, target):
+    plt = _figure()
+    figure, (state, nets) = plt.subplots(2, 1, sharex=True, figsize=(7, 6))
+    state.plot(data[:, 0], data[:, 1])
+    for column, name in enumerate(("fp", "fn", "bn_p", "bn_n", "bp_p", "bp_n"), 2):
+        nets.plot(data[:, 0], data[:, column], label=name)
+    state.set_ylabel("outp - outn (V)")
+    nets.set_ylabel("node (V)")
+    nets.set_xlabel("time (us)")
+    state.set_title(title)
+    nets.legend(ncol=3, fontsize="small")
+    state.grid(True, alpha=0.3)
+    nets.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(target, dpi=100)
     plt.close(figure)
@@ -167,7 +193,7 @@ def plot_tables(root=tables.TABLES, out=PLOTS, limits=corners.LIMITS):
 
 
 def plot_benches(signoff=SIGNOFF, out=PLOTS, limits=corners.LIMITS):
-    """Loop-gain and swing plots at every corner of the specification, from the benches' run folders."""
+    """Loop-gain, swing and settling plots at every corner of the specification, from the benches' run folders."""
     signoff, out = Path(signoff), Path(out)
     out.mkdir(parents=True, exist_ok=True)
     written = []
@@ -180,6 +206,10 @@ def plot_benches(signoff=SIGNOFF, out=PLOTS, limits=corners.LIMITS):
             print(f"wrote {target}", flush=True)
         target = out / f"swing_{corner}.png"
         draw_swing(swing_curve(signoff / "spec" / "swing" / corner), f"swing at {corner}", target)
+        written.append(target)
+        print(f"wrote {target}", flush=True)
+        target = out / f"settle_{corner}.png"
+        draw_settle(settle_trace(signoff / "spec" / "settle" / corner), f"settle at {corner}", target)
         written.append(target)
         print(f"wrote {target}", flush=True)
     return written

@@ -293,6 +293,8 @@ The benches in `benches/` are plain ngspice decks that the sign-off runs at the 
 | `swing.sp` | `swing_vpp`, the span of differential output around zero over which the incremental gain stays at or above 80 dB, and `gain_edge_db`, the lower of the gains at +0.8 V and -0.8 V |
 | `boost.sp` | `gain_n_db`, `gain_p_db`, `ugf_n_mhz` and `ugf_p_mhz`, each booster's open-loop gain at 1 Hz and crossover into the cascode gates that it drives |
 | `boostcm.sp` | `cm_pm_n_deg`, `cm_pm_p_deg` with `cm_ugf_n_mhz`, `cm_ugf_p_mhz`, the margin and crossover of each booster's own common-mode loop |
+| `settle.sp` | `settle_ns`, the slower of `settle_up_ns` and `settle_down_ns`, the time from the start of the transfer phase until a 0.5 V charge packet stays within 0.5 mV of its value at the end of that phase, and `settle_err_mv`, the larger distance of that end value from charge conservation |
+| `count.sp` through `python -m reiterativesizer.count` | `vcount_err_mv`, the larger distance of the two full-scale conversions from Eq. (2) after the zero-input conversion's distance, with each conversion's `vcount_*_mv`, `eq2_*_mv`, `dist_*_mv` and `dsum_*` (`neg`, `zero`, `pos`) |
 | `boostloop.sp` | `pm_deg`, the lower margin of the two local loops (booster, cascode gate, cascode source, booster input) in the hold phase, with `pm_n_deg`, `pm_p_deg`, `ugf_n_mhz`, `ugf_p_mhz` and `lower_in_p` (1 when booster P's loop has the lower margin) |
 
 Two kit hazards are handled by files that `reiterativesizer render` writes beside the netlist from the rendered resistors, so they follow every design change.
@@ -303,6 +305,11 @@ Two kit hazards are handled by files that `reiterativesizer render` writes besid
 The loop and cmloop benches place the OTA in the integrator network of the paper's Fig. 1 as static capacitors, once in each phase. In the transfer phase (`phi2` high) C2 = 1 pF runs from each virtual ground to ground and C1 = 2 pF, two unit cells of C2, from each output to the opposite input. In the hold phase (`phi1` high) C2 is switched out. Each output carries 0.5 pF. The loop gain is found by Tian's double injection, a voltage source in series and a current source into the OTA side, in two AC runs whose results are combined as T = (2(AD - BC) - A + D)/(2(BC - AD) + A - D + 1). The loop bench injects in differential mode at the outputs, and the cmloop bench in common mode between the outputs and the sense inputs `cmsp`, `cmsn`. Both hold the OTA's operating point through `benches/integrator.inc`, and write the loop gain of each phase with `wrdata` into their run folders.
 
 The swing bench steps the servo's target outwards from zero in 20 mV steps on each side and takes the gain by AC at 1 Hz at each step, until the gain is under 80 dB and the step is past 0.8 V. It writes every step into `swing.dat`. Each edge of the reported span is interpolated in dB between the last step that holds 80 dB and the first that does not. A step whose operating point misses its target by more than 1 mV ends that side at the step before it. The bench sets `vntol` to 1 nV, because the servo holds the input to microvolts and the default tolerance would leave the gain up to 0.1 dB off.
+
+The settle and count benches place the OTA in the switched-capacitor integrator of the paper's Fig. 1, from `benches/clocked.inc`: C2 = 1 pF samples the input between its bottom plate and its top plate, which sits at the input common mode (0.15 V) in phase 1 and on the OTA's input in phase 2, where the bottom plate takes +Vref or -Vref by the decision. C1 = 2 pF is two unit cells of C2 from each output to the opposite input, and each output carries 0.5 pF. The switches are transmission gates of nfet_01v8 and pfet_01v8, small (1 µm) at the top plate and wide (10 and 20 µm) at the bottom plate, and the top plate's switch opens 3 ns before the bottom plate's in both phases (bottom-plate sampling). With 2 and 4 µm everywhere the near-ideal stand-in read 0.26 mV of count error, because the charge that the top plate's switch injects as it opens then depends on which reference the bottom plate takes; with these sizes it reads 0.03 mV. The clock is 1.42 MHz with 10 ns of non-overlap and 1 ns edges, the OTA's own `phi1` and `phi2` are the same phases, and four reset periods, with the outputs together and both inputs on 0.15 V, start the state at zero. The bottom plates' common mode is 0.9 V and Vref is 0.8 V differential. Only the sources, the clock and the bench comparator are ideal.
+
+- The settle bench gives the integrator three steps from the reset, -0.25 V, +0.5 V and -0.5 V, and judges the second (upward) and the third (downward). A step still more than 0.5 mV from its end value in the last 20 ns of its phase prints no settling time. It writes the output, the folding nets and the booster outputs into `settle.dat`, which `make plots` draws.
+- The count bench runs 64 counting steps from the reset at -(63/64)·Vref, 0 and +(63/64)·Vref. The bench comparator takes the sign of the state in phase 1, with 10 mV of offset so that it decides cleanly on the zero state that the reset leaves, and holds it through phase 2. Each conversion prints its decisions (`decision K D`), V_count in the following phase 1 and Eq. (2) on those decisions with C2/C1 = 1/2. The sign-off runs `python -m reiterativesizer.count` as a command bench, which writes the three conversions as decks of their own with the sign-off's header and netlist, runs them at once, and combines them into `vcount_err_mv`.
 
 The booster benches build the amplifier from its cells (`ota_core`, `ota_boostn`, `ota_boostp`, `ota_bias`, and `ota_cmfb` in boostloop), because a net inside `ota` cannot be cut and the sign-off drops a deck's own copy of `ota`. The load capacitors of `ota` and a copy of each booster whose common-mode loop is open between its diode (`cmb`) and the gates of its steered devices (`cmg`) come from `netlist/ota_parts.spice`, which `reiterativesizer render` writes from the same design. Both benches hold the amplifier's operating point as the loop benches do, with a servo on the differential input and `cmc` at the CMFB's equilibrium through 1 GH. The top cell's wiring is not in these networks.
 
