@@ -84,7 +84,7 @@ Findings of the first reading
        a leaking integrator of the same gain on the bench's own decisions
        gives 2.525 mV. On the OTA's schematic the count error reads 0.057,
        0.094 and 0.427 mV at tt, ss_hot and ff_cold (``signoff sim`` of the
-       count bench on the working tree of the commit that added it). The
+       count bench on commit b9efd08). The
        behavioural loop test at 80 dB comes with step 8.
    * - 5
      - Offset and charge injection were multiplied by 32
