@@ -8,9 +8,9 @@ TEMPLATES := $(wildcard templates/*.j2)
 SOURCES := $(wildcard src/reiterativesizer/*.py src/reiterativesizer/sizer/*.py src/reiterativesizer/layout/*.py)
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv tables size render rerender netlists layout signoff compare wiring margins plots test clean
+.PHONY: all venv tables size render rerender netlists layout signoff compare wiring residue margins plots test clean
 
-all: compare wiring
+all: compare wiring residue
 
 # Create the virtual environment and install the package
 $(BIN)/reiterativesizer: pyproject.toml
@@ -53,6 +53,10 @@ signoff: netlists layout
 # Print the predicted figures beside the sign-off's
 compare: signoff
 	$(BIN)/reiterativesizer compare
+
+# Print the behavioural loop's two errors over N at every corner, from the swing and settle benches of the sign-off
+residue: signoff
+	$(BIN)/reiterativesizer residue
 
 # Print the wiring resistance of the extracted input stage
 wiring: signoff

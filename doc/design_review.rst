@@ -498,6 +498,39 @@ findings are added here as the steps that answer them land.
        edge gain, and the sign-off counts that run as the catch. At tt and
        ff_cold booster N's damage left the edge gain at 103 dB, which alone
        would not fail the 95 dB row.
+   * - 4.5
+     - The behavioural loop: the gain error is not divided by N
+     - medium
+     - A leak of (C2/C1)·V/A in each counting step moves the digital
+       output by about mean(V)/(A·Vref) whatever N is, so a model fed the
+       amplifier's centre gain would understate the error about 35 times
+       and could not show it apart from the residue error that Eq. (6)
+       divides by N.
+     - ``reiterativesizer residue`` keeps the two apart: the error that ε
+       leaves beside (C1/C2)·ε/(N·Vref) of Eq. (6), and the counting
+       mode's error from the swing bench's gain at the state's own level
+       and the settle bench's ``settle_error``, beside mean(V)/(A·Vref) by
+       hand. N = 512 is judged at 18 bits.
+     - ``tests/test_residue.py``: the ε term against Eq. (6) by hand at
+       N = 64, 128, 256 and 512 (within 1e-6), ε doubled, N doubled with
+       a constant ε (the ε term halves, the gain term moves under 5 %),
+       the gain term against mean(V)/(A·Vref) by hand at 85 dB (0.898
+       against 0.898 LSB at 63/64 of Vref and N = 128), the worst input
+       in both orders, and the flat gain at which N = 64 reaches one LSB
+       at 16 bits (87.67 dB) 0.01 dB to either side. With a flat 85 dB
+       the model gives 1.36, 0.91, 0.91 and 0.91 LSB at 16 bits at 63/64
+       of Vref, the plan's figures, and 1.36 to 1.37 LSB at every N over
+       the full range, where the state stays near its end for the whole
+       conversion. Against the count bench at tt and N = 64 (``make`` on
+       the commit that added ``reiterativesizer residue``, schematic
+       figures at every corner, as no extracted netlist exists): the model
+       with the tt gain curve, the settle bench's 0.0554 mV and the bench
+       comparator's 10 mV offset gives V_count of -399.951, 0.001 and
+       399.951 mV at -63/64, 0 and 63/64 of Vref, where the bench printed
+       -400.028, 0.029 and 400.032 mV, so the differences are +0.077,
+       -0.028 and -0.080 mV. The model takes the settling error as a
+       shortfall of every transfer, which shortens the full-scale V_count
+       by 0.049 mV, where the bench's transfers come out 0.03 mV long.
    * - 4.7
      - The input stage was extracted without wiring resistance
      - high

@@ -49,7 +49,8 @@ def run_deck(bench, standin, folder):
     header = corners.model_header(corners.get("tt"), os.environ["PDK_ROOT"])
     deck = f"* {bench} on {Path(standin).name}\n{header}.include {CASES / standin}\n{body}"
     (folder / "deck.sp").write_text(deck)
-    shutil.copy(BENCHES / "integrator.inc", folder)
+    for include in BENCHES.glob("*.inc"):
+        shutil.copy(include, folder)
 
     # Lay every netlist file that the bench includes, empty: a stand-in has no kit resistor to clamp, and it holds
     # the bench parts itself

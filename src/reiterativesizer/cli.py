@@ -24,11 +24,13 @@ def _op(args):
 
 def _plots(args):
     from .corners import CornerError
-    from .plots import PlotError, plot_benches, plot_tables
+    from .plots import PlotError, draw_residue, plot_benches, plot_tables, residue_rows
     from .tables import TableError
     try:
         plot_tables(args.tables, args.out)
         plot_benches(args.signoff, args.out)
+        draw_residue(residue_rows(args.residue), f"{args.out}/residue.png")
+        print(f"wrote {args.out}/residue.png")
     except (PlotError, CornerError, TableError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 1
@@ -111,6 +113,18 @@ def _wiring(args):
         return 1
 
 
+def _residue(args):
+    from .corners import CornerError
+    from .residue import ResidueError, format_rows, run_residue
+    try:
+        rows = run_residue(args.spec, args.signoff, args.out)
+    except (ResidueError, CornerError) as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 1
+    print(format_rows(rows), end="")
+    print(f"wrote {args.out}/residue.csv")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="reiterativesizer")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -140,6 +154,7 @@ def main(argv=None):
     plots = sub.add_parser("plots", help="table plots, and loop-gain and swing plots from the benches' run folders")
     plots.add_argument("--tables", default="build/tables", help="the device tables' folder")
     plots.add_argument("--signoff", default="build/signoff/ota", help="the sign-off's output folder")
+    plots.add_argument("--residue", default="build/residue/residue.csv", help="the behavioural loop's table")
     plots.add_argument("--out", default="build/plots")
     plots.set_defaults(func=_plots)
 
@@ -181,6 +196,13 @@ def main(argv=None):
     wiring.add_argument("--netlist", default="build/signoff/ota/netlists/ota_input.spice", help="the sign-off's extracted netlist")
     wiring.add_argument("--design", default="design/ota.toml", help="the design file, for the tail current")
     wiring.set_defaults(func=_wiring)
+
+    residue = sub.add_parser("residue", help="behavioural loop of the converter: the extended conversion's error and "
+                                            "the counting mode's error of the amplifier over N")
+    residue.add_argument("--spec", default="spec/ota.toml", help="the specification, for the converter's settings")
+    residue.add_argument("--signoff", default="build/signoff/ota", help="the sign-off's output folder")
+    residue.add_argument("--out", default="build/residue")
+    residue.set_defaults(func=_residue)
 
     args = parser.parse_args(argv)
     try:

@@ -130,6 +130,44 @@ def draw_settle(data, title, target):
     plt.close(figure)
 
 
+def residue_rows(path):
+    """Corner, N, and the epsilon term, Eq. (6) and the gain term in LSB, from the behavioural loop's table."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"no table of the behavioural loop at {path}: run `make`, or `reiterativesizer residue`")
+    import csv
+    with path.open(newline="") as handle:
+        records = list(csv.DictReader(handle))
+    rows = []
+    for number, record in enumerate(records, 2):
+        try:
+            rows.append((record["corner"], int(record["steps"]), float(record["epsilon_lsb"]),
+                         float(record["eq6_lsb"]), float(record["gain_lsb"])))
+        except (KeyError, TypeError, ValueError):
+            raise PlotError(f"{path}, line {number}: cannot read {record}") from None
+    if not rows:
+        raise PlotError(f"{path} holds no rows")
+    return rows
+
+
+def draw_residue(rows, target):
+    plt = _figure()
+    figure, axes = plt.subplots(figsize=(7, 4.5))
+    for corner in dict.fromkeys(row[0] for row in rows):
+        mine = [row for row in rows if row[0] == corner]
+        steps = [row[1] for row in mine]
+        axes.loglog(steps, [abs(row[2]) for row in mine], marker="o", label=f"epsilon term, {corner}")
+        axes.loglog(steps, [abs(row[4]) for row in mine], marker="s", linestyle="--", label=f"gain term, {corner}")
+    axes.set_xlabel("counting steps N")
+    axes.set_ylabel("error (LSB, 18 bits at the largest N)")
+    axes.set_title("behavioural loop")
+    axes.legend(fontsize="small", ncol=2)
+    axes.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target, dpi=100)
+    plt.close(figure)
+
+
 def draw_tables(table, target):
     """gm/ID against ID/W, gm/gds and fT against gm/ID, and flicker noise against gate area."""
     plt = _figure()

@@ -115,6 +115,15 @@ SCHEMA = {
     "compensation": {
         "fold_pole_ratio": (float, 1.0, 20.0),
     },
+    "converter": {
+        "vref_v": (float, 0.1, 2.0),
+        "steps": ("counts", 2, 4096),
+        "bits": (int, 8, 24),
+        "fine_bits": (int, 8, 24),
+        "extended_bits": (int, 2, 20),
+        "epsilon_lsb": (float, 0.0, 100.0),
+        "inputs": (int, 3, 10001),
+    },
 }
 
 FIXED = {
@@ -139,6 +148,13 @@ def _value(where, raw, kind, low, high):
         if len(set(map(str, raw))) != len(raw):
             raise SpecError(f"{where}: a model is named twice in {raw!r}")
         return [_model(where, entry, low) for entry in raw]
+    if kind == "counts":
+        if not isinstance(raw, list) or not raw:
+            raise SpecError(f"{where}: expected a list of whole numbers, got {raw!r}")
+        values = [_value(where, entry, int, low, high) for entry in raw]
+        if values != sorted(set(values)):
+            raise SpecError(f"{where}: {raw!r} does not rise")
+        return values
     if isinstance(raw, bool) or not isinstance(raw, (int, float)):
         raise SpecError(f"{where}: expected a number, got {raw!r}")
     if kind is int and raw != int(raw):

@@ -340,6 +340,24 @@ signoff sim signoff/ota.toml cmloop --schematic --corner tt -D netlist=build/rev
 
 Note that the benches take `ota_resnoise.spice`, `ota_parts.spice` and `ota_clamps*.spice` from `netlist/`, whatever `-D netlist=` says, because the sign-off substitutes `[vars]` only in its own paths. A variant whose resistors differ from the committed design must therefore be rendered into `netlist/` for the sign-off's runs. The project's own commands (`bench`, `study-tc`, `noise`) take those files from their `--netlist` folder.
 
+## Behavioural loop
+
+`reiterativesizer residue` (run by `make` after the sign-off) models the extended-counting converter of the paper's Section 2.1 around the amplifier that the sign-off measured, and shows which of its errors the counting steps N divide. The counting mode runs step by step: the comparator takes the sign of the state, and each transfer moves C2/C1 of the input less the decision times Vref into the state, while the amplifier's finite gain A loses (C2/C1)/A of the state in each step and a settling shortfall takes the same fraction from each transfer. The extended conversion is a quantiser of `converter.extended_bits` over the state's range, ±(C2/C1)·2·Vref, plus an error ε(V_count) of `converter.epsilon_lsb` of its steps at the ends of that range, cubic between. The digital output is Eq. (5). The settings come from `[converter]` and `[network]` in `spec/ota.toml`.
+
+The amplifier at each corner is the swing bench's gain curve (`swing.dat` in the sign-off's run folder), taken at the state's own level, which matters because the centre gain would understate the leak about 35 times, and the settle bench's `settle_error` row of `values.csv`, read as a shortfall of settle_err/0.5 V of every transfer. The extracted figure is taken where the sign-off has one, else the schematic's, and the table names which. A missing or garbled figure stops the command with the words `run make`.
+
+For each corner and N the command sweeps `converter.inputs` inputs over ±(N - 1)/N of Vref and prints two terms apart, each at the input where it is largest:
+
+| column | meaning |
+|---|---|
+| eps term, Eq. (6) | the error that ε leaves in the digital output, and (C1/C2)·ε/(N·Vref) of Eq. (6) at the same input |
+| gain term, by hand | the counting mode's error from the amplifier's gain and settling, and its magnitude by hand: mean(V)/(A·Vref), which N does not divide, plus the shortfall's ratio error on V_count, which it does |
+| at input, gain there | the input of the worst gain term in units of Vref, and the gain at the mean state that it visits |
+
+Errors are in LSB at 16 bits, and at 18 bits for the largest N. A row whose gain term passes one LSB is marked `over 1 LSB`. The rows are written to `build/residue/residue.csv`, and `make plots` draws both terms against N as `build/plots/residue.png`.
+
+With a flat gain of 85 dB the gain term reads 1.36, 1.37, 1.37 and 1.37 LSB at 16 bits for N = 64 to 512 over the full range, and 1.36, 0.91, 0.91 and 0.91 LSB at an input of 63/64 of Vref, where the design review's leaking integrator gave the latter figures. The tests hold the ε term against Eq. (6) by hand at all four N, the gain term against mean(V)/(A·Vref) by hand at 85 dB, and the flat gain at which N = 64 reaches one LSB at 16 bits (87.67 dB) on both sides.
+
 ## Device tables
 
 `make tables` sweeps sky130_fd_pr nfet_01v8, pfet_01v8 and pfet_01v8_lvt at every corner of `signoff/ota.limits.toml`, with the process, supply and temperature read from that file. Each sweep loads its corner's section of `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, written out as the section's own includes, because ngspice takes several seconds to read a whole `.lib` file. The tables hold one finger of W = 5 µm, so the sizer sizes in fingers of 5 µm.
