@@ -522,7 +522,7 @@ findings are added here as the steps that answer them land.
        of Vref, the plan's figures, and 1.36 to 1.37 LSB at every N over
        the full range, where the state stays near its end for the whole
        conversion. Against the count bench at tt and N = 64 (``make`` on
-       the commit that added ``reiterativesizer residue``, schematic
+       commit 3ad19f4, schematic
        figures at every corner, as no extracted netlist exists): the model
        with the tt gain curve, the settle bench's 0.0554 mV and the bench
        comparator's 10 mV offset gives V_count of -399.951, 0.001 and
