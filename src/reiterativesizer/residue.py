@@ -82,7 +82,7 @@ def counting(vin, steps, conv, amplifier, offset=0.0):
         leak = conv.ratio * state / amplifier.gain(state)
         state = state - leak + conv.ratio * (vin - decision * conv.vref) * (1 - amplifier.shortfall)
         total += decision
-        visited += np.abs(state)
+        visited += state
     return state, total, visited / steps
 
 
@@ -115,7 +115,7 @@ def terms(steps, conv, amplifier, inputs, lsb):
     vcount, _, _ = counting(vin, steps, conv, IDEAL)
     equation = conv.epsilon(vcount) / (conv.ratio * steps * conv.vref)
     epsilon_at, epsilon = worst((with_epsilon - ideal) / lsb, inputs)
-    eq6 = float(np.interp(epsilon_at, inputs, equation / lsb))
+    eq6 = float(equation[np.flatnonzero(inputs == epsilon_at)[0]] / lsb)
 
     # Counting-mode error of the amplifier, and its estimate by hand at the worst input: the leak of the mean state
     # that the conversion visits, mean(V)/(A Vref), which N does not divide, and the shortfall of the transfers,
@@ -124,7 +124,7 @@ def terms(steps, conv, amplifier, inputs, lsb):
     gain_at, gain = worst((real - inputs) / lsb, inputs)
     vcount, _, mean_state = counting(np.array([gain_at * conv.vref]), steps, conv, amplifier)
     level = float(amplifier.gain(mean_state)[0])
-    leak = mean_state[0] / (level * conv.vref) if math.isfinite(level) else 0.0
+    leak = abs(mean_state[0]) / (level * conv.vref) if math.isfinite(level) else 0.0
     short = amplifier.shortfall * abs(vcount[0]) / (conv.ratio * conv.vref * steps)
     hand = (leak + short) / lsb
     return {"epsilon_lsb": epsilon, "eq6_lsb": eq6, "epsilon_input": epsilon_at, "gain_lsb": gain,

@@ -10,10 +10,10 @@ Two commands do all the set-up and work:
 
 | command | what it does |
 |---|---|
-| `make` | creates `.venv` and installs the package, sweeps the device tables into `build/tables/` when they are missing, sizes the amplifier from `spec/ota.toml` into `design/ota.toml`, renders the netlists into `netlist/` and a fresh copy into `build/netlist/`, draws `build/gds/ota_input.gds`, runs `signoff run signoff/ota.toml`, prints the predicted figures beside the simulated ones, and prints the wiring resistance of the extracted input stage |
+| `make` | creates `.venv` and installs the package, sweeps the device tables into `build/tables/` when they are missing, sizes the amplifier from `spec/ota.toml` into `design/ota.toml`, renders the netlists into `netlist/` and a fresh copy into `build/netlist/`, draws `build/gds/ota_input.gds`, runs `signoff run signoff/ota.toml`, prints the predicted figures beside the simulated ones, the wiring resistance of the extracted input stage and the behavioural loop's errors over N (see Behavioural loop) |
 | `make test` | creates `.venv` and the device tables if needed and runs the unit tests with pytest |
 
-`make` prints the sizing steps, the render and layout steps, then the sign-off report, one line per check group with its items, and the verdict, and ends with the comparison and the wiring report (see Layout). The sign-off writes `build/signoff/ota/report.json` with every figure, the logs of each tool, and `spec/table.md` and `spec/values.csv` with the specification table.
+`make` prints the sizing steps, the render and layout steps, then the sign-off report, one line per check group with its items, and the verdict, and ends with the comparison, the wiring report (see Layout) and the behavioural loop's table. The sign-off writes `build/signoff/ota/report.json` with every figure, the logs of each tool, and `spec/table.md` and `spec/values.csv` with the specification table.
 
 ## Sizing
 
@@ -212,11 +212,12 @@ The window's lower edge is half the hold-phase crossover and its upper edge half
 | `reiterativesizer compare [--predicted FILE] [--values FILE] [--pending FILE]` | prints the predicted figures beside the last sign-off's, see Sizing |
 | `reiterativesizer render [--design FILE] [--out DIR]` | renders the netlists from a design file |
 | `reiterativesizer tables [--out DIR] [--workers N]` | sweeps the device tables at every corner |
-| `reiterativesizer plots [--tables DIR] [--signoff DIR] [--out DIR]` | draws the table plots, and the loop-gain and swing plots from the benches' run folders |
+| `reiterativesizer plots [--tables DIR] [--signoff DIR] [--residue FILE] [--out DIR]` | draws the table plots, the loop-gain, swing and settling plots from the benches' run folders, and the behavioural loop's errors against N |
 | `reiterativesizer op --corner NAME [--temp C] [--vdd V] [--vicm V] [--predicted FILE]` | runs the operating point with the output held at 0 V, +0.8 V and -0.8 V differential, and prints VDS minus VDSAT of every stack device, the tail's VSD and current, the capacitance of the folding net `fp`, and the levels of `fp`, `fn`, `qp` and `qn` beside the sizer's prediction |
 | `reiterativesizer bench BENCH --corner NAME [--temp C] [--vdd V] [--declared-tc] [--netlist DIR] [--out DIR]` | runs `benches/BENCH.sp` at a corner or crossing as the sign-off does and prints every figure that the deck prints |
 | `reiterativesizer study-tc [--netlist DIR] [--signoff DIR]` | runs supply and noise with and without the declared temperature coefficient of res_xhigh_po and writes `build/study/resistor_tc.csv` |
 | `reiterativesizer noise --corner NAME [--netlist DIR] [--out DIR] [--predicted FILE]` | runs the noise bench's network with ngspice's per-device noise and prints every device's share of the input-referred noise at 100 kHz and 10 Hz |
+| `reiterativesizer residue [--spec FILE] [--signoff DIR] [--out DIR]` | prints the behavioural loop's two errors for each N at every corner and writes `build/residue/residue.csv`, see Behavioural loop |
 | `reiterativesizer wiring [--netlist FILE] [--design FILE]` | prints the wiring resistance of the extracted input stage's supply feed, common source and well tie, and each one's drop at the tail's design current, see Layout |
 
 `make margins` runs it at the three corners of the specification. The capacitance of `fp` is the sum of the BSIM4 operating-point capacitances of the devices on it (drain cdd + capbd, source css + capbs, gate cgg). These leave out the gate overlap capacitance, so the figure reads about 15 % low: at tt it gives 1214 fF where AC runs of the same five devices at their bias gave 1429 fF. The op command flags every stack device with less than 50 mV of margin and a tail that carries less than 95 % of the current that its mirror sets. At zero differential output it prints the simulated levels of the folding nets `fp` and `fn` and the pfet cascode sources `qp` and `qn` beside `fold_net_v` and `pcas_source_v` of the corner's row in `build/ota/predicted.csv` (or `--predicted FILE`). It flags a level when the further net of its pair is more than 10 mV from the prediction in either direction. A missing or garbled prediction, or a log without the four node voltages, is an error, and the prediction is read before the run. When `--temp`, `--vdd` or `--vicm` moves the corner, the prediction does not apply, so the report says that the level table is skipped and gives the margins alone. It exits with 1 when it flags anything, and writes its deck, log and report to `build/op/CORNER/`. The corners are read from `signoff/ota.limits.toml`, and `--temp` and `--vdd` move one corner to a crossing, for example:
