@@ -498,6 +498,17 @@ findings are added here as the steps that answer them land.
        edge gain, and the sign-off counts that run as the catch. At tt and
        ff_cold booster N's damage left the edge gain at 103 dB, which alone
        would not fail the 95 dB row.
+
+       The count bench, run once outside CI at ss_hot on the netlist that
+       booster N's patch renders (``signoff sim signoff/ota.toml count
+       --corner ss_hot --schematic -D netlist=...`` on commit b9efd08),
+       reads 100.85 mV of count error (V_count -301.84, 6.79 and
+       305.95 mV against Eq. (2) values of -400, 0 and 400 mV). A leaking
+       integrator of the damaged centre gain at ss_hot (26.1 dB, the
+       openloop bench under that patch) with 1.1 pF at each input gives
+       553 mV on the bench's own decisions. The damaged amplifier is far
+       from the linear stage that the estimate assumes, so the two agree
+       only in that both are hundreds of times the 0.78 mV row.
    * - 4.5
      - The behavioural loop: the gain error is not divided by N
      - medium
