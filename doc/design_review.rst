@@ -509,6 +509,31 @@ findings are added here as the steps that answer them land.
        553 mV on the bench's own decisions. The damaged amplifier is far
        from the linear stage that the estimate assumes, so the two agree
        only in that both are hundreds of times the 0.78 mV row.
+   * - 4.4
+     - CI time: the count bench is the longest run by far
+     - high
+     - An 8.4 us slice of the clocked cmfb bench took 56 s of CPU, so three
+       conversions of 45 us at three corners would take about 30
+       CPU-minutes, and fault entries on the count row or a slower
+       extracted netlist would push CI past 60 minutes.
+     - The count bench is a command bench that runs its three conversions
+       as ngspice runs of their own, at once. No fault entry repeats it;
+       the booster-tail patch was counted once outside CI (4.3). The
+       near-ideal check of finding 5 runs on a stand-in in the tests.
+     - ``.ci/run`` on clean clones with an empty HOME, ``taskset -c 0,1``,
+       while other jobs used other cores: 1511 s on commit 870d843
+       (tables 237 s, tests 263 s, sign-off benches 649 s, fault entries
+       232 s) and 1437 s on commit d25f7ad (tables 249 s, tests 215 s,
+       benches 567 s, fault entries 278 s). In the run of 870d843 each
+       count conversion took 152 to 161 s at tt and 231 to 250 s at
+       ss_hot and ff_cold from its deck's writing to its log's last line,
+       with the three of a corner sharing the two cores with other benches;
+       one conversion alone on one core took about 66 s at tt (the bench
+       through ``signoff sim`` took 74 s for three on three cores). The
+       settle bench took 6 to 10 s a corner and the swing bench, now the
+       longest single run, 66 to 230 s. The clocked benches run on the
+       schematic; the extracted netlist's cost is the reduced-netlist
+       issue's.
    * - 4.5
      - The behavioural loop: the gain error is not divided by N
      - medium
