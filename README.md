@@ -307,7 +307,7 @@ The loop and cmloop benches place the OTA in the integrator network of the paper
 
 The swing bench steps the servo's target outwards from zero in 20 mV steps on each side and takes the gain by AC at 1 Hz at each step, until the gain is under 80 dB and the step is past 0.8 V. It writes every step into `swing.dat`. Each edge of the reported span is interpolated in dB between the last step that holds 80 dB and the first that does not. A step whose operating point misses its target by more than 1 mV ends that side at the step before it. The bench sets `vntol` to 1 nV, because the servo holds the input to microvolts and the default tolerance would leave the gain up to 0.1 dB off.
 
-The settle and count benches place the OTA in the switched-capacitor integrator of the paper's Fig. 1, from `benches/clocked.inc`: C2 = 1 pF samples the input between its bottom plate and its top plate, which sits at the input common mode (0.15 V) in phase 1 and on the OTA's input in phase 2, where the bottom plate takes +Vref or -Vref by the decision. C1 = 2 pF is two unit cells of C2 from each output to the opposite input, and each output carries 0.5 pF. The switches are transmission gates of nfet_01v8 and pfet_01v8, small (1 µm) at the top plate and wide (10 and 20 µm) at the bottom plate, and the top plate's switch opens 3 ns before the bottom plate's in both phases (bottom-plate sampling). With 2 and 4 µm everywhere the near-ideal stand-in read 0.26 mV of count error, because the charge that the top plate's switch injects as it opens then depends on which reference the bottom plate takes; with these sizes it reads 0.03 mV. The clock is 1.42 MHz with 10 ns of non-overlap and 1 ns edges, the OTA's own `phi1` and `phi2` are the same phases, and four reset periods, with the outputs together and both inputs on 0.15 V, start the state at zero. The bottom plates' common mode is 0.9 V and Vref is 0.8 V differential. Only the sources, the clock and the bench comparator are ideal.
+The settle and count benches place the OTA in the switched-capacitor integrator of the paper's Fig. 1, from `benches/clocked.inc`: C2 = 1 pF samples the input between its bottom plate and its top plate, which sits at the input common mode (0.15 V) in phase 1 and on the OTA's input in phase 2, where the bottom plate takes +Vref or -Vref by the decision. C1 = 2 pF is two unit cells of C2 from each output to the opposite input, and each output carries 0.5 pF. The switches are transmission gates of nfet_01v8 and pfet_01v8, small (1 µm) at the top plate and wide (10 and 20 µm) at the bottom plate, and the top plate's switch opens 3 ns before the bottom plate's in both phases (bottom-plate sampling). With 2 and 4 µm everywhere the near-ideal stand-in of `tests/test_clocked.py` read 0.26 mV of count error in a run outside the tests, because the charge that the top plate's switch injects as it opens then depends on which reference the bottom plate takes; with these sizes the test reads 0.03 mV. The clock is 1.42 MHz with 10 ns of non-overlap and 1 ns edges, the OTA's own `phi1` and `phi2` are the same phases, and four reset periods, with the outputs together and both inputs on 0.15 V, start the state at zero. The bottom plates' common mode is 0.9 V and Vref is 0.8 V differential. Only the sources, the clock and the bench comparator are ideal.
 
 - The settle bench gives the integrator three steps from the reset, -0.25 V, +0.5 V and -0.5 V, and judges the second (upward) and the third (downward). A step still more than 0.5 mV from its end value in the last 20 ns of its phase prints no settling time. It writes the output, the folding nets and the booster outputs into `settle.dat`, which `make plots` draws.
 - The count bench runs 64 counting steps from the reset at -(63/64)·Vref, 0 and +(63/64)·Vref. The bench comparator takes the sign of the state in phase 1, with 10 mV of offset so that it decides cleanly on the zero state that the reset leaves, and holds it through phase 2. Each conversion prints its decisions (`decision K D`), V_count in the following phase 1 and Eq. (2) on those decisions with C2/C1 = 1/2. The sign-off runs `python -m reiterativesizer.count` as a command bench, which writes the three conversions as decks of their own with the sign-off's header and netlist, runs them at once, and combines them into `vcount_err_mv`.
@@ -357,7 +357,7 @@ For each corner and N the command sweeps `converter.inputs` inputs over ±(N - 1
 
 Errors are in LSB at 16 bits, and at 18 bits for the largest N. A row whose gain term passes one LSB is marked `over 1 LSB`. The rows are written to `build/residue/residue.csv`, and `make plots` draws both terms against N as `build/plots/residue.png`.
 
-With a flat gain of 85 dB the gain term reads 1.36, 1.37, 1.37 and 1.37 LSB at 16 bits for N = 64 to 512 over the full range, and 1.36, 0.91, 0.91 and 0.91 LSB at an input of 63/64 of Vref, where the design review's leaking integrator gave the latter figures. The tests hold the ε term against Eq. (6) by hand at all four N, the gain term against mean(V)/(A·Vref) by hand at 85 dB, and the flat gain at which N = 64 reaches one LSB at 16 bits (87.67 dB) on both sides.
+With a flat gain of 85 dB the gain term reads 1.36, 1.37, 1.37 and 1.37 LSB at 16 bits for N = 64 to 512 over the full range, and 1.36, 0.91, 0.91 and 0.91 LSB at an input of 63/64 of Vref, where the design review's leaking integrator gave the latter figures (`residue.terms` at a flat gain, run by hand on commit 3ad19f4). The tests hold the ε term against Eq. (6) by hand at all four N, the gain term against mean(V)/(A·Vref) by hand at 85 dB, and the flat gain at which N = 64 reaches one LSB at 16 bits (87.67 dB) on both sides.
 
 ## Device tables
 
