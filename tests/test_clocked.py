@@ -18,6 +18,8 @@ STANDIN = CASES / "standin_clocked.spice"
 # MIM unit of the benches at tt, w = l = 22.21 um
 MIM_UNIT = 2e-15 * (22.21 + 0.15) ** 2
 C1, C2, LOAD = 2 * MIM_UNIT, MIM_UNIT, 0.5e-12
+VREF = count.reference()
+INPUTS = count.inputs(VREF)
 SETTLE_FIGURES = ["settle_ns", "settle_up_ns", "settle_down_ns", "settle_err_mv", "settle_err_up_mv",
                   "settle_err_down_mv"]
 
@@ -163,8 +165,8 @@ def leaking_count(decisions, vin, values):
     keep = (C1 + (C1 + cin) / gain) / total
     state = 0.0
     for decision in decisions:
-        state = state * keep + C2 / total * (vin - decision * count.VREF)
-    return state, count.STEPS * C2 / C1 * vin - C2 / C1 * count.VREF * sum(decisions)
+        state = state * keep + C2 / total * (vin - decision * VREF)
+    return state, count.STEPS * C2 / C1 * vin - C2 / C1 * VREF * sum(decisions)
 
 
 def test_a_near_ideal_amplifier_leaves_the_count_error_under_a_tenth_of_a_millivolt(tmp_path):
@@ -183,7 +185,7 @@ def test_an_eighty_db_amplifier_reads_the_leaking_integrator_within_twenty_perce
     results = run_count(tmp_path, path)
     model = {}
     for name, found in results.items():
-        state, equation = leaking_count(found["decisions"], count.INPUTS[name], values)
+        state, equation = leaking_count(found["decisions"], INPUTS[name], values)
         model[name] = {"dist_mv": (state - equation) * 1e3}
         print(f"{name}: bench distance {found['dist_mv']:.4f} mV, model {model[name]['dist_mv']:.4f} mV")
     bench, hand = count.count_error(results), count.count_error(model)
@@ -195,7 +197,7 @@ def test_the_equation_by_hand_from_the_bench_decisions_matches_the_printed_one(t
     results = run_count(tmp_path, standin(tmp_path, gm=1e-3, ro=1e11))
     for name, found in results.items():
         decisions = found["decisions"]
-        hand = (count.STEPS * 0.5 * count.INPUTS[name] - 0.5 * count.VREF * sum(decisions)) * 1e3
+        hand = (count.STEPS * 0.5 * INPUTS[name] - 0.5 * VREF * sum(decisions)) * 1e3
         print(f"{name}: {decisions.count(1.0)} decisions of +1, Eq. (2) by hand {hand:.4f} mV, "
               f"printed {found['eq2_mv']:.4f} mV, V_count {found['vcount_mv']:.4f} mV")
         assert found["eq2_mv"] == pytest.approx(hand, abs=1e-6)
@@ -236,6 +238,24 @@ def test_a_count_deck_without_its_input_parameter_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(count, "DECK", deck)
     with pytest.raises(count.CountError, match="no .param line with vin"):
         count.deck(tmp_path / "header.spice", tmp_path / "ota.spice", 0.5, netlist_folder(tmp_path))
+
+
+@pytest.mark.parametrize("deck", ["count.sp", "settle.sp"])
+def test_the_clocked_decks_take_the_specification_s_vref(deck):
+    from reiterativesizer.spec import load
+    wanted = load(ROOT / "spec" / "ota.toml")["converter"]["vref_v"]
+    found = count.reference(BENCHES / deck)
+    print(f"{deck}: vref {found:g} V, specification {wanted:g} V")
+    assert found == wanted
+
+
+@pytest.mark.parametrize("text, words", [(".param vicm=0.15 vin=0\n", "no .param line with vref"),
+                                         (".param vicm=0.15 vref=0.8V vin=0\n", "not a number")])
+def test_a_count_deck_without_a_readable_vref_fails(tmp_path, text, words):
+    deck = tmp_path / "count.sp"
+    deck.write_text("* count\n" + text)
+    with pytest.raises(count.CountError, match=words):
+        count.reference(deck)
 
 
 def test_the_command_outside_the_sign_off_fails(monkeypatch, capsys):

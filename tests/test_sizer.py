@@ -258,39 +258,25 @@ def test_a_source_out_of_saturation_is_refused_at_its_corner(order, spec):
 # Refusals of the main amplifier's gain, crossover and swing, each just past and just at its target
 
 
-@pytest.mark.parametrize("order", [("tt", "ss_hot"), ("ss_hot", "tt")])
-def test_a_centre_gain_under_its_target_is_refused_at_its_corner(order, spec):
-    predictions = {order[0]: prediction(gain_db=95.0), order[1]: prediction(gain_db=GOAL["gain_db"] - 0.01)}
-    with pytest.raises(sizer.Infeasible, match=rf"^gain: 90\.0 dB at {order[1]} against 90 dB, with boosters of "
-                                               r"60\.0 and 62\.0 dB$") as err:
-        sizer.check({}, spec, None, predictions, GOAL, {})
-    print(err.value)
-    predictions[order[1]] = prediction(gain_db=GOAL["gain_db"])
-    sizer.check({}, spec, None, predictions, GOAL, {})
-    print(f"{GOAL['gain_db']:g} dB at {order[1]} passes")
+REFUSALS = [
+    ("gain_db", 95.0, 0.01, r"^gain: 90\.0 dB at {corner} against 90 dB, with boosters of 60\.0 and 62\.0 dB$"),
+    ("ugf_mhz", 12.0, 0.01, r"^loop crossover: 11\.0 MHz at {corner} in the transfer phase against 11\.0 MHz that "
+                            r"settling needs$"),
+    ("swing_vpp", 1.7, 1e-4, r"^swing: 1\.648 Vpp at {corner} against 1\.648 Vpp$"),
+]
 
 
 @pytest.mark.parametrize("order", [("tt", "ss_hot"), ("ss_hot", "tt")])
-def test_a_transfer_crossover_under_what_settling_needs_is_refused_at_its_corner(order, spec):
-    predictions = {order[0]: prediction(ugf_mhz=12.0), order[1]: prediction(ugf_mhz=GOAL["ugf_mhz"] - 0.01)}
-    with pytest.raises(sizer.Infeasible, match=rf"^loop crossover: 11\.0 MHz at {order[1]} in the transfer phase "
-                                               r"against 11\.0 MHz that settling needs$") as err:
+@pytest.mark.parametrize("figure, other, past, message", REFUSALS, ids=[refusal[0] for refusal in REFUSALS])
+def test_a_figure_under_its_target_is_refused_at_its_corner_and_one_at_it_passes(order, figure, other, past, message,
+                                                                                 spec):
+    predictions = {order[0]: prediction(**{figure: other}), order[1]: prediction(**{figure: GOAL[figure] - past})}
+    with pytest.raises(sizer.Infeasible, match=message.format(corner=order[1])) as err:
         sizer.check({}, spec, None, predictions, GOAL, {})
     print(err.value)
-    predictions[order[1]] = prediction(ugf_mhz=GOAL["ugf_mhz"])
+    predictions[order[1]] = prediction(**{figure: GOAL[figure]})
     sizer.check({}, spec, None, predictions, GOAL, {})
-    print(f"{GOAL['ugf_mhz']:g} MHz at {order[1]} passes")
-
-
-@pytest.mark.parametrize("order", [("tt", "ss_hot"), ("ss_hot", "tt")])
-def test_a_swing_under_its_target_is_refused_at_its_corner(order, spec):
-    predictions = {order[0]: prediction(swing_vpp=1.7), order[1]: prediction(swing_vpp=GOAL["swing_vpp"] - 1e-4)}
-    with pytest.raises(sizer.Infeasible, match=rf"^swing: 1\.648 Vpp at {order[1]} against 1\.648 Vpp$") as err:
-        sizer.check({}, spec, None, predictions, GOAL, {})
-    print(err.value)
-    predictions[order[1]] = prediction(swing_vpp=GOAL["swing_vpp"])
-    sizer.check({}, spec, None, predictions, GOAL, {})
-    print(f"{GOAL['swing_vpp']:g} Vpp at {order[1]} passes")
+    print(f"{figure} {GOAL[figure]:g} at {order[1]} passes")
 
 
 @pytest.mark.parametrize("figure, low", [("gain_db", 80.0), ("ugf_mhz", 5.0), ("swing_vpp", 1.0)])

@@ -8,17 +8,32 @@ from pathlib import Path
 from . import spice
 
 DECK = spice.BENCHES / "count.sp"
-VREF = 0.8
 STEPS = 64
-# Full scale is (N - 1)/N of Vref, so that the counting mode never runs out of range
-INPUTS = {"neg": -(STEPS - 1) / STEPS * VREF, "zero": 0.0, "pos": (STEPS - 1) / STEPS * VREF}
 FIGURES = ("vcount_mv", "eq2_mv", "dist_mv", "dsum", "nplus")
 DECISION = re.compile(r"^decision\s+(\d+)\s+(-?\d+(?:\.\d*)?)\s*$")
 PARAM = re.compile(r"(?m)^(\.param .*\bvin=)\S+")
+REFERENCE = re.compile(r"(?m)^\.param .*\bvref=(\S+)")
 
 
 class CountError(Exception):
     pass
+
+
+def reference(deck=None):
+    """The differential Vref that the count deck sets on its .param line, in volts."""
+    found = REFERENCE.search(Path(deck or DECK).read_text())
+    if found is None:
+        raise CountError(f"{deck or DECK} has no .param line with vref")
+    try:
+        return float(found[1])
+    except ValueError:
+        raise CountError(f"{deck or DECK} sets vref to {found[1]!r}, not a number in volts") from None
+
+
+def inputs(vref):
+    """The three inputs of the count row; full scale is (N - 1)/N of Vref, so the counting mode never runs out of
+    range."""
+    return {"neg": -(STEPS - 1) / STEPS * vref, "zero": 0.0, "pos": (STEPS - 1) / STEPS * vref}
 
 
 def deck(header, netlist, vin, netlist_folder=None):
@@ -62,7 +77,7 @@ def count_error(results):
 def run(folder, header, netlist, netlist_folder=None, workers=3):
     """The three conversions in folders of their own, run at once."""
     folder = Path(folder)
-    texts = {name: deck(header, netlist, vin, netlist_folder) for name, vin in INPUTS.items()}
+    texts = {name: deck(header, netlist, vin, netlist_folder) for name, vin in inputs(reference()).items()}
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {name: pool.submit(conversion, folder / name, text) for name, text in texts.items()}
         return {name: future.result() for name, future in futures.items()}
@@ -71,7 +86,7 @@ def run(folder, header, netlist, netlist_folder=None, workers=3):
 def report(results):
     """The figures as name = value lines."""
     lines = []
-    for name in INPUTS:
+    for name in ("neg", "zero", "pos"):
         found = results[name]
         lines += [f"vcount_{name}_mv = {found['vcount_mv']:.6f}", f"eq2_{name}_mv = {found['eq2_mv']:.6f}",
                   f"dist_{name}_mv = {found['dist_mv']:.6f}", f"dsum_{name} = {found['dsum']:.0f}"]

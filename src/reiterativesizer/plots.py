@@ -1,4 +1,5 @@
 """Plots of the bench data"""
+import csv
 from pathlib import Path
 
 import numpy as np
@@ -135,7 +136,6 @@ def residue_rows(path):
     path = Path(path)
     if not path.is_file():
         raise PlotError(f"no table of the behavioural loop at {path}: run `make`, or `reiterativesizer residue`")
-    import csv
     with path.open(newline="") as handle:
         records = list(csv.DictReader(handle))
     rows = []

@@ -348,6 +348,7 @@ class Grid:
         values.flags.writeable = False
         return values
 
+
 class Table:
     """Lookups in one device's tables at one corner.
 
