@@ -84,19 +84,11 @@
 {{ x.fet("XMQ", "vqref vbn vss vss", d.qref_sink) }}
 .ends ota_bias
 
-.subckt ota_core inp inn outp outn fp fn qp qn bn_p bn_n bp_p bp_n vbp vbpt vbnf cmc vdd vss
-* input stage
-xin inp inn fp fn vbp vdd vss ota_input
-* degenerated top sources and pfet cascodes
-{{ x.res("XRTP", "vdd stp vss", d.top_res) }}
-{{ x.res("XRTN", "vdd stn vss", d.top_res) }}
-{{ x.fet("XMTP", "qp vbpt stp vdd", d.top) }}
-{{ x.fet("XMTN", "qn vbpt stn vdd", d.top) }}
-{{ x.fet("XMPCP", "outp bp_p qp vdd", d.pcas) }}
-{{ x.fet("XMPCN", "outn bp_n qn vdd", d.pcas) }}
-* nfet cascodes and degenerated folding sources, the cmc-steered part on resistors of its own
+.subckt ota_fold fp fn outp outn bn_p bn_n vbnf cmc vss
+* nfet cascodes
 {{ x.fet("XMNCP", "outp bn_p fp vss", d.ncas) }}
 {{ x.fet("XMNCN", "outn bn_n fn vss", d.ncas) }}
+* degenerated folding sources, the cmc-steered part on resistors of its own
 {{ x.fet("XMFP", "fp vbnf sfp vss", d.fold) }}
 {{ x.fet("XMFN", "fn vbnf sfn vss", d.fold) }}
 {{ x.res("XRFP", "sfp vss vss", d.fold_res) }}
@@ -105,6 +97,23 @@ xin inp inn fp fn vbp vdd vss ota_input
 {{ x.fet("XMFCN", "fn cmc scn vss", d.foldc) }}
 {{ x.res("XRFCP", "scp vss vss", d.foldc_res) }}
 {{ x.res("XRFCN", "scn vss vss", d.foldc_res) }}
+.ends ota_fold
+
+.subckt ota_top qp qn outp outn bp_p bp_n vbpt vdd vss
+* degenerated top sources
+{{ x.res("XRTP", "vdd stp vss", d.top_res) }}
+{{ x.res("XRTN", "vdd stn vss", d.top_res) }}
+{{ x.fet("XMTP", "qp vbpt stp vdd", d.top) }}
+{{ x.fet("XMTN", "qn vbpt stn vdd", d.top) }}
+* pfet cascodes
+{{ x.fet("XMPCP", "outp bp_p qp vdd", d.pcas) }}
+{{ x.fet("XMPCN", "outn bp_n qn vdd", d.pcas) }}
+.ends ota_top
+
+.subckt ota_core inp inn outp outn fp fn qp qn bn_p bn_n bp_p bp_n vbp vbpt vbnf cmc vdd vss
+xin inp inn fp fn vbp vdd vss ota_input
+xfold fp fn outp outn bn_p bn_n vbnf cmc vss ota_fold
+xtop qp qn outp outn bp_p bp_n vbpt vdd vss ota_top
 .ends ota_core
 
 .subckt ota vdd vss inp inn outp outn cmsp cmsn vcm phi1 phi2

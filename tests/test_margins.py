@@ -55,23 +55,23 @@ def test_the_captured_tt_point_has_no_flag():
 
 
 def test_a_device_one_millivolt_past_its_margin_is_flagged():
-    vds = vdsat_of("xcore.xmfp") + MARGIN_MIN - 0.001
-    flags = flags_for(set_value(LOG, "xcore.xmfp", "vds", vds))
+    vds = vdsat_of("xcore.xfold.xmfp") + MARGIN_MIN - 0.001
+    flags = flags_for(set_value(LOG, "xcore.xfold.xmfp", "vds", vds))
     print(flags)
-    assert len(flags) == 1 and flags[0].startswith("xcore.xmfp at vod=0")
+    assert len(flags) == 1 and flags[0].startswith("xcore.xfold.xmfp at vod=0")
 
 
 def test_a_device_one_millivolt_inside_its_margin_is_not_flagged():
-    vds = vdsat_of("xcore.xmfp") + MARGIN_MIN + 0.001
-    assert flags_for(set_value(LOG, "xcore.xmfp", "vds", vds)) == []
+    vds = vdsat_of("xcore.xfold.xmfp") + MARGIN_MIN + 0.001
+    assert flags_for(set_value(LOG, "xcore.xfold.xmfp", "vds", vds)) == []
 
 
 def test_a_reversed_device_is_flagged():
-    flags = flags_for(set_value(LOG, "xcore.xmncp", "vds", -0.2))
-    assert any(flag.startswith("xcore.xmncp") for flag in flags)
+    flags = flags_for(set_value(LOG, "xcore.xfold.xmncp", "vds", -0.2))
+    assert any(flag.startswith("xcore.xfold.xmncp") for flag in flags)
 
 
-@pytest.mark.parametrize("first, second", [("xcore.xmtp", "xcore.xmfn"), ("xcore.xmfn", "xcore.xmtp")])
+@pytest.mark.parametrize("first, second", [("xcore.xtop.xmtp", "xcore.xfold.xmfn"), ("xcore.xfold.xmfn", "xcore.xtop.xmtp")])
 def test_the_worst_of_two_unequal_margins_is_reported_in_either_order(first, second):
     text = set_value(LOG, first, "vds", vdsat_of(first) + 0.060)
     text = set_value(text, second, "vds", vdsat_of(second) + 0.055)
@@ -95,8 +95,8 @@ def test_a_tail_under_95_percent_of_its_mirror_is_flagged_with_ample_headroom():
 
 
 def test_the_flag_gives_the_margin_in_millivolts():
-    vds = vdsat_of("xcore.xmfp") + 0.030
-    flags = flags_for(set_value(LOG, "xcore.xmfp", "vds", vds))
+    vds = vdsat_of("xcore.xfold.xmfp") + 0.030
+    flags = flags_for(set_value(LOG, "xcore.xfold.xmfp", "vds", vds))
     print(flags)
     found = re.search(r"VDS - VDSAT = (-?\d+\.\d) mV", flags[0])
     assert found and float(found[1]) == pytest.approx(30.0, abs=0.05)
@@ -122,9 +122,9 @@ def test_a_tail_under_95_percent_of_its_mirror_is_flagged_and_one_over_is_not():
 
 @pytest.mark.parametrize("damage, words", [
     (lambda text: text.replace("[vdsat] = 1.", "[vdsat] = x.", 1), "not a number"),
-    (lambda text: text.replace("@m.xdut.xcore.xmtp.msky130_fd_pr__pfet_01v8[vds] =",
-                               "@m.xdut.xcore.xmtp.msky130_fd_pr__pfet_01v8[vds] ~", 1), "cannot read"),
-    (lambda text: "\n".join(line for line in text.splitlines() if "xcore.xmfcn" not in line) + "\n", "xcore.xmfcn"),
+    (lambda text: text.replace("@m.xdut.xcore.xtop.xmtp.msky130_fd_pr__pfet_01v8[vds] =",
+                               "@m.xdut.xcore.xtop.xmtp.msky130_fd_pr__pfet_01v8[vds] ~", 1), "cannot read"),
+    (lambda text: "\n".join(line for line in text.splitlines() if "xcore.xfold.xmfcn" not in line) + "\n", "xcore.xfold.xmfcn"),
     (lambda text: text.replace("\nend", "\n"), "did not finish"),
     (lambda text: "", "did not finish"),
     (lambda text: "end\n", "no point"),
@@ -222,11 +222,11 @@ def test_margins_agree_with_node_voltages_and_a_hand_vdsat(live_tt):
     for point, at in nodes.items():
         supply, cs = at["vdd"], at["xdut.xcore.xin.cs"]
         expected = {
-            "xcore.xmtp": at["xdut.xcore.stp"] - at["xdut.qp"], "xcore.xmtn": at["xdut.xcore.stn"] - at["xdut.qn"],
-            "xcore.xmpcp": at["xdut.qp"] - at["outp"], "xcore.xmpcn": at["xdut.qn"] - at["outn"],
-            "xcore.xmncp": at["outp"] - at["xdut.fp"], "xcore.xmncn": at["outn"] - at["xdut.fn"],
-            "xcore.xmfp": at["xdut.fp"] - at["xdut.xcore.sfp"], "xcore.xmfn": at["xdut.fn"] - at["xdut.xcore.sfn"],
-            "xcore.xmfcp": at["xdut.fp"] - at["xdut.xcore.scp"], "xcore.xmfcn": at["xdut.fn"] - at["xdut.xcore.scn"],
+            "xcore.xtop.xmtp": at["xdut.xcore.stp"] - at["xdut.qp"], "xcore.xtop.xmtn": at["xdut.xcore.stn"] - at["xdut.qn"],
+            "xcore.xtop.xmpcp": at["xdut.qp"] - at["outp"], "xcore.xtop.xmpcn": at["xdut.qn"] - at["outn"],
+            "xcore.xfold.xmncp": at["outp"] - at["xdut.fp"], "xcore.xfold.xmncn": at["outn"] - at["xdut.fn"],
+            "xcore.xfold.xmfp": at["xdut.fp"] - at["xdut.xcore.sfp"], "xcore.xfold.xmfn": at["xdut.fn"] - at["xdut.xcore.sfn"],
+            "xcore.xfold.xmfcp": at["xdut.fp"] - at["xdut.xcore.scp"], "xcore.xfold.xmfcn": at["xdut.fn"] - at["xdut.xcore.scn"],
             "xcore.xin.xmt": supply - cs,
         }
         for path, vds in expected.items():
@@ -244,8 +244,8 @@ def test_margins_agree_with_node_voltages_and_a_hand_vdsat(live_tt):
 
 
 # Terminal of every device on fp and the op quantities that make its capacitance
-FOLDING_TERMINALS = {"xcore.xmfp": ("cdd", "capbd"), "xcore.xmfcp": ("cdd", "capbd"), "xcore.xin.xmb": ("cdd", "capbd"),
-                     "xcore.xmncp": ("css", "capbs"), "xbn.xm1": ("cgg",)}
+FOLDING_TERMINALS = {"xcore.xfold.xmfp": ("cdd", "capbd"), "xcore.xfold.xmfcp": ("cdd", "capbd"), "xcore.xin.xmb": ("cdd", "capbd"),
+                     "xcore.xfold.xmncp": ("css", "capbs"), "xbn.xm1": ("cgg",)}
 
 
 def test_the_report_gives_the_folding_net_at_every_point():
@@ -260,8 +260,8 @@ def test_the_report_gives_the_folding_net_at_every_point():
     assert {path for path, _, _ in FOLDING} == set(FOLDING_TERMINALS)
 
 
-@pytest.mark.parametrize("path, quantity", [("xcore.xmfp", "cdd"), ("xcore.xin.xmb", "capbd"), ("xcore.xmncp", "css"),
-                                            ("xcore.xmncp", "capbs"), ("xbn.xm1", "cgg")])
+@pytest.mark.parametrize("path, quantity", [("xcore.xfold.xmfp", "cdd"), ("xcore.xin.xmb", "capbd"), ("xcore.xfold.xmncp", "css"),
+                                            ("xcore.xfold.xmncp", "capbs"), ("xbn.xm1", "cgg")])
 def test_a_missing_capacitance_fails(path, quantity):
     text = "\n".join(line for line in LOG.splitlines()
                      if not re.match(rf"@m\.xdut\.{re.escape(path)}\.\S+\[{quantity}\] =", line)) + "\n"

@@ -386,24 +386,30 @@ xmt cs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 m=20
 xma fn inp cs cs sky130_fd_pr__pfet_01v8 w=12.5 l=1 m=40
 xmb fp inn cs cs sky130_fd_pr__pfet_01v8 w=12.5 l=1 m=40
 .ends ota_input
-.subckt ota_core inp inn outp outn vdd vss
-xin inp inn fp fn vbp vdd vss ota_input
+.subckt ota_top qp qn outp outn bp vbpt vdd vss
 xrtp_0 vdd stp vss sky130_fd_pr__res_xhigh_po_5p73 l=15.5
 xrtn_0 vdd stn vss sky130_fd_pr__res_xhigh_po_5p73 l=15.5
 xmtp qp vbpt stp vdd sky130_fd_pr__pfet_01v8 w=16 l=2 m=30
 xmtn qn vbpt stn vdd sky130_fd_pr__pfet_01v8 w=16 l=2 m=30
 xmpcp outp bp qp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=12
+.ends ota_top
+.subckt ota_fold fp fn vbnf cmc vss
 xmfp fp vbnf sfp vss sky130_fd_pr__nfet_01v8 w=15 l=4 m=40
 xmfn fn vbnf sfn vss sky130_fd_pr__nfet_01v8 w=15 l=4 m=40
 xrfp_0 sfp vss vss sky130_fd_pr__res_xhigh_po_5p73 l=15.5
 xrfp_1 vss sfp vss sky130_fd_pr__res_xhigh_po_5p73 l=15.5
 xrfn_0 sfn vss vss sky130_fd_pr__res_xhigh_po_5p73 l=15.5
 xrfn_1 sfn vss vss sky130_fd_pr__res_xhigh_po_5p73 l=15.5
-xrx sfp fp vss sky130_fd_pr__res_xhigh_po_5p73 l=15.5
 xmfcp fp cmc scp vss sky130_fd_pr__nfet_01v8 w=15 l=4 m=4
 xmfcn fn cmc scn vss sky130_fd_pr__nfet_01v8 w=15 l=4 m=4
 xrfcp scp vss vss sky130_fd_pr__res_xhigh_po_5p73 l=15.5
 xrfcn scn vss vss sky130_fd_pr__res_xhigh_po_5p73 l=15.5
+xrx sfp fp vss sky130_fd_pr__res_xhigh_po_5p73 l=15.5
+.ends ota_fold
+.subckt ota_core inp inn outp outn vdd vss
+xin inp inn fp fn vbp vdd vss ota_input
+xtop qp qn outp outn bp vbpt vdd vss ota_top
+xfold fp fn vbnf cmc vss ota_fold
 .ends ota_core
 .subckt ota vdd vss inp inn outp outn
 xcore inp inn outp outn vdd vss ota_core
@@ -414,8 +420,8 @@ gn a b a b -33.3u
 .ends resnoise_xhigh_po
 xdut vdd 0 inp inn outp outn ota
 """
-UNITS = ["xdut.xcore.xrtp_0", "xdut.xcore.xrtn_0", "xdut.xcore.xrfp_0", "xdut.xcore.xrfp_1", "xdut.xcore.xrfn_0",
-         "xdut.xcore.xrfn_1", "xdut.xcore.xrfcp", "xdut.xcore.xrfcn", "xdut.xcore.xrx"]
+UNITS = ["xdut.xcore.xtop.xrtp_0", "xdut.xcore.xtop.xrtn_0", "xdut.xcore.xfold.xrfp_0", "xdut.xcore.xfold.xrfp_1", "xdut.xcore.xfold.xrfn_0",
+         "xdut.xcore.xfold.xrfn_1", "xdut.xcore.xfold.xrfcp", "xdut.xcore.xfold.xrfcn", "xdut.xcore.xfold.xrx"]
 KELVIN_TT = 27.0 + 273.15
 FOUR_KT = 4 * BOLTZMANN * KELVIN_TT
 
@@ -431,18 +437,18 @@ MOSFETS = {
                          l=1e-6, m=40),
     "xdut.xcore.xin.xma": dict(gm=1.0e-3, gds=2.4e-6, gmbs=3.0e-4, id=6.2e-5, vgs=1.01, vds=0.90, vbs=0.0, w=12.5e-6,
                          l=1e-6, m=40),
-    "xdut.xcore.xmfp": dict(gm=2.6e-3, gds=2.6e-5, gmbs=6.0e-4, id=1.5e-4, vgs=0.64, vds=0.21, vbs=-0.08, w=15e-6,
+    "xdut.xcore.xfold.xmfp": dict(gm=2.6e-3, gds=2.6e-5, gmbs=6.0e-4, id=1.5e-4, vgs=0.64, vds=0.21, vbs=-0.08, w=15e-6,
                             l=4e-6, m=40),
-    "xdut.xcore.xmfcp": dict(gm=2.6e-4, gds=2.6e-6, gmbs=6.0e-5, id=1.5e-5, vgs=0.64, vds=0.21, vbs=-0.08, w=15e-6,
+    "xdut.xcore.xfold.xmfcp": dict(gm=2.6e-4, gds=2.6e-6, gmbs=6.0e-5, id=1.5e-5, vgs=0.64, vds=0.21, vbs=-0.08, w=15e-6,
                              l=4e-6, m=4),
-    "xdut.xcore.xmtp": dict(gm=1.2e-3, gds=3.3e-5, gmbs=3.1e-4, id=8.8e-5, vgs=1.13, vds=0.17, vbs=-0.08, w=16e-6,
+    "xdut.xcore.xtop.xmtp": dict(gm=1.2e-3, gds=3.3e-5, gmbs=3.1e-4, id=8.8e-5, vgs=1.13, vds=0.17, vbs=-0.08, w=16e-6,
                             l=2e-6, m=30),
 }
-MOSFETS |= {"xdut.xcore.xmfn": MOSFETS["xdut.xcore.xmfp"], "xdut.xcore.xmfcn": MOSFETS["xdut.xcore.xmfcp"],
-            "xdut.xcore.xmtn": MOSFETS["xdut.xcore.xmtp"]}
-RESISTORS = {"xdut.xcore.xrfp_0": 1100.0, "xdut.xcore.xrfp_1": 1100.0, "xdut.xcore.xrfn_0": 1100.0,
-             "xdut.xcore.xrfn_1": 1100.0, "xdut.xcore.xrfcp": 5500.0, "xdut.xcore.xrfcn": 5500.0,
-             "xdut.xcore.xrtp_0": 900.0, "xdut.xcore.xrtn_0": 900.0}
+MOSFETS |= {"xdut.xcore.xfold.xmfn": MOSFETS["xdut.xcore.xfold.xmfp"], "xdut.xcore.xfold.xmfcn": MOSFETS["xdut.xcore.xfold.xmfcp"],
+            "xdut.xcore.xtop.xmtn": MOSFETS["xdut.xcore.xtop.xmtp"]}
+RESISTORS = {"xdut.xcore.xfold.xrfp_0": 1100.0, "xdut.xcore.xfold.xrfp_1": 1100.0, "xdut.xcore.xfold.xrfn_0": 1100.0,
+             "xdut.xcore.xfold.xrfn_1": 1100.0, "xdut.xcore.xfold.xrfcp": 5500.0, "xdut.xcore.xfold.xrfcn": 5500.0,
+             "xdut.xcore.xtop.xrtp_0": 900.0, "xdut.xcore.xtop.xrtn_0": 900.0}
 NFET = {"sid_thermal_per_um": 2.0e-25, "gm_per_um": 6.0e-6, "sid_flicker_1hz_per_um": 2.0e-21, "flicker_slope": 0.9}
 PFET = {"sid_thermal_per_um": 1.0e-25, "gm_per_um": 4.0e-6, "sid_flicker_1hz_per_um": 5.0e-22, "flicker_slope": 1.0}
 
@@ -469,7 +475,7 @@ def bench_rows():
              "share_10": 10.0} for path in MOSFETS]
     rows += [{"device": unit, "kind": "resistor body", "vn_100k_nv": 1.0, "vn_10_nv": 1.0, "share_100k": 1.0,
               "share_10": 0.0} for unit in RESISTORS]
-    for device, kind, share in [("xdut.xcore.xrfp_0", "resistor head", 0.3), ("xdut.xcore.xmpcp", "mosfet", 0.01),
+    for device, kind, share in [("xdut.xcore.xfold.xrfp_0", "resistor head", 0.3), ("xdut.xcore.xtop.xmpcp", "mosfet", 0.01),
                                 ("xdut.xbn.xm5", "mosfet", 1.2), ("xdut.xbp.xm1", "mosfet", 0.4),
                                 ("xdut.xcore.xin.xmt", "mosfet", 0.02), ("dclamp_low_xdut_xcore_sfp", "diode", 0.001)]:
         rows.append({"device": device, "kind": kind, "vn_100k_nv": 0.1, "vn_10_nv": 0.1, "share_100k": share,
@@ -494,28 +500,28 @@ def test_the_signal_path_is_found_by_name_and_its_degeneration_by_net():
         print(f"{term['role']:<20} side {term['side']} {path:<14} {term['device']:<10} units {term['units']}")
     assert terms["xdut.xcore.xin.xmb"]["side"] == "p" and terms["xdut.xcore.xin.xma"]["side"] == "n"
     assert terms["xdut.xcore.xin.xmb"]["units"] == []
-    assert terms["xdut.xcore.xmfp"]["units"] == ["xdut.xcore.xrfp_0", "xdut.xcore.xrfp_1"]
-    assert terms["xdut.xcore.xmfcn"]["units"] == ["xdut.xcore.xrfcn"]
-    assert terms["xdut.xcore.xmtp"]["units"] == ["xdut.xcore.xrtp_0"]
-    assert terms["xdut.xcore.xmtp"]["device"] == "pfet_01v8"
+    assert terms["xdut.xcore.xfold.xmfp"]["units"] == ["xdut.xcore.xfold.xrfp_0", "xdut.xcore.xfold.xrfp_1"]
+    assert terms["xdut.xcore.xfold.xmfcn"]["units"] == ["xdut.xcore.xfold.xrfcn"]
+    assert terms["xdut.xcore.xtop.xmtp"]["units"] == ["xdut.xcore.xtop.xrtp_0"]
+    assert terms["xdut.xcore.xtop.xmtp"]["device"] == "pfet_01v8"
 
     # Ask the op for every quantity and for each companion's plain resistor
     block = control(list(terms.values()), signal())
-    assert "let op_xdut_xcore_xmfp_gmbs = @m.xdut.xcore.xmfp.msky130_fd_pr__nfet_01v8[gmbs]" in block
-    assert "let op_xdut_xcore_xrfp_1_r = @r.xnoise_xdut_xcore_xrfp_1.rn[resistance]" in block
+    assert "let op_xdut_xcore_xfold_xmfp_gmbs = @m.xdut.xcore.xfold.xmfp.msky130_fd_pr__nfet_01v8[gmbs]" in block
+    assert "let op_xdut_xcore_xfold_xrfp_1_r = @r.xnoise_xdut_xcore_xfold_xrfp_1.rn[resistance]" in block
     assert block.index("write op.raw") < block.index("noise v(outp,outn)")
 
 
 @pytest.mark.parametrize("text, units, message", [
     (SIGNAL.replace("xmfcn fn cmc scn vss sky130_fd_pr__nfet_01v8 w=15 l=4 m=4\n", ""), UNITS,
-     "no kit device xdut.xcore.xmfcn"),
+     "no kit device xdut.xcore.xfold.xmfcn"),
     (SIGNAL.replace("stn vdd sky130_fd_pr__pfet_01v8 ", "stn vdd sky130_fd_pr__pfet_g5v0d10v5 "), UNITS,
-     "xdut.xcore.xmtn is sky130_fd_pr__pfet_g5v0d10v5, which the device tables do not hold"),
+     "xdut.xcore.xtop.xmtn is sky130_fd_pr__pfet_g5v0d10v5, which the device tables do not hold"),
     (SIGNAL.replace("xrfcp scp vss vss", "xrfcp scp fp vss"), UNITS,
-     "xdut.xcore.xmfcp has no kit resistor between its source scp and its body vss"),
-    (SIGNAL, [unit for unit in UNITS if unit != "xdut.xcore.xrfp_1"], "xdut.xcore.xrfp_1 has no noise companion"),
+     "xdut.xcore.xfold.xmfcp has no kit resistor between its source scp and its body vss"),
+    (SIGNAL, [unit for unit in UNITS if unit != "xdut.xcore.xfold.xrfp_1"], "xdut.xcore.xfold.xrfp_1 has no noise companion"),
     (SIGNAL.replace("xmfp fp vbnf sfp vss sky130", "xmfp fp vbnf sfp sky130"), UNITS,
-     "xdut.xcore.xmfp has 3 terminals"),
+     "xdut.xcore.xfold.xmfp has 3 terminals"),
 ])
 def test_a_signal_path_that_does_not_fit_fails(text, units, message):
     print(f"expecting: {message}")
@@ -562,8 +568,8 @@ def test_gamma_at_one_bias_from_two_table_rows():
 
 def test_a_bias_outside_the_tables_or_missing_tables_fail(tmp_path):
     bias = {"l": 4.0, "vds": 0.01, "vsb": 0.0, "vgs": 0.65, "width": 600.0, "gm": 2.6e-3}
-    with pytest.raises(NoiseError, match="xdut.xcore.xmfp: nfet_01v8 at tt: VDS = 0.01 is outside the table"):
-        gamma(load("nfet_01v8", "tt"), bias, KELVIN_TT, "xdut.xcore.xmfp")
+    with pytest.raises(NoiseError, match="xdut.xcore.xfold.xmfp: nfet_01v8 at tt: VDS = 0.01 is outside the table"):
+        gamma(load("nfet_01v8", "tt"), bias, KELVIN_TT, "xdut.xcore.xfold.xmfp")
     loader = noise._table_loader(corners.get("tt"), tmp_path, corners.LIMITS)
     with pytest.raises(NoiseError, match="missing"):
         loader("nfet_01v8")
@@ -578,16 +584,16 @@ def test_the_hand_total_sums_both_sides_over_the_mean_input_gm():
     gm1 = (1.2e-3 + 1.0e-3) / 2
     source = math.sqrt((8.6667e-23 + 3.7947e-23) / 2.7743 ** 2) / gm1 * 1e9
     resistor = math.sqrt(FOUR_KT / 550 * (1.7743 / 2.7743) ** 2) / gm1 * 1e9
-    print(f"folding source {rows['xdut.xcore.xmfp']['vn_100k_nv']:.4f} against {source:.4f} nV/rtHz, "
-          f"its resistors {rows['xdut.xcore.xrfp']['vn_100k_nv']:.4f} against {resistor:.4f} nV/rtHz")
-    assert rows["xdut.xcore.xmfp"]["vn_100k_nv"] == pytest.approx(source, rel=1e-4)
-    assert rows["xdut.xcore.xrfp"]["vn_100k_nv"] == pytest.approx(resistor, rel=1e-4)
-    assert rows["xdut.xcore.xrfp"]["units"] == 2 and rows["xdut.xcore.xrfp"]["r_ohm"] == pytest.approx(550.0)
+    print(f"folding source {rows['xdut.xcore.xfold.xmfp']['vn_100k_nv']:.4f} against {source:.4f} nV/rtHz, "
+          f"its resistors {rows['xdut.xcore.xfold.xrfp']['vn_100k_nv']:.4f} against {resistor:.4f} nV/rtHz")
+    assert rows["xdut.xcore.xfold.xmfp"]["vn_100k_nv"] == pytest.approx(source, rel=1e-4)
+    assert rows["xdut.xcore.xfold.xrfp"]["vn_100k_nv"] == pytest.approx(resistor, rel=1e-4)
+    assert rows["xdut.xcore.xfold.xrfp"]["units"] == 2 and rows["xdut.xcore.xfold.xrfp"]["r_ohm"] == pytest.approx(550.0)
 
     # Add up every device of both sides by hand
     def drain(path, frequency):
         figures_of = MOSFETS[path]
-        pfets = ("xdut.xcore.xin.xma", "xdut.xcore.xin.xmb", "xdut.xcore.xmtp", "xdut.xcore.xmtn")
+        pfets = ("xdut.xcore.xin.xma", "xdut.xcore.xin.xmb", "xdut.xcore.xtop.xmtp", "xdut.xcore.xtop.xmtn")
         table = PFET if path in pfets else NFET
         width = figures_of["w"] * 1e6 * figures_of["m"]
         return (table["sid_thermal_per_um"] / table["gm_per_um"] * figures_of["gm"]
@@ -595,7 +601,7 @@ def test_the_hand_total_sums_both_sides_over_the_mean_input_gm():
 
     for label, frequency in (("100k", 1e5), ("10", 10.0)):
         power = drain("xdut.xcore.xin.xma", frequency) + drain("xdut.xcore.xin.xmb", frequency)
-        for path, resistance in (("xdut.xcore.xmfp", 550.0), ("xdut.xcore.xmfcp", 5500.0), ("xdut.xcore.xmtp", 900.0)):
+        for path, resistance in (("xdut.xcore.xfold.xmfp", 550.0), ("xdut.xcore.xfold.xmfcp", 5500.0), ("xdut.xcore.xtop.xmtp", 900.0)):
             figures_of = MOSFETS[path]
             loop = (figures_of["gm"] + figures_of["gmbs"] + figures_of["gds"]) * resistance
             power += 2 * (drain(path, frequency) / (1 + loop) ** 2 + FOUR_KT / resistance * (loop / (1 + loop)) ** 2)
@@ -613,8 +619,8 @@ def test_the_hand_total_sums_both_sides_over_the_mean_input_gm():
 def test_the_bench_side_and_what_is_left_out():
     figures = stub_figures()[0]
     rows = {row["device"]: row for row in figures["rows"]}
-    assert rows["xdut.xcore.xrfp"]["bench_100k_nv"] == pytest.approx(math.sqrt(2))
-    assert rows["xdut.xcore.xmtp"]["bench_10_nv"] == pytest.approx(100.0)
+    assert rows["xdut.xcore.xfold.xrfp"]["bench_100k_nv"] == pytest.approx(math.sqrt(2))
+    assert rows["xdut.xcore.xtop.xmtp"]["bench_10_nv"] == pytest.approx(100.0)
     groups = {group["group"]: group for group in figures["left_out"]}
     print({name: (group["rows"], group["share_100k"]) for name, group in groups.items()})
     assert groups["resistor heads"]["share_100k"] == pytest.approx(0.3)
@@ -623,8 +629,8 @@ def test_the_bench_side_and_what_is_left_out():
     assert groups["other devices"]["share_10"] == pytest.approx(0.042) and groups["other devices"]["rows"] == 2
 
     # A device of the hand formula that the breakdown lacks cannot be compared
-    rows = [row for row in bench_rows() if row["device"] != "xdut.xcore.xmfcn"]
-    with pytest.raises(NoiseError, match="no row of xdut.xcore.xmfcn as mosfet"):
+    rows = [row for row in bench_rows() if row["device"] != "xdut.xcore.xfold.xmfcn"]
+    with pytest.raises(NoiseError, match="no row of xdut.xcore.xfold.xmfcn as mosfet"):
         hand_figures(op_figures(), signal_path(signal()), {"name": "tt", "temp": 27.0}, rows, BENCH_TOTALS,
                      table_of={"nfet_01v8": Stub(NFET), "pfet_01v8": Stub(PFET)}.__getitem__)
 
@@ -632,11 +638,11 @@ def test_the_bench_side_and_what_is_left_out():
 def test_a_missing_or_unreadable_op_figure_fails(tmp_path):
     terms = signal_path(signal())
     raw = {name: np.array([value]) for name, value in op_figures().items()}
-    assert read_op(read(write_raw(tmp_path / "op.raw", raw)), terms)["op_xdut_xcore_xmfp_gm"] == pytest.approx(2.6e-3)
-    for name, change, message in [("op_xdut_xcore_xmfp_gds", None, "gives no op_xdut_xcore_xmfp_gds"),
-                                  ("op_xdut_xcore_xrfcn_r", None, "gives no op_xdut_xcore_xrfcn_r"),
-                                  ("op_xdut_xcore_xmtp_vbs", np.array([np.nan]),
-                                   "op_xdut_xcore_xmtp_vbs is not one number"),
+    assert read_op(read(write_raw(tmp_path / "op.raw", raw)), terms)["op_xdut_xcore_xfold_xmfp_gm"] == pytest.approx(2.6e-3)
+    for name, change, message in [("op_xdut_xcore_xfold_xmfp_gds", None, "gives no op_xdut_xcore_xfold_xmfp_gds"),
+                                  ("op_xdut_xcore_xfold_xrfcn_r", None, "gives no op_xdut_xcore_xfold_xrfcn_r"),
+                                  ("op_xdut_xcore_xtop_xmtp_vbs", np.array([np.nan]),
+                                   "op_xdut_xcore_xtop_xmtp_vbs is not one number"),
                                   ("op_xdut_xcore_xin_xma_gm", np.array([1e-3, 1e-3]),
                                    "op_xdut_xcore_xin_xma_gm is not one")]:
         print(f"operating point with {name} {'missing' if change is None else change}")
@@ -649,14 +655,14 @@ def test_a_missing_or_unreadable_op_figure_fails(tmp_path):
             read_op(broken, terms)
 
     # A conductance that is not above zero stops the formula
-    op = op_figures() | {"op_xdut_xcore_xmfn_gds": 0.0}
-    with pytest.raises(NoiseError, match="xdut.xcore.xmfn has gds = 0"):
+    op = op_figures() | {"op_xdut_xcore_xfold_xmfn_gds": 0.0}
+    with pytest.raises(NoiseError, match="xdut.xcore.xfold.xmfn has gds = 0"):
         hand_figures(op, terms, {"name": "tt", "temp": 27.0}, bench_rows(), BENCH_TOTALS,
                      table_of={"nfet_01v8": Stub(NFET), "pfet_01v8": Stub(PFET)}.__getitem__)
 
     # So does a degeneration unit of no resistance, which has no parallel value with the others
-    op = op_figures() | {"op_xdut_xcore_xrfp_1_r": 0.0}
-    print("operating point with op_xdut_xcore_xrfp_1_r = 0")
+    op = op_figures() | {"op_xdut_xcore_xfold_xrfp_1_r": 0.0}
+    print("operating point with op_xdut_xcore_xfold_xrfp_1_r = 0")
     with pytest.raises(NoiseError, match=r"resistor values \[1100.0, 0.0\] have no parallel value"):
         hand_figures(op, terms, {"name": "tt", "temp": 27.0}, bench_rows(), BENCH_TOTALS,
                      table_of={"nfet_01v8": Stub(NFET), "pfet_01v8": Stub(PFET)}.__getitem__)
@@ -729,28 +735,28 @@ def test_one_folding_source_of_the_tt_run_by_hand(corner_run):
     def op(path, quantity):
         return float(raw[op_name(path, quantity)][0])
 
-    # Recompute xdut.xcore.xmfp and its resistors from the run's operating point and two table lookups
-    l, vgs, vds = op("xdut.xcore.xmfp", "l") * 1e6, op("xdut.xcore.xmfp", "vgs"), op("xdut.xcore.xmfp", "vds")
-    vsb = -op("xdut.xcore.xmfp", "vbs")
+    # Recompute xdut.xcore.xfold.xmfp and its resistors from the run's operating point and two table lookups
+    l, vgs, vds = op("xdut.xcore.xfold.xmfp", "l") * 1e6, op("xdut.xcore.xfold.xmfp", "vgs"), op("xdut.xcore.xfold.xmfp", "vds")
+    vsb = -op("xdut.xcore.xfold.xmfp", "vbs")
     table = load("nfet_01v8", "tt")
     coefficient = (table.at("sid_thermal_per_um", l, vgs, vds, vsb)
                    / (FOUR_KT * table.at("gm_per_um", l, vgs, vds, vsb)))
-    gm = op("xdut.xcore.xmfp", "gm")
-    loop_g = gm + op("xdut.xcore.xmfp", "gmbs") + op("xdut.xcore.xmfp", "gds")
-    width = op("xdut.xcore.xmfp", "w") * 1e6 * op("xdut.xcore.xmfp", "m")
+    gm = op("xdut.xcore.xfold.xmfp", "gm")
+    loop_g = gm + op("xdut.xcore.xfold.xmfp", "gmbs") + op("xdut.xcore.xfold.xmfp", "gds")
+    width = op("xdut.xcore.xfold.xmfp", "w") * 1e6 * op("xdut.xcore.xfold.xmfp", "m")
     flicker = (table.at("sid_flicker_1hz_per_um", l, vgs, vds, vsb) * width
                / 1e5 ** table.at("flicker_slope", l, vgs, vds, vsb))
-    resistance = 1 / sum(1 / op(f"xdut.xcore.xrfp_{index}", "r") for index in range(10))
+    resistance = 1 / sum(1 / op(f"xdut.xcore.xfold.xrfp_{index}", "r") for index in range(10))
     gm1 = (op("xdut.xcore.xin.xma", "gm") + op("xdut.xcore.xin.xmb", "gm")) / 2
     source = math.sqrt((coefficient * FOUR_KT * gm + flicker)) / (1 + loop_g * resistance) / gm1 * 1e9
     resistor = math.sqrt(FOUR_KT / resistance) * loop_g * resistance / (1 + loop_g * resistance) / gm1 * 1e9
     rows = {row["device"]: row for row in figures["rows"]}
-    print(f"xdut.xcore.xmfp: gamma {coefficient:.3f}, Rs {resistance:.1f} ohm, {source:.4f} nV/rtHz by hand, "
-          f"{rows['xdut.xcore.xmfp']['vn_100k_nv']:.4f} by the command; resistors {resistor:.4f} and "
-          f"{rows['xdut.xcore.xrfp']['vn_100k_nv']:.4f}")
-    assert rows["xdut.xcore.xmfp"]["vn_100k_nv"] == pytest.approx(source, rel=1e-9)
-    assert rows["xdut.xcore.xrfp"]["vn_100k_nv"] == pytest.approx(resistor, rel=1e-9)
-    assert rows["xdut.xcore.xrfp"]["bench_100k_nv"] == pytest.approx(resistor, rel=0.01)
+    print(f"xdut.xcore.xfold.xmfp: gamma {coefficient:.3f}, Rs {resistance:.1f} ohm, {source:.4f} nV/rtHz by hand, "
+          f"{rows['xdut.xcore.xfold.xmfp']['vn_100k_nv']:.4f} by the command; resistors {resistor:.4f} and "
+          f"{rows['xdut.xcore.xfold.xrfp']['vn_100k_nv']:.4f}")
+    assert rows["xdut.xcore.xfold.xmfp"]["vn_100k_nv"] == pytest.approx(source, rel=1e-9)
+    assert rows["xdut.xcore.xfold.xrfp"]["vn_100k_nv"] == pytest.approx(resistor, rel=1e-9)
+    assert rows["xdut.xcore.xfold.xrfp"]["bench_100k_nv"] == pytest.approx(resistor, rel=0.01)
 
 
 def test_a_garbled_prediction_stops_the_command_before_its_run(tmp_path):
@@ -778,16 +784,16 @@ def test_a_res_high_po_degeneration_is_read_from_its_own_drop_and_current():
     text = SIGNAL.replace("sky130_fd_pr__res_xhigh_po_5p73 l=15.5", "sky130_fd_pr__res_high_po_1p41 l=24")
     terms = {term["path"]: term for term in signal_path(signal(text, []))}
     print({path: (term["family"], term["units"]) for path, term in terms.items() if term["units"]})
-    assert terms["xdut.xcore.xmfp"]["family"] == "res_high_po"
-    assert terms["xdut.xcore.xmfp"]["units"] == ["xdut.xcore.xrfp_0", "xdut.xcore.xrfp_1"]
+    assert terms["xdut.xcore.xfold.xmfp"]["family"] == "res_high_po"
+    assert terms["xdut.xcore.xfold.xmfp"]["units"] == ["xdut.xcore.xfold.xrfp_0", "xdut.xcore.xfold.xrfp_1"]
     block = control(list(terms.values()), signal(text, []))
-    assert ("let op_xdut_xcore_xrfp_1_r = abs(@m.xdut.xcore.xmfp.msky130_fd_pr__nfet_01v8[vbs])/abs(@r.xdut.xcore.xrfp_1.x0.rbody[i])"
+    assert ("let op_xdut_xcore_xfold_xrfp_1_r = abs(@m.xdut.xcore.xfold.xmfp.msky130_fd_pr__nfet_01v8[vbs])/abs(@r.xdut.xcore.xfold.xrfp_1.x0.rbody[i])"
             in block)
     assert "xnoise_" not in block
 
 
 def test_a_source_over_resistors_of_two_families_fails():
     text = SIGNAL.replace("xrfp_1 vss sfp vss sky130_fd_pr__res_xhigh_po_5p73", "xrfp_1 vss sfp vss sky130_fd_pr__res_high_po_1p41")
-    with pytest.raises(NoiseError, match="xdut.xcore.xmfp is degenerated by resistors of 2 families, not one") as err:
-        signal_path(signal(text, [unit for unit in UNITS if unit != "xdut.xcore.xrfp_1"]))
+    with pytest.raises(NoiseError, match="xdut.xcore.xfold.xmfp is degenerated by resistors of 2 families, not one") as err:
+        signal_path(signal(text, [unit for unit in UNITS if unit != "xdut.xcore.xfold.xrfp_1"]))
     print(err.value)

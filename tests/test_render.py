@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 DESIGN = ROOT / "design" / "ota.toml"
 HAND = ROOT / "design" / "ota_hand.toml"
-OWN_CELLS = {"ota", "ota_core", "ota_input", "ota_boostn", "ota_boostp", "ota_cmfb", "ota_bias"}
+OWN_CELLS = {"ota_fold", "ota_top", "ota", "ota_core", "ota_input", "ota_boostn", "ota_boostp", "ota_cmfb", "ota_bias"}
 SUPPLIES = {"vdd", "vss"}
 KIT_MODELS = Path("sky130A") / "libs.tech" / "combined"
 KIT_WRAPPERS = KIT_MODELS / "rescap" / "sky130_fd_pr__model__res.model.spice"
@@ -363,14 +363,17 @@ def test_the_clamps_carry_no_current_at_the_supply_operating_point(rendered, tmp
     assert abs(currents[largest]) < CLAMP_CURRENT_MAX
 
 
-# Which targets settle at kilovolts moves with the sizes. On the hand-sized design the unclamped swing bench
-# stops at 0.08 V on both sides, where the operating point puts a body node of xdut.xrtn at -23 kV. The sized
-# design stays within the rails at both targets, which the listed misses record.
+# Which targets settle at kilovolts moves with the sizes and the netlist's order. The hand-sized design settled at
+# -23 kV at 0.08 V (a body node of xdut.xrtn) until the core's sources and resistors moved into ota_fold and ota_top,
+# which changed the order of the operating-point search. Every case now stays within the rails, which the listed
+# misses record.
 @pytest.mark.parametrize("design, target", [
     pytest.param("hand", 0.02, marks=pytest.mark.xfail(strict=True, reason=(
         "at ss_hot with vtgt = 0.02 V the unclamped operating point of the hand-sized design stays within the rails "
         "(largest node 1.62 V); 0.08 V settles at -23 kV"))),
-    ("hand", 0.08),
+    pytest.param("hand", 0.08, marks=pytest.mark.xfail(strict=True, reason=(
+        "at ss_hot with vtgt = 0.08 V the unclamped operating point of the hand-sized design stays within the rails "
+        "(largest node 1.62 V) since the core was split into ota_input, ota_fold and ota_top"))),
     pytest.param("sized", 0.02, marks=pytest.mark.xfail(strict=True, reason=(
         "at ss_hot with vtgt = 0.02 V the unclamped operating point of the sized design stays within the rails"))),
     pytest.param("sized", 0.08, marks=pytest.mark.xfail(strict=True, reason=(

@@ -20,19 +20,19 @@ LEVELS = (
 
 # Instance path inside the top cell, design role
 STACK = (
-    ("xcore.xmtp", "top"), ("xcore.xmtn", "top"),
-    ("xcore.xmpcp", "pcas"), ("xcore.xmpcn", "pcas"),
-    ("xcore.xmncp", "ncas"), ("xcore.xmncn", "ncas"),
-    ("xcore.xmfp", "fold"), ("xcore.xmfn", "fold"),
-    ("xcore.xmfcp", "foldc"), ("xcore.xmfcn", "foldc"),
+    ("xcore.xtop.xmtp", "top"), ("xcore.xtop.xmtn", "top"),
+    ("xcore.xtop.xmpcp", "pcas"), ("xcore.xtop.xmpcn", "pcas"),
+    ("xcore.xfold.xmncp", "ncas"), ("xcore.xfold.xmncn", "ncas"),
+    ("xcore.xfold.xmfp", "fold"), ("xcore.xfold.xmfn", "fold"),
+    ("xcore.xfold.xmfcp", "foldc"), ("xcore.xfold.xmfcn", "foldc"),
 )
 TAIL = ("xcore.xin.xmt", "tail")
 REFERENCE = ("xbias.xmp", "pb_diode")
 
 # Devices with a terminal on the folding net fp: instance path, design role, terminal
 FOLDING = (
-    ("xcore.xmfp", "fold", "drain"), ("xcore.xmfcp", "foldc", "drain"), ("xcore.xin.xmb", "input", "drain"),
-    ("xcore.xmncp", "ncas", "source"), ("xbn.xm1", "bn_in", "gate"),
+    ("xcore.xfold.xmfp", "fold", "drain"), ("xcore.xfold.xmfcp", "foldc", "drain"), ("xcore.xin.xmb", "input", "drain"),
+    ("xcore.xfold.xmncp", "ncas", "source"), ("xbn.xm1", "bn_in", "gate"),
 )
 # BSIM4 capacitances of one terminal with the others at AC ground. ngspice leaves the gate overlap
 # capacitances out of every one of them, so the sum falls short of the node capacitance by the overlaps.

@@ -360,15 +360,15 @@ SIZE_COMMAND = "reiterativesizer size spec/ota.toml"
 INPUT_ROLE = "input pair"
 SIGNAL_PATH = (
     (INPUT_ROLE, None, {"p": "xdut.xcore.xin.xmb", "n": "xdut.xcore.xin.xma"}),
-    ("folding sources", "folding resistors", {"p": "xdut.xcore.xmfp", "n": "xdut.xcore.xmfn"}),
-    ("cmc-steered sources", "cmc-steered resistors", {"p": "xdut.xcore.xmfcp", "n": "xdut.xcore.xmfcn"}),
-    ("top sources", "top resistors", {"p": "xdut.xcore.xmtp", "n": "xdut.xcore.xmtn"}),
+    ("folding sources", "folding resistors", {"p": "xdut.xcore.xfold.xmfp", "n": "xdut.xcore.xfold.xmfn"}),
+    ("cmc-steered sources", "cmc-steered resistors", {"p": "xdut.xcore.xfold.xmfcp", "n": "xdut.xcore.xfold.xmfcn"}),
+    ("top sources", "top resistors", {"p": "xdut.xcore.xtop.xmtp", "n": "xdut.xcore.xtop.xmtn"}),
 )
 MOSFET_QUANTITIES = ("gm", "gds", "gmbs", "id", "vgs", "vds", "vbs", "w", "l", "m")
 COMPANION_RESISTOR = "rn"
 
 # Breakdown rows outside the hand formula, by group
-CASCODES = ("xdut.xcore.xmncp", "xdut.xcore.xmncn", "xdut.xcore.xmpcp", "xdut.xcore.xmpcn")
+CASCODES = ("xdut.xcore.xfold.xmncp", "xdut.xcore.xfold.xmncn", "xdut.xcore.xtop.xmpcp", "xdut.xcore.xtop.xmpcn")
 BOOSTERS = ("xdut.xbn.", "xdut.xbp.")
 LEFT_OUT = ("cascodes", "boosters", "resistor heads", "other devices")
 
