@@ -23,6 +23,9 @@ LAYERS = {
     "nsdm": {"drawing": (93, 44)},
     "psdm": {"drawing": (94, 20)},
     "hvtp": {"drawing": (78, 44)},
+    "lvtn": {"drawing": (125, 44)},
+    "rpm": {"drawing": (86, 20)},
+    "polyres": {"drawing": (66, 13)},
     "li": {"drawing": (67, 20), "label": (67, 5), "pin": (67, 16)},
     "mcon": {"drawing": (67, 44)},
     "met1": {"drawing": (68, 20), "label": (68, 5), "pin": (68, 16)},
@@ -30,10 +33,12 @@ LAYERS = {
     "met2": {"drawing": (69, 20), "label": (69, 5), "pin": (69, 16)},
     "via2": {"drawing": (69, 44)},
     "met3": {"drawing": (70, 20), "label": (70, 5), "pin": (70, 16)},
+    "via3": {"drawing": (70, 44)},
+    "met4": {"drawing": (71, 20), "label": (71, 5), "pin": (71, 16)},
     "boundary": {"drawing": (235, 4)},
 }
 
-METALS = ("li", "met1", "met2", "met3")
+METALS = ("li", "met1", "met2", "met3", "met4")
 
 
 @dataclass(frozen=True)
@@ -94,6 +99,34 @@ class Rules:
     met3_enclose_via2: int = 65  # met3.4
     met3_width: int = 300  # met3.1
     met3_space: int = 300  # met3.2
+    met3_area: int = 240000  # met3.6, nm2
+    via3_size: int = 200  # via3.1
+    via3_space: int = 200  # via3.2
+    met3_enclose_via3: int = 60  # via3.4
+    met3_enclose_via3_end: int = 90  # via3.5
+    met4_enclose_via3: int = 65  # met4.3
+    met4_width: int = 300  # met4.1
+    met4_space: int = 300  # met4.2
+    met4_area: int = 240000  # met4.4a, nm2
+    lvtn_enclose_gate: int = 180  # lvtn.4b
+    lvtn_width: int = 380  # lvtn.1a
+    lvtn_space: int = 380  # lvtn.2
+    lvt_pfet_length: int = 350  # poly.1b
+    res_width: int = 350  # poly.1a for the precision resistor
+    res_length: int = 500  # least l of the kit generator
+    res_space: int = 210  # poly.2 between precision resistors
+    res_space_diff: int = 480  # poly.9
+    res_head: int = 2160  # licon.1c + li.5, counted from the body as Magic reads it
+    res_head_overlap: int = 80  # Magic grows a head this far back into POLYRES
+    res_slot_width: int = 190  # licon.1b
+    res_slot_length: int = 2000  # licon.1c
+    res_slot_space: int = 520  # licon.2b is 350; the kit's generator keeps 520
+    poly_enclose_res_slot: int = 80
+    rpm_enclose_poly: int = 200  # rpm.3
+    rpm_width: int = 1270  # rpm.1a
+    rpm_space: int = 840  # rpm.2
+    psdm_enclose_res: int = 110
+    npc_enclose_res: int = 95
 
 
 RULES = Rules()

@@ -1,4 +1,4 @@
-"""Transistor, tap and via templates"""
+"""Transistor, resistor, tap and via templates"""
 
 import numpy as np
 
@@ -6,9 +6,18 @@ import laygo2.object.database
 import laygo2.object.physical
 import laygo2.object.template
 
-from reiterativesizer.tech import GRID, PITCHES, RULES, contact_row, snap
+from reiterativesizer.tech import GRID, METALS, PITCHES, RULES, contact_row, snap
 
-IMPLANT = {"pfet": "psdm", "nfet": "nsdm", "ntap": "nsdm", "ptap": "psdm"}
+IMPLANT = {"pfet": "psdm", "pfet_lvt": "psdm", "nfet": "nsdm", "ntap": "nsdm", "ptap": "psdm"}
+TIES = (None, "left", "right", "both")
+
+# Resistor array pitch for the 1p41 width; implants of neighbours overlap at this pitch
+RES_WIDTH = 1410
+RES_GAP = RULES.res_space
+RES_PITCH = RES_WIDTH + RES_GAP
+
+# Vias between neighbouring metals, by lower metal
+VIAS = {"met1": "via_m1_m2", "met2": "via_m2_m3", "met3": "via_m3_m4"}
 
 
 def rect(layer, x0, y0, x1, y1, purpose="drawing"):
@@ -40,6 +49,17 @@ def virtual(name, cellname, elements, pins, transform, size):
     )
 
 
+def length_nm(value, name, least):
+    """A length in nm on the grid and at least least, else ValueError"""
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer, float)) or value != value:
+        raise ValueError(f"{name} = {value!r} is not a length in nm")
+    if value < least:
+        raise ValueError(f"{name} = {value} nm is under the least {least} nm")
+    if value != int(value) or int(value) % GRID:
+        raise ValueError(f"{name} = {value} nm is off the {GRID} nm grid")
+    return int(value)
+
+
 def contact_column(x_center, y0, y1, size, space, margin):
     """Square cuts in a column centered on x_center"""
     return [(x_center - size // 2, bottom, x_center + size // 2, bottom + size) for bottom in contact_row(y0, y1, size, space, margin)]
@@ -58,9 +78,11 @@ class MosGeometry:
     """
 
     def __init__(self, w, l, nf):
-        self.w = snap(w)
-        self.l = snap(l)
-        self.nf = nf
+        self.w = length_nm(w, "w", 2 * (RULES.li_enclose_licon_end + 20) + RULES.licon_size)
+        self.l = length_nm(l, "l", RULES.poly_width)
+        if isinstance(nf, bool) or not isinstance(nf, (int, np.integer)) or nf < 1:
+            raise ValueError(f"nf = {nf!r} must be a whole number of fingers, at least 1")
+        self.nf = int(nf)
         self.sd = PITCHES.sd_width
         self.pitch = self.l + self.sd
         half_wire = PITCHES.wire1 // 2
@@ -102,8 +124,18 @@ class MosGeometry:
 
 
 def mos_elements(kind, w, l, nf, tie=None):
-    """Shapes and pins of a transistor row (tie = "left" or "right" shorts the gate to that end stripe)"""
+    """Shapes and pins of a transistor row
+
+    tie = "left" or "right" shorts the gate to that end stripe, and "both"
+    joins the gate and every stripe, for a dummy whose terminals are one net.
+    """
+    if kind not in ("nfet", "pfet", "pfet_lvt"):
+        raise ValueError(f"unknown transistor kind {kind!r}")
+    if tie not in TIES:
+        raise ValueError(f"tie = {tie!r} is none of {TIES}")
     geometry = MosGeometry(w, l, nf)
+    if kind == "pfet_lvt" and geometry.l < RULES.lvt_pfet_length:
+        raise ValueError(f"l = {geometry.l} nm is under the least {RULES.lvt_pfet_length} nm of an LVT pfet")
     sd, pitch = geometry.sd, geometry.pitch
     elements = []
     pins = {}
@@ -113,6 +145,11 @@ def mos_elements(kind, w, l, nf, tie=None):
     elements.append(rect("diff", x_left, 0, x_right, geometry.w))
     grow = RULES.implant_enclose_diff
     elements.append(rect(IMPLANT[kind], x_left - grow, -grow, x_right + grow, geometry.w + grow))
+
+    # Cover the gates with LVTN out to the diffusion ends, so that abutted rows merge it
+    if kind == "pfet_lvt":
+        lvtn = RULES.lvtn_enclose_gate
+        elements.append(rect("lvtn", x_left, -lvtn, x_right, geometry.w + lvtn))
 
     # Draw the source and drain stripes
     half_wire = PITCHES.wire1 // 2
@@ -153,8 +190,12 @@ def mos_elements(kind, w, l, nf, tie=None):
     bar_left = licon_x[0] - half_cut - met1_end
     bar_right = licon_x[-1] + half_cut + met1_end
 
+    # Join every stripe and the gate of a dummy
+    if tie == "both":
+        elements += tie_both(geometry)
+
     # Tie a dummy gate to an end stripe
-    if tie is not None:
+    if tie in ("left", "right"):
         x = geometry.stripe_x(0 if tie == "left" else nf)
         bar_left, bar_right = min(bar_left, x - half_wire), max(bar_right, x + half_wire)
         elements.append(rect("met1", x - half_wire, geometry.sd_met1[1] - half_wire, x + half_wire, geometry.bar_met1[1]))
@@ -163,8 +204,28 @@ def mos_elements(kind, w, l, nf, tie=None):
     return geometry, elements, pins
 
 
+def tie_both(geometry):
+    """met1 that joins all stripes of a row below and its gate through the first channel
+
+    The strap from the gate bar runs down the middle of the first gate rather
+    than out to a stripe, to keep clear of the gate bar of an abutted row.
+    A gate too short for a strap between two stripes gets its channel filled.
+    """
+    half_wire = PITCHES.wire1 // 2
+    low, high = geometry.sd_met1
+    center = geometry.gate_center(0)
+    half_strap = RULES.met1_width // 2
+    elements = [rect("met1", -half_wire, low, geometry.stripe_x(geometry.nf) + half_wire, min(high, low + PITCHES.wire1))]
+    left_room = center - half_strap - half_wire
+    right_room = geometry.stripe_x(1) - half_wire - center - half_strap
+    if min(left_room, right_room) < RULES.met1_space:
+        elements.append(rect("met1", -half_wire, low, geometry.stripe_x(1) + half_wire, high))
+    elements.append(rect("met1", center - half_strap, low, center + half_strap, geometry.bar_met1[1]))
+    return elements
+
+
 def mos_template(kind):
-    """laygo2 template of a pfet or nfet row; params: w, l, nf (nm, nm, count), tie"""
+    """laygo2 template of a transistor row; kind nfet, pfet or pfet_lvt; params: w, l, nf (nm, nm, count), tie"""
 
     def bbox(params):
         geometry = MosGeometry(params["w"], params["l"], params["nf"])
@@ -177,6 +238,111 @@ def mos_template(kind):
         geometry, elements, mos_pins = mos_elements(kind, params["w"], params["l"], params["nf"], params.get("tie"))
         size = [params["nf"] * geometry.pitch, geometry.top - geometry.bottom]
         return virtual(name, kind, elements, mos_pins, transform, size)
+
+    return laygo2.object.template.UserDefinedTemplate(name=kind, bbox_func=bbox, pins_func=pins, generate_func=generate)
+
+
+class ResGeometry:
+    """Dimensions of a res_high_po with its body from y = 0 to l and x = 0 to w
+
+    POLYRES covers exactly the body. Magic grows each head back over the body
+    by res_head_overlap and adds as much to the length it extracts, so the
+    extracted l equals the drawn body.
+    """
+
+    def __init__(self, w, l):
+        self.w = length_nm(w, "w", RULES.res_width)
+        self.l = length_nm(l, "l", RULES.res_length)
+        self.head = RULES.res_head - RULES.res_head_overlap
+        self.poly = (0, -self.head, self.w, self.l + self.head)
+
+        # Place the contact slots from the body edge, where POLYRES ends
+        margin = RULES.poly_enclose_res_slot
+        self.slot_x = contact_row(0, self.w, RULES.res_slot_width, RULES.res_slot_space, margin)
+        if not self.slot_x:
+            raise ValueError(f"w = {self.w} nm has no room for a contact slot")
+        length = RULES.res_slot_length
+        self.slots = [(-length, 0), (self.l, self.l + length)]
+
+        # Cover each head with li and a met1 pad
+        overlap = RULES.res_head_overlap
+        self.pads = [(0, -self.head, self.w, overlap), (0, self.l - overlap, self.w, self.l + self.head)]
+        self.pad_size = (self.w, self.head + overlap)
+        self.pad_y = [(bottom + top) // 2 for _, bottom, _, top in self.pads]
+
+        # Grow implants past the poly by the kit's enclosure, and across by half the array gap
+        half_gap = snap(RES_GAP / 2 + 1)
+        self.implants = {
+            "rpm": RULES.rpm_enclose_poly,
+            "psdm": max(RULES.psdm_enclose_res, half_gap),
+            "npc": max(RULES.npc_enclose_res, half_gap),
+        }
+        grow = max(self.implants.values())
+        self.bbox = (-grow, self.poly[1] - grow, self.w + grow, self.poly[3] + grow)
+
+        # Keep taps clear of the poly (poly.9) and the tap's implant clear of the resistor's
+        implant_clear = self.implants["psdm"] + RULES.implant_space + RULES.implant_enclose_diff
+        self.tap_space = snap(max(RULES.res_space_diff, implant_clear))
+
+
+def res_geometry(w, l):
+    """Head pads of a res_high_po: {"end0": (x, y), "end1": (x, y)} pad centres, pad (width, height), and the rest"""
+    geometry = ResGeometry(w, l)
+    x = geometry.w // 2 - (geometry.w // 2) % GRID
+    return {
+        "end0": (x, geometry.pad_y[0]),
+        "end1": (x, geometry.pad_y[1]),
+        "pad": geometry.pad_size,
+        "pads": {"end0": geometry.pads[0], "end1": geometry.pads[1]},
+        "bbox": geometry.bbox,
+        "pitch": geometry.w + RES_GAP,
+        "tap_space": geometry.tap_space,
+        "geometry": geometry,
+    }
+
+
+def res_elements(w, l):
+    """Shapes and pins of one res_high_po"""
+    geometry = ResGeometry(w, l)
+    elements = [rect("poly", *geometry.poly), rect("polyres", 0, 0, geometry.w, geometry.l)]
+
+    # Draw the implants over body and heads
+    x0, y0, x1, y1 = geometry.poly
+    for layer, grow in geometry.implants.items():
+        elements.append(rect(layer, x0 - grow, y0 - grow, x1 + grow, y1 + grow))
+
+    # Draw the contact slots, li and the met1 pads
+    pins = {}
+    for name, (bottom, top), pad in zip(("end0", "end1"), geometry.slots, geometry.pads):
+        for left in geometry.slot_x:
+            elements.append(rect("licon", left, bottom, left + RULES.res_slot_width, top))
+        elements.append(rect("li", *pad))
+        pad_x0, pad_y0, pad_x1, pad_y1 = pad
+        size, space, margin = RULES.mcon_size, RULES.mcon_space, RULES.met1_enclose_mcon_end
+        for left in contact_row(pad_x0, pad_x1, size, space, margin):
+            for low in contact_row(pad_y0, pad_y1, size, space, margin):
+                elements.append(rect("mcon", left, low, left + size, low + size))
+        elements.append(rect("met1", *pad))
+        pins[name] = pin("met1", *pad, name)
+    return geometry, elements, pins
+
+
+def res_template(kind):
+    """laygo2 template of a precision poly resistor; kind res_high_po; params: w, l (nm)"""
+    if kind != "res_high_po":
+        raise ValueError(f"unknown resistor kind {kind!r}")
+
+    def bbox(params):
+        x0, y0, x1, y1 = ResGeometry(params["w"], params["l"]).bbox
+        return np.array([[x0, y0], [x1, y1]])
+
+    def pins(params):
+        return res_elements(params["w"], params["l"])[2]
+
+    def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+        geometry, elements, res_pins = res_elements(params["w"], params["l"])
+        x0, y0, x1, y1 = geometry.bbox
+        return virtual(name, kind, elements, res_pins, transform, [x1 - x0, y1 - y0])
 
     return laygo2.object.template.UserDefinedTemplate(name=kind, bbox_func=bbox, pins_func=pins, generate_func=generate)
 
@@ -271,11 +437,32 @@ def via_template(cellname, elements):
     )
 
 
+def via_stack(place, x, y, bottom, top, shape=None):
+    """Place the vias from metal bottom up to metal top at (x, y) with place(template, params, x, y)
+
+    With shape(layer, x0, y0, x1, y1), each metal between the two also gets a
+    square pad of its least area, which the via pads alone do not reach.
+    """
+    if bottom not in METALS or top not in METALS or METALS.index(bottom) >= METALS.index(top):
+        raise ValueError(f"no via stack from {bottom!r} up to {top!r}")
+    metals = METALS[METALS.index(bottom) : METALS.index(top) + 1]
+    if any(metal not in VIAS for metal in metals[:-1]):
+        raise ValueError(f"no via template from {metals[0]} up to {metals[1]}")
+    placed = [place(VIAS[metal], {}, x, y) for metal in metals[:-1]]
+    if shape is not None:
+        for metal in metals[1:-1]:
+            half = snap(getattr(RULES, f"{metal}_area") ** 0.5 / 2)
+            shape(metal, x - half, y - half, x + half, y + half)
+    return placed
+
+
 def load_templates():
     """Template library of the project's own SKY130 primitives"""
     library = laygo2.object.database.TemplateLibrary(name="sky130_templates")
     library.append(mos_template("pfet"))
     library.append(mos_template("nfet"))
+    library.append(mos_template("pfet_lvt"))
+    library.append(res_template("res_high_po"))
     library.append(ring_template("ntap"))
     library.append(ring_template("ptap"))
     library.append(
@@ -301,6 +488,19 @@ def load_templates():
                 RULES.via2_size,
                 (RULES.met2_enclose_via2, RULES.met2_enclose_via2_end),
                 (RULES.met3_enclose_via2 + 5, RULES.met3_enclose_via2 + 5),
+            ),
+        )
+    )
+    library.append(
+        via_template(
+            "via_m3_m4",
+            via_elements(
+                "via3",
+                "met3",
+                "met4",
+                RULES.via3_size,
+                (RULES.met3_enclose_via3, RULES.met3_enclose_via3_end),
+                (RULES.met4_enclose_via3, RULES.met4_enclose_via3),
             ),
         )
     )
