@@ -1,0 +1,344 @@
+"""Supply sides of the folding and top arrays"""
+import math
+import os
+import re
+import statistics
+import sys
+from pathlib import Path
+
+import jinja2
+
+from . import spice
+from .design import DesignError
+from .design import load as load_design
+from .render import environment
+
+DESIGN = spice.ROOT / "design" / "ota.toml"
+CLAMPS = spice.ROOT / "netlist" / "ota_clamps.spice"
+
+# Magic writes the wiring resistors without a temperature coefficient, so every drop is raised to the
+# metal's resistance at 125 C
+METAL_SCALE = 1.3
+
+# Subcircuit, instance in the operating-point deck, supply net, and side and kind by the base name of a resistor end
+CELLS = {
+    "fold": {"subckt": "ota_fold", "instance": "xdut.xcore.xfold", "supply": "vss",
+             "ends": {"sfp": ("p", "main"), "sfn": ("n", "main"), "scp": ("p", "cmc"), "scn": ("n", "cmc")}},
+    "top": {"subckt": "ota_top", "instance": "xdut.xcore.xtop", "supply": "vdd",
+            "ends": {"stp": ("p", "main"), "stn": ("n", "main")}},
+}
+RESISTOR_MODEL = "sky130_fd_pr__res_high_po"
+BEGIN, END = "sides begin", "sides end"
+NODE = re.compile(r"^v\(([^()\s]+)\)\s*=\s*(\S+)\s*$")
+CONTROL = re.compile(r"(?ms)^\.control\s*$.*?^\.endc\s*$")
+PAIRS = {"(": ")", "{": "}", "[": "]"}
+
+
+class SidesError(Exception):
+    pass
+
+
+def base(net):
+    """The schematic name of an extracted net piece."""
+    return net.lower().split("__", 1)[0]
+
+
+def _balanced(line):
+    stack, quoted = [], None
+    for char in line:
+        if quoted:
+            if char == quoted:
+                quoted = None
+        elif char in "'\"":
+            quoted = char
+        elif char in PAIRS:
+            stack.append(PAIRS[char])
+        elif char in PAIRS.values():
+            if not stack or stack.pop() != char:
+                return False
+    return not stack and quoted is None
+
+
+def _logical_lines(text):
+    """Lines with their continuations joined, each with the number of its first line."""
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("+"):
+            if not lines:
+                raise SidesError(f"line {number}: a continuation with no line before it")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        else:
+            lines.append((number, line))
+    return lines
+
+
+def block(text, name):
+    """The element lines and ports of one subcircuit; every other block is skipped."""
+    found, ports, inside = None, None, False
+    for number, line in _logical_lines(text):
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if inside:
+                raise SidesError(f"line {number}: .subckt inside {name}, which has no .ends before it")
+            if len(words) < 2:
+                raise SidesError(f"line {number}: .subckt without a name")
+            if words[1].lower() == name:
+                if found is not None:
+                    raise SidesError(f"line {number}: a second subcircuit {name}")
+                found, ports, inside = [], [word.lower() for word in words[2:]], True
+            continue
+        if keyword == ".ends":
+            if inside and len(words) > 1 and words[1].lower() != name:
+                raise SidesError(f"line {number}: .ends {words[1]} closes {name}")
+            inside = False
+            continue
+        if inside:
+            found.append((number, line.strip()))
+    if inside:
+        raise SidesError(f"{name} has no .ends")
+    if found is None:
+        raise SidesError(f"the netlist has no subcircuit {name}")
+    return ports, found
+
+
+def _element(number, line):
+    """Name, nodes and model of a device line, or None for a wiring resistor or capacitor."""
+    if not _balanced(line):
+        raise SidesError(f"line {number}: unbalanced brackets or quotes: {line}")
+    words = line.split()
+    letter = words[0][0].lower()
+    if letter in "rc":
+        if len(words) < 4:
+            raise SidesError(f"line {number}: too few fields for a wiring element: {line}")
+        return None
+    if letter not in "xm":
+        raise SidesError(f"line {number}: cannot read: {line}")
+    positional = [word for word in words if "=" not in word]
+    first_parameter = next((index for index, word in enumerate(words) if "=" in word), len(words))
+    if len(positional) != first_parameter:
+        raise SidesError(f"line {number}: a field after the parameters: {line}")
+    if len(positional) < 4:
+        raise SidesError(f"line {number}: too few fields for a device: {line}")
+    return {"name": words[0], "nodes": [node.lower() for node in positional[1:-1]], "model": positional[-1].lower(),
+            "line": number}
+
+
+def parse(text, cell):
+    """Resistors and source transistors of one cell, with their side and kind."""
+    layout = CELLS[cell]
+    ports, lines = block(text, layout["subckt"])
+    supply, ends = layout["supply"], layout["ends"]
+    if supply not in ports:
+        raise SidesError(f"{layout['subckt']} has no port {supply}")
+    resistors, sources, dummies = [], [], []
+    for number, line in lines:
+        if line.startswith("*"):
+            continue
+        if line.startswith("."):
+            raise SidesError(f"line {number}: cannot read inside {layout['subckt']}: {line}")
+        device = _element(number, line)
+        if device is None:
+            continue
+        nodes, model = device["nodes"], device["model"]
+
+        # Sort each resistor by the net of its other end; a dummy has both ends on the supply and carries nothing
+        if model.startswith(RESISTOR_MODEL):
+            if len(nodes) != 3:
+                raise SidesError(f"line {number}: {device['name']} has {len(nodes)} terminals, not two ends and a body")
+            on_supply = [node for node in nodes[:2] if base(node) == supply]
+            if not on_supply:
+                raise SidesError(f"line {number}: {device['name']} has neither end on {supply}")
+            if len(on_supply) == 2:
+                dummies.append(device["name"])
+                continue
+            other = nodes[1] if base(nodes[0]) == supply else nodes[0]
+            if base(other) not in ends:
+                raise SidesError(f"line {number}: {device['name']} ends on {other}, which is no side of "
+                                 f"{layout['subckt']} ({', '.join(ends)})")
+            side, kind = ends[base(other)]
+            resistors.append({"name": device["name"], "end": on_supply[0], "other": other, "side": side, "kind": kind})
+            continue
+
+        # Take the source terminal of each source transistor, from either end because Magic may swap drain and source
+        if "fet" in model:
+            if len(nodes) != 4:
+                raise SidesError(f"line {number}: {device['name']} has {len(nodes)} terminals, not four")
+            terminal = next((node for node in (nodes[2], nodes[0]) if base(node) in ends), None)
+            if terminal is not None:
+                side, kind = ends[base(terminal)]
+                sources.append({"name": device["name"], "node": terminal, "side": side, "kind": kind})
+
+    # Require a resistor on every side of every kind
+    for side, kind in ends.values():
+        if not any(r["side"] == side and r["kind"] == kind for r in resistors):
+            raise SidesError(f"{layout['subckt']}: side {side} {kind} has no resistor")
+    return {"ports": ports, "resistors": resistors, "sources": sources, "dummies": dummies}
+
+
+def parse_file(path, cell):
+    path = Path(path)
+    if not path.is_file():
+        raise SidesError(f"netlist not found: {path}")
+    return parse(path.read_text(errors="replace"), cell)
+
+
+def probe(node, cell, ports):
+    """The deck's name of a node of the cell; the supply port is the parent's supply net."""
+    layout = CELLS[cell]
+    if node == layout["supply"]:
+        return layout["supply"]
+    if node in ports:
+        raise SidesError(f"{node} is a port of {layout['subckt']} other than its supply and cannot be probed inside it")
+    return f"{layout['instance']}.{node}"
+
+
+def probes(found, cell):
+    """Every node to print, the pin first."""
+    names = [CELLS[cell]["supply"]]
+    for item in found["resistors"]:
+        names.append(probe(item["end"], cell, found["ports"]))
+    for item in found["sources"]:
+        names.append(probe(item["node"], cell, found["ports"]))
+    return list(dict.fromkeys(names))
+
+
+def control(names):
+    lines = [".control", "op", f'echo "{BEGIN}"'] + [f"print v({name})" for name in names] + [f'echo "{END}"', ".endc"]
+    return "\n".join(lines)
+
+
+def deck(cell, found, header, netlist, corner, design_path=DESIGN, clamps=CLAMPS):
+    """The operating-point deck of the OTA with a control block that prints the supply ends of one cell."""
+    try:
+        design = load_design(design_path)
+    except DesignError as err:
+        raise SidesError(str(err)) from None
+    conditions = design["conditions"]
+    try:
+        text = environment().get_template("op.spice.j2").render(
+            corner={"name": corner}, header=f".include {Path(header).resolve()}", netlist=Path(netlist).resolve(),
+            vicm=conditions["vicm"], kcm=conditions["vcm_ratio"], points=(), devices=(), quantities=(),
+            clamps=Path(clamps).resolve())
+    except jinja2.TemplateError as err:
+        raise SidesError(f"the operating-point template does not render: {err}") from None
+
+    # Replace the title and the template's own control block
+    _, body = text.split("\n", 1)
+    body, count = CONTROL.subn(lambda _: control(probes(found, cell)), body)
+    if count != 1:
+        raise SidesError("the operating-point template has no single .control block")
+    title = f"* sides: supply ends of the {CELLS[cell]['subckt']} resistors at the operating point, {corner}\n"
+    return title + body
+
+
+def voltages(log, names):
+    """Node voltages printed between the markers, by deck name; a missing or unreadable one is an error."""
+    lines = [line.strip() for line in log.splitlines()]
+    if BEGIN not in lines or END not in lines:
+        raise SidesError("the run printed no node voltages")
+    found = {}
+    for line in lines[lines.index(BEGIN) + 1:lines.index(END)]:
+        match = NODE.match(line)
+        if match is None:
+            continue
+        try:
+            found[match[1].lower()] = float(match[2])
+        except ValueError:
+            raise SidesError(f"unreadable node voltage: {line}") from None
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        more = f" and {len(missing) - 1} more" if missing[1:] else ""
+        raise SidesError(f"the run printed no v({missing[0]}){more}")
+    return {name: found[name.lower()] for name in names}
+
+
+def group(found, cell, values):
+    """Supply-end and source voltages by side and kind."""
+    ends, sources = {}, {}
+    for item in found["resistors"]:
+        ends.setdefault((item["side"], item["kind"]), []).append(values[probe(item["end"], cell, found["ports"])])
+    for item in found["sources"]:
+        sources.setdefault((item["side"], item["kind"]), []).append(values[probe(item["node"], cell, found["ports"])])
+    return ends, sources
+
+
+def figures(ends, pin):
+    """Side difference in uV and largest drop in mV, both scaled to the metal at 125 C."""
+    if not math.isfinite(pin):
+        raise SidesError(f"the pin voltage is {pin}")
+    kinds = sorted({kind for _, kind in ends})
+    if not kinds:
+        raise SidesError("no resistor ends")
+    differences, drops = [], []
+    for kind in kinds:
+        for side in ("p", "n"):
+            values = ends.get((side, kind))
+            if not values:
+                raise SidesError(f"side {side} {kind} has no resistor end")
+            if not all(math.isfinite(value) for value in values):
+                raise SidesError(f"side {side} {kind} has an end voltage that is not a number")
+            drops += [abs(value - pin) for value in values]
+        differences.append(abs(statistics.fmean(ends[("p", kind)]) - statistics.fmean(ends[("n", kind)])))
+    return {"sides_uv": max(differences) * METAL_SCALE * 1e6, "drop_mv": max(drops) * METAL_SCALE * 1e3}
+
+
+def report(cell, ends, sources, pin, result, dummies=()):
+    lines = [f"note: drops scaled by {METAL_SCALE:g} for the metal at 125 C, because Magic writes the wiring "
+             "resistors without a temperature coefficient (the side lines below are unscaled)",
+             f"pin {CELLS[cell]['supply']}: {pin:.6f} V"]
+    order = list(CELLS[cell]["ends"].values())
+    for (side, kind), values in sorted(ends.items(), key=lambda item: order.index(item[0])):
+        mean = statistics.fmean(values)
+        count = f"{len(values)} resistor" + ("s" if len(values) != 1 else "")
+        line = (f"side {side} {kind}: {count}, ends {(mean - pin) * 1e3:+.4f} mV from the pin, "
+                f"spread {(max(values) - min(values)) * 1e6:.2f} uV")
+        source = sources.get((side, kind))
+        line += f", sources at {statistics.fmean(source):.6f} V" if source else ", no source transistor found"
+        lines.append(line)
+    if dummies:
+        lines.append(f"dummies left out, both ends on the supply: {len(dummies)}")
+    lines += [f"sides_uv = {result['sides_uv']:.4f}", f"drop_mv = {result['drop_mv']:.6f}"]
+    return "\n".join(lines)
+
+
+def run(cell, header, netlist, folder, corner, design_path=DESIGN, clamps=CLAMPS):
+    """One operating point of the OTA and the figures of one cell; the report's lines."""
+    if not Path(header).is_file():
+        raise SidesError(f"model header not found: {header}")
+    found = parse_file(netlist, cell)
+    names = probes(found, cell)
+    text = deck(cell, found, header, netlist, corner, design_path, clamps)
+    log = spice.run(folder, text, name=f"sides_{cell}.sp")
+    values = voltages(log, names)
+    pin = values[CELLS[cell]["supply"]]
+    ends, sources = group(found, cell, values)
+    return report(cell, ends, sources, pin, figures(ends, pin), found["dummies"])
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in CELLS:
+        print(f"error: give one cell, {' or '.join(CELLS)}", file=sys.stderr)
+        return 1
+    cell = argv[0]
+    try:
+        header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    except KeyError as err:
+        print(f"error: {err.args[0]} is not set; the sign-off runs this command", file=sys.stderr)
+        return 1
+    corner = os.environ.get("SIGNOFF_CORNER", "the corner")
+    print(f"running the operating point of {CELLS[cell]['subckt']} at {corner} in {folder}", flush=True)
+    try:
+        lines = run(cell, header, netlist, folder, corner)
+    except (SidesError, spice.SpiceError) as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 1
+    print(lines)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
