@@ -39,7 +39,7 @@ def hand_gds(tmp_path_factory):
     out_dir = tmp_path_factory.mktemp("gds")
     print(f"running the generator on {HAND.name}")
     result = subprocess.run(
-        [sys.executable, "-m", "reiterativesizer.layout", str(HAND), str(out_dir)],
+        [sys.executable, "-m", "reiterativesizer.layout", str(HAND), str(out_dir), "--cell", "ota_input"],
         cwd=ROOT,
         capture_output=True,
         text=True,

@@ -10,7 +10,9 @@ import pytest
 
 from reiterativesizer import sides
 from reiterativesizer.design import load as load_design
-from reiterativesizer.sides import METAL_SCALE, SidesError, deck, figures, parse, parse_file, voltages
+from reiterativesizer import corners
+from reiterativesizer.sides import (METAL_SCALE, SidesError, bias_deck, cell_deck, figures, parse, parse_file, run,
+                                     voltages)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -64,7 +66,7 @@ def test_the_port_is_probed_as_the_parent_supply_net():
     print("naming the probes of the stand-in ota_fold")
     names = sides.probes(parse_file(CELLS, "fold"), "fold")
     assert names[0] == "vss"
-    assert "xdut.xcore.xfold.vss__label3xt2" in names and "xdut.xcore.xfold.vss" not in names
+    assert "xcell.vss__label3xt2" in names and "xcell.vss" not in names
 
 
 @pytest.mark.parametrize("case, words", [
@@ -167,58 +169,96 @@ def test_missing_or_unreadable_ends_fail(ends, words):
 
 # Deck and log
 
-def test_the_deck_holds_the_operating_point_and_prints_every_end():
-    print("writing the stand-in fold deck")
-    found = parse_file(CELLS, "fold")
-    text = deck("fold", found, HEADER, CELLS, "tt")
+def test_the_bias_deck_holds_the_operating_point_and_prints_every_port():
+    print("writing the bias deck of the fold")
+    text = bias_deck("fold", HEADER, "tt")
     assert text.startswith("* sides:")
     conditions = load_design(sides.DESIGN)["conditions"]
     assert f".param vicm={conditions['vicm']} kcm={conditions['vcm_ratio']} vod=0" in text
     assert "Lsv err srv 1G" in text and "Lcm cmh xdut.cmc 1G" in text
+    assert f".include {sides.SCHEMATIC.resolve()}" in text
     assert re.findall(r"(?m)^op$", text) == ["op"]
     assert "alterparam" not in text
+    for node in sides.CELLS["fold"]["bias"].values():
+        assert f"print v({node})\n" in text
+
+
+def test_the_cell_deck_holds_every_port_and_prints_every_end():
+    print("writing the stand-in fold's own deck")
+    found = parse_file(CELLS, "fold")
+    bias = {node: 0.1 * index for index, node in enumerate(sides.CELLS["fold"]["bias"].values())}
+    text = cell_deck("fold", found, HEADER, CELLS, bias, "tt")
+    assert f"xcell {' '.join(found['ports'])} ota_fold" in text
+    for port in found["ports"]:
+        assert re.search(rf"(?m)^V_{port} {port} 0 \S+$", text)
     for name in sides.probes(found, "fold"):
         assert f"print v({name})\n" in text
+    with pytest.raises(SidesError, match="does not bias: extra"):
+        cell_deck("fold", dict(found, ports=found["ports"] + ["extra"]), HEADER, CELLS, bias, "tt")
 
 
 def test_a_missing_or_unreadable_voltage_fails():
     print("reading hand-made logs")
-    log = "sides begin\nv(vss) = 0.000000e+00\nv(xdut.xcore.xfold.sfp) = 1.0e-03\nsides end\n"
-    assert voltages(log, ["vss", "xdut.xcore.xfold.sfp"]) == {"vss": 0.0, "xdut.xcore.xfold.sfp": 1e-3}
-    with pytest.raises(SidesError, match=r"no v\(xdut.xcore.xfold.sfn\)"):
-        voltages(log, ["vss", "xdut.xcore.xfold.sfn"])
+    log = "sides begin\nv(vss) = 0.000000e+00\nv(xcell.sfp) = 1.0e-03\nsides end\n"
+    assert voltages(log, ["vss", "xcell.sfp"]) == {"vss": 0.0, "xcell.sfp": 1e-3}
+    with pytest.raises(SidesError, match=r"no v\(xcell.sfn\)"):
+        voltages(log, ["vss", "xcell.sfn"])
     with pytest.raises(SidesError, match="unreadable"):
         voltages(log.replace("1.0e-03", "nan?"), ["vss"])
     with pytest.raises(SidesError, match="no node voltages"):
         voltages("v(vss) = 0\n", ["vss"])
 
 
-# Whole command through ngspice
+# Whole measurement through ngspice
+
+def run_stand_in(tmp_path, cell, netlist=CELLS, header=HEADER):
+    """The measurement with the stand-in OTA of the cells file as the schematic that biases the cell"""
+    lines = run(cell, header, netlist, tmp_path, "tt", schematic=CELLS)
+    print(lines)
+    return {name: float(value) for name, value in FIGURE.findall(lines)}
+
 
 @needs_ngspice
 @pytest.mark.parametrize("cell", ["fold", "top"])
-def test_the_command_prints_both_figures(tmp_path, cell):
-    print(f"running the command on the stand-in {cell}")
-    done = run_command(tmp_path, cell)
-    assert done.returncode == 0
-    found = dict(FIGURE.findall(done.stdout))
+def test_the_stand_in_gives_both_figures(tmp_path, cell):
+    print(f"measuring the stand-in {cell}")
+    found = run_stand_in(tmp_path, cell)
     assert set(found) == {"sides_uv", "drop_mv"}
-    assert float(found["sides_uv"]) > 0 and float(found["drop_mv"]) > 0
-    assert "note: drops scaled by 1.3" in done.stdout
+    assert found["sides_uv"] > 0 and found["drop_mv"] > 0
 
 
 @needs_ngspice
 @pytest.mark.parametrize("cell", ["fold", "top"])
 def test_the_schematic_gives_no_drop(tmp_path, cell):
-    print(f"running the command on the stand-in schematic of {cell}")
-    done = run_command(tmp_path, cell, netlist=CASES / "standin_sides_schematic.spice")
-    assert done.returncode == 0
-    assert {name: float(value) for name, value in FIGURE.findall(done.stdout)} == {"sides_uv": 0.0, "drop_mv": 0.0}
+    print(f"measuring the stand-in schematic of {cell}")
+    assert run_stand_in(tmp_path, cell, netlist=CASES / "standin_sides_schematic.spice") == {"sides_uv": 0.0,
+                                                                                             "drop_mv": 0.0}
 
 
 @needs_ngspice
-def test_a_failed_simulation_exits_with_no_figure(tmp_path):
-    print("running the command with a header that lacks the resistor model")
+def test_a_failed_simulation_gives_no_figure(tmp_path):
+    print("measuring with a header that lacks the resistor model")
+    with pytest.raises(sides.spice.SpiceError, match="ngspice failed"):
+        run_stand_in(tmp_path, "fold", header=CASES / "standin_sides_header_no_resistor.spice")
+
+
+@needs_ngspice
+@pytest.mark.parametrize("cell", ["fold", "top"])
+def test_the_command_biases_the_cell_from_the_schematic_at_tt(tmp_path, cell):
+    header = tmp_path / "header.spice"
+    header.write_text(corners.model_header(corners.get("tt"), os.environ["PDK_ROOT"]))
+    print(f"running the command on the stand-in {cell} with the kit's models at tt")
+    done = run_command(tmp_path, cell, header=header)
+    assert done.returncode == 0
+    found = dict(FIGURE.findall(done.stdout))
+    assert set(found) == {"sides_uv", "drop_mv"}
+    assert float(found["drop_mv"]) > 0
+    assert "note: drops scaled by 1.3" in done.stdout
+
+
+@needs_ngspice
+def test_a_failed_command_exits_with_no_figure(tmp_path):
+    print("running the command with a header that lacks the kit's models")
     done = run_command(tmp_path, "fold", header=CASES / "standin_sides_header_no_resistor.spice")
     assert done.returncode == 1
     assert FIGURE.findall(done.stdout) == []

@@ -15,18 +15,25 @@ from .render import environment
 
 DESIGN = spice.ROOT / "design" / "ota.toml"
 CLAMPS = spice.ROOT / "netlist" / "ota_clamps.spice"
+SCHEMATIC = spice.ROOT / "netlist" / "ota.spice"
 
 # Magic writes the wiring resistors without a temperature coefficient, so every drop is raised to the
 # metal's resistance at 125 C
 METAL_SCALE = 1.3
 
-# Subcircuit, instance in the operating-point deck, supply net, and side and kind by the base name of a resistor end
+# Subcircuit, supply net, side and kind by the base name of a resistor end, and the node of the OTA's
+# operating-point deck that each port of the cell sits on
 CELLS = {
-    "fold": {"subckt": "ota_fold", "instance": "xdut.xcore.xfold", "supply": "vss",
-             "ends": {"sfp": ("p", "main"), "sfn": ("n", "main"), "scp": ("p", "cmc"), "scn": ("n", "cmc")}},
-    "top": {"subckt": "ota_top", "instance": "xdut.xcore.xtop", "supply": "vdd",
-            "ends": {"stp": ("p", "main"), "stn": ("n", "main")}},
+    "fold": {"subckt": "ota_fold", "supply": "vss",
+             "ends": {"sfp": ("p", "main"), "sfn": ("n", "main"), "scp": ("p", "cmc"), "scn": ("n", "cmc")},
+             "bias": {"fp": "xdut.fp", "fn": "xdut.fn", "outp": "outp", "outn": "outn", "bn_p": "xdut.bn_p",
+                      "bn_n": "xdut.bn_n", "vbnf": "xdut.vbnf", "cmc": "xdut.cmc", "vss": "vss"}},
+    "top": {"subckt": "ota_top", "supply": "vdd",
+            "ends": {"stp": ("p", "main"), "stn": ("n", "main")},
+            "bias": {"qp": "xdut.qp", "qn": "xdut.qn", "outp": "outp", "outn": "outn", "bp_p": "xdut.bp_p",
+                     "bp_n": "xdut.bp_n", "vbpt": "xdut.vbpt", "vdd": "vdd", "vss": "vss"}},
 }
+INSTANCE = "xcell"
 RESISTOR_MODEL = "sky130_fd_pr__res_high_po"
 BEGIN, END = "sides begin", "sides end"
 NODE = re.compile(r"^v\(([^()\s]+)\)\s*=\s*(\S+)\s*$")
@@ -192,7 +199,7 @@ def probe(node, cell, ports):
         return layout["supply"]
     if node in ports:
         raise SidesError(f"{node} is a port of {layout['subckt']} other than its supply and cannot be probed inside it")
-    return f"{layout['instance']}.{node}"
+    return f"{INSTANCE}.{node}"
 
 
 def probes(found, cell):
@@ -205,21 +212,39 @@ def probes(found, cell):
     return list(dict.fromkeys(names))
 
 
-def control(names):
-    lines = [".control", "op", f'echo "{BEGIN}"'] + [f"print v({name})" for name in names] + [f'echo "{END}"', ".endc"]
-    return "\n".join(lines)
+def control(names, source=None):
+    lines = [".control", "op", f'echo "{BEGIN}"'] + [f"print v({name})" for name in names]
+    if source:
+        lines.append(f"print i({source})")
+    return "\n".join(lines + [f'echo "{END}"', ".endc"])
 
 
-def deck(cell, found, header, netlist, corner, design_path=DESIGN, clamps=CLAMPS):
-    """The operating-point deck of the OTA with a control block that prints the supply ends of one cell."""
+def supply_current(log, source):
+    """Current into the cell's supply port from the printed branch current of its source, in amperes"""
+    found = re.search(rf"(?mi)^\s*i\({re.escape(source)}\)\s*=\s*(\S+)\s*$", log)
+    if found is None:
+        raise SidesError(f"the run printed no i({source})")
+    try:
+        value = float(found[1])
+    except ValueError:
+        raise SidesError(f"unreadable current of {source}: {found[1]}") from None
+    if not math.isfinite(value):
+        raise SidesError(f"the current of {source} is {value}")
+    return value
+
+
+def bias_deck(cell, header, corner, design_path=DESIGN, clamps=CLAMPS, schematic=SCHEMATIC):
+    """The OTA's operating-point deck on its schematic, printing the node under every port of the cell"""
     try:
         design = load_design(design_path)
     except DesignError as err:
         raise SidesError(str(err)) from None
+    if not Path(schematic).is_file():
+        raise SidesError(f"schematic netlist not found: {schematic}")
     conditions = design["conditions"]
     try:
         text = environment().get_template("op.spice.j2").render(
-            corner={"name": corner}, header=f".include {Path(header).resolve()}", netlist=Path(netlist).resolve(),
+            corner={"name": corner}, header=f".include {Path(header).resolve()}", netlist=Path(schematic).resolve(),
             vicm=conditions["vicm"], kcm=conditions["vcm_ratio"], points=(), devices=(), quantities=(),
             clamps=Path(clamps).resolve())
     except jinja2.TemplateError as err:
@@ -227,11 +252,27 @@ def deck(cell, found, header, netlist, corner, design_path=DESIGN, clamps=CLAMPS
 
     # Replace the title and the template's own control block
     _, body = text.split("\n", 1)
-    body, count = CONTROL.subn(lambda _: control(probes(found, cell)), body)
+    body, count = CONTROL.subn(lambda _: control(list(CELLS[cell]["bias"].values())), body)
     if count != 1:
         raise SidesError("the operating-point template has no single .control block")
-    title = f"* sides: supply ends of the {CELLS[cell]['subckt']} resistors at the operating point, {corner}\n"
-    return title + body
+    return f"* sides: the OTA's operating point on its schematic at {corner}, for the ports of {CELLS[cell]['subckt']}\n" + body
+
+
+def cell_deck(cell, found, header, netlist, bias, corner):
+    """The cell alone with every port held at its voltage in the OTA, printing the supply ends"""
+    layout = CELLS[cell]
+    missing = [port for port in found["ports"] if port not in layout["bias"]]
+    if missing:
+        raise SidesError(f"{layout['subckt']} has ports that the OTA's deck does not bias: {', '.join(missing)}")
+    lines = [f"* sides: {layout['subckt']} biased as in the OTA at {corner}",
+             f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}",
+             f"{INSTANCE} {' '.join(found['ports'])} {layout['subckt']}"]
+    for port in found["ports"]:
+        lines.append(f"V_{port} {port} 0 {bias[layout['bias'][port]]:.10g}")
+    # Tighten the tolerances, because the sides differ by nanovolts, under the default vntol of 1 uV
+    lines.append(".options reltol=1e-6 vntol=1e-10 abstol=1e-15")
+    lines.append(control(probes(found, cell), f"V_{layout['supply']}"))
+    return "\n".join(lines) + "\n.end\n"
 
 
 def voltages(log, names):
@@ -285,10 +326,12 @@ def figures(ends, pin):
     return {"sides_uv": max(differences) * METAL_SCALE * 1e6, "drop_mv": max(drops) * METAL_SCALE * 1e3}
 
 
-def report(cell, ends, sources, pin, result, dummies=()):
+def report(cell, ends, sources, pin, result, dummies=(), current=None):
     lines = [f"note: drops scaled by {METAL_SCALE:g} for the metal at 125 C, because Magic writes the wiring "
              "resistors without a temperature coefficient (the side lines below are unscaled)",
              f"pin {CELLS[cell]['supply']}: {pin:.6f} V"]
+    if current is not None:
+        lines.append(f"supply current: {abs(current) * 1e6:.3f} uA")
     order = list(CELLS[cell]["ends"].values())
     for (side, kind), values in sorted(ends.items(), key=lambda item: order.index(item[0])):
         mean = statistics.fmean(values)
@@ -304,18 +347,27 @@ def report(cell, ends, sources, pin, result, dummies=()):
     return "\n".join(lines)
 
 
-def run(cell, header, netlist, folder, corner, design_path=DESIGN, clamps=CLAMPS):
-    """One operating point of the OTA and the figures of one cell; the report's lines."""
+def run(cell, header, netlist, folder, corner, design_path=DESIGN, clamps=CLAMPS, schematic=SCHEMATIC):
+    """The OTA's operating point, then the cell alone at its port voltages; the report's lines"""
     if not Path(header).is_file():
         raise SidesError(f"model header not found: {header}")
     found = parse_file(netlist, cell)
+    folder = Path(folder)
+
+    # Bias the ports as the OTA does at this corner
+    nodes = list(CELLS[cell]["bias"].values())
+    log = spice.run(folder / "bias", bias_deck(cell, header, corner, design_path, clamps, schematic),
+                    name=f"bias_{cell}.sp")
+    bias = voltages(log, nodes)
+
+    # Read the supply ends of the cell alone
     names = probes(found, cell)
-    text = deck(cell, found, header, netlist, corner, design_path, clamps)
-    log = spice.run(folder, text, name=f"sides_{cell}.sp")
+    log = spice.run(folder / "cell", cell_deck(cell, found, header, netlist, bias, corner), name=f"sides_{cell}.sp")
     values = voltages(log, names)
+    current = supply_current(log, f"V_{CELLS[cell]['supply']}")
     pin = values[CELLS[cell]["supply"]]
     ends, sources = group(found, cell, values)
-    return report(cell, ends, sources, pin, figures(ends, pin), found["dummies"])
+    return report(cell, ends, sources, pin, figures(ends, pin), found["dummies"], current)
 
 
 def main(argv=None):

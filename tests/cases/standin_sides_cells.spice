@@ -72,4 +72,8 @@ xcore inp inn outp outn fp fn qp qn bn_p bn_n bp_p bp_n vbp vbpt vbnf cmc vdd vs
 Vbnf vbnf vss 0.7
 Vbpt vbpt vss 1.1
 Vbc vbc vss 0.7
+Vbnp bn_p vss 1.0
+Vbnn bn_n vss 1.0
+Vbpp bp_p vss 0.8
+Vbpn bp_n vss 0.8
 .ends ota

@@ -2,21 +2,25 @@
 
 import argparse
 import sys
+import time
 
-from reiterativesizer.layout import DesignError, build
+from reiterativesizer.layout import CELLS, DesignError, build_cell
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m reiterativesizer.layout", description="Draw ota_input from a design file.")
-    parser.add_argument("design", help="design file (TOML) with [device.input] and [device.tail]")
-    parser.add_argument("out_dir", help="folder for ota_input.gds")
+    parser = argparse.ArgumentParser(prog="python -m reiterativesizer.layout", description="Draw the OTA's cells from a design file.")
+    parser.add_argument("design", help="design file (TOML)")
+    parser.add_argument("out_dir", help="folder for the GDS files, one a cell")
+    parser.add_argument("--cell", action="append", choices=list(CELLS), help="draw only this cell (repeatable)")
     args = parser.parse_args(argv)
-    try:
-        path, (width, height) = build(args.design, args.out_dir)
-    except DesignError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-    print(f"wrote {path} ({width / 1000:.2f} um x {height / 1000:.2f} um)")
+    for name in args.cell or list(CELLS):
+        start = time.monotonic()
+        try:
+            path, (width, height) = build_cell(name, args.design, args.out_dir)
+        except DesignError as error:
+            print(f"error: {name}: {error}", file=sys.stderr)
+            return 2
+        print(f"wrote {path} ({width / 1000:.2f} um x {height / 1000:.2f} um, {time.monotonic() - start:.1f} s)")
     return 0
 
 

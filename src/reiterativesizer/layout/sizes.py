@@ -5,7 +5,18 @@ from dataclasses import dataclass
 from reiterativesizer.design import DesignError, load
 from reiterativesizer.tech import GRID
 
-DRAWN = {"pfet_01v8": "pfet"}
+DRAWN = {"pfet_01v8": "pfet", "nfet_01v8": "nfet", "pfet_01v8_lvt": "pfet_lvt"}
+
+# Widths of the res_high_po models in nm
+RESISTOR_WIDTHS = {"res_high_po_1p41": 1410}
+
+
+@dataclass(frozen=True)
+class Resistor:
+    name: str
+    w: int  # nm
+    l: int  # nm
+    units: int
 
 
 @dataclass(frozen=True)
@@ -32,6 +43,16 @@ def read_device(elements, name):
     if entry["model"] not in DRAWN:
         raise DesignError(f"{section} model '{entry['model']}' cannot be drawn; known models: {', '.join(sorted(DRAWN))}")
     return Device(name, DRAWN[entry["model"]], to_nm(entry["w"], f"{section} w"), to_nm(entry["l"], f"{section} l"), entry["nf"])
+
+
+def read_resistor(elements, name):
+    section = f"[resistor.{name}]"
+    if name not in elements or elements[name]["kind"] != "resistor":
+        raise DesignError(f"the design file has no {section} section")
+    entry = elements[name]
+    if entry["model"] not in RESISTOR_WIDTHS:
+        raise DesignError(f"{section} model '{entry['model']}' cannot be drawn; known models: {', '.join(sorted(RESISTOR_WIDTHS))}")
+    return Resistor(name, RESISTOR_WIDTHS[entry["model"]], to_nm(entry["l"], f"{section} l"), entry["units"])
 
 
 def read_design(path):
