@@ -3,8 +3,8 @@ Design review findings
 
 The plan of the integrator OTA was read for faults before any design work,
 a second reading of the plan followed, a third reading checked the
-revised plan of the noise closure, and a fourth reading the plan of
-Release 2. This table keeps every finding
+revised plan of the noise closure, a fourth reading the plan of
+Release 2, and a fifth reading the plan of the layout. This table keeps every finding
 with its failing case, the fix that the design carries, and the test or run
 that covers it. A run that belongs to a later build step names that step.
 Figures quoted here name the run that made them.
@@ -629,3 +629,86 @@ findings are added here as the steps that answer them land.
        budget of the layout step is planned. KLU is not set in
        ``signoff/ota.toml`` yet, because the only bench on an extracted
        netlist today is the tail's operating point.
+
+Findings of the fifth reading
+-----------------------------
+
+The fifth reading covered the layout plan: cells, rules of the drawing, the
+ring check, the CMFB sense-open fault and the cost of extraction. Findings
+5.1 and 5.4 belong to the reduced netlist and are added when it lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 8 30 30 30
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 5.2
+     - The drop rule allowed far more than the offset budget
+     - high
+     - A degenerated folding source loses about 0.72 % of its current for
+       each millivolt at the ``vss`` end of its resistors, which gives
+       about 0.9 mV of input offset for each millivolt between the two
+       sides' feeds. A feed from one edge of a mirrored core drops about
+       78 uV more on the far side.
+     - ``ota_fold`` and ``ota_top`` are drawn mirrored about one axis, with
+       the sides interleaved in every row and in the resistor array, and
+       the supply enters on the axis. The resistors' supply heads sit on
+       one strap fed at the axis, and the p-tap ring of ``ota_fold`` (the
+       n-tap ring of ``ota_top``) meets that strap only at the pin.
+       ``fold_sides_uv`` (at most 10 uV) and ``top_sides_uv`` (at most
+       20 uV) hold the two sides' mean supply ends at every corner, scaled
+       by 1.3 for the metal at 125 C.
+     - ``make`` on commit 5859fcd (``signoff run``, extracted netlists
+       with R and C): ``fold_sides_uv`` 0.0050, 0.0044 and 0.0064 uV and
+       ``top_sides_uv`` 0.0028, 0.0025 and 0.0034 uV at tt, ss_hot and
+       ff_cold. The largest drop from the pin to a resistor end (stretch
+       rows ``fold_array_drop_mv`` and ``top_array_drop_mv``) is 0.329,
+       0.356 and 0.331 mV in ``ota_fold`` and 0.263, 0.283 and 0.266 mV in
+       ``ota_top``. The bench holds its operating point to vntol = 1e-10,
+       because the default tolerances allow about 5 nV at these nodes (a
+       copy of the tt deck run both ways outside the repository). With
+       the whole OTA around the extracted ``ota_fold`` in one operating
+       point (an earlier form of the bench, 5.8 minutes on one core) the
+       figures at tt were 0.0159 uV and 0.32911 mV, against 0.0159 uV and
+       0.32904 mV with the cell alone at the OTA's port voltages, both with
+       the default tolerances and before the tracks swapped heights from
+       row to row. The extracted offset
+       bench with mismatch off waits for the top cell.
+   * - 5.3
+     - The wiring report could not judge the drop rule
+     - medium
+     - A path driven alone with its own current misses the currents that
+       share its straps, and Magic writes wiring resistors without a
+       temperature coefficient, so a drop at 125 C is about 1.3 times the
+       figure.
+     - The sides benches read every supply end from the operating point of
+       the extracted cell with all its currents flowing, at every corner,
+       and scale by 1.3. The bias diodes and their copies are read the
+       same way once the top cell holds them both (``ota:spec:bias_copy*``
+       stays pending until then).
+     - Hand check of one shared strap in
+       ``tests/test_sides_hand.py``: the spread of side p's main resistor
+       ends in ``ota_fold`` at tt is the drop along the 1.8 um met2 strap
+       from the resistor 2.43 um from the axis to the one 17.01 um from
+       it. Nine segments of 0.9 squares at 0.125 Ohm a square carry the
+       current of every resistor beyond them, 135 uA down to 15 uA with
+       321.3 uA in the cell, which sums to 73.92 uV by hand against
+       74.73 uV simulated (1.1 %, unscaled).
+   * - 5.5
+     - The ring rule broke LVS of booster N
+     - medium
+     - Booster N's input pair has its body on the booster's tail node
+       ``t``, so an n-tap ring on ``vdd`` fails LVS of ``ota_boostn``.
+     - A pfet whose body is not ``vdd`` sits in a well of its own with an
+       n-tap ring on its body net. The pfets of ``ota_top`` have their
+       bodies on ``vdd`` and share one well with an n-tap ring on
+       ``vdd``, which LVS matches.
+     - Booster N is drawn in a later step, and LVS of ``ota_boostn`` in the
+       sign-off covers this finding then. ``ota_top`` passes LVS in
+       ``make`` on commit 5859fcd.
+

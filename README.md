@@ -10,7 +10,7 @@ Two commands do all the set-up and work:
 
 | command | what it does |
 |---|---|
-| `make` | creates `.venv` and installs the package, sweeps the device tables into `build/tables/` when they are missing, sizes the amplifier from `spec/ota.toml` into `design/ota.toml`, renders the netlists into `netlist/` and a fresh copy into `build/netlist/`, draws `build/gds/ota_input.gds`, runs `signoff run signoff/ota.toml`, prints the predicted figures beside the simulated ones, the wiring resistance of the extracted input stage and the behavioural loop's errors over N (see Behavioural loop) |
+| `make` | creates `.venv` and installs the package, sweeps the device tables into `build/tables/` when they are missing, sizes the amplifier from `spec/ota.toml` into `design/ota.toml`, renders the netlists into `netlist/` and a fresh copy into `build/netlist/`, draws `build/gds/ota_input.gds`, `ota_fold.gds` and `ota_top.gds`, runs `signoff run signoff/ota.toml`, prints the predicted figures beside the simulated ones, the wiring resistance of the extracted input stage and the behavioural loop's errors over N (see Behavioural loop) |
 | `make test` | creates `.venv` and the device tables if needed and runs the unit tests with pytest |
 
 `make` prints the sizing steps, the render and layout steps, then the sign-off report, one line per check group with its items, and the verdict, and ends with the comparison, the wiring report (see Layout) and the behavioural loop's table. The sign-off writes `build/signoff/ota/report.json` with every figure, the logs of each tool, and `spec/table.md` and `spec/values.csv` with the specification table.
@@ -123,12 +123,14 @@ This sizes the design again and writes `netlist/ota.spice` and `netlist/ota_inpu
 
 | subcircuit | instance in `ota` | holds |
 |---|---|---|
-| `ota_core` | `xcore` | the input stage `ota_input` (`xin`), the folding sources with their cmc-steered part, the top sources, all their degeneration resistors, and the nfet and pfet cascodes |
+| `ota_core` | `xcore` | the input stage `ota_input` (`xin`), the folding array `ota_fold` (`xfold`) and the top array `ota_top` (`xtop`) |
+| `ota_fold` | `xcore.xfold` | the folding sources with their cmc-steered part, their degeneration resistors, and the nfet cascodes |
+| `ota_top` | `xcore.xtop` | the top sources, their degeneration resistors, and the pfet cascodes |
 | `ota_boostn`, `ota_boostp` | `xbn`, `xbp` | each booster with its output capacitors |
 | `ota_cmfb` | `xcm` | the switched-capacitor CMFB and its clock inverters |
 | `ota_bias` | `xbias` | the reference, the bias diodes and the booster references |
 
-`ota` itself holds only these instances and the two load-compensation capacitors. Its nets `fp`, `fn`, `qp`, `qn`, `bn_p`, `bn_n`, `bp_p`, `bp_n`, `cmc` and the bias lines join the cells, so a bench that builds the amplifier from the cells can break any of them (see Benches). Inside the core a device's path carries `xcore`, for example `xdut.xcore.xmfp`.
+`ota` itself holds only these instances and the two load-compensation capacitors. Its nets `fp`, `fn`, `qp`, `qn`, `bn_p`, `bn_n`, `bp_p`, `bp_n`, `cmc` and the bias lines join the cells, so a bench that builds the amplifier from the cells can break any of them (see Benches). Inside the core a device's path carries the core's and its cell's instances, for example `xdut.xcore.xfold.xmfp`.
 
 Every transistor is netlisted with `m` and `mult` both equal to its finger count. ngspice multiplies the device by `m`, but the kit's mismatch term divides by sqrt(l·w·mult) and never reads `m`, so with `m` alone every device had the mismatch of one finger. On the sized design the offset bench gave a sigma of 4.51 mV at tt that way and 0.53 mV with `mult` (`signoff sim signoff/ota.toml offset --schematic --corner tt` on a render of each), with the nominal supply current and gain unchanged to every printed digit. Netgen's setup for the kit deletes `mult` before it compares, so LVS does not see it.
 
@@ -408,6 +410,37 @@ Interpolation is linear in log L, VDS, VSB and VGS, and in the logarithm of ever
 The supply and the common source carry the tail's whole current, so they are drawn wide. The tail's sources and drains are strapped in met2 over the upper and lower halves of its fingers, with four vias on every stripe. `vdd` enters at the left edge of the cell in the upper strap, which is about 7 µm wide on the sized design, also ties the tail's n-tap ring on both sides, and carries the `vdd` label at that edge. The lower strap drops `cs` into both pair rows and into the middle tap bar of the pair's ring through six met3 columns, one at the middle of each sixth of the rows, with two via2 at every crossing. The columns sit in pairs at ±x, so the routing stays symmetric under the half turn that swaps `inp` and `inn`. The middle tap bar is strapped in met1 between the row ends.
 
 The templates, grids, placement, routing and vias are laygo2's, on the project's own SKY130 layers, rules and grids in `src/reiterativesizer/tech.py`. laygo2's GDS exporters need gdspy and drop text labels, so a small exporter in `src/reiterativesizer/layout/export.py` writes the GDS with gdstk instead. The generator refuses an input finger count that is not a multiple of 8, an odd tail finger count and a tail finger too narrow for two straps. DRC, LVS and extraction are the sign-off's.
+
+### Folding and top arrays
+
+The same command draws `ota_fold` and `ota_top`, and `--cell NAME` draws one cell alone. Both generators read their devices and resistors from the design file, so a resize redraws them.
+
+| cell | transistor rows | resistor array | size |
+|---|---|---|---|
+| `ota_fold` | 10 rows of folding sources (15 fingers a side a row, 5 × 4 µm), one row of cmc-steered sources in the middle (15 a side), one row of nfet cascodes on top (13 a side, 5 × 0.5 µm), in a p-tap ring on `vss` | 22 res_high_po_1p41 of 23.12 µm and 2 dummies | 145.7 × 114.6 µm |
+| `ota_top` | 6 rows of top sources (23 a side, 5 × 2 µm) and 2 rows of pfet_01v8_lvt cascodes (52 a side, 5 × 0.5 µm), in an n-well with an n-tap ring on `vdd` | 12 res_high_po_1p41 of 28.35 µm and 2 dummies, on the substrate | 124.3 × 95.6 µm |
+
+Every row holds as many fingers of side p as of side n. Its left half is a run of islands of about six fingers with the sides alternating, and its right half is the mirror image of the left with the sides swapped, so the two sides are interdigitated and the row is mirrored about the cell's vertical axis. Each row starts with the other side than the row below, so both sides share their centroid. The islands are separate diffusions, because each side has its own source net, and a one-finger dummy with its gate and stripes tied to the ring sits at each row end. A group is split into the fewest equal rows that stay under 150 µm.
+
+Sources and drains are strapped to met2 tracks over the fingers, and the two sides' tracks swap heights from row to row so that both see the same neighbours. Gates go up to met2 tracks above each row. met3 columns at mirrored positions join the rows, land on the resistor lines and carry every port but the supply to the top edge, where it is labelled on met3.
+
+The resistors stand in one array below the rows, with the sides interleaved and mirrored in the same way (the cmc-steered pair next to the axis) and a dummy at each end whose two heads are tied together. The far heads rise in met1 to one met2 line a net. The near heads sit on a 1.8 µm met2 strap, which is fed on the axis from the supply pin, so the two sides see the same drop. In `ota_fold` the pin is on the bottom side of the p-tap ring, and the strap meets the ring only there, because Magic extracts the substrate as one node and taps along the strap would short its drops. In `ota_top` the `vdd` pin sits on the axis under the resistors, the n-tap ring's `vdd` comes down to it in met4 over the array and meets the strap only at the pin, and the p-tap ring around the cell ties the substrate under the resistors to `vss`.
+
+The generators refuse, naming the design key, a finger count a side that does not split into at most 16 equal rows under 150 µm, a resistor array wider than 150 µm, cmc-steered sources or resistors of another size than the main ones, a model that the cell cannot draw, and a missing or garbled design file.
+
+The benches `foldfeed` and `topfeed` (`python -m reiterativesizer.sides fold|top`, command benches of the sign-off) hold the supply ends of each array. At each corner they run the OTA's operating point on its schematic, hold every port of the sign-off's extracted cell at its voltage there, and read the supply end of every resistor from the cell's own operating point. `sides_uv` is the difference between the two sides' mean supply ends, the larger over main and cmc-steered resistors, because equal resistors in parallel share their current by the mean. `drop_mv` is the largest drop from the pin to a resistor's supply end. Both are scaled by 1.3 for the metal at 125 °C, because Magic writes wiring resistors without a temperature coefficient. A dummy resistor (both ends on the supply) is left out, and a missing subcircuit, side or printed voltage, an unreadable line and a failed run are errors that print no figure.
+
+The sign-off's figures, from `make` on commit 5859fcd (limits 10 µV for `fold_sides_uv` and 20 µV for `top_sides_uv`, the drops are stretch rows):
+
+| corner | `fold_sides_uv` | `fold_array_drop_mv` | `top_sides_uv` | `top_array_drop_mv` |
+|---|---|---|---|---|
+| tt | 0.0050 µV | 0.329 mV | 0.0028 µV | 0.263 mV |
+| ss_hot | 0.0044 µV | 0.356 mV | 0.0025 µV | 0.283 mV |
+| ff_cold | 0.0064 µV | 0.331 mV | 0.0034 µV | 0.266 mV |
+
+Most of each drop is in the heads of the resistors, whose contacts all carry the same current. The strap alone makes the spread between a side's ends, and `tests/test_sides_hand.py` holds it against a hand sum of the strap's squares: 73.9 µV by hand against 74.7 µV simulated for side p of `ota_fold` at tt.
+
+### Extraction and wiring
 
 The sign-off extracts every drawn cell with wiring resistance and capacitance, because `parasitics = "rc"` is set in `[library]` of `signoff/ota.toml`. The sign-off's default extracts capacitance only, which hid a 2.9 mV drop in the tail's supply feed that cost the tail 4 % of its current at ss, -40 °C and 1.62 V (`doc/design_review.rst`, finding 4.7). Note that a `[[cell]]` entry must not set `parasitics = "c"`, and a test holds this.
 
