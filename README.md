@@ -438,7 +438,7 @@ The sign-off's figures, from `make` on commit 5859fcd (limits 10 µV for `fold_s
 | ss_hot | 0.0044 µV | 0.356 mV | 0.0025 µV | 0.283 mV |
 | ff_cold | 0.0064 µV | 0.331 mV | 0.0034 µV | 0.266 mV |
 
-Most of each drop is in the heads of the resistors, whose contacts all carry the same current. The strap alone makes the spread between a side's ends, and `tests/test_sides_hand.py` holds it against a hand sum of the strap's squares: 73.9 µV by hand against 74.7 µV simulated for side p of `ota_fold` at tt.
+At tt the main resistors' ends of `ota_fold` sit 0.23 mV above the pin on average, unscaled, where the feed and the strap account for about 90 µV by hand, so the rest lies in the vias and contacts of the heads, which all carry the same current. The strap alone makes the spread between a side's ends, and `tests/test_sides_hand.py` holds it against a hand sum of the strap's squares: 73.9 µV by hand against 74.7 µV simulated for side p of `ota_fold` at tt.
 
 ### Extraction and wiring
 
