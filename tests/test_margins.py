@@ -199,8 +199,8 @@ def live_tt(tmp_path_factory):
     print(f"op at tt exited {status}")
 
     # Rerun the deck with the degenerated sources' nodes, which the op deck does not print
-    sources = ("print v(xdut.xcore.stp) v(xdut.xcore.stn) v(xdut.xcore.sfp) v(xdut.xcore.sfn) "
-               "v(xdut.xcore.scp) v(xdut.xcore.scn)")
+    sources = ("print v(xdut.xcore.xtop.stp) v(xdut.xcore.xtop.stn) v(xdut.xcore.xfold.sfp) v(xdut.xcore.xfold.sfn) "
+               "v(xdut.xcore.xfold.scp) v(xdut.xcore.xfold.scn)")
     deck = (folder / "op" / "tt" / "op.sp").read_text()
     deck, count = re.subn(r"(?m)^(print v\(vdd\) .*)$", lambda found: found[1] + "\n" + sources, deck)
     assert count == 3, "the op deck no longer prints its node voltages at three points"
@@ -222,11 +222,11 @@ def test_margins_agree_with_node_voltages_and_a_hand_vdsat(live_tt):
     for point, at in nodes.items():
         supply, cs = at["vdd"], at["xdut.xcore.xin.cs"]
         expected = {
-            "xcore.xtop.xmtp": at["xdut.xcore.stp"] - at["xdut.qp"], "xcore.xtop.xmtn": at["xdut.xcore.stn"] - at["xdut.qn"],
+            "xcore.xtop.xmtp": at["xdut.xcore.xtop.stp"] - at["xdut.qp"], "xcore.xtop.xmtn": at["xdut.xcore.xtop.stn"] - at["xdut.qn"],
             "xcore.xtop.xmpcp": at["xdut.qp"] - at["outp"], "xcore.xtop.xmpcn": at["xdut.qn"] - at["outn"],
             "xcore.xfold.xmncp": at["outp"] - at["xdut.fp"], "xcore.xfold.xmncn": at["outn"] - at["xdut.fn"],
-            "xcore.xfold.xmfp": at["xdut.fp"] - at["xdut.xcore.sfp"], "xcore.xfold.xmfn": at["xdut.fn"] - at["xdut.xcore.sfn"],
-            "xcore.xfold.xmfcp": at["xdut.fp"] - at["xdut.xcore.scp"], "xcore.xfold.xmfcn": at["xdut.fn"] - at["xdut.xcore.scn"],
+            "xcore.xfold.xmfp": at["xdut.fp"] - at["xdut.xcore.xfold.sfp"], "xcore.xfold.xmfn": at["xdut.fn"] - at["xdut.xcore.xfold.sfn"],
+            "xcore.xfold.xmfcp": at["xdut.fp"] - at["xdut.xcore.xfold.scp"], "xcore.xfold.xmfcn": at["xdut.fn"] - at["xdut.xcore.xfold.scn"],
             "xcore.xin.xmt": supply - cs,
         }
         for path, vds in expected.items():
