@@ -359,3 +359,54 @@ def supply_strap(builder, array, height):
             for left in contact_row(centre - 705, centre + 705, size, RULES.via_space, margin):
                 builder.place("via_m1_m2", {}, left + size // 2, bottom + size // 2)
     return y - height // 2, y + height // 2
+
+
+def column_x(slots, side_n):
+    """x of every column by net from the slot of side p's column; side n mirrors it, and slot 0 is the axis"""
+    xs = {}
+    for net, slot in slots.items():
+        xs.setdefault(net, []).append(slot * COLUMN_PITCH)
+        if slot:
+            xs.setdefault(side_n[net], []).append(-slot * COLUMN_PITCH)
+    return xs
+
+
+def stack_rows(builder, stack, y):
+    """Draw the rows of (group, index) upward from y; each row starts with the other side than the one below
+
+    Returns the rows as (group, row, gate nets, index), the tap bar centre above each row, and the height
+    where a next row would start.
+    """
+    rows, bars = [], []
+    for group, index in stack:
+        first = "p" if index % 2 == 0 else "n"
+        row = draw_row(builder, group, mirrored(half_islands(group.half, first)), y)
+        gate_nets = list(dict.fromkeys(group.gate.values()))
+        rows.append((group, row, gate_nets, index))
+        bars.append(tap_bar_center(row.geometry, y))
+        y += row_height(row.geometry, len(gate_nets))
+    return rows, bars, y
+
+
+def route_rows(builder, rows, ring_x):
+    """Strap every row to its tracks and tie its dummies to the ring"""
+    for group, row, gate_nets, index in rows:
+        route_row(builder, row, row_nets(group, index), gate_nets, (row.left, row.right))
+        tie_dummies(builder, row, ring_x)
+
+
+def run_columns(builder, cell, columns, rows, array, ports, top_edge):
+    """Run each net's met3 columns over its tracks and resistor line; a port's columns reach the top edge"""
+    for net, xs in columns.items():
+        crossings = [row.tracks[net] for _, row, _, _ in rows if net in row.tracks]
+        crossings += [row.gate_tracks[net] for _, row, _, _ in rows if net in row.gate_tracks]
+        if net in array.lines:
+            crossings.append(array.lines[net])
+        if not crossings:
+            raise DesignError(f"{cell} has no track of {net}")
+        low = snap(min(crossings) - PITCHES.wire2)
+        high = top_edge if net in ports else max(crossings) + PITCHES.wire2
+        for x in xs:
+            column(builder, x, low, high, crossings)
+            if net in ports:
+                builder.port("met3", x - COLUMN_WIDTH // 2, high - 2 * PITCHES.track2, x + COLUMN_WIDTH // 2, high, net)

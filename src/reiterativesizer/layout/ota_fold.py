@@ -2,7 +2,7 @@
 
 from reiterativesizer.design import load
 from reiterativesizer.layout import arrays
-from reiterativesizer.layout.arrays import COLUMN_PITCH, COLUMN_WIDTH, Builder, Group
+from reiterativesizer.layout.arrays import COLUMN_WIDTH, Builder, Group
 from reiterativesizer.layout.sizes import DesignError, read_device, read_resistor
 from reiterativesizer.layout.templates import res_geometry
 from reiterativesizer.tech import GRID, PITCHES, RULES, snap
@@ -16,16 +16,6 @@ SIDE_N = {"cmc": "cmc", "fp": "fn", "outp": "outn", "bn_p": "bn_n", "sfp": "sfn"
 
 # Height of the supply strap under the resistors' near heads
 STRAP_HEIGHT = 1800
-
-
-def column_x():
-    """x of every column by net, mirrored about the axis"""
-    xs = {}
-    for net, slot in COLUMNS.items():
-        xs.setdefault(net, []).append(slot * COLUMN_PITCH)
-        if slot:
-            xs.setdefault(SIDE_N[net], []).append(-slot * COLUMN_PITCH)
-    return xs
 
 
 def read_design(path):
@@ -59,7 +49,7 @@ def build_design(groups, fold_res, foldc_res):
     """Draw ota_fold; returns the laygo2 design and the cell size in nm"""
     builder = Builder(CELL)
     tap = PITCHES.tap_width
-    columns = column_x()
+    columns = arrays.column_x(COLUMNS, SIDE_N)
     fold, foldc, ncas = groups["fold"], groups["foldc"], groups["ncas"]
 
     # Place the resistor array, the two sides interleaved and mirrored, cmc-steered units by the axis
@@ -81,18 +71,9 @@ def build_design(groups, fold_res, foldc_res):
         if index == fold.rows // 2 - 1 or fold.rows == 1:
             stack += [(foldc, row) for row in range(foldc.rows)]
     stack += [(ncas, row) for row in range(ncas.rows)]
-    bars = [lines_top + PITCHES.track2]
-    y = snap(bars[0] + tap // 2 + PITCHES.diff_space_tap)
-    rows = []
-    for group, index in stack:
-        first = "p" if index % 2 == 0 else "n"
-        islands = arrays.mirrored(arrays.half_islands(group.half, first))
-        row = arrays.draw_row(builder, group, islands, y)
-        gate_nets = list(dict.fromkeys(group.gate.values()))
-        rows.append((group, row, gate_nets, index))
-        geometry_row = row.geometry
-        bars.append(arrays.tap_bar_center(geometry_row, y))
-        y += arrays.row_height(geometry_row, len(gate_nets))
+    first_bar = lines_top + PITCHES.track2
+    rows, bars, y = arrays.stack_rows(builder, stack, snap(first_bar + tap // 2 + PITCHES.diff_space_tap))
+    bars = [first_bar] + bars
 
     # Place the p-tap ring around everything, with bars between the rows
     widest = max(max(-row.left, row.right) for _, row, _, _ in rows)
@@ -105,26 +86,9 @@ def build_design(groups, fold_res, foldc_res):
                   -ring_half, ring_bottom)
     ring_x = ring_half - tap // 2
 
-    # Route every row to its tracks and tie its dummies to the ring
-    for group, row, gate_nets, index in rows:
-        arrays.route_row(builder, row, arrays.row_nets(group, index), gate_nets, (row.left, row.right))
-        arrays.tie_dummies(builder, row, ring_x)
-
-    # Run the met3 columns and land them on their tracks and lines
-    top_edge = ring_top + tap
-    for net, xs in columns.items():
-        crossings = [row.tracks[net] for _, row, _, _ in rows if net in row.tracks]
-        crossings += [row.gate_tracks[net] for _, row, _, _ in rows if net in row.gate_tracks]
-        if net in array.lines:
-            crossings.append(array.lines[net])
-        if not crossings:
-            raise DesignError(f"ota_fold has no track of {net}")
-        low = min(crossings) - PITCHES.wire2
-        high = top_edge if net in PORTS else max(crossings) + PITCHES.wire2
-        for x in xs:
-            arrays.column(builder, x, snap(low), high, crossings)
-            if net in PORTS:
-                builder.port("met3", x - COLUMN_WIDTH // 2, high - 2 * PITCHES.track2, x + COLUMN_WIDTH // 2, high, net)
+    # Route the rows and run the met3 columns
+    arrays.route_rows(builder, rows, ring_x)
+    arrays.run_columns(builder, CELL, columns, rows, array, PORTS, ring_top + tap)
 
     # Feed vss from the ring's pin on the axis, where the strap meets the ring and nowhere else
     ring_center = ring_bottom + tap // 2

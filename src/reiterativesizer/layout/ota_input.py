@@ -1,10 +1,9 @@
 """Input pair and tail of the OTA"""
 
-import laygo2.object.database
-
 from reiterativesizer import tech
+from reiterativesizer.layout import arrays
 from reiterativesizer.layout.sizes import DesignError
-from reiterativesizer.layout.templates import MosGeometry, contact_line, load_templates, pin, rect
+from reiterativesizer.layout.templates import MosGeometry, contact_line, pin
 from reiterativesizer.tech import PITCHES, RULES, contact_row
 
 CELL = "ota_input"
@@ -24,24 +23,12 @@ VIA2_STEP = 400
 VIAS_PER_STRIPE = 4
 
 
-class Builder:
+class Builder(arrays.Builder):
     """Places templates and routes on the project's grids"""
 
     def __init__(self):
-        self.templates = load_templates()
-        self.grids = tech.load_grids(self.templates)
-        self.place_grid = self.grids["placement_basic"]
+        super().__init__(CELL)
         self.route_grid = self.grids["routing_12_basic"]
-        self.design = laygo2.object.database.Design(name=CELL, libname="reiterativesizer")
-        self.count = 0
-
-    def place(self, template, params, x, y, transform="R0"):
-        if x % tech.GRID or y % tech.GRID:
-            raise ValueError(f"{template} placed off grid at ({x}, {y})")
-        self.count += 1
-        instance = self.templates[template].generate(name=f"I{self.count}", params=params, transform=transform)
-        self.design.place(instance, self.place_grid, tech.to_grid([x, y]))
-        return instance
 
     def wire(self, start, stop, vias=(False, False)):
         """Straight met1 (vertical) or met2 (horizontal) wire with optional vias at its ends"""
@@ -49,11 +36,8 @@ class Builder:
         direction = "vertical" if start[0] == stop[0] else "horizontal"
         self.design.route(grid=self.route_grid, mn=points, direction=direction, via_tag=list(vias))
 
-    def via(self, x, y):
+    def route_via(self, x, y):
         self.design.via(grid=self.route_grid, mn=tech.to_grid([x, y]))
-
-    def shape(self, layer, x0, y0, x1, y1):
-        self.design.append(rect(layer, x0, y0, x1, y1))
 
     def port(self, layer, x0, y0, x1, y1, netname):
         self.design.append(pin(layer, x0, y0, x1, y1, netname))
@@ -196,7 +180,7 @@ def build_design(pair, tail):
         for net, y in row["tracks"].items():
             xs = [x for x, letter in row["stripes"].items() if DRAIN.get(letter, letter) == net]
             for x in xs:
-                builder.via(x, y)
+                builder.route_via(x, y)
             if net == "cs":
                 builder.wire((ring_x, y), (-ring_x, y), vias=(True, True))
             else:

@@ -19,16 +19,6 @@ STRAP_HEIGHT = 1800
 WELL_CLEARANCE = 2000
 
 
-def column_x():
-    """x of every column by net, mirrored about the axis"""
-    xs = {}
-    for net, slot in COLUMNS.items():
-        xs.setdefault(net, []).append(slot * COLUMN_PITCH)
-        if slot:
-            xs.setdefault(SIDE_N[net], []).append(-slot * COLUMN_PITCH)
-    return xs
-
-
 def read_design(path):
     """Groups and resistors of ota_top, checked against what the generator can draw"""
     elements = load(path)["elements"]
@@ -52,7 +42,7 @@ def build_design(groups, top_res):
     """Draw ota_top; returns the laygo2 design and the cell size in nm"""
     builder = Builder(CELL)
     tap = PITCHES.tap_width
-    columns = column_x()
+    columns = arrays.column_x(COLUMNS, SIDE_N)
     top, pcas = groups["top"], groups["pcas"]
 
     # Place the resistor array on the substrate, the two sides interleaved and mirrored
@@ -69,18 +59,9 @@ def build_design(groups, top_res):
     # Stack the top source rows and the cascode rows above them in the well
     well_bottom = snap(lines_top + WELL_CLEARANCE)
     nring_bottom = well_bottom + RULES.nwell_enclose_ntap
-    bars = [nring_bottom + tap // 2]
-    y = snap(nring_bottom + tap + PITCHES.diff_space_tap)
-    rows = []
     stack = [(top, index) for index in range(top.rows)] + [(pcas, index) for index in range(pcas.rows)]
-    for group, index in stack:
-        first = "p" if index % 2 == 0 else "n"
-        islands = arrays.mirrored(arrays.half_islands(group.half, first))
-        row = arrays.draw_row(builder, group, islands, y)
-        gate_nets = list(dict.fromkeys(group.gate.values()))
-        rows.append((group, row, gate_nets, index))
-        bars.append(arrays.tap_bar_center(row.geometry, y))
-        y += arrays.row_height(row.geometry, len(gate_nets))
+    rows, bars, y = arrays.stack_rows(builder, stack, snap(nring_bottom + tap + PITCHES.diff_space_tap))
+    bars = [nring_bottom + tap // 2] + bars
     nring_top = y
 
     # Place the n-tap ring on vdd in its well, with bars between the rows
@@ -95,10 +76,8 @@ def build_design(groups, top_res):
     builder.shape("nwell", -nring_half - well, well_bottom, nring_half + well, nring_top + tap + well)
     ring_x = nring_half - tap // 2
 
-    # Route every row to its tracks and tie its dummies to the n-tap ring
-    for group, row, gate_nets, index in rows:
-        arrays.route_row(builder, row, arrays.row_nets(group, index), gate_nets, (row.left, row.right))
-        arrays.tie_dummies(builder, row, ring_x)
+    # Route the rows and tie their dummies to the n-tap ring
+    arrays.route_rows(builder, rows, ring_x)
 
     # Place the p-tap ring around the well and the resistors
     ring_half = snap(max(nring_half + well + PITCHES.tap_space_well, -array.left + geometry["tap_space"]) + tap)
@@ -106,21 +85,8 @@ def build_design(groups, top_res):
     ring_height = ring_top + tap - ring_bottom
     builder.place("ptap_ring", {"width": 2 * ring_half, "height": ring_height}, -ring_half, ring_bottom)
 
-    # Run the met3 columns and land them on their tracks and lines
-    top_edge = ring_top + tap
-    for net, xs in columns.items():
-        crossings = [row.tracks[net] for _, row, _, _ in rows if net in row.tracks]
-        crossings += [row.gate_tracks[net] for _, row, _, _ in rows if net in row.gate_tracks]
-        if net in array.lines:
-            crossings.append(array.lines[net])
-        if not crossings:
-            raise DesignError(f"ota_top has no track of {net}")
-        low = min(crossings) - PITCHES.wire2
-        high = top_edge if net in PORTS else max(crossings) + PITCHES.wire2
-        for x in xs:
-            arrays.column(builder, x, snap(low), high, crossings)
-            if net in PORTS:
-                builder.port("met3", x - COLUMN_WIDTH // 2, high - 2 * PITCHES.track2, x + COLUMN_WIDTH // 2, high, net)
+    # Run the met3 columns
+    arrays.run_columns(builder, CELL, columns, rows, array, PORTS, ring_top + tap)
 
     # Feed vdd at the pin on the axis under the resistors; the n-tap ring reaches it in met4 and meets the strap only there
     pin_y = snap(ring_bottom + tap + PITCHES.track2)
