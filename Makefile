@@ -8,6 +8,10 @@ TEMPLATES := $(wildcard templates/*.j2)
 SOURCES := $(wildcard src/reiterativesizer/*.py src/reiterativesizer/sizer/*.py src/reiterativesizer/layout/*.py)
 export OMP_NUM_THREADS := 1
 
+# Python with the klayout module, and the cells whose input pair must sit in its n-tap ring
+PYTHON_EXE ?= /opt/eda/bin/python
+RING_CELLS := ota_input ota_core
+
 .PHONY: all venv tables size render rerender netlists layout signoff compare wiring residue margins plots test clean
 
 all: compare wiring residue
@@ -44,8 +48,12 @@ rerender: venv
 netlists: render
 	$(BIN)/reiterativesizer render --design $(DESIGN) --out build/netlist
 
+# Draw the cells from this tree's sources, which a fault in a generator needs, and check the guard ring of the
+# input pair in every cell that holds it
 layout: size
-	$(BIN)/python -m reiterativesizer.layout $(DESIGN) build/gds
+	PYTHONPATH=src $(BIN)/python -m reiterativesizer.layout $(DESIGN) build/gds
+	@command -v "$(PYTHON_EXE)" >/dev/null || { echo "ring check: no Python at PYTHON_EXE = '$(PYTHON_EXE)'"; exit 1; }
+	for cell in $(RING_CELLS); do $(PYTHON_EXE) checks/ring_check.py build/gds/$$cell.gds $$cell || exit 1; done
 
 signoff: netlists layout
 	signoff run signoff/ota.toml

@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 DESIGN = ROOT / "design" / "ota.toml"
 ARRAYS = ("ota_fold", "ota_top")
+DRAWN = ARRAYS + ("ota_core",)
 
 
 def with_value(tmp_path, section, key, value):
@@ -32,17 +33,18 @@ def with_value(tmp_path, section, key, value):
 def drawn(tmp_path_factory):
     folder = tmp_path_factory.mktemp("arrays")
     cells = {}
-    for name in ARRAYS:
+    for name in DRAWN:
         print(f"drawing {name} from {DESIGN.name}")
         path, size = build_cell(name, DESIGN, folder)
         print(f"{name}: {size[0] / 1000:.2f} um x {size[1] / 1000:.2f} um")
         library = gdstk.read_gds(str(path), unit=1e-9)
         (top,) = library.top_level()
+        assert top.name == name
         cells[name] = top
     return cells
 
 
-@pytest.mark.parametrize("name", ARRAYS)
+@pytest.mark.parametrize("name", DRAWN)
 def test_every_shape_snaps_to_the_grid(drawn, name):
     points = [point for polygon in drawn[name].get_polygons() for point in polygon.points]
     print(f"{name}: {len(points)} vertices")
@@ -50,7 +52,7 @@ def test_every_shape_snaps_to_the_grid(drawn, name):
     assert off == []
 
 
-@pytest.mark.parametrize("name", ARRAYS)
+@pytest.mark.parametrize("name", DRAWN)
 def test_every_port_is_labelled_on_drawn_metal(drawn, name):
     cell = drawn[name]
     labels = {(LAYERS[metal]["label"]): metal for metal in METALS}
@@ -178,3 +180,20 @@ def test_the_command_names_the_cell_it_refuses(tmp_path):
     print(result.stderr.strip())
     assert result.returncode != 0
     assert "error: ota_top: [device.top] nf = 139" in result.stderr
+
+
+def test_the_core_places_its_three_cells_on_one_axis(drawn):
+    core = drawn["ota_core"]
+    children = {reference.cell.name: reference.origin for reference in core.references}
+    print(children)
+    assert set(children) == {"ota_input", "ota_fold", "ota_top"}
+    assert all(abs(x) < 1e-9 for x, _ in children.values())
+    assert children["ota_fold"][1] < children["ota_input"][1] < children["ota_top"][1]
+
+
+def test_a_core_whose_input_stage_leaves_no_room_for_the_folding_nets_is_refused(tmp_path):
+    path = with_value(tmp_path, "device.input", "nf", "104")
+    print("ota_core with [device.input] nf = 104")
+    with pytest.raises(DesignError, match="no room beside it") as caught:
+        build_cell("ota_core", path, tmp_path)
+    print(caught.value)

@@ -19,6 +19,8 @@ CASES = Path(__file__).resolve().parent / "cases"
 CELLS = CASES / "standin_sides_cells.spice"
 HEADER = CASES / "standin_sides_header.spice"
 FIGURE = re.compile(r"^(sides_uv|drop_mv) = (\S+)$", re.MULTILINE)
+CORE_FIGURE = re.compile(r"^((?:fold|top)_(?:sides_uv|drop_mv)|tail_feed_mv) = (\S+)$", re.MULTILINE)
+CORE = CASES / "standin_sides_core.spice"
 needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 
 
@@ -115,7 +117,7 @@ def test_the_schematic_puts_every_end_on_the_port():
     for cell, count in (("fold", 6), ("top", 4)):
         found = parse_file(CASES / "standin_sides_schematic.spice", cell)
         assert len(found["resistors"]) == count
-        assert {item["end"] for item in found["resistors"]} == {sides.CELLS[cell]["supply"]}
+        assert {item["end"] for item in found["resistors"]} == set(sides.supplies(cell))
 
 
 # Figures from given voltages
@@ -233,6 +235,41 @@ def test_the_schematic_gives_no_drop(tmp_path, cell):
     print(f"measuring the stand-in schematic of {cell}")
     assert run_stand_in(tmp_path, cell, netlist=CASES / "standin_sides_schematic.spice") == {"sides_uv": 0.0,
                                                                                              "drop_mv": 0.0}
+
+
+def test_the_core_sorts_its_resistors_by_array_and_finds_the_tail():
+    print("parsing the stand-in ota_core")
+    found = parse_file(CORE, "core")
+    groups = {item["name"]: (sides.CELLS["core"]["groups"][item["group"]]["supply"], item["side"], item["kind"])
+              for item in found["resistors"]}
+    assert groups == {"X0": ("vss", "p", "main"), "X1": ("vss", "n", "main"), "X2": ("vss", "p", "cmc"),
+                      "X3": ("vss", "n", "cmc"), "X8": ("vdd", "p", "main"), "X9": ("vdd", "n", "main")}
+    assert [(item["name"], item["node"]) for item in found["feeds"]] == [("X12", "vdd__b3")]
+    assert found["dummies"] == ["X15"]
+
+
+def test_a_core_resistor_on_the_other_arrays_supply_fails():
+    text = replace_line(CORE.read_text(), "X8 vdd__b1 xtop_stp__d1", "X8 vss__a1 xtop_stp__d1")
+    with pytest.raises(SidesError, match="ends on xtop_stp__d1, which is no side of ota_core on vss") as caught:
+        parse(text, "core")
+    print(caught.value)
+
+
+def test_a_core_without_its_tail_fails():
+    text = replace_line(CORE.read_text(), "X12 vdd__b3 vbp xin_cs__e1", "X12 vdd__b3 vbp vdd__b3")
+    with pytest.raises(SidesError, match="no transistor between vdd and xin_cs") as caught:
+        parse(text, "core")
+    print(caught.value)
+
+
+@needs_ngspice
+def test_the_stand_in_core_gives_both_arrays_and_the_tail_feed(tmp_path):
+    print("measuring the stand-in core")
+    lines = run("core", HEADER, CORE, tmp_path, "tt", schematic=CELLS)
+    print(lines)
+    found = {name: float(value) for name, value in CORE_FIGURE.findall(lines)}
+    assert set(found) == {"fold_sides_uv", "fold_drop_mv", "top_sides_uv", "top_drop_mv", "tail_feed_mv"}
+    assert all(value > 0 for value in found.values())
 
 
 @needs_ngspice

@@ -21,17 +21,25 @@ SCHEMATIC = spice.ROOT / "netlist" / "ota.spice"
 # metal's resistance at 125 C
 METAL_SCALE = 1.3
 
-# Subcircuit, supply net, side and kind by the base name of a resistor end, and the node of the OTA's
+# Subcircuit, groups of resistors (figure prefix, supply net, and side and kind by the base name of the other end),
+# feeds (transistors with a terminal on the supply and one on the named net), and the node of the OTA's
 # operating-point deck that each port of the cell sits on
+FOLD_ENDS = {"sfp": ("p", "main"), "sfn": ("n", "main"), "scp": ("p", "cmc"), "scn": ("n", "cmc")}
+TOP_ENDS = {"stp": ("p", "main"), "stn": ("n", "main")}
+FOLD_BIAS = {"fp": "xdut.fp", "fn": "xdut.fn", "outp": "outp", "outn": "outn", "bn_p": "xdut.bn_p", "bn_n": "xdut.bn_n",
+             "vbnf": "xdut.vbnf", "cmc": "xdut.cmc", "vss": "vss"}
+TOP_BIAS = {"qp": "xdut.qp", "qn": "xdut.qn", "outp": "outp", "outn": "outn", "bp_p": "xdut.bp_p", "bp_n": "xdut.bp_n",
+            "vbpt": "xdut.vbpt", "vdd": "vdd", "vss": "vss"}
 CELLS = {
-    "fold": {"subckt": "ota_fold", "supply": "vss",
-             "ends": {"sfp": ("p", "main"), "sfn": ("n", "main"), "scp": ("p", "cmc"), "scn": ("n", "cmc")},
-             "bias": {"fp": "xdut.fp", "fn": "xdut.fn", "outp": "outp", "outn": "outn", "bn_p": "xdut.bn_p",
-                      "bn_n": "xdut.bn_n", "vbnf": "xdut.vbnf", "cmc": "xdut.cmc", "vss": "vss"}},
-    "top": {"subckt": "ota_top", "supply": "vdd",
-            "ends": {"stp": ("p", "main"), "stn": ("n", "main")},
-            "bias": {"qp": "xdut.qp", "qn": "xdut.qn", "outp": "outp", "outn": "outn", "bp_p": "xdut.bp_p",
-                     "bp_n": "xdut.bp_n", "vbpt": "xdut.vbpt", "vdd": "vdd", "vss": "vss"}},
+    "fold": {"subckt": "ota_fold", "groups": [{"prefix": "", "supply": "vss", "ends": FOLD_ENDS}], "feeds": {},
+             "bias": FOLD_BIAS},
+    "top": {"subckt": "ota_top", "groups": [{"prefix": "", "supply": "vdd", "ends": TOP_ENDS}], "feeds": {},
+            "bias": TOP_BIAS},
+    "core": {"subckt": "ota_core",
+             "groups": [{"prefix": "fold_", "supply": "vss", "ends": {f"xfold_{net}": kind for net, kind in FOLD_ENDS.items()}},
+                        {"prefix": "top_", "supply": "vdd", "ends": {f"xtop_{net}": kind for net, kind in TOP_ENDS.items()}}],
+             "feeds": {"tail": {"supply": "vdd", "other": "xin_cs"}},
+             "bias": FOLD_BIAS | TOP_BIAS | {"inp": "inp", "inn": "inn", "vbp": "xdut.vbp"}},
 }
 INSTANCE = "xcell"
 RESISTOR_MODEL = "sky130_fd_pr__res_high_po"
@@ -133,14 +141,19 @@ def _element(number, line):
             "line": number}
 
 
+def supplies(cell):
+    return list(dict.fromkeys(group["supply"] for group in CELLS[cell]["groups"]))
+
+
 def parse(text, cell):
-    """Resistors and source transistors of one cell, with their side and kind."""
+    """Resistors, source transistors and feeds of one cell, with their group, side and kind."""
     layout = CELLS[cell]
     ports, lines = block(text, layout["subckt"])
-    supply, ends = layout["supply"], layout["ends"]
-    if supply not in ports:
-        raise SidesError(f"{layout['subckt']} has no port {supply}")
-    resistors, sources, dummies = [], [], []
+    for supply in supplies(cell):
+        if supply not in ports:
+            raise SidesError(f"{layout['subckt']} has no port {supply}")
+    ends = {net: (index, side_kind) for index, group in enumerate(layout["groups"]) for net, side_kind in group["ends"].items()}
+    resistors, sources, feeds, dummies = [], [], [], []
     for number, line in lines:
         if line.startswith("*"):
             continue
@@ -151,22 +164,23 @@ def parse(text, cell):
             continue
         nodes, model = device["nodes"], device["model"]
 
-        # Sort each resistor by the net of its other end; a dummy has both ends on the supply and carries nothing
+        # Sort each resistor by the net of its other end; a dummy has both ends on a supply and carries nothing
         if model.startswith(RESISTOR_MODEL):
             if len(nodes) != 3:
                 raise SidesError(f"line {number}: {device['name']} has {len(nodes)} terminals, not two ends and a body")
-            on_supply = [node for node in nodes[:2] if base(node) == supply]
+            on_supply = [node for node in nodes[:2] if base(node) in supplies(cell)]
             if not on_supply:
-                raise SidesError(f"line {number}: {device['name']} has neither end on {supply}")
+                raise SidesError(f"line {number}: {device['name']} has neither end on {' or '.join(supplies(cell))}")
             if len(on_supply) == 2:
                 dummies.append(device["name"])
                 continue
-            other = nodes[1] if base(nodes[0]) == supply else nodes[0]
-            if base(other) not in ends:
+            other = nodes[1] if base(nodes[0]) in supplies(cell) else nodes[0]
+            if base(other) not in ends or layout["groups"][ends[base(other)][0]]["supply"] != base(on_supply[0]):
                 raise SidesError(f"line {number}: {device['name']} ends on {other}, which is no side of "
-                                 f"{layout['subckt']} ({', '.join(ends)})")
-            side, kind = ends[base(other)]
-            resistors.append({"name": device["name"], "end": on_supply[0], "other": other, "side": side, "kind": kind})
+                                 f"{layout['subckt']} on {base(on_supply[0])} ({', '.join(ends)})")
+            index, (side, kind) = ends[base(other)]
+            resistors.append({"name": device["name"], "end": on_supply[0], "other": other, "group": index, "side": side,
+                              "kind": kind})
             continue
 
         # Take the source terminal of each source transistor, from either end because Magic may swap drain and source
@@ -175,14 +189,23 @@ def parse(text, cell):
                 raise SidesError(f"line {number}: {device['name']} has {len(nodes)} terminals, not four")
             terminal = next((node for node in (nodes[2], nodes[0]) if base(node) in ends), None)
             if terminal is not None:
-                side, kind = ends[base(terminal)]
-                sources.append({"name": device["name"], "node": terminal, "side": side, "kind": kind})
+                index, (side, kind) = ends[base(terminal)]
+                sources.append({"name": device["name"], "node": terminal, "group": index, "side": side, "kind": kind})
+            for name, feed in layout["feeds"].items():
+                channel = {base(nodes[0]), base(nodes[2])}
+                if channel == {feed["supply"], feed["other"]}:
+                    node = nodes[0] if base(nodes[0]) == feed["supply"] else nodes[2]
+                    feeds.append({"name": device["name"], "node": node, "feed": name})
 
-    # Require a resistor on every side of every kind
-    for side, kind in ends.values():
-        if not any(r["side"] == side and r["kind"] == kind for r in resistors):
-            raise SidesError(f"{layout['subckt']}: side {side} {kind} has no resistor")
-    return {"ports": ports, "resistors": resistors, "sources": sources, "dummies": dummies}
+    # Require a resistor on every side of every kind, and a transistor on every feed
+    for index, group in enumerate(layout["groups"]):
+        for side, kind in group["ends"].values():
+            if not any(r["group"] == index and r["side"] == side and r["kind"] == kind for r in resistors):
+                raise SidesError(f"{layout['subckt']}: side {side} {kind} has no resistor")
+    for name, feed in layout["feeds"].items():
+        if not any(item["feed"] == name for item in feeds):
+            raise SidesError(f"{layout['subckt']}: no transistor between {feed['supply']} and {feed['other']} ({name})")
+    return {"ports": ports, "resistors": resistors, "sources": sources, "feeds": feeds, "dummies": dummies}
 
 
 def parse_file(path, cell):
@@ -193,29 +216,24 @@ def parse_file(path, cell):
 
 
 def probe(node, cell, ports):
-    """The deck's name of a node of the cell; the supply port is the parent's supply net."""
-    layout = CELLS[cell]
-    if node == layout["supply"]:
-        return layout["supply"]
+    """The deck's name of a node of the cell; a port is the deck's own node of that name."""
     if node in ports:
-        raise SidesError(f"{node} is a port of {layout['subckt']} other than its supply and cannot be probed inside it")
+        return node
     return f"{INSTANCE}.{node}"
 
 
 def probes(found, cell):
-    """Every node to print, the pin first."""
-    names = [CELLS[cell]["supply"]]
-    for item in found["resistors"]:
-        names.append(probe(item["end"], cell, found["ports"]))
-    for item in found["sources"]:
-        names.append(probe(item["node"], cell, found["ports"]))
+    """Every node to print, the supplies first."""
+    names = supplies(cell)
+    for key in ("resistors", "sources", "feeds"):
+        for item in found[key]:
+            names.append(probe(item["end" if key == "resistors" else "node"], cell, found["ports"]))
     return list(dict.fromkeys(names))
 
 
-def control(names, source=None):
+def control(names, sources=()):
     lines = [".control", "op", f'echo "{BEGIN}"'] + [f"print v({name})" for name in names]
-    if source:
-        lines.append(f"print i({source})")
+    lines += [f"print i({source})" for source in sources]
     return "\n".join(lines + [f'echo "{END}"', ".endc"])
 
 
@@ -252,7 +270,7 @@ def bias_deck(cell, header, corner, design_path=DESIGN, clamps=CLAMPS, schematic
 
     # Replace the title and the template's own control block
     _, body = text.split("\n", 1)
-    body, count = CONTROL.subn(lambda _: control(list(CELLS[cell]["bias"].values())), body)
+    body, count = CONTROL.subn(lambda _: control(list(dict.fromkeys(CELLS[cell]["bias"].values()))), body)
     if count != 1:
         raise SidesError("the operating-point template has no single .control block")
     return f"* sides: the OTA's operating point on its schematic at {corner}, for the ports of {CELLS[cell]['subckt']}\n" + body
@@ -271,7 +289,7 @@ def cell_deck(cell, found, header, netlist, bias, corner):
         lines.append(f"V_{port} {port} 0 {bias[layout['bias'][port]]:.10g}")
     # Tighten the tolerances, because the sides differ by nanovolts, under the default vntol of 1 uV
     lines.append(".options reltol=1e-6 vntol=1e-10 abstol=1e-15")
-    lines.append(control(probes(found, cell), f"V_{layout['supply']}"))
+    lines.append(control(probes(found, cell), [f"V_{supply}" for supply in supplies(cell)]))
     return "\n".join(lines) + "\n.end\n"
 
 
@@ -297,13 +315,17 @@ def voltages(log, names):
 
 
 def group(found, cell, values):
-    """Supply-end and source voltages by side and kind."""
-    ends, sources = {}, {}
+    """Supply-end and source voltages by group, side and kind, and feed voltages by feed."""
+    ends, sources, feeds = {}, {}, {}
     for item in found["resistors"]:
-        ends.setdefault((item["side"], item["kind"]), []).append(values[probe(item["end"], cell, found["ports"])])
+        key = (item["group"], item["side"], item["kind"])
+        ends.setdefault(key, []).append(values[probe(item["end"], cell, found["ports"])])
     for item in found["sources"]:
-        sources.setdefault((item["side"], item["kind"]), []).append(values[probe(item["node"], cell, found["ports"])])
-    return ends, sources
+        key = (item["group"], item["side"], item["kind"])
+        sources.setdefault(key, []).append(values[probe(item["node"], cell, found["ports"])])
+    for item in found["feeds"]:
+        feeds.setdefault(item["feed"], []).append(values[probe(item["node"], cell, found["ports"])])
+    return ends, sources, feeds
 
 
 def figures(ends, pin):
@@ -326,25 +348,40 @@ def figures(ends, pin):
     return {"sides_uv": max(differences) * METAL_SCALE * 1e6, "drop_mv": max(drops) * METAL_SCALE * 1e3}
 
 
-def report(cell, ends, sources, pin, result, dummies=(), current=None):
+def report(cell, found, values, currents):
+    """The report's lines: per group the sides, their figures and the supply current, then the feeds"""
+    layout = CELLS[cell]
+    ends, sources, feeds = group(found, cell, values)
     lines = [f"note: drops scaled by {METAL_SCALE:g} for the metal at 125 C, because Magic writes the wiring "
-             "resistors without a temperature coefficient (the side lines below are unscaled)",
-             f"pin {CELLS[cell]['supply']}: {pin:.6f} V"]
-    if current is not None:
-        lines.append(f"supply current: {abs(current) * 1e6:.3f} uA")
-    order = list(CELLS[cell]["ends"].values())
-    for (side, kind), values in sorted(ends.items(), key=lambda item: order.index(item[0])):
-        mean = statistics.fmean(values)
-        count = f"{len(values)} resistor" + ("s" if len(values) != 1 else "")
-        line = (f"side {side} {kind}: {count}, ends {(mean - pin) * 1e3:+.4f} mV from the pin, "
-                f"spread {(max(values) - min(values)) * 1e6:.2f} uV")
-        source = sources.get((side, kind))
-        line += f", sources at {statistics.fmean(source):.6f} V" if source else ", no source transistor found"
-        lines.append(line)
-    if dummies:
-        lines.append(f"dummies left out, both ends on the supply: {len(dummies)}")
-    lines += [f"sides_uv = {result['sides_uv']:.4f}", f"drop_mv = {result['drop_mv']:.6f}"]
-    return "\n".join(lines)
+             "resistors without a temperature coefficient (the side lines below are unscaled)"]
+    for supply in supplies(cell):
+        lines.append(f"pin {supply}: {values[supply]:.6f} V, supply current: {abs(currents[supply]) * 1e6:.3f} uA")
+    results = []
+    for index, group_layout in enumerate(layout["groups"]):
+        pin = values[group_layout["supply"]]
+        own = {(side, kind): found_values for (number, side, kind), found_values in ends.items() if number == index}
+        for side, kind in dict.fromkeys(group_layout["ends"].values()):
+            values_here = own.get((side, kind), [])
+            if not values_here:
+                continue
+            mean = statistics.fmean(values_here)
+            count = f"{len(values_here)} resistor" + ("s" if len(values_here) != 1 else "")
+            line = (f"{group_layout['prefix']}side {side} {kind}: {count}, ends {(mean - pin) * 1e3:+.4f} mV from the "
+                    f"pin, spread {(max(values_here) - min(values_here)) * 1e6:.2f} uV")
+            source = sources.get((index, side, kind))
+            line += f", sources at {statistics.fmean(source):.6f} V" if source else ", no source transistor found"
+            lines.append(line)
+        result = figures(own, pin)
+        results += [f"{group_layout['prefix']}sides_uv = {result['sides_uv']:.4f}",
+                    f"{group_layout['prefix']}drop_mv = {result['drop_mv']:.6f}"]
+    for name, feed in layout["feeds"].items():
+        drops = [abs(value - values[feed["supply"]]) for value in feeds[name]]
+        lines.append(f"{name} feed: {len(drops)} terminals on {feed['supply']}, largest drop "
+                     f"{max(drops) * 1e3:.4f} mV, unscaled")
+        results.append(f"{name}_feed_mv = {statistics.fmean(drops) * METAL_SCALE * 1e3:.6f}")
+    if found["dummies"]:
+        lines.append(f"dummies left out, both ends on a supply: {len(found['dummies'])}")
+    return "\n".join(lines + results)
 
 
 def run(cell, header, netlist, folder, corner, design_path=DESIGN, clamps=CLAMPS, schematic=SCHEMATIC):
@@ -355,7 +392,7 @@ def run(cell, header, netlist, folder, corner, design_path=DESIGN, clamps=CLAMPS
     folder = Path(folder)
 
     # Bias the ports as the OTA does at this corner
-    nodes = list(CELLS[cell]["bias"].values())
+    nodes = list(dict.fromkeys(CELLS[cell]["bias"].values()))
     log = spice.run(folder / "bias", bias_deck(cell, header, corner, design_path, clamps, schematic),
                     name=f"bias_{cell}.sp")
     bias = voltages(log, nodes)
@@ -364,10 +401,11 @@ def run(cell, header, netlist, folder, corner, design_path=DESIGN, clamps=CLAMPS
     names = probes(found, cell)
     log = spice.run(folder / "cell", cell_deck(cell, found, header, netlist, bias, corner), name=f"sides_{cell}.sp")
     values = voltages(log, names)
-    current = supply_current(log, f"V_{CELLS[cell]['supply']}")
-    pin = values[CELLS[cell]["supply"]]
-    ends, sources = group(found, cell, values)
-    return report(cell, ends, sources, pin, figures(ends, pin), found["dummies"], current)
+    currents = {supply: supply_current(log, f"V_{supply}") for supply in supplies(cell)}
+    for supply in supplies(cell):
+        if not math.isfinite(values[supply]):
+            raise SidesError(f"the pin voltage of {supply} is {values[supply]}")
+    return report(cell, found, values, currents)
 
 
 def main(argv=None):

@@ -76,4 +76,5 @@ Vbnp bn_p vss 1.0
 Vbnn bn_n vss 1.0
 Vbpp bp_p vss 0.8
 Vbpn bp_n vss 0.8
+Vvbp vbp vss 1.0
 .ends ota

@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from reiterativesizer.layout import ota_fold, ota_top
+from reiterativesizer.layout import ota_core, ota_fold, ota_top
 from reiterativesizer.layout.export import export
 from reiterativesizer.layout.ota_input import CELL, PORTS, build_design
 from reiterativesizer.layout.sizes import DesignError, read_design
@@ -30,11 +30,16 @@ def _input(design_file):
     return build_design(*read_design(design_file))
 
 
+def _core(design_file):
+    return ota_core.build_design(ota_core.read_design(design_file))
+
+
 # Every drawn cell with its ports and its generator
 CELLS = {
     CELL: (PORTS, _input),
     ota_fold.CELL: (ota_fold.PORTS, _fold),
     ota_top.CELL: (ota_top.PORTS, _top),
+    ota_core.CELL: (ota_core.PORTS, _core),
 }
 
 
@@ -42,6 +47,6 @@ def build_cell(name, design_file, out_dir):
     """Draw one cell from a design file and write OUT_DIR/NAME.gds"""
     if name not in CELLS:
         raise DesignError(f"no generator draws {name}; known cells: {', '.join(CELLS)}")
-    design, size = CELLS[name][1](design_file)
-    path = export(design, Path(out_dir) / f"{name}.gds", name)
+    design, size, *subcells = CELLS[name][1](design_file)
+    path = export(design, Path(out_dir) / f"{name}.gds", name, *subcells)
     return path, size

@@ -395,8 +395,9 @@ def route_rows(builder, rows, ring_x):
         tie_dummies(builder, row, ring_x)
 
 
-def run_columns(builder, cell, columns, rows, array, ports, top_edge):
-    """Run each net's met3 columns over its tracks and resistor line; a port's columns reach the top edge"""
+def run_columns(builder, cell, columns, rows, array, ports, top_edge, down=(), bottom_edge=None):
+    """Run each net's met3 columns over its tracks and resistor line; a port's columns reach the top edge,
+    and those of the nets in down reach the bottom edge too"""
     for net, xs in columns.items():
         crossings = [row.tracks[net] for _, row, _, _ in rows if net in row.tracks]
         crossings += [row.gate_tracks[net] for _, row, _, _ in rows if net in row.gate_tracks]
@@ -404,7 +405,7 @@ def run_columns(builder, cell, columns, rows, array, ports, top_edge):
             crossings.append(array.lines[net])
         if not crossings:
             raise DesignError(f"{cell} has no track of {net}")
-        low = snap(min(crossings) - PITCHES.wire2)
+        low = bottom_edge if net in down else snap(min(crossings) - PITCHES.wire2)
         high = top_edge if net in ports else max(crossings) + PITCHES.wire2
         for x in xs:
             column(builder, x, low, high, crossings)

@@ -45,13 +45,9 @@ def shapes(obj, origin=np.array([0, 0]), orientation="R0"):
         raise ValueError(f"cannot export {type(obj).__name__} {obj.name}")
 
 
-def export(design, path, cellname):
-    """Write one laygo2 design as the top cell of a GDS library"""
-    library = gdstk.Library(unit=1e-6, precision=DBU_UM * 1e-6)
-    cell = library.new_cell(cellname)
+def fill(cell, design):
+    """Write a laygo2 design's pins (pin shape and label), texts and drawn shapes into a gdstk cell"""
     scale = DBU_UM
-
-    # Write pins as a pin shape with its label, then texts, then drawn shapes
     for _, obj in design.items():
         if isinstance(obj, physical.Pin):
             corners = np.sort(np.asarray(obj.xy), axis=0)
@@ -69,6 +65,20 @@ def export(design, path, cellname):
         for name, purpose, corners in shapes(obj):
             layer, datatype = layer_pair([name, purpose])
             cell.add(gdstk.rectangle(tuple(corners[0] * scale), tuple(corners[1] * scale), layer=layer, datatype=datatype))
+
+
+def export(design, path, cellname, subcells=()):
+    """Write one laygo2 design as the top cell of a GDS library
+
+    subcells are (name, design, (x, y)) placed unrotated at their offsets in nm, each written as a cell of its own.
+    """
+    library = gdstk.Library(unit=1e-6, precision=DBU_UM * 1e-6)
+    cell = library.new_cell(cellname)
+    fill(cell, design)
+    for name, subdesign, (x, y) in subcells:
+        child = library.new_cell(name)
+        fill(child, subdesign)
+        cell.add(gdstk.Reference(child, (x * DBU_UM, y * DBU_UM)))
 
     # Save the library
     path = Path(path)

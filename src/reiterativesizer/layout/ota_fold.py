@@ -10,8 +10,8 @@ from reiterativesizer.tech import GRID, PITCHES, RULES, snap
 CELL = "ota_fold"
 PORTS = ("fp", "fn", "outp", "outn", "bn_p", "bn_n", "vbnf", "cmc", "vss")
 
-# met3 columns by net: x of side p's column (side n mirrors it), or 0 on the axis
-COLUMNS = {"vbnf": 0, "cmc": -1, "fp": -2, "outp": -3, "bn_p": -4, "sfp": -6, "scp": -7}
+# met3 columns by net: slot of side p's column, right of the axis (side n mirrors it), or 0 on the axis
+COLUMNS = {"vbnf": 0, "cmc": 1, "fp": 2, "outp": 3, "bn_p": 4, "sfp": 6, "scp": 7}
 SIDE_N = {"cmc": "cmc", "fp": "fn", "outp": "outn", "bn_p": "bn_n", "sfp": "sfn", "scp": "scn"}
 
 # Height of the supply strap under the resistors' near heads

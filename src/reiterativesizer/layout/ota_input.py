@@ -22,6 +22,9 @@ VIA2_STEP = 400
 # Vias from each tail stripe to its strap
 VIAS_PER_STRIPE = 4
 
+# Width of the met3 column that feeds vdd on the axis
+FEED_WIDTH = 4000
+
 
 class Builder(arrays.Builder):
     """Places templates and routes on the project's grids"""
@@ -74,13 +77,6 @@ def stripe_vias(builder, x, strap):
     count = min(VIAS_PER_STRIPE, (strap[1] - strap[0] - 2 * margin) // (RULES.via_size + RULES.via_space) + 1)
     for y in spread(strap[0] + margin, strap[1] - margin, count):
         builder.place("via_m1_m2", {}, x, y)
-
-
-def ring_vias(builder, x, strap):
-    """Vias at their least pitch from a met1 ring side to the met2 strap across it"""
-    size = RULES.via_size
-    for bottom in contact_row(strap[0], strap[1], size, RULES.via_space, RULES.met1_enclose_via_end):
-        builder.place("via_m1_m2", {}, x, bottom + size // 2)
 
 
 def strap_via2(builder, x, strap):
@@ -249,10 +245,6 @@ def build_design(pair, tail):
     builder.wire((0, tail_y0 + tail_mos.bar_center), (0, vbp_y), vias=(False, True))
     exits["vbp"] = (vbp_y, 0, -1)
 
-    # Feed vdd from the left edge in one wide strap that also ties the tail's ring on both sides
-    for x in (tail_ring_x, -tail_ring_x):
-        ring_vias(builder, x, vdd_strap)
-
     # Drop cs to both pair rows and the middle tap bar in met3 columns, symmetric under a half turn
     columns = column_centers(x0)
     strap_half = max(max(columns) + COLUMN_WIDTH // 2, max(cs_stripes) + PITCHES.wire1 // 2)
@@ -293,7 +285,17 @@ def build_design(pair, tail):
         x_pin = x_edge if side < 0 else x_edge - pin_length
         builder.port("met2", x_pin, y - half_track, x_pin + pin_length, y + half_track, net)
     builder.port("met1", outer_left + ring_metal - half_track, 0, outer_left + ring_metal + half_track, pin_length, "vss")
-    via_pad = RULES.via_size // 2 + RULES.met2_enclose_via_end
-    builder.shape("met2", edge, vdd_strap[0], -tail_ring_x + max(PITCHES.wire2 // 2, via_pad), vdd_strap[1])
-    builder.port("met2", edge, vdd_strap[0], edge + pin_length, vdd_strap[1], "vdd")
+
+    # Feed vdd on the axis from the top edge in a met3 column, which alone ties the tail's ring
+    top_edge = outer_top + margin
+    half_feed = FEED_WIDTH // 2
+    builder.shape("met2", tail_ring_x, vdd_strap[0], -tail_ring_x, vdd_strap[1])
+    builder.shape("met3", -half_feed, vdd_strap[0], half_feed, top_edge)
+    size, space = RULES.via2_size, RULES.via2_space
+    for bottom in contact_row(vdd_strap[0], vdd_strap[1], size, space, RULES.met2_enclose_via2_end):
+        for left in contact_row(-half_feed, half_feed, size, space, RULES.met3_enclose_via2):
+            builder.place("via_m2_m3", {}, left + size // 2, bottom + size // 2)
+    ring_top = tail_ring_bottom + tail_ring_height - tap // 2
+    builder.via("met1", "met3", 0, ring_top - ring_top % tech.GRID)
+    builder.port("met3", -half_feed, top_edge - pin_length, half_feed, top_edge, "vdd")
     return builder.design, (-2 * edge, outer_top - outer_bottom + 2 * margin)

@@ -10,8 +10,10 @@ from reiterativesizer.tech import GRID, PITCHES, RULES, snap
 CELL = "ota_top"
 PORTS = ("qp", "qn", "outp", "outn", "bp_p", "bp_n", "vbpt", "vdd", "vss")
 
-# met3 columns by net: slot of side p's column (side n mirrors it), or 0 on the axis
-COLUMNS = {"vbpt": 0, "qp": -1, "outp": -2, "bp_p": -3, "stp": -5}
+# met3 columns by net: slot of side p's column, right of the axis (side n mirrors it), or 0 on the axis; the
+# outputs' columns stand over those of ota_fold and also run down to the bottom edge, where ota_core joins them
+COLUMNS = {"vbpt": 0, "qp": 1, "bp_p": 2, "outp": 3, "stp": 5}
+DOWN = ("outp", "outn")
 SIDE_N = {"qp": "qn", "outp": "outn", "bp_p": "bp_n", "stp": "stn"}
 
 # Height of the supply strap under the resistors' near heads, and room between the resistors and the well
@@ -86,7 +88,8 @@ def build_design(groups, top_res):
     builder.place("ptap_ring", {"width": 2 * ring_half, "height": ring_height}, -ring_half, ring_bottom)
 
     # Run the met3 columns
-    arrays.run_columns(builder, CELL, columns, rows, array, PORTS, ring_top + tap)
+    margin = RULES.implant_enclose_diff
+    arrays.run_columns(builder, CELL, columns, rows, array, PORTS, ring_top + tap, DOWN, ring_bottom - margin)
 
     # Feed vdd at the pin on the axis under the resistors; the n-tap ring reaches it in met4 and meets the strap only there
     pin_y = snap(ring_bottom + tap + PITCHES.track2)
@@ -106,6 +109,5 @@ def build_design(groups, top_res):
     builder.port("met1", -feed, ring_center - PITCHES.wire2 // 2, feed, ring_center + PITCHES.wire2 // 2, "vss")
 
     # Draw the boundary
-    margin = RULES.implant_enclose_diff
     builder.shape("boundary", -ring_half - margin, ring_bottom - margin, ring_half + margin, ring_top + tap + margin)
     return builder.design, (2 * (ring_half + margin), ring_height + 2 * margin)

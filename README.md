@@ -460,6 +460,27 @@ The feed is the path that costs the tail current, because a drop there comes off
 | common source | 2.55 Ω | 0.38 mV |
 | well and ring | 2.17 Ω | 0.33 mV |
 
+### Ring check
+
+After drawing, `make layout` checks that the input pair of every cell in `RING_CELLS` (only `ota_input` so far) sits inside a closed n-tap guard ring. The check is a KLayout script that reads nothing but the GDS file, so it judges the drawn shapes rather than the generator's intent. You can run it on any cell with the Python that has the `klayout` module (`PYTHON_EXE`, by default `/opt/eda/bin/python`):
+
+    $PYTHON_EXE checks/ring_check.py build/gds/ota_input.gds ota_input
+
+The cell is flattened first, so the pair may sit in a subcell. The check follows the met2 labels `inp` and `inn` (text on 69/5 or 69/16) down through the vias and contacts to poly, and takes every pfet gate (poly over diffusion in n-well under psdm) on those nets as a finger of the pair. Every other pfet gate on the same diffusions is added, which brings in the dummies at the row ends. The ring is tap under nsdm inside n-well, and the check passes when one piece of it holds all these gates in its holes. The middle tap bar of `ota_input` splits the ring into two holes, one a row, which is allowed.
+
+The last line printed is `ring check: CELL: pass (...)` with exit status 0, or one of the following with status 1.
+
+| message | cause |
+|---|---|
+| `no n-tap ring around the pair` | no n-tap reaches over the pair |
+| `the n-tap ring around the pair is open, a gap leaves ...` | the ring spans the pair, but a gap leaves gates inside its outline outside its holes |
+| `the n-tap ring leaves N of M pair gates out` | a closed ring holds only some of the gates |
+| `the ring around the pair is p-tap ...` | the ring over the pair's n-well is tap under psdm |
+| `no pair found (...)` | a label is missing, or no pfet gate is on its net |
+| `no file ...`, `no cell ...`, `cannot read ... as GDS` | the input cannot be read |
+
+A crash of the script also ends with status 1, and the make target fails when `PYTHON_EXE` names no program. Note that two separate rings, one a row, fail as a ring that leaves gates out, and that a pair drawn without its n-well reads as no pair. `tests/test_ring_check.py` draws small cases with gdstk, among them a gap of 0.27 µm (the diff/tap spacing), and checks a freshly drawn `ota_input`. It fails when `PYTHON_EXE` is unset. The planted faults `tests/faults/ring_missing.patch` and `tests/faults/ring_gap.patch` leave the ring out of `ota_input` and cut its top side, and `make layout` fails on each.
+
 ## Packages
 
 The package needs numpy, scipy, pandas, jinja2, spicelib, laygo2, matplotlib and gdstk, pyyaml for laygo2, and pytest for the tests. All are installed from PyPI into `.venv` by `make`. gdstk stands in for gdspy, which laygo2's own GDS writer would need.
