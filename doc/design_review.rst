@@ -698,7 +698,19 @@ ring check, the CMFB sense-open fault and the cost of extraction. Findings
        it. Nine segments of 0.9 squares at 0.125 Ohm a square carry the
        current of every resistor beyond them, 135 uA down to 15 uA with
        321.3 uA in the cell, which sums to 73.92 uV by hand against
-       74.73 uV simulated (1.1 %, unscaled).
+       74.73 uV simulated (1.1 %, unscaled). The input stage's feed now
+       enters on the axis: ``reiterativesizer wiring`` on the extraction of
+       the ``make`` run on commit 58cdd68 gives 1.67 Ohm from its ``vdd``
+       pin to the tail's sources, 0.25 mV at 150 uA, against 2.40 Ohm and
+       0.36 mV from the left edge before. On the extracted ``ota_core``
+       (``signoff sim signoff/ota.toml corefeed --corner tt`` on that
+       commit, outside CI) the tail's sources sit 0.248 mV below the
+       core's ``vdd`` port on average, 0.323 mV scaled by 1.3, the sides
+       differ by 0.0061 uV (folding) and 0.0048 uV (top), and the top
+       resistors' ends drop up to 0.422 mV scaled, because the port is the
+       feed column below ``ota_top``, which carries the tail's current
+       too. The core is not in the sign-off yet (``layout:whole`` in
+       ``signoff/pending``), and the bias diodes come with the top cell.
    * - 5.5
      - The ring rule broke LVS of booster N
      - medium

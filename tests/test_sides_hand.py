@@ -58,7 +58,7 @@ def test_one_sides_strap_drop_agrees_with_the_hand_sum_at_tt(tmp_path):
     lines = sides.run("fold", header, netlist, tmp_path / "run", "tt")
     print(lines)
     spread = float(re.search(r"(?m)^side p main: .*spread (\S+) uV", lines)[1]) * 1e-6
-    total = float(re.search(r"(?m)^supply current: (\S+) uA", lines)[1]) * 1e-6
+    total = float(re.search(r"(?m)^pin vss: .*supply current: (\S+) uA", lines)[1]) * 1e-6
 
     # Sum the strap by hand: every resistor carries an equal share at this design (15 uA main and cmc)
     elements = load(DESIGN)["elements"]

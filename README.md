@@ -10,7 +10,7 @@ Two commands do all the set-up and work:
 
 | command | what it does |
 |---|---|
-| `make` | creates `.venv` and installs the package, sweeps the device tables into `build/tables/` when they are missing, sizes the amplifier from `spec/ota.toml` into `design/ota.toml`, renders the netlists into `netlist/` and a fresh copy into `build/netlist/`, draws `build/gds/ota_input.gds`, `ota_fold.gds` and `ota_top.gds`, runs `signoff run signoff/ota.toml`, prints the predicted figures beside the simulated ones, the wiring resistance of the extracted input stage and the behavioural loop's errors over N (see Behavioural loop) |
+| `make` | creates `.venv` and installs the package, sweeps the device tables into `build/tables/` when they are missing, sizes the amplifier from `spec/ota.toml` into `design/ota.toml`, renders the netlists into `netlist/` and a fresh copy into `build/netlist/`, draws `build/gds/ota_input.gds`, `ota_fold.gds`, `ota_top.gds` and `ota_core.gds` and checks the input pair's guard ring, runs `signoff run signoff/ota.toml`, prints the predicted figures beside the simulated ones, the wiring resistance of the extracted input stage and the behavioural loop's errors over N (see Behavioural loop) |
 | `make test` | creates `.venv` and the device tables if needed and runs the unit tests with pytest |
 
 `make` prints the sizing steps, the render and layout steps, then the sign-off report, one line per check group with its items, and the verdict, and ends with the comparison, the wiring report (see Layout) and the behavioural loop's table. The sign-off writes `build/signoff/ota/report.json` with every figure, the logs of each tool, and `spec/table.md` and `spec/values.csv` with the specification table.
@@ -407,7 +407,7 @@ Interpolation is linear in log L, VDS, VSB and VGS, and in the logarithm of ever
 
 `python -m reiterativesizer.layout design/ota.toml build/gds` draws cell `ota_input`, the input pair with its tail. The pair is a common-centroid array (ABBA over BAAB) of four-finger units that share their source diffusion, with a dummy finger at each row end, inside an n-tap guard ring on the common source. The tail sits in its own n-well on `vdd`, and a p-tap ring on `vss` surrounds both. Every port is labelled on metal.
 
-The supply and the common source carry the tail's whole current, so they are drawn wide. The tail's sources and drains are strapped in met2 over the upper and lower halves of its fingers, with four vias on every stripe. `vdd` enters at the left edge of the cell in the upper strap, which is about 7 µm wide on the sized design, also ties the tail's n-tap ring on both sides, and carries the `vdd` label at that edge. The lower strap drops `cs` into both pair rows and into the middle tap bar of the pair's ring through six met3 columns, one at the middle of each sixth of the rows, with two via2 at every crossing. The columns sit in pairs at ±x, so the routing stays symmetric under the half turn that swaps `inp` and `inn`. The middle tap bar is strapped in met1 between the row ends.
+The supply and the common source carry the tail's whole current, so they are drawn wide. The tail's sources and drains are strapped in met2 over the upper and lower halves of its fingers, with four vias on every stripe. `vdd` enters on the axis from the top edge of the cell in a 4 µm met3 column, which lands on the upper strap (about 7 µm wide on the sized design) with an array of via2 and alone ties the tail's n-tap ring, where it crosses the ring's top side. It carries the `vdd` label at the top edge. The lower strap drops `cs` into both pair rows and into the middle tap bar of the pair's ring through six met3 columns, one at the middle of each sixth of the rows, with two via2 at every crossing. The columns sit in pairs at ±x, so the routing stays symmetric under the half turn that swaps `inp` and `inn`. The middle tap bar is strapped in met1 between the row ends.
 
 The templates, grids, placement, routing and vias are laygo2's, on the project's own SKY130 layers, rules and grids in `src/reiterativesizer/tech.py`. laygo2's GDS exporters need gdspy and drop text labels, so a small exporter in `src/reiterativesizer/layout/export.py` writes the GDS with gdstk instead. The generator refuses an input finger count that is not a multiple of 8, an odd tail finger count and a tail finger too narrow for two straps. DRC, LVS and extraction are the sign-off's.
 
@@ -440,6 +440,25 @@ The sign-off's figures, from `make` on commit 5859fcd (limits 10 µV for `fold_s
 
 At tt the main resistors' ends of `ota_fold` sit 0.23 mV above the pin on average, unscaled, where the feed and the strap account for about 90 µV by hand, so the rest lies in the vias and contacts of the heads, which all carry the same current. The strap alone makes the spread between a side's ends, and `tests/test_sides_hand.py` holds it against a hand sum of the strap's squares: 73.9 µV by hand against 74.7 µV simulated for side p of `ota_fold` at tt.
 
+### Core
+
+`ota_core` places `ota_fold`, the input stage and `ota_top` on one vertical axis, from the bottom up, and wires them. It is written as a GDS cell that references the three cells unrotated, and the sign-off flattens it. Its size on the sized design is 145.7 × 254.2 µm.
+
+| nets | wiring |
+|---|---|
+| `fp`, `fn` | the input stage's drain exits, at its right and left edges, run in met3 beside it down to a met2 track of the channel above `ota_fold`, which meets the arrays' `fp` and `fn` columns |
+| `outp`, `outn` | the output columns of `ota_fold` rise through the channel to met4, which crosses the input stage to the output columns of `ota_top`; those run down to its bottom edge for that |
+| `bn_p`, `bn_n`, `vbnf`, `cmc` | the columns of `ota_fold` end on channel tracks that reach the core's edges, side p to the right and side n to the left |
+| `vdd` | the input stage's feed column crosses the gap to the `vdd` pin of `ota_top`, and the core's `vdd` port is that column in the gap, on the axis |
+| `vss` | the pin of `ota_fold`, on the axis at the core's bottom edge |
+| `inp`, `inn`, `vbp`, `qp`, `qn`, `bp_p`, `bp_n`, `vbpt` | the sub-cells' pins, extended to the core's edges or labelled where they reach its top edge |
+
+Side p's columns stand right of the axis in both arrays, because the input stage drives `fp` from its right edge. The generator refuses an input stage too wide to leave room for the folding nets beside it.
+
+`ota_core` is not in the sign-off yet. The booster benches instantiate `ota_core`, so once it is drawn there they simulate its full extraction with R and C (127137 resistors and 1120 devices), and in a `make` run on commit 58cdd68 `boostloop` took 12 to 14 minutes a corner and `boost` 28 minutes at ff_cold on one core each, which CI cannot afford. The core enters the sign-off with the reduced netlist (see `signoff/pending`). Until then its drawing is checked by the ring check in `make layout` and was clean in DRC and LVS in a run of the sign-off outside CI (`signoff run signoff/ota.toml --only drc,lvs,pex` with the core's layout listed, commit 58cdd68).
+
+`python -m reiterativesizer.sides core` measures the side rows on the extracted core, the largest drops, and `tail_feed_mv`, the mean drop from the core's `vdd` port to the tail's sources, scaled by 1.3 like the rest. In that run outside CI (`signoff sim signoff/ota.toml corefeed --corner tt`) it gave 0.0061 µV between the folding sides and 0.0048 µV between the top sides, drops of 0.327 mV and 0.422 mV, and 0.323 mV for the tail's feed. The top array's resistors drop more here than in `ota_top` alone (0.263 mV), because the core's `vdd` port is the feed column in the gap below `ota_top`, which also carries the tail's current.
+
 ### Extraction and wiring
 
 The sign-off extracts every drawn cell with wiring resistance and capacitance, because `parasitics = "rc"` is set in `[library]` of `signoff/ota.toml`. The sign-off's default extracts capacitance only, which hid a 2.9 mV drop in the tail's supply feed that cost the tail 4 % of its current at ss, -40 °C and 1.62 V (`doc/design_review.rst`, finding 4.7). Note that a `[[cell]]` entry must not set `parasitics = "c"`, and a test holds this.
@@ -452,17 +471,19 @@ The sign-off extracts every drawn cell with wiring resistance and capacitance, b
 | common source | `cs` | the tail's drains | the input pair's sources |
 | well and ring | `cs` | the input pair's sources | the input pair's bodies |
 
-The feed is the path that costs the tail current, because a drop there comes off the tail's VSG. A drop in the common source only takes VSD from the tail, which has about 0.3 V of it at ss, -40 °C and 1.62 V. The bodies carry only junction leakage, so the third figure is the resistance of the well tie rather than a drop that occurs. A netlist without wire resistance on a path's net, a path with no resistive connection, a line that cannot be read and a missing file are errors. The figures of the sized design, printed by `make` in `.ci/run` on a clean clone of commit 69fe993, are:
+The feed is the path that costs the tail current, because a drop there comes off the tail's VSG. A drop in the common source only takes VSD from the tail, which has about 0.3 V of it at ss, -40 °C and 1.62 V. The bodies carry only junction leakage, so the third figure is the resistance of the well tie rather than a drop that occurs. A netlist without wire resistance on a path's net, a path with no resistive connection, a line that cannot be read and a missing file are errors. The figures of the sized design, with `vdd` fed on the axis, printed by `reiterativesizer wiring` on the extraction of a `make` run on commit 58cdd68, are:
 
 | path | R | drop at 150 µA |
 |---|---|---|
-| feed | 2.40 Ω | 0.36 mV |
+| feed | 1.67 Ω | 0.25 mV |
 | common source | 2.55 Ω | 0.38 mV |
 | well and ring | 2.17 Ω | 0.33 mV |
 
+The feed read 2.40 Ω (0.36 mV) while `vdd` entered at the left edge. The operating point of the extracted `ota_core` (`python -m reiterativesizer.sides core`, see Core) puts the tail's sources 0.248 mV below the core's `vdd` port on average, unscaled, where the wiring report gives 0.250 mV from the input stage's own `vdd` pin, a few micrometres below that port, at the design current.
+
 ### Ring check
 
-After drawing, `make layout` checks that the input pair of every cell in `RING_CELLS` (only `ota_input` so far) sits inside a closed n-tap guard ring. The check is a KLayout script that reads nothing but the GDS file, so it judges the drawn shapes rather than the generator's intent. You can run it on any cell with the Python that has the `klayout` module (`PYTHON_EXE`, by default `/opt/eda/bin/python`):
+After drawing, `make layout` checks that the input pair of every cell in `RING_CELLS` (`ota_input` and `ota_core`) sits inside a closed n-tap guard ring. The check is a KLayout script that reads nothing but the GDS file, so it judges the drawn shapes rather than the generator's intent. You can run it on any cell with the Python that has the `klayout` module (`PYTHON_EXE`, by default `/opt/eda/bin/python`):
 
     $PYTHON_EXE checks/ring_check.py build/gds/ota_input.gds ota_input
 
