@@ -1,7 +1,6 @@
 """Supply sides of the folding and top arrays"""
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -21,7 +20,6 @@ HEADER = CASES / "standin_sides_header.spice"
 FIGURE = re.compile(r"^(sides_uv|drop_mv) = (\S+)$", re.MULTILINE)
 CORE_FIGURE = re.compile(r"^((?:fold|top)_(?:sides_uv|drop_mv)|tail_feed_mv) = (\S+)$", re.MULTILINE)
 CORE = CASES / "standin_sides_core.spice"
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 
 
 def fold_ends(main_p, main_n, cmc_p=0.0, cmc_n=0.0):
@@ -220,7 +218,6 @@ def run_stand_in(tmp_path, cell, netlist=CELLS, header=HEADER):
     return {name: float(value) for name, value in FIGURE.findall(lines)}
 
 
-@needs_ngspice
 @pytest.mark.parametrize("cell", ["fold", "top"])
 def test_the_stand_in_gives_both_figures(tmp_path, cell):
     print(f"measuring the stand-in {cell}")
@@ -229,7 +226,6 @@ def test_the_stand_in_gives_both_figures(tmp_path, cell):
     assert found["sides_uv"] > 0 and found["drop_mv"] > 0
 
 
-@needs_ngspice
 @pytest.mark.parametrize("cell", ["fold", "top"])
 def test_the_schematic_gives_no_drop(tmp_path, cell):
     print(f"measuring the stand-in schematic of {cell}")
@@ -262,7 +258,6 @@ def test_a_core_without_its_tail_fails():
     print(caught.value)
 
 
-@needs_ngspice
 def test_the_stand_in_core_gives_both_arrays_and_the_tail_feed(tmp_path):
     print("measuring the stand-in core")
     lines = run("core", HEADER, CORE, tmp_path, "tt", schematic=CELLS)
@@ -272,14 +267,12 @@ def test_the_stand_in_core_gives_both_arrays_and_the_tail_feed(tmp_path):
     assert all(value > 0 for value in found.values())
 
 
-@needs_ngspice
 def test_a_failed_simulation_gives_no_figure(tmp_path):
     print("measuring with a header that lacks the resistor model")
     with pytest.raises(sides.spice.SpiceError, match="ngspice failed"):
         run_stand_in(tmp_path, "fold", header=CASES / "standin_sides_header_no_resistor.spice")
 
 
-@needs_ngspice
 @pytest.mark.parametrize("cell", ["fold", "top"])
 def test_the_command_biases_the_cell_from_the_schematic_at_tt(tmp_path, cell):
     header = tmp_path / "header.spice"
@@ -293,7 +286,6 @@ def test_the_command_biases_the_cell_from_the_schematic_at_tt(tmp_path, cell):
     assert "note: drops scaled by 1.3" in done.stdout
 
 
-@needs_ngspice
 def test_a_failed_command_exits_with_no_figure(tmp_path):
     print("running the command with a header that lacks the kit's models")
     done = run_command(tmp_path, "fold", header=CASES / "standin_sides_header_no_resistor.spice")

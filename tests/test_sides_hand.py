@@ -37,7 +37,6 @@ def hand_spread(positions, currents, pitch, height, near, far):
     return drop
 
 
-@pytest.mark.skipif(shutil.which("signoff") is None, reason="the sign-off's extraction is not on PATH")
 def test_one_sides_strap_drop_agrees_with_the_hand_sum_at_tt(tmp_path):
     # Draw and extract ota_fold in a copy of the project's configuration
     project = tmp_path / "project"
