@@ -455,7 +455,7 @@ At tt the main resistors' ends of `ota_fold` sit 0.23 mV above the pin on averag
 
 Side p's columns stand right of the axis in both arrays, because the input stage drives `fp` from its right edge. The generator refuses an input stage too wide to leave room for the folding nets beside it.
 
-`ota_core` is not in the sign-off yet. The booster benches instantiate `ota_core`, so once it is drawn there they simulate its full extraction with R and C (127137 resistors and 1120 devices), and in a `make` run on commit 58cdd68 `boostloop` took 12 to 14 minutes a corner and `boost` 28 minutes at ff_cold on one core each, which CI cannot afford. The core enters the sign-off with the reduced netlist (see `signoff/pending`). Until then its drawing is checked by the ring check in `make layout` and was clean in DRC and LVS in a run of the sign-off outside CI (`signoff run signoff/ota.toml --only drc,lvs,pex` with the core's layout listed, commit 58cdd68).
+`ota_core` is not in the sign-off yet. The booster benches instantiate `ota_core`, so once it is drawn there they simulate its full extraction with R and C (127137 resistors and 1120 devices), and in a `make` run on commit 58cdd68 none of the nine runs of `boost`, `boostcm` and `boostloop` had left the operating point's gmin stepping after 28 to 62 minutes on one core each, when the run was stopped. With `.options klu` added to a copy of its deck, `boostloop` at tt alone finished in 18 minutes on one core (63.7 degrees), which CI cannot afford either. The core enters the sign-off with the reduced netlist (see `signoff/pending`). Until then its drawing is checked by the ring check in `make layout` and was clean in DRC and LVS in a run of the sign-off outside CI (`signoff run signoff/ota.toml --only drc,lvs,pex` with the core's layout listed, commit 58cdd68).
 
 `python -m reiterativesizer.sides core` measures the side rows on the extracted core, the largest drops, and `tail_feed_mv`, the mean drop from the core's `vdd` port to the tail's sources, scaled by 1.3 like the rest. In that run outside CI (`signoff sim signoff/ota.toml corefeed --corner tt`) it gave 0.0061 µV between the folding sides and 0.0048 µV between the top sides, drops of 0.327 mV and 0.422 mV, and 0.323 mV for the tail's feed. The top array's resistors drop more here than in `ota_top` alone (0.263 mV), because the core's `vdd` port is the feed column in the gap below `ota_top`, which also carries the tail's current.
 
