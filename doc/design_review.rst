@@ -663,13 +663,13 @@ ring check, the CMFB sense-open fault and the cost of extraction. Findings
        ``fold_sides_uv`` (at most 10 uV) and ``top_sides_uv`` (at most
        20 uV) hold the two sides' mean supply ends at every corner, scaled
        by 1.3 for the metal at 125 C.
-     - ``make`` on commit 5859fcd (``signoff run``, extracted netlists
-       with R and C): ``fold_sides_uv`` 0.0050, 0.0044 and 0.0064 uV and
-       ``top_sides_uv`` 0.0028, 0.0025 and 0.0034 uV at tt, ss_hot and
-       ff_cold. The largest drop from the pin to a resistor end (stretch
-       rows ``fold_array_drop_mv`` and ``top_array_drop_mv``) is 0.329,
-       0.356 and 0.331 mV in ``ota_fold`` and 0.263, 0.283 and 0.266 mV in
-       ``ota_top``. The bench holds its operating point to vntol = 1e-10,
+     - ``.ci/run`` on a clean clone of commit 67986f4 (``signoff run``,
+       extracted netlists with R and C): ``fold_sides_uv`` 0.0050, 0.0044
+       and 0.0064 uV and ``top_sides_uv`` 0.0028, 0.0026 and 0.0034 uV at
+       tt, ss_hot and ff_cold. The largest drop from the pin to a resistor
+       end (stretch rows ``fold_array_drop_mv`` and ``top_array_drop_mv``)
+       is 0.327, 0.354 and 0.329 mV in ``ota_fold`` and 0.262, 0.282 and
+       0.265 mV in ``ota_top``. The bench holds its operating point to vntol = 1e-10,
        because the default tolerances allow about 5 nV at these nodes (a
        copy of the tt deck run both ways outside the repository). With
        the whole OTA around the extracted ``ota_fold`` in one operating
@@ -689,16 +689,17 @@ ring check, the CMFB sense-open fault and the cost of extraction. Findings
      - The sides benches read every supply end from the operating point of
        the extracted cell with all its currents flowing, at every corner,
        and scale by 1.3. The bias diodes and their copies are read the
-       same way once the top cell holds them both (``ota:spec:bias_copy*``
-       stays pending until then).
+       same way once the top cell holds them both, where the
+       ``bias_copy`` rows of the specification come in.
      - Hand check of one shared strap in
        ``tests/test_sides_hand.py``: the spread of side p's main resistor
        ends in ``ota_fold`` at tt is the drop along the 1.8 um met2 strap
        from the resistor 2.43 um from the axis to the one 17.01 um from
        it. Nine segments of 0.9 squares at 0.125 Ohm a square carry the
-       current of every resistor beyond them, 135 uA down to 15 uA with
-       321.3 uA in the cell, which sums to 73.92 uV by hand against
-       74.73 uV simulated (1.1 %, unscaled). The input stage's feed now
+       current of every resistor beyond them, nine down to one resistor
+       of 14.6 uA (321.1 uA in the cell over 22 resistors), which sums to
+       73.90 uV by hand against 73.27 uV simulated (0.9 %, unscaled; the
+       test's run on commit 3583c84). The input stage's feed now
        enters on the axis: ``reiterativesizer wiring`` on the extraction of
        the ``make`` run on commit 58cdd68 gives 1.67 Ohm from its ``vdd``
        pin to the tail's sources, 0.25 mV at 150 uA, against 2.40 Ohm and
@@ -722,5 +723,5 @@ ring check, the CMFB sense-open fault and the cost of extraction. Findings
        ``vdd``, which LVS matches.
      - Booster N is drawn in a later step, and LVS of ``ota_boostn`` in the
        sign-off covers this finding then. ``ota_top`` passes LVS in
-       ``make`` on commit 5859fcd.
+       ``.ci/run`` on a clean clone of commit 67986f4.
 

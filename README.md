@@ -430,15 +430,15 @@ The generators refuse, naming the design key, a finger count a side that does no
 
 The benches `foldfeed` and `topfeed` (`python -m reiterativesizer.sides fold|top`, command benches of the sign-off) hold the supply ends of each array. At each corner they run the OTA's operating point on its schematic, hold every port of the sign-off's extracted cell at its voltage there, and read the supply end of every resistor from the cell's own operating point. `sides_uv` is the difference between the two sides' mean supply ends, the larger over main and cmc-steered resistors, because equal resistors in parallel share their current by the mean. `drop_mv` is the largest drop from the pin to a resistor's supply end. Both are scaled by 1.3 for the metal at 125 °C, because Magic writes wiring resistors without a temperature coefficient. A dummy resistor (both ends on the supply) is left out, and a missing subcircuit, side or printed voltage, an unreadable line and a failed run are errors that print no figure.
 
-The sign-off's figures, from `make` on commit 5859fcd (limits 10 µV for `fold_sides_uv` and 20 µV for `top_sides_uv`, the drops are stretch rows):
+The sign-off's figures, from `.ci/run` on a clean clone of commit 67986f4 (limits 10 µV for `fold_sides_uv` and 20 µV for `top_sides_uv`, the drops are stretch rows):
 
 | corner | `fold_sides_uv` | `fold_array_drop_mv` | `top_sides_uv` | `top_array_drop_mv` |
 |---|---|---|---|---|
-| tt | 0.0050 µV | 0.329 mV | 0.0028 µV | 0.263 mV |
-| ss_hot | 0.0044 µV | 0.356 mV | 0.0025 µV | 0.283 mV |
-| ff_cold | 0.0064 µV | 0.331 mV | 0.0034 µV | 0.266 mV |
+| tt | 0.0050 µV | 0.327 mV | 0.0028 µV | 0.262 mV |
+| ss_hot | 0.0044 µV | 0.354 mV | 0.0026 µV | 0.282 mV |
+| ff_cold | 0.0064 µV | 0.329 mV | 0.0034 µV | 0.265 mV |
 
-At tt the main resistors' ends of `ota_fold` sit 0.23 mV above the pin on average, unscaled, where the feed and the strap account for about 90 µV by hand, so the rest lies in the vias and contacts of the heads, which all carry the same current. The strap alone makes the spread between a side's ends, and `tests/test_sides_hand.py` holds it against a hand sum of the strap's squares: 73.9 µV by hand against 74.7 µV simulated for side p of `ota_fold` at tt.
+At tt the main resistors' ends of `ota_fold` sit 0.23 mV above the pin on average, unscaled, where the feed and the strap account for about 90 µV by hand, so the rest lies in the vias and contacts of the heads, which all carry the same current. The strap alone makes the spread between a side's ends, and `tests/test_sides_hand.py` holds it against a hand sum of the strap's squares: 73.9 µV by hand against 73.3 µV simulated for side p of `ota_fold` at tt.
 
 ### Core
 
