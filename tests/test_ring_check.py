@@ -279,3 +279,37 @@ def test_drawn_ota_input_passes(tmp_path):
     code, line = run_check(tmp_path / "ota_input.gds", "ota_input")
     assert code == 0
     assert line.startswith("ring check: ota_input: pass (")
+
+
+def draw_two_rings(path, closed_row):
+    """The pair with a ring of its own around each row, closed around one row and open in the outer side of the other"""
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    top = library.new_cell("pair_test")
+    for y0 in ROWS:
+        draw_row(top, y0)
+        draw_labels(top, y0, ("inp", "inn"), "label")
+    box(top, "nwell", -2.3, -8.4, 12.5, 5.6)
+    left, right = INNER[0], INNER[2]
+    for row, (bottom, inner_top) in enumerate(((-1.5 + TAP, INNER[3]), (INNER[1], -2.2))):
+        strips = {
+            "bottom": (left - TAP, bottom - TAP, right + TAP, bottom),
+            "top": (left - TAP, inner_top, right + TAP, inner_top + TAP),
+            "left": (left - TAP, bottom - TAP, left, inner_top + TAP),
+            "right": (right, bottom - TAP, right + TAP, inner_top + TAP),
+        }
+        outer = "top" if row == 0 else "bottom"
+        for name, strip in strips.items():
+            pieces = cut(strip, 3.0, LEAST_GAP) if row != closed_row and name == outer else [strip]
+            for x0, y0, x1, y1 in pieces:
+                box(top, "tap", x0, y0, x1, y1)
+                box(top, "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    library.write_gds(str(path))
+    return path
+
+
+@pytest.mark.parametrize("closed_row, first", [(0, "(0.250, -7.000;"), (1, "(0.250, 0.000;")])
+def test_of_two_rings_the_one_holding_more_gates_is_reported(tmp_path, closed_row, first):
+    # The closed ring holds one row and the open one none, in both places, so the message comes from the closed one
+    code, line = run_check(draw_two_rings(tmp_path / f"two_{closed_row}.gds", closed_row))
+    assert code == 1
+    assert line.startswith(f"ring check: pair_test: the n-tap ring leaves 6 of 12 pair gates out (the first over {first}")
