@@ -175,7 +175,7 @@ def draw_row(builder, group, islands, y0):
         builder.place(group.kind, dict(params, nf=island.nf), x, y0)
         nets = island_nets(group, island, flipped=index >= half_count)
         row.stripes += [(x + stripe * pitch, net) for stripe, net in enumerate(nets)]
-        middle = snap(x + island.nf * pitch / 2) if island.nf % 2 == 0 else x + (island.nf // 2) * pitch + pitch // 2
+        middle = x + island.nf * pitch // 2
         middle -= middle % tech.GRID
         row.gates.append((group.gate[island.side], middle))
         x += island.nf * pitch + ISLAND_GAP
