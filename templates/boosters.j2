@@ -42,7 +42,7 @@
 {{ x.fet("XMTA", "ta vbn vss vss", d.bn_cm_tail) }}
 {{ x.fet("XMTB", "tb vbn vss vss", d.bn_cm_tail) }}
 {{ x.fet("XMX", "cmb cmb vdd vdd", d.bn_cm_diode) }}
-* output capacitors, which keep the common-mode loop's crossover below the pole at cmb
+* output capacitors, which set the booster's unity-gain frequency and the crossover of its common-mode loop
 {{ x.cap("XC1", "op vss", d.bn_comp if "bn_comp" in d else d.boost_comp) }}
 {{ x.cap("XC2", "on vss", d.bn_comp if "bn_comp" in d else d.boost_comp) }}
 .ends {{ name }}
@@ -88,7 +88,7 @@
 {{ x.fet("XMTA", "ta vbn vss vss", d.bp_cm_tail) }}
 {{ x.fet("XMTB", "tb vbn vss vss", d.bp_cm_tail) }}
 {{ x.fet("XMX", "cmb cmb vdd vdd", d.bp_cm_diode) }}
-* output capacitors, which keep the common-mode loop's crossover below the pole at cmb
+* output capacitors, which set the booster's unity-gain frequency and the crossover of its common-mode loop
 {{ x.cap("XC1", "op vss", d.bp_comp if "bp_comp" in d else d.boost_comp) }}
 {{ x.cap("XC2", "on vss", d.bp_comp if "bp_comp" in d else d.boost_comp) }}
 .ends {{ name }}

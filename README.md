@@ -2,6 +2,8 @@
 
 reiterativesizer sizes, draws and proves the integrator amplifier of an extended-counting A/D converter on SKY130. The amplifier is a fully differential folded cascode with a pfet_01v8 input pair, two gain boosters and a switched-capacitor common-mode feedback loop, after the operational amplifier of Rombouts and Weyten ("A versatile Nyquist-rate A/D converter with 16–18 bit performance for sensor readout applications", Section 5). The tool renders its netlist from a design file, simulates it in ngspice, draws it with laygo2 and hands it to the sign-off command.
 
+After the supply comes up, run the clocks `phi1` and `phi2` for 35 µs before the first conversion, because the switched-capacitor CMFB removes only part of the output common-mode error on each `phi2`: the powerup bench (`start_error`, at most 20 mV) reads the error from 29.4 to 35 µs after the end of a 5 µs supply ramp, and it read 1.05, 6.91 and 8.75 mV at tt, ss_hot and ff_cold in `signoff sim signoff/ota.toml powerup --schematic --corner tt,ss_hot,ff_cold` on commit 500bbba.
+
 ## Getting started
 
 You need a machine with ngspice 45, Magic, Netgen, KLayout, Python 3.11 and the sky130A process kit under `$PDK_ROOT`. You also need `signoff`, the sign-off command that judges the project's layouts, netlists and benches. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`.
@@ -182,13 +184,13 @@ The n-diffusion partner has the larger coefficient, so it needs twice the share 
 
 The boosters and their references draw 87.5, 94.1 and 88.1 µA at tt, ss_hot and ff_cold as simulated and 98.1 µA at ss_hot declared (predicted), inside the current left for them at every corner and reading.
 
-The reference currents are the sizer's. Supply and noise hold their limits at the three corners in both readings. The crossing ff, low R and C, 125 °C and 1.98 V stays over 600 µA, because a flat resistor leaves the constant-gm current proportional to absolute temperature. It belongs to the crossing study, which is still open.
+The reference currents are the sizer's. Supply and noise hold their limits at the three corners in both readings. Every crossing at 125 °C with low R and C stays over 600 µA, at either supply and at ss as well as ff, because a flat resistor leaves the constant-gm current proportional to absolute temperature. `reiterativesizer bench supply` on commit 500bbba read 700.8 µA at ss and 1.62 V (`ss_low`), 738.0 µA at ss and 1.98 V (`ss_low --vdd 1.98`), 697.4 µA at ff and 1.62 V (`ff_hot_1v62`) and 734.3 µA at ff and 1.98 V (`ff_low_hot`). These cases belong to the crossing study, which is still open.
 
 The layout step will need a poly resistor template for res_high_po, drawn like the one for res_xhigh_po (polysilicon body with licon heads, p+ implant and the poly resistor marker) but with the RPM layer (86/20) in place of URPM (79/20), in the widths 1.41 µm (reference partner and degeneration) and 0.35 µm (vqref). The res_xhigh_po template is needed in 5.73 µm for the reference's two units, which should sit beside their partner so that they see the same temperature.
 
 ### Boosters
 
-Each gain booster is a folded cascode with cascoded loads, sized by the same code as the main amplifier with its own targets. Booster N has a pfet input on the folding nets, nfet cascodes at `vbnc` and pfet load cascodes at `vbpc`. It holds its output common mode at `vbnc`, which sets the nfet cascodes' gates and so the folding nets. Booster P has an nfet input on the pfet cascode sources, pfet cascodes at `vbpc` and nfet load cascodes at `vbnc`. It holds its own inputs at `vqref`, a fixed drop below `vdd`, because its outputs sit too low for a differential pair to sense them at 1.62 V. Each common-mode loop senses through two differential pairs whose halves both work into a diode, so that both halves see the same drain voltage, and steers part of the load (booster N) or of the folding current (booster P) through a copy of its diode in an exact ratio. A MIM capacitor on each booster output keeps the crossover of the booster's common-mode loop below the pole of its diode, and the sizer grows it where the unity-gain frequency would sit too high in the window.
+Each gain booster is a folded cascode with cascoded loads, sized by the same code as the main amplifier with its own targets. Booster N has a pfet input on the folding nets, nfet cascodes at `vbnc` and pfet load cascodes at `vbpc`. It holds its output common mode at `vbnc`, which sets the nfet cascodes' gates and so the folding nets. Booster P has an nfet input on the pfet cascode sources, pfet cascodes at `vbpc` and nfet load cascodes at `vbnc`. It holds its own inputs at `vqref`, a fixed drop below `vdd`, because its outputs sit too low for a differential pair to sense them at 1.62 V. Each common-mode loop senses through two differential pairs whose halves both work into a diode, so that both halves see the same drain voltage, and steers part of the load (booster N) or of the folding current (booster P) through a copy of its diode in an exact ratio. A MIM capacitor on each booster output sets the crossover of the booster's common-mode loop, and the sizer grows it where the booster's unity-gain frequency would sit too high in the window. Booster N's common-mode loop crosses over above the pole of its diode at tt and ff_cold and just under it at ss_hot, so its margin is low (`boost_n_cm_margin`), and it must be read again after a resize. `signoff sim signoff/ota.toml boostcm --schematic --corner tt,ss_hot,ff_cold` on commit 500bbba gave crossovers of 10.7, 7.7 and 12.7 MHz with 15.8°, 33.6° and 12.3° of margin at tt, ss_hot and ff_cold. The pole of `cmb`, the conductance on the node (the diode's gm and the devices' gds) over its capacitance (the cgg of `XMX`, `XM9` and `XM10` and the drains of `XMB` and `XMD`, about 1 pF), lies at 8.5, 8.3 and 9.6 MHz at the same corners, by hand from the operating points of `reiterativesizer bench supply` on the same commit.
 
 `vbnc` is a copy of the nfet cascode at its current density over a res_high_po_0p35 resistor, and `vbpc` a copy of the boosters' pfet cascodes under another. Each resistor's drop follows the degeneration's, because both come from the same reference and resistor family. The folding net is held 100 mV over the folding source's VDSAT (`fold.level_margin_mv`), 50 mV more than the swing budget gives it. With the net at the budget alone, the folding source sat so close to triode that its drain capacitance was 3.35 pF at tt against the 2.7 pF that the tables gave the sizer, and the noise bench read 11.45 nV/√Hz at ss_hot.
 
@@ -240,7 +242,7 @@ The bench command builds its deck as the sign-off does, with the model header of
 
 ngspice drops the declared temperature coefficient of sky130_fd_pr__res_xhigh_po, because the body resistance is an expression of node voltages. `--declared-tc` emulates it with a copy of the corner's resistor parameter file, written into the run folder, whose res_xhigh_po sheet resistance Rs is scaled by 1 + tc1·(T − 25) + tc2·(T − 25)², with tc1, tc2 and the nominal 25 °C read from the kit's card of the body (tc1 = -1.47e-3 - 5e-7·Rs and tc2 = 2.7e-6 in this kit). The folder then ends in `_declared`.
 
-The study-tc command runs supply and noise at every corner and at `ff_low_hot`, where the bias current is highest, both as ngspice simulates the kit and with the declared coefficient, three runs at a time in `build/study/runs/`. It prints them beside the sign-off's figures from `build/signoff/ota/spec/values.csv`, which `make` writes, and marks every figure past its limit in `signoff/ota.limits.toml` with `miss`. It exits with 0 when every run finished, misses included.
+The study-tc command runs supply and noise at every corner and at `ff_low_hot`, the crossing of the bench command with the highest supply current, both as ngspice simulates the kit and with the declared coefficient, three runs at a time in `build/study/runs/`. It prints them beside the sign-off's figures from `build/signoff/ota/spec/values.csv`, which `make` writes, and marks every figure past its limit in `signoff/ota.limits.toml` with `miss`. It exits with 0 when every run finished, misses included.
 
 The noise command shows you where the input-referred noise of the noise bench comes from. It runs the network of `benches/noise.sp` at one corner of the specification with `netlist/ota.spice` (or `DIR/ota.spice`) and the bench's generated resistor companions and clamp diodes, and asks ngspice for the spectrum of every device. Each device is named by its instance path, for example `xdut.xcore.xmfp`, so the two heads of a kit resistor count as one device and a plain resistor or a diode counts under its own name. A res_xhigh_po has two rows under its own path (for example `xdut.xbias.xr_0`), which are kept apart so that you can compare them. The `resistor head` row is the noise that ngspice gives for the kit cell, and the `resistor body` row is the noise of its companion `xnoise_xdut_xbias_xr_0` in `netlist/ota_resnoise.spice`. Any other kit resistor, such as the degeneration's res_high_po, has one `resistor` row, because ngspice gives its body noise itself. A contribution is referred to the input by the bench's gain at that frequency, which is the output noise over the input-referred noise. Generators whose names end in `1overf` are flicker noise, and all others are thermal noise. The command prints the devices largest first by their share at 100 kHz, with the total and the bench's own figure, and writes `breakdown.csv`, `noise.raw`, the deck and its log to `build/noise/CORNER/`:
 
